@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_chain.py  --  tests of the chain measurement
+# ------------------------------------------------------------------------------
+import math
+
+import pytest
+
+from measure import chain
+from measure.wrdata import DataError
+
+PERIOD = 156.25e-6
+STEP = 0.031
+
+
+def record(gain=1000.0, offset_uv=3.0, ripple=0.002, ready_cycle=180, release_cycle=20,
+           sign=1.0, end=0.056, tau=2.5e-3):
+    """Read instants, outputs and ready of a chain with a first-order settling."""
+    instants, outputs, ready = [], [], []
+    k = 1
+    while k * PERIOD - 1e-6 < end:
+        t = k * PERIOD - 1e-6
+        if k < release_cycle:
+            value = 0.0
+        elif t < STEP:
+            value = gain * (500e-6 + offset_uv * 1e-6) * (1 - math.exp(-(t - release_cycle * PERIOD) / tau))
+        else:
+            start = gain * (500e-6 + offset_uv * 1e-6)
+            final = gain * (100e-6 + offset_uv * 1e-6)
+            value = final + (start - final) * math.exp(-(t - STEP) / tau)
+        value += ripple * (1 if k % 2 else -1)
+        instants.append(t)
+        outputs.append(sign * value)
+        ready.append(1.2 if k >= ready_cycle else 0.0)
+        k += 1
+    return instants, outputs, ready
+
+
+def run(instants, outputs, ready):
+    return chain.measure(instants, outputs, ready, STEP, 0.0, 500.0, 100.0, PERIOD, ready_threshold=0.6)
+
+
+def test_known_gain_and_offset():
+    figures = run(*record())
+    assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["offset_uv"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_double_gain_reads_six_db_more():
+    figures = run(*record(gain=2000.0))
+    assert figures["gain_db"] == pytest.approx(66.02, abs=0.02)
+
+
+def test_settling_and_ready_times():
+    figures = run(*record(ripple=0.0))
+    # first read instant after a first-order step from release at cycle 20 is within 1%
+    crossing = 20 * PERIOD + 2.5e-3 * math.log(100.0)
+    expected = (math.floor((crossing + 1e-6) / PERIOD) + 1) * PERIOD - 1e-6
+    assert figures["settle_ms"] == pytest.approx(expected * 1e3, abs=1e-6)
+    assert figures["ready_ms"] == pytest.approx(179 * PERIOD * 1e3, abs=1e-6)
+    assert figures["ready_margin_ms"] == pytest.approx(figures["ready_ms"] - figures["settle_ms"])
+
+
+def test_early_ready_gives_negative_margin():
+    figures = run(*record(ready_cycle=60))
+    assert figures["ready_margin_ms"] < 0
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(DataError):
+        run(*record(sign=-1.0))
+
+
+def test_unsettled_output_fails():
+    with pytest.raises(DataError):
+        run(*record(tau=20e-3))
+
+
+def test_ready_that_never_rises_fails():
+    with pytest.raises(DataError):
+        run(*record(ready_cycle=10_000))
+
+
+def test_odd_mean_is_refused():
+    with pytest.raises(DataError):
+        chain.whole_period_mean([1.0, 2.0, 3.0], 3)
+
+
+def test_missing_and_garbled_input_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main(["chain.dat", "--step-ms", "31"]) == 1
+    (tmp_path / "chain.dat").write_text("0 1 0 2 0 3\n0 1 0 two 0 3\n")
+    assert chain.main(["chain.dat", "--step-ms", "31"]) == 1
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    instants, outputs, ready = record()
+    with open(tmp_path / "chain.dat", "w") as handle:
+        for t, v, r in zip(instants, outputs, ready):
+            handle.write(f"0 {t:.9e} 0 {v:.9e} 0 {r:.4e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main(["chain.dat", "--step-ms", "31", "--ready-threshold", "0.6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["gain_db"]) == pytest.approx(60.0, abs=0.01)
