@@ -1,0 +1,50 @@
+* chain.sp  --  honpile wake-up at 500 uV, then 100 uV
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/honpile.spice
+.include $ROOT/benches/thermopile.inc
+
+.param tstep_in = 31m
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xvocm vocm vocm_source
+
+* thermopile with the wanted signal
+vemf emf_p 0 pwl(0 500u {tstep_in} 500u {tstep_in + 10u} 100u)
+xtp inp inn vtp emf_p 0 thermopile
+
+* clk rises at k * 156.25 us, en at 10 us
+vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
+ven en 0 pwl(0 0 10u 0 10.01u {vddd})
+
+* device under test and its ADC load
+xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
+xadc outp outn adc_load
+
+.save v(outp) v(outn) v(ready)
+.tran 0.25u 56m 0 2u
+
+.control
+set num_threads=1
+run
+linearize v(outp) v(outn) v(ready)
+
+* reads 1 us before each rising clk edge (625 grid steps a period)
+let count = 357
+let reads = vector(count)
+let diffs = vector(count)
+let readys = vector(count)
+let k = 0
+while k < count
+  let index = (k + 1) * 625 - 4
+  let reads[k] = time[index]
+  let diffs[k] = v(outp)[index] - v(outn)[index]
+  let readys[k] = v(ready)[index]
+  let k = k + 1
+end
+wrdata chain.dat reads diffs readys
+.endc
+
+.end

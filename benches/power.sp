@@ -1,0 +1,39 @@
+* power.sp  --  honpile active power, running after wake-up
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/honpile.spice
+.include $ROOT/benches/thermopile.inc
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xvocm vocm vocm_source
+
+* thermopile at 500 uV
+vemf emf_p 0 500u
+xtp inp inn vtp emf_p 0 thermopile
+
+* clk rises at k * 156.25 us, en at 10 us
+vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
+ven en 0 pwl(0 0 10u 0 10.01u {vddd})
+
+xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
+xadc outp outn adc_load
+
+* power drawn from both supplies, in uW
+bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
+
+.save v(power) v(xdut.rst)
+.tran 0.25u 6.25m 0 2u
+
+.control
+set num_threads=1
+run
+
+* whole chopper periods after the integrators are released
+meas tran release_s when v(xdut.rst)=0.5 fall=1
+let from = 1.25m * ceil((release_s + 0.1m) / 1.25m)
+meas tran active_uw avg v(power) from=$&from to=6.25m
+.endc
+
+.end

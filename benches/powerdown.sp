@@ -1,0 +1,45 @@
+* powerdown.sp  --  honpile power-down with clk running, then stopped
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/honpile.spice
+.include $ROOT/benches/thermopile.inc
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xvocm vocm vocm_source
+
+* thermopile at 500 uV
+vemf emf_p 0 500u
+xtp inp inn vtp emf_p 0 thermopile
+
+* clk stops low at 7.45 ms; en high from 10 us to 3 ms
+vclkrun clkrun 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
+bclk clk 0 v = v(clkrun) * (time < 7.45e-3 ? 1 : 0)
+ven en 0 pwl(0 0 10u 0 10.01u {vddd} 3m {vddd} 3.00001m 0)
+
+xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
+xadc outp outn adc_load
+
+.save i(vvdda) v(outp) v(outn) v(vocm)
+.tran 0.25u 10m 0 2u
+
+.control
+set num_threads=1
+run
+
+* quiescent current with clk running, then with clk stopped
+meas tran running avg i(vvdda) from=5.5m to=7.4m
+meas tran stopped avg i(vvdda) from=8.5m to=10m
+let worse = max(abs(running), abs(stopped)) * 1e9
+echo "iq_na = $&worse"
+
+meas tran outd find v(outp,outn) at=10m
+meas tran outcm find par('(v(outp)+v(outn))/2-v(vocm)') at=10m
+let diff_mv = abs(outd) * 1e3
+let cm_mv = abs(outcm) * 1e3
+echo "out_diff_mv = $&diff_mv"
+echo "out_cm_err_mv = $&cm_mv"
+.endc
+
+.end

@@ -1,0 +1,3 @@
+honpile preamplifier stability
+.include $ROOT/benches/stability/core.inc
+.end

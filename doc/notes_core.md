@@ -1,0 +1,67 @@
+# Core and bias design notes
+
+## 1. Design
+
+The preamplifier is a fully differential telescopic stage in weak inversion. A PMOS pair (12 bias units at half density, 240u/2u each, well on the common source) feeds PMOS cascodes, NMOS cascodes and NMOS sinks, and the load is two rhigh resistors of 8 segments from each output to the midpoint. The sinks are split into a fixed part (5 of 6) and a part steered by the CMFB (1 of 6). Half of the band-limiting capacitance goes from each output to the midpoint, so the sensed midpoint follows the outputs at high frequency, and the other half goes to vss to slow the common-mode loop.
+
+The bias is a PMOS beta multiplier (K = 8, each device in its own well on its source, RB of one 0.7 MOhm rhigh segment). The preamplifier gain is gm1 RL = M ln K RL/RB with RL = 8 RB, and every PMOS mirror is built from the same 20u/2u unit. A replica chain (rhigh, input-density PMOS diode, rhigh, NMOS sink) sets vtp and the PMOS cascode gate from vdda, so the tail and the input pair keep their VSD when the supply moves. The NMOS sink gate vbn comes from one sink finger fed by a full PMOS unit, so the sinks track the tail current.
+
+Start-up precharges a node in power-down (and couples it up through 37 fF on a supply ramp), kicks current from vbp into the NMOS side, and is cleared once the NMOS mirror conducts, so it draws nothing after start. bias_ok compares half a unit against a source-degenerated NMOS sink and trips near Iref = 45 nA.
+
+## 2. Operating point at typical
+
+The figures below were read from the operating point at tt, 1.2 V, 27 C with the core, the bias and 0.5 pF on each output (build/work/core/op_tt.sp).
+
+| Quantity                               | Value        |
+|----------------------------------------|--------------|
+| Iref (RB branch)                       | 100 nA       |
+| Bias unit current (ib_* outputs)       | 112 nA       |
+| Input device current                   | 669 nA       |
+| gm1                                    | 20.9 uS      |
+| n from gm1 (I / (gm UT))               | 1.24         |
+| Preamp DC gain                         | 41.1 dB      |
+| Differential pole                      | 18.8 kHz     |
+| Steered sink current                   | 111 nA       |
+| vtp, vbpc, vbnc, vbn                   | 0.760, 0.569, 0.496, 0.338 V |
+| vdda current, bias alone (no ib loads) | 0.42 uA      |
+| vdda current, preamp and CMFB          | 1.45 uA      |
+
+The drain-source margins against the model's saturation voltage are given in the next table, at typical and at ss, 1.08 V, 0 C.
+
+| Device          | VDS typ | VDSsat typ | VDS slow | VDSsat slow |
+|-----------------|---------|------------|----------|-------------|
+| Tail            | 0.190   | 0.103      | 0.145    | 0.093       |
+| Input pair      | 0.173   | 0.102      | 0.132    | 0.093       |
+| PMOS cascode    | 0.227   | 0.104      | 0.238    | 0.094       |
+| NMOS cascode    | 0.326   | 0.110      | 0.343    | 0.099       |
+| Fixed sink      | 0.284   | 0.179      | 0.221    | 0.152       |
+
+## 3. Bench results
+
+The benches were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` on the schematic netlists.
+
+| Figure              | typ_1p20V_27C | slow_1p08V_0C | slow_1p08V_70C | fast_1p32V_70C |
+|---------------------|---------------|---------------|----------------|----------------|
+| preamp_nv           | 57.1          | 64.0          | 66.8           | 52.7           |
+| preamp_pm_deg       | 78.8          | 79.5          | 79.5           | 78.0           |
+| preamp_cmfb_pm_deg  | 75.5          | 79.6          | 76.6           | 70.7           |
+| iref_na (1.08 V)    | 110.4         | 74.8          | 110.5          | 182.1          |
+| iref_na (1.32 V)    | 115.8         | 79.2          | 115.4          | 189.5          |
+| time_us (1.08 V)    | 0             | 108           | 0              | 0              |
+| time_us (1.32 V)    | 0             | 40            | 0              | 0              |
+
+The noise at 3.2 kHz is an estimate from .noise. At typical the input pair gives about 80% of the noise power, split between channel thermal noise, the model's correlated gate term (igig, about 0.65 of the channel term in amplitude) and flicker noise. The hand estimate for the pair, 2 x 2kTn/gm1 with n = 1.24, is 31 nV/rtHz, and the NMOS sinks add about 20 nV/rtHz. The load resistors give 0.29 uV/rtHz each at the output, which matches sqrt(4kT RL), so rhigh makes thermal noise in .noise.
+
+## 4. Design failures met
+
+The following failures were met while the first cut was sized, each with its cause and fix.
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| A single 60 um PMOS finger showed 0.2 V more VGS than three 20 um fingers at the same density | Width dependence of the model for very wide fingers | Every PMOS is built from 5 um fingers |
+| Output common mode 50 mV high | The NMOS side of the beta multiplier carries 12% less than the PMOS diode (different VDS on the NMOS mirror), so tail and sinks disagreed | Sink gate taken from a PMOS unit into one sink finger |
+| Output common mode 110 mV high at fast, 70 C | A narrow (0.5 um) or longer NMOS diode does not mirror into 1 um sink fingers across corners | Reference diode is one sink finger at the sink current |
+| Output common mode 10 to 25 mV high | Steering diode and steered sinks had different lengths, so their ratio was 1.7 instead of 2 | Steered sinks are two fingers of the diode's geometry |
+| Input noise 79 nV/rtHz | Flicker noise of a 120 um2 input pair | Input pair area raised to 480 um2, sinks lengthened to 40 um |
+| CM phase margin 42 degrees | Long steered sinks put a pole near 450 kHz on the CMFB diode, with the loop crossing near 600 kHz | Short steered sinks, and half of the pole capacitance moved to vss |
+| Input noise 68 to 70 nV/rtHz at the slow corners | At 1.08 V and 0 C the NMOS switch is nearly off and the 2 um PMOS switch gives about 18% of the noise power | Switch widths raised to 2 um NMOS and 6 um PMOS |
