@@ -1,0 +1,32 @@
+# Filter design notes
+
+## 1. Offset path
+
+Every OTA of the filter and post-amplifier has an offset capacitor in series with each input. In its offset-sampling phase the OTA runs at unity gain with the summing nodes on vocm, so the capacitors store the offset. In the other phase the summing nodes are true virtual grounds and the output carries no offset. The integrating capacitors are disconnected on both plates while their OTA samples its offset.
+
+The following table gives the phase of each OTA.
+
+| OTA | Works (output valid) | Samples its offset |
+|-----|----------------------|--------------------|
+| first integrator | phi2 | phi1 |
+| second integrator (biquad output) | phi1 | phi2 |
+| post-amplifier | phi2, held through the following non-overlap | phi1 |
+
+The biquad output is therefore valid in phi1, which is when the post-amplifier samples it. The post-amplifier output is valid at the end of phi2. The residual offset of the second integrator is removed by the loop through the first integrator, so only the first integrator and the post-amplifier count. A first estimate for a 3 mV OTA offset and 57 dB of OTA gain is 10 to 20 uV at the biquad input (finite gain and switch charge injection mismatch), or about 0.2 uV at the macro input. This has not been simulated with mismatch.
+
+## 2. Input zero at z = -1
+
+The input branch realizes (1 + z^-1)/2 with one unit capacitor sampled at the end of phi1 and transferred in phi2, plus a half-unit capacitor whose input plate is connected to the input during phi2 only and floats in phi1. The half unit delivers minus half the change of the input since the previous phi2, so the branch transfers half of each of the last two samples. It needs no divided clock and keeps sampling while rst holds the integrators.
+
+## 3. Design failures met
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| A switched-capacitor CMFB had no DC operating point in .op and .ac | Its control node is defined by capacitors alone | Continuous-time CMFB with two sense pairs (25 nA), so the OTA needs no phase pins |
+| Output common mode 0.2 V below vocm | CMFB diode and output sources of different lengths, so the mirror ratio was wrong | Every mirror off ib and off the CMFB diode uses L = 2 um |
+| Post-amplifier swing limited to about +0.19 V at 1.08 V | PMOS cascode bias diode too weak, output sources left 0.25 V | Cascode diode W/L = 0.5/10 gives 0.12 V across the output sources |
+| Operating point of the filter with clkgen fails, and a run started from zero stops at the clkgen node dlost near 3.1 ms | Not resolved | The filter bench drives its phases from PULSE sources for now |
+
+## 4. Open points
+
+The gain error at typical is 0.34 dB. An ideal model of the same z-domain network gives 0.35 dB at 125 Hz and 0.41 dB at 250 Hz against H(s), so the error is set by the network, not by the transistors. The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA inputs float on their offset capacitors, because the input pair then adds a second common-mode path.
