@@ -6,25 +6,25 @@
 
 .param tstep_in = 31m
 
-* supplies and references
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies ramp from zero, so the run starts from rest
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
 
 * thermopile with the wanted signal
 vemf emf_p 0 pwl(0 500u {tstep_in} 500u {tstep_in + 10u} 100u)
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk rises at k * 156.25 us, en at 10 us
+* clk rises at k * 156.25 us, en at 50 us
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
-ven en 0 pwl(0 0 10u 0 10.01u {vddd})
+ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 
 * device under test and its ADC load
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 
 .save v(outp) v(outn) v(ready)
-.tran 0.25u 56m 0 2u
+.tran 0.25u 56m 0 2u uic
 
 .control
 set num_threads=1

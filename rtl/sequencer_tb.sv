@@ -18,7 +18,12 @@ module sequencer_tb;
     int failures = 0;
     int unknowns = 0;
 
+    // The gate netlist carries the default counts and takes no parameters.
+`ifdef GATES
+    sequencer dut (
+`else
     sequencer #(.RELEASE_CYCLE(RELEASE_CYCLE), .READY_CYCLE(READY_CYCLE)) dut (
+`endif
         .clk(clk), .en(en), .bias_ok(bias_ok),
         .chop(chop), .run(run), .rst_int(rst_int), .ready(ready)
     );

@@ -1,0 +1,87 @@
+honpile clock generator and sequencer testbench
+* ------------------------------------------------------------------------------
+* clock.sp  --  clkgen and synthesised sequencer through wake-up
+* ------------------------------------------------------------------------------
+
+.include $ROOT/build/rtl/sequencer.spice
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* 6.4 kHz clock, enable and bias_ok from the bench
+Vclk clk 0 PULSE(0 {vddd} 20u 10n 10n 78.115u 156.25u)
+Ven  en 0 PWL(0 0 5u 0 5.01u {vddd})
+Vbok bias_ok 0 PWL(0 0 500u 0 500.01u {vdd})
+
+Xseq vddd 0 clk en bias_ok_d chop run rst_int ready sequencer
+Xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
++    ch ch_n chb chb_n phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
++    rst rst_n hold hold_n clkgen
+
+* switch gate loads
+Cph1   phi1    0 100f
+Cph1n  phi1_n  0 100f
+Cph2   phi2    0 100f
+Cph2n  phi2_n  0 100f
+Cph1e  phi1e   0 100f
+Cph1en phi1e_n 0 100f
+Cph2e  phi2e   0 100f
+Cph2en phi2e_n 0 100f
+Cch    ch      0 100f
+Cchn   ch_n    0 100f
+Cchb   chb     0 100f
+Cchbn  chb_n   0 100f
+Crst   rst     0 100f
+Crstn  rst_n   0 100f
+Chold  hold    0 100f
+Choldn hold_n  0 100f
+Cena   en_a    0 20f
+Cenan  en_a_n  0 20f
+Cready ready   0 10f
+
+.control
+set num_threads=1
+save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(rst) v(ready) i(vdda) i(vddd)
+tran 20n 28.5m 0 2u
+
+let amid = mean(v(vdda)) / 2
+let dmid = mean(v(vddd)) / 2
+
+* one phase cycle, late in the wake-up
+meas tran p2fall  when v(phi2)=$&amid  fall=1 from=5m > /dev/null
+meas tran p1rise  when v(phi1)=$&amid  rise=1 from=5m > /dev/null
+meas tran p1fall  when v(phi1)=$&amid  fall=1 from=5m > /dev/null
+meas tran p2rise  when v(phi2)=$&amid  rise=1 from=5m > /dev/null
+meas tran p1efall when v(phi1e)=$&amid fall=1 from=5m > /dev/null
+meas tran p2efall when v(phi2e)=$&amid fall=1 from=5m > /dev/null
+
+* wake-up
+meas tran trelease when v(rst)=$&amid fall=1 > /dev/null
+meas tran tready when v(ready)=$&dmid rise=1 > /dev/null
+
+* 16 chopper periods while running
+let itotal = -i(vdda) - i(vddd)
+meas tran iavg avg itotal from=10m to=15m > /dev/null
+
+* smallest of both orders
+let nonoverlap = 1e9 * (p1rise - p2fall)
+let gap = 1e9 * (p2rise - p1fall)
+if gap < nonoverlap
+  let nonoverlap = gap
+end
+let early = 1e9 * (p1fall - p1efall)
+let lead = 1e9 * (p2fall - p2efall)
+if lead < early
+  let early = lead
+end
+let release = 1e3 * (trelease - 5u)
+let readyt = 1e3 * (tready - 5u)
+let supply = 1e6 * iavg
+echo "nonoverlap_ns = $&nonoverlap"
+echo "early_ns = $&early"
+echo "release_ms = $&release"
+echo "ready_ms = $&readyt"
+echo "supply_ua = $&supply"
+.endc
+.end
