@@ -2,6 +2,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/honpile.spice
+.include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/thermopile.inc
 
 .param tstep_in = 31m
@@ -22,6 +23,9 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 * device under test and its ADC load
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
+
+* gear stops with 'timestep too small' where the integrators are released
+.options method=trap
 
 .save v(outp) v(outn) v(ready)
 .tran 0.25u 56m 0 2u uic
@@ -44,6 +48,12 @@ while k < count
   let readys[k] = v(ready)[index]
   let k = k + 1
 end
+* wrdata writes as many rows as the plot's scale, so the reads get a plot of
+* their own; tran2 is the linearized copy of the one transient run
+setplot new
+let reads = tran2.reads
+let diffs = tran2.diffs
+let readys = tran2.readys
 wrdata chain.dat reads diffs readys
 .endc
 

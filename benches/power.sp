@@ -2,20 +2,21 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/honpile.spice
+.include $ROOT/build/rtl/sequencer.spice
 .include $ROOT/benches/thermopile.inc
 
-* supplies and references
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies ramp from zero, so the run starts from rest
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
 
 * thermopile at 500 uV
 vemf emf_p 0 500u
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk rises at k * 156.25 us, en at 10 us
+* clk rises at k * 156.25 us, en at 50 us
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
-ven en 0 pwl(0 0 10u 0 10.01u {vddd})
+ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
@@ -24,7 +25,11 @@ xadc outp outn adc_load
 bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 
 .save v(power) v(xdut.rst)
-.tran 0.25u 6.25m 0 2u
+.tran 0.25u 6.25m 0 2u uic
+
+* the standard-cell flip-flops stop the run with 'timestep too small' at
+* higher integration orders
+.options maxord=1
 
 .control
 set num_threads=1

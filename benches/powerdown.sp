@@ -2,27 +2,32 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/honpile.spice
+.include $ROOT/build/rtl/sequencer.spice
 .include $ROOT/benches/thermopile.inc
 
-* supplies and references
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies ramp from zero, so the run starts from rest
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
 
 * thermopile at 500 uV
 vemf emf_p 0 500u
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk stops low at 7.45 ms; en high from 10 us to 3 ms
+* clk stops low at 7.45 ms; en high from 50 us to 3 ms
 vclkrun clkrun 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
 bclk clk 0 v = v(clkrun) * (time < 7.45e-3 ? 1 : 0)
-ven en 0 pwl(0 0 10u 0 10.01u {vddd} 3m {vddd} 3.00001m 0)
+ven en 0 pwl(0 0 50u 0 50.01u {vddd} 3m {vddd} 3.00001m 0)
 
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 
 .save i(vvdda) v(outp) v(outn) v(vocm)
-.tran 0.25u 10m 0 2u
+.tran 0.25u 10m 0 2u uic
+
+* the standard-cell flip-flops stop the run with 'timestep too small' at
+* higher integration orders
+.options maxord=1
 
 .control
 set num_threads=1

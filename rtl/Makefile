@@ -14,9 +14,9 @@ BUILD    := ../build/rtl
 # cells kept out of synthesis
 DONT_USE := sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
-.PHONY: all sim gates synth clean
+.PHONY: all sim gates synth cosim clean
 
-all: sim synth gates
+all: sim synth gates cosim
 
 # ------------------------------------------------------------------ simulation
 
@@ -67,6 +67,17 @@ $(BUILD)/sequencer_syn.v: sequencer.sv
 
 $(BUILD)/sequencer.spice: $(BUILD)/sequencer_syn.v netlist2spice.py
 	$(PYTHON) netlist2spice.py $< $(CELLS) sequencer $@
+
+# ------------------------------------------------------------------ ngspice d_cosim
+
+# The gate netlist with the kit's cell models, compiled for ngspice's d_cosim,
+# stands in for the standard cells' transistors in the long chain runs.
+cosim: $(BUILD)/sequencer_cosim.vvp
+
+$(BUILD)/sequencer_cosim.vvp: sequencer_cosim.sv $(BUILD)/sequencer_syn.v
+	@rm -f $@
+	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@ $^ $(MODELS) 2> $@.err; \
+	    status=$$?; grep -v 'sorry: ifnone' $@.err; rm -f $@.err; exit $$status
 
 clean:
 	rm -rf $(BUILD)

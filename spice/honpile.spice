@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------------------
 .include core.spice
 .include filter.spice
-.include $ROOT/build/rtl/sequencer.spice
 
 .subckt honpile vdda vddd vss inp inn vtp vocm clk en outp outn ready
 

@@ -1,0 +1,80 @@
+honpile residual input offset with the chopper running
+* ------------------------------------------------------------------------------
+* offset.sp  --  residual input offset of the chopped core
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/filter.spice
+.include $ROOT/benches/thermopile.inc
+
+.param period = 156.25u
+.param tstep_in = {12.5 * period + 5u}
+
+* supplies ramp from zero, since the operating point of the whole set fails
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vvddd vddd 0 pwl(0 0 20u {vddd})
+xvocm vocm vocm_source
+
+* thermopile at 0, then 200 uV
+vemf emf_p 0 pwl(0 0 {tstep_in} 0 {tstep_in + 10u} 200u)
+xtp inp inn vtp emf_p 0 thermopile
+
+* clk rises at 1 us + k * period, so phi1 ends near (k + 0.5) * period
+vclk clk 0 pulse(0 {vddd} 1u 10n 10n 78.115u {period})
+ven en 0 pwl(0 0 30u 0 30.01u {vddd})
+
+* sequencer outputs: chop toggles 20 ns after each rising clk edge
+vchop chop 0 pulse(0 {vddd} 1.02u 10n 10n {period - 10n} {2 * period})
+vrun run 0 pwl(0 0 {3 * period + 1.02u} 0 {3 * period + 1.03u} {vddd})
+vrsti rst_int 0 pwl(0 {vddd} 30u {vddd} {4 * period + 1.02u} {vddd} {4 * period + 1.03u} 0)
+
+* phases and bias
+xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
++ ch ch_n chb chb_n phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
++ rst rst_n hold hold_n clkgen
+xbias vdda 0 en_a en_a_n vtp bias_ok ib_ota1 ib_ota2 ib_post vbp vbpc vbnc vbn bias
+xload ib_post ib_post 0 0 sg13_lv_nmos w=1u l=1u
+
+* device under test, loaded by the biquad and the post-amplifier's input capacitors
+xcore vdda 0 inp inn dem_p dem_n vocm ch ch_n chb chb_n vbp vbpc vbnc vbn core
+xfilter vdda 0 dem_p dem_n flt_p flt_n vocm ib_ota1 ib_ota2
++ phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n rst rst_n filter
+cpl flt_p 0 2.5p
+cnl flt_n 0 2.5p
+
+.save v(dem_p) v(dem_n)
+* the default truncation tolerance stops some mismatch samples at a clk edge
+.options trtol=1
+.tran 0.3125u 3.21m 0 2u uic
+
+.control
+set num_threads=1
+run
+let reached = vecmax(time)
+set reached = $&reached
+linearize v(dem_p) v(dem_n)
+
+* reads 1 us before each falling clk edge (500 grid steps a period)
+let count = 21
+let reads = vector(count)
+let diffs = vector(count)
+let k = 0
+while k < count
+  let index = (2 * k + 1) * 250
+  let reads[k] = time[index]
+  let diffs[k] = v(dem_p)[index] - v(dem_n)[index]
+  let k = k + 1
+end
+
+* a plot of their own, or wrdata pads them to the length of time
+* an aborted run leaves zeros past its end, so it writes nothing
+if $reached > 3.2e-3
+  set dataplot = $curplot
+  setplot new
+  let reads = {$dataplot}.reads
+  let diffs = {$dataplot}.diffs
+  wrdata offset.dat reads diffs
+end
+.endc
+
+.end

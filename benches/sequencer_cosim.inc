@@ -1,0 +1,22 @@
+* ------------------------------------------------------------------------------
+* sequencer_cosim.inc  --  synthesised sequencer through ngspice d_cosim
+* ------------------------------------------------------------------------------
+* Stands in for the standard cells' transistors in the long runs, which would
+* otherwise spend most of their time in the flip-flops. Power and powerdown
+* keep the transistor netlist.
+
+.subckt sequencer vddd vss clk en bias_ok chop run rst_int ready
+
+* vddd-level inputs to logic; one threshold, because the bridge's unknown band
+* would clear the flip-flops to X while bias_ok ramps
+ain [clk en bias_ok] [dclk den dbias_ok] seq_in
+.model seq_in adc_bridge(in_low = {0.5 * vddd} in_high = {0.5 * vddd})
+
+* gate netlist in Icarus
+aseq [dclk den dbias_ok] [dchop drun drst_int dready] seq_gates
+.model seq_gates d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/sequencer_cosim.vvp"]
+
+* logic to vddd-level outputs, with standard-cell-like edges
+aout [dchop drun drst_int dready] [chop run rst_int ready] seq_out
+.model seq_out dac_bridge(out_low = 0 out_high = {vddd} t_rise = 1n t_fall = 1n)
+.ends
