@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/honpile.spice
-.include $ROOT/build/rtl/sequencer.spice
+.include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/thermopile.inc
 
 * supplies ramp from zero, so the run starts from rest
@@ -26,10 +26,6 @@ bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 
 .save v(power) v(xdut.rst)
 .tran 0.25u 6.25m 0 2u uic
-
-* the standard-cell flip-flops stop the run with 'timestep too small' at
-* higher integration orders
-.options maxord=1
 
 .control
 set num_threads=1

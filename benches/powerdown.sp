@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/honpile.spice
-.include $ROOT/build/rtl/sequencer.spice
+.include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/thermopile.inc
 
 * supplies ramp from zero, so the run starts from rest
@@ -24,10 +24,6 @@ xadc outp outn adc_load
 
 .save i(vvdda) v(outp) v(outn) v(vocm)
 .tran 0.25u 10m 0 2u uic
-
-* the standard-cell flip-flops stop the run with 'timestep too small' at
-* higher integration orders
-.options maxord=1
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ ain [clk en bias_ok] [dclk den dbias_ok] seq_in
 aseq [dclk den dbias_ok] [dchop drun drst_int dready] seq_gates
 .model seq_gates d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
-* logic to vddd-level outputs, with standard-cell-like edges
+* logic to vddd-level outputs; 1 ns edges stop the run at clk edges
 aout [dchop drun drst_int dready] [chop run rst_int ready] seq_out
-.model seq_out dac_bridge(out_low = 0 out_high = {vddd} t_rise = 1n t_fall = 1n)
+.model seq_out dac_bridge(out_low = 0 out_high = {vddd} t_rise = 10n t_fall = 10n)
 .ends

@@ -45,12 +45,6 @@ lc_ms c_mid3 c_msense 1g
 cc_ms c_mtest c_msense 1
 vc_mt c_mtest 0 dc 0 ac 1
 
-* operating-point hints for the two bias cells, so that the shared deck with
-* the filter loops converges; ngspice finds no operating point there without them
-.nodeset v(c_vbp1)={vdd-0.272} v(xc_bias1.nref)=0.284 v(xc_bias1.sr)={vdd-0.07} v(xc_bias1.srep)={vdd-0.19}
-.nodeset v(c_vbp2)={vdd-0.272} v(xc_bias2.nref)=0.284 v(xc_bias2.sr)={vdd-0.07} v(xc_bias2.srep)={vdd-0.19}
-.nodeset v(c_vtp1)={vdd-0.44} v(c_vtp2)={vdd-0.44} v(c_vbn1)=0.337 v(c_vbn2)=0.337
-
 .control
 ac dec 100 1 1g
 
