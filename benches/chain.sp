@@ -24,9 +24,6 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 
-* gear stops with 'timestep too small' where the integrators are released
-.options method=trap
-
 .save v(outp) v(outn) v(ready)
 .tran 0.25u 56m 0 2u uic
 

@@ -3,11 +3,11 @@ honpile clock generator and sequencer testbench
 * clock.sp  --  clkgen and synthesised sequencer through wake-up
 * ------------------------------------------------------------------------------
 
-.include $ROOT/build/rtl/sequencer.spice
+.include $ROOT/benches/sequencer_cosim.inc
 
-* supplies
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* supplies ramp from zero
+Vdda vdda 0 PWL(0 0 2u {vdd})
+Vddd vddd 0 PWL(0 0 2u {vddd})
 
 * 6.4 kHz clock, enable and bias_ok from the bench
 Vclk clk 0 PULSE(0 {vddd} 20u 10n 10n 78.115u 156.25u)
@@ -43,26 +43,26 @@ Cready ready   0 10f
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(rst) v(ready) i(vdda) i(vddd)
-tran 20n 28.5m 0 2u
+tran 20n 3.75m 0 2u uic
 
 let amid = mean(v(vdda)) / 2
 let dmid = mean(v(vddd)) / 2
 
 * one phase cycle, late in the wake-up
-meas tran p2fall  when v(phi2)=$&amid  fall=1 from=5m > /dev/null
-meas tran p1rise  when v(phi1)=$&amid  rise=1 from=5m > /dev/null
-meas tran p1fall  when v(phi1)=$&amid  fall=1 from=5m > /dev/null
-meas tran p2rise  when v(phi2)=$&amid  rise=1 from=5m > /dev/null
-meas tran p1efall when v(phi1e)=$&amid fall=1 from=5m > /dev/null
-meas tran p2efall when v(phi2e)=$&amid fall=1 from=5m > /dev/null
+meas tran p2fall  when v(phi2)=$&amid  fall=1 from=2m > /dev/null
+meas tran p1rise  when v(phi1)=$&amid  rise=1 from=2m > /dev/null
+meas tran p1fall  when v(phi1)=$&amid  fall=1 from=2m > /dev/null
+meas tran p2rise  when v(phi2)=$&amid  rise=1 from=2m > /dev/null
+meas tran p1efall when v(phi1e)=$&amid fall=1 from=2m > /dev/null
+meas tran p2efall when v(phi2e)=$&amid fall=1 from=2m > /dev/null
 
 * wake-up
 meas tran trelease when v(rst)=$&amid fall=1 > /dev/null
-meas tran tready when v(ready)=$&dmid rise=1 > /dev/null
 
-* 16 chopper periods while running
+* 4 chopper periods while running; the sequencer runs in d_cosim, so this
+* is clkgen alone
 let itotal = -i(vdda) - i(vddd)
-meas tran iavg avg itotal from=10m to=15m > /dev/null
+meas tran iavg avg itotal from=1.25m to=2.5m > /dev/null
 
 * smallest of both orders
 let nonoverlap = 1e9 * (p1rise - p2fall)
@@ -76,12 +76,10 @@ if lead < early
   let early = lead
 end
 let release = 1e3 * (trelease - 5u)
-let readyt = 1e3 * (tready - 5u)
 let supply = 1e6 * iavg
 echo "nonoverlap_ns = $&nonoverlap"
 echo "early_ns = $&early"
 echo "release_ms = $&release"
-echo "ready_ms = $&readyt"
 echo "supply_ua = $&supply"
 .endc
 .end

@@ -357,6 +357,7 @@ C {lab_pin.sym} 1900 1010 0 1 {name=l_MQ5_D sig_type=std_logic lab=okb}
 C {lab_pin.sym} 1860 1040 0 0 {name=l_MQ5_G sig_type=std_logic lab=okx}
 C {lab_pin.sym} 1900 1070 0 1 {name=l_MQ5_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 1040 0 1 {name=l_MQ5_B sig_type=std_logic lab=vss}
+T {same length as MQ4} 1820 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1040 0 0 {name=MQ6
 l=0.13u
 w=0.6u
@@ -368,6 +369,7 @@ C {lab_pin.sym} 2320 1070 0 1 {name=l_MQ6_D sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 2280 1040 0 0 {name=l_MQ6_G sig_type=std_logic lab=okb}
 C {lab_pin.sym} 2320 1010 0 1 {name=l_MQ6_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2320 1040 0 1 {name=l_MQ6_B sig_type=std_logic lab=vdda}
+T {output buffer, drives one shifter gate} 2240 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MQ7
 l=0.13u
 w=0.3u
@@ -379,3 +381,4 @@ C {lab_pin.sym} 220 1270 0 1 {name=l_MQ7_D sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 180 1300 0 0 {name=l_MQ7_G sig_type=std_logic lab=okb}
 C {lab_pin.sym} 220 1330 0 1 {name=l_MQ7_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1300 0 1 {name=l_MQ7_B sig_type=std_logic lab=vss}
+T {half of MQ6 for a balanced inverter} 140 1345 0 0 0.2 0.2 {}

@@ -46,7 +46,7 @@ MQ2  okx   nref  sq    vss   sg13_lv_nmos w=4u   l=20u  ng=4  $ degenerated sink
 RQ1  sq    vss   rhigh w=0.5u l=216u b=3 body=vss $ 4 segments, trips near Iref = 45 nA
 MQ3  okx   en_a_n vss  vss   sg13_lv_nmos w=0.3u l=0.5u ng=1  $ low in power-down
 MQ4  okb   okx   vdda  vdda  sg13_lv_pmos w=0.3u l=1u   ng=1  $ slow input, small shoot-through
-MQ5  okb   okx   vss   vss   sg13_lv_nmos w=0.3u l=1u   ng=1
-MQ6  bias_ok okb vdda  vdda  sg13_lv_pmos w=0.6u l=0.13u ng=1
-MQ7  bias_ok okb vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+MQ5  okb   okx   vss   vss   sg13_lv_nmos w=0.3u l=1u   ng=1  $ same length as MQ4
+MQ6  bias_ok okb vdda  vdda  sg13_lv_pmos w=0.6u l=0.13u ng=1 $ output buffer, drives one shifter gate
+MQ7  bias_ok okb vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half of MQ6 for a balanced inverter
 .ends

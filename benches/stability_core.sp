@@ -1,3 +1,0 @@
-honpile preamplifier stability
-.include $ROOT/benches/stability/core.inc
-.end

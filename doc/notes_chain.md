@@ -1,0 +1,18 @@
+# Chain integration notes
+
+## 1. Design
+
+The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown, offset and clock benches take the synthesised gate netlist through ngspice's d_cosim (benches/sequencer_cosim.inc, built by `make -C rtl cosim`), and the transistor netlist of the standard cells (build/rtl/sequencer.spice) is kept for shorter runs. The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
+
+## 2. Design failures met
+
+The following failures were met while the chain was brought up at typical, each with its cause and fix.
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| The whole-macro operating point fails, and the transient fallback stops at 86 us | Floating switch and capacitor nodes, and latches with no defined state at 1.2 V | Supplies ramp from zero and the run starts from rest (`uic`), as the macro does on the chip |
+| The transistor-level standard cells stop the run with 'timestep too small' at the first clk edges | The kit's flip-flops in ngspice converge only with `maxord=1`, at about 7 minutes of CPU per millisecond of the chain | The long runs take the gate netlist through d_cosim; the standard cells on transistors stay out of them (listed in signoff/pending) |
+| Every sequencer output read as unknown (vddd/2) after enable | adc_bridge gives an unknown level between its two thresholds, and bias_ok ramps through that band, so the asynchronous clear left the flip-flops at X | One threshold at vddd/2 for the bridge |
+| 'timestep too small' at the seventh clk edge | The dac_bridge drove clkgen's level shifters with 1 ns edges | 10 ns edges, near a small standard cell driving the shifters' gates |
+| 'timestep too small' at the same edge with `reltol=1e-3`, and with the trapezoidal method | Loose tolerances at the chopper edges | The chain keeps gear and `reltol=1e-4` |
+| The chain's read file held thousands of rows of zeros after the reads | wrdata writes as many rows as the plot's scale has points | The reads are copied into a plot of their own before wrdata |
