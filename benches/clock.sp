@@ -40,6 +40,11 @@ Cena   en_a    0 20f
 Cenan  en_a_n  0 20f
 Cready ready   0 10f
 
+* XSPICE cuts the truncation tolerance to 1, which triples the steps at every
+* clk edge; 7 is ngspice's own default. The 1 TOhm shunts give the floating
+* plates of the switched capacitors a defined DC path.
+.options xtrtol=7 rshunt=1e12
+
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(rst) v(ready) i(vdda) i(vddd)

@@ -43,8 +43,9 @@ cpl flt_p 0 2.5p
 cnl flt_n 0 2.5p
 
 .save v(dem_p) v(dem_n)
-* the default truncation tolerance stops some mismatch samples at a clk edge
-.options trtol=1
+* the default truncation tolerance stops some mismatch samples at a clk edge,
+* and the floating plates of the switched capacitors need a defined DC path
+.options trtol=1 rshunt=1e12
 .tran 0.3125u 3.21m 0 2u uic
 
 .control

@@ -25,6 +25,11 @@ xadc outp outn adc_load
 .save i(vvdda) v(outp) v(outn) v(vocm)
 .tran 0.25u 10m 0 2u uic
 
+* XSPICE cuts the truncation tolerance to 1, which triples the steps at every
+* clk edge; 7 is ngspice's own default. The 1 TOhm shunts give the floating
+* plates of the switched capacitors a defined DC path.
+.options xtrtol=7 rshunt=1e12
+
 .control
 set num_threads=1
 run
@@ -35,8 +40,8 @@ meas tran stopped avg i(vvdda) from=8.5m to=10m
 let worse = max(abs(running), abs(stopped)) * 1e9
 echo "iq_na = $&worse"
 
-meas tran outd find v(outp,outn) at=10m
-meas tran outcm find par('(v(outp)+v(outn))/2-v(vocm)') at=10m
+meas tran outd find v(outp,outn) at=9.9m
+meas tran outcm find par('(v(outp)+v(outn))/2-v(vocm)') at=9.9m
 let diff_mv = abs(outd) * 1e3
 let cm_mv = abs(outcm) * 1e3
 echo "out_diff_mv = $&diff_mv"
