@@ -27,10 +27,10 @@ bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 .save v(power) v(xdut.rst)
 .tran 0.25u 6.25m 0 2u uic
 
-* XSPICE cuts the truncation tolerance to 1, which triples the steps at every
-* clk edge; 7 is ngspice's own default. The 1 TOhm shunts give the floating
-* plates of the switched capacitors a defined DC path.
-.options xtrtol=7 rshunt=1e12
+* the 1 TOhm shunts give the floating plates of the switched capacitors a
+* defined DC path; XSPICE keeps the truncation tolerance at 1, which the phase
+* edges need
+.options rshunt=1e12
 
 .control
 set num_threads=1

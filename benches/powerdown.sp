@@ -25,10 +25,10 @@ xadc outp outn adc_load
 .save i(vvdda) v(outp) v(outn) v(vocm)
 .tran 0.25u 10m 0 2u uic
 
-* XSPICE cuts the truncation tolerance to 1, which triples the steps at every
-* clk edge; 7 is ngspice's own default. The 1 TOhm shunts give the floating
-* plates of the switched capacitors a defined DC path.
-.options xtrtol=7 rshunt=1e12
+* the 1 TOhm shunts give the floating plates of the switched capacitors a
+* defined DC path; XSPICE keeps the truncation tolerance at 1, which the phase
+* edges need
+.options rshunt=1e12
 
 .control
 set num_threads=1
