@@ -16,15 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.wrdata import DataError, read_vectors  # noqa: E402
-
-
-def whole_period_mean(values, count):
-    if count % 2 or count <= 0:
-        raise DataError(f"a mean over {count} clk periods is not over whole chopper periods")
-    if len(values) < count:
-        raise DataError(f"{len(values)} samples, {count} needed for the mean")
-    return sum(values[-count:]) / count
+from measure.wrdata import DataError, read_vectors, whole_period_mean  # noqa: E402
 
 
 def measure(instants, outputs, ready, step_s, en_s, high_uv, low_uv, period_s,

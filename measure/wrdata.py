@@ -36,19 +36,10 @@ def read_vectors(path, count):
     return scale, columns
 
 
-def read_scalar(path, name):
-    """Return the number printed as 'name = number' in a log or text file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    found = None
-    for line in path.read_text().splitlines():
-        key, equal, value = line.partition("=")
-        if equal and key.strip() == name:
-            try:
-                found = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise DataError(f"{path}: '{name}' is not a number: '{line.strip()}'") from None
-    if found is None or not math.isfinite(found):
-        raise DataError(f"{path}: no value for '{name}'")
-    return found
+def whole_period_mean(values, count):
+    """Mean of the last `count` reads, which must span whole chopper periods."""
+    if count % 2 or count <= 0:
+        raise DataError(f"a mean over {count} clk periods is not over whole chopper periods")
+    if len(values) < count:
+        raise DataError(f"{len(values)} samples, {count} needed for the mean")
+    return sum(values[-count:]) / count

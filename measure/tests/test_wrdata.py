@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from measure.wrdata import DataError, read_scalar, read_vectors
+from measure.wrdata import DataError, read_vectors, whole_period_mean
 
 
 def test_pairs_read(tmp_path):
@@ -41,9 +41,9 @@ def test_empty_file_fails(tmp_path):
         read_vectors(path, 1)
 
 
-def test_scalar_takes_last_value(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("x = 1\nready_s = 2.5e-3 at= 1\nready_s = 3e-3\n")
-    assert read_scalar(path, "ready_s") == 3e-3
+def test_mean_over_whole_chopper_periods():
+    assert whole_period_mean([9.0, 1.0, 2.0, 3.0, 4.0], 4) == 2.5
     with pytest.raises(DataError):
-        read_scalar(path, "other")
+        whole_period_mean([1.0, 2.0, 3.0], 3)
+    with pytest.raises(DataError):
+        whole_period_mean([1.0, 2.0], 4)
