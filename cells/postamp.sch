@@ -177,10 +177,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 1 {name=l_MF3PN_D sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 600 520 0 0 {name=l_MF3PN_G sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 600 520 0 0 {name=l_MF3PN_G sig_type=std_logic lab=phi1_n}
 C {lab_pin.sym} 640 550 0 1 {name=l_MF3PN_S sig_type=std_logic lab=y3p}
 C {lab_pin.sym} 640 520 0 1 {name=l_MF3PN_B sig_type=std_logic lab=vss}
-T {feedback in phi2 only, breaks before the clear} 560 565 0 0 0.2 0.2 {}
+T {closed except in phi1, holds the output} 560 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MF3PP
 l=0.13u
 w=1u
@@ -189,7 +189,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1060 550 0 1 {name=l_MF3PP_D sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 1020 520 0 0 {name=l_MF3PP_G sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 1020 520 0 0 {name=l_MF3PP_G sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 1060 490 0 1 {name=l_MF3PP_S sig_type=std_logic lab=y3p}
 C {lab_pin.sym} 1060 520 0 1 {name=l_MF3PP_B sig_type=std_logic lab=vdda}
 T {PMOS half, twice as wide} 980 565 0 0 0.2 0.2 {}
@@ -372,10 +372,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 1 {name=l_MF3NN_D sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 180 1300 0 0 {name=l_MF3NN_G sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 180 1300 0 0 {name=l_MF3NN_G sig_type=std_logic lab=phi1_n}
 C {lab_pin.sym} 220 1330 0 1 {name=l_MF3NN_S sig_type=std_logic lab=y3n}
 C {lab_pin.sym} 220 1300 0 1 {name=l_MF3NN_B sig_type=std_logic lab=vss}
-T {feedback in phi2 only, breaks before the clear} 140 1345 0 0 0.2 0.2 {}
+T {closed except in phi1, holds the output} 140 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1300 0 0 {name=MF3NP
 l=0.13u
 w=1u
@@ -384,7 +384,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 640 1330 0 1 {name=l_MF3NP_D sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 600 1300 0 0 {name=l_MF3NP_G sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 600 1300 0 0 {name=l_MF3NP_G sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 640 1270 0 1 {name=l_MF3NP_S sig_type=std_logic lab=y3n}
 C {lab_pin.sym} 640 1300 0 1 {name=l_MF3NP_B sig_type=std_logic lab=vdda}
 T {PMOS half, twice as wide} 560 1345 0 0 0.2 0.2 {}

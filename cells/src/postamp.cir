@@ -19,8 +19,8 @@ MJ3PN c1p phi2 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ transfer
 MJ3PP c1p phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MC3PN c2p phi1 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback cleared
 MC3PP c2p phi1_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
-MF3PN c2p phi2 y3p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback in phi2 only, breaks before the clear
-MF3PP c2p phi2_n y3p vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
+MF3PN c2p phi1_n y3p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closed except in phi1, holds the output
+MF3PP c2p phi1 y3p vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MH3PN y3p hold vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output to vocm
 MH3PP y3p hold_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 * gain stage, side n
@@ -37,8 +37,8 @@ MJ3NN c1n phi2 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ transfer
 MJ3NP c1n phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MC3NN c2n phi1 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback cleared
 MC3NP c2n phi1_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
-MF3NN c2n phi2 y3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback in phi2 only, breaks before the clear
-MF3NP c2n phi2_n y3n vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
+MF3NN c2n phi1_n y3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closed except in phi1, holds the output
+MF3NP c2n phi1 y3n vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MH3NN y3n hold vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output to vocm
 MH3NP y3n hold_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 .ends

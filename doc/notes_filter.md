@@ -10,7 +10,7 @@ The following table gives the phase of each OTA.
 |-----|----------------------|--------------------|
 | first integrator | phi2 | phi1 |
 | second integrator (biquad output) | phi1 | phi2 |
-| post-amplifier | phi2; the output drifts only by the OTA's slew for the following non-overlap, because its feedback switch opens with phi2 | phi1 |
+| post-amplifier | phi2, held through the following non-overlap | phi1 |
 
 The biquad output is therefore valid in phi1, which is when the post-amplifier samples it. The post-amplifier output is valid at the end of phi2. The residual offset of the second integrator is removed by the loop through the first integrator, so only the first integrator and the post-amplifier count. A first estimate for a 3 mV OTA offset and 57 dB of OTA gain is 10 to 20 uV at the biquad input (finite gain and switch charge injection mismatch), or about 0.2 uV at the macro input. This has not been simulated with mismatch.
 
