@@ -35,6 +35,8 @@ xadc outp outn adc_load
 .control
 set num_threads=1
 run
+let reached = vecmax(time)
+set reached = $&reached
 linearize v(outp) v(outn) v(ready)
 
 * reads 1 us before each rising clk edge (625 grid steps a period)
@@ -51,12 +53,15 @@ while k < count
   let k = k + 1
 end
 * wrdata writes as many rows as the plot's scale, so the reads get a plot of
-* their own; tran2 is the linearized copy of the one transient run
-setplot new
-let reads = tran2.reads
-let diffs = tran2.diffs
-let readys = tran2.readys
-wrdata chain.dat reads diffs readys
+* their own; an aborted run leaves zeros past its end, so it writes nothing
+if $reached > 55.9e-3
+  set dataplot = $curplot
+  setplot new
+  let reads = {$dataplot}.reads
+  let diffs = {$dataplot}.diffs
+  let readys = {$dataplot}.readys
+  wrdata chain.dat reads diffs readys
+end
 .endc
 
 .end

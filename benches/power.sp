@@ -35,11 +35,18 @@ bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 .control
 set num_threads=1
 run
+let reached = vecmax(time)
+set reached = $&reached
 
 * whole chopper periods after the integrators are released
 meas tran release_s when v(xdut.rst)=0.5 fall=1
 let from = 1.25m * ceil((release_s + 0.1m) / 1.25m)
-meas tran active_uw avg v(power) from=$&from to=6.25m
+meas tran power_avg avg v(power) from=$&from to=6.25m
+
+* an aborted run keeps stale measures, so it prints no figure
+if $reached > 6.24e-3
+  echo "active_uw = $&power_avg"
+end
 .endc
 
 .end

@@ -33,19 +33,26 @@ xadc outp outn adc_load
 .control
 set num_threads=1
 run
+let reached = vecmax(time)
+set reached = $&reached
 
 * quiescent current with clk running, then with clk stopped
 meas tran running avg i(vvdda) from=5.5m to=7.4m
 meas tran stopped avg i(vvdda) from=8.5m to=10m
-let worse = max(abs(running), abs(stopped)) * 1e9
-echo "iq_na = $&worse"
+let out_diff = v(outp) - v(outn)
+let out_cm_err = (v(outp) + v(outn)) / 2 - v(vocm)
+meas tran outd find out_diff at=9.9m
+meas tran outcm find out_cm_err at=9.9m
 
-meas tran outd find v(outp,outn) at=9.9m
-meas tran outcm find par('(v(outp)+v(outn))/2-v(vocm)') at=9.9m
-let diff_mv = abs(outd) * 1e3
-let cm_mv = abs(outcm) * 1e3
-echo "out_diff_mv = $&diff_mv"
-echo "out_cm_err_mv = $&cm_mv"
+* an aborted run keeps stale measures, so it prints no figure
+if $reached > 9.99e-3
+  let worse = max(abs(running), abs(stopped)) * 1e9
+  let diff_mv = abs(outd) * 1e3
+  let cm_mv = abs(outcm) * 1e3
+  echo "iq_na = $&worse"
+  echo "out_diff_mv = $&diff_mv"
+  echo "out_cm_err_mv = $&cm_mv"
+end
 .endc
 
 .end
