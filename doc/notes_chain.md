@@ -17,3 +17,5 @@ The following failures were met while the chain was brought up at typical, each 
 | 'timestep too small' at the same edge with `reltol=1e-3`, with the trapezoidal method, and with `xtrtol=7` (XSPICE's truncation tolerance back at ngspice's default) | Steps too long where the phase edges inside clkgen follow the clk edge by 0.1 to 0.4 us | The long runs keep gear, `reltol=1e-4` and XSPICE's truncation tolerance of 1, and add `rshunt=1e12` for the floating plates |
 | 'timestep too small' at a phase edge, with 'trouble with node vocm' or 'cause unrecorded', at 1 to 13 ms depending on corner and solver settings | Each solver setting tried (reltol 5e-5, trap, maxord=1, vntol and abstol raised, minbreak, slower bridge edges, shunts, and a 1 kOhm vocm source for diagnosis) moves the stop to another edge or corner | Open. The post-amplifier's feedback switches change with phi1 and its complement, with no break against the switches that clear the feedback capacitor to vocm, so the OTA output meets vocm for a moment at every phi1 edge. Moving them to phi2 let the fast corner run past its stop at 1.09 ms, but typical then stopped at its seventh clk edge, so that change was taken back. The vocm node, which every switched capacitor kicks through the 10 kOhm of the bench, is the other suspect |
 | The chain's read file held thousands of rows of zeros after the reads | wrdata writes as many rows as the plot's scale has points | The reads are copied into a plot of their own before wrdata |
+| The powerdown bench printed no output figures | Its measures read the outputs at 10 ms, the last instant of the run, where ngspice's find fails | The outputs are read at 9.9 ms, from vectors made with let |
+| A run that stopped early still printed figures from stale measures | A failed measure keeps its old value | The whole-macro decks print and write nothing unless the run reached its end |
