@@ -31,7 +31,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Band-limiting capacitors from each output to the RL midpoint; the CMFB steers only a share of the load current.
      - stability.preamp_cmfb_pm_deg with the kit's rhigh model
-     - closed: stability.preamp_cmfb_pm_deg 75.5 deg at typical with the kit's rhigh (stability bench); no chain waveform of the CM at a chopper edge was inspected
+     - closed: stability.preamp_cmfb_pm_deg 70.7 to 79.6 deg over the four corners with the kit's rhigh (CI run of 2026-12-23); no chain waveform of the CM at a chopper edge has been inspected, since the chain run stops early
    * - R2
      - The demodulated preamplifier offset alternates at fs/2; the biquad passes enough of it to keep a 10 uV output out of the 1% band, and means over odd sample counts show false offset.
      - serious
@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: CPU time measured and written in the README; CI misses the 30-minute aim
+     - open: CPU time of each bench and of .ci/run measured and written in the README; the chain's full length has not run yet
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor
@@ -73,7 +73,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Integrators of 29 units, 1/1/2/2-unit branches.
      - filter.err_db
-     - closed at typical: filter.err_db 0.34 dB with the 29-unit integrators (an ideal model of the same network gives 0.35 dB at 125 Hz, so the 0.11 dB of the plan does not hold for this network)
+     - closed: filter.err_db 0.34 to 0.40 dB over the four corners (CI run of 2026-12-23); an ideal model of the same network gives 0.35 dB at 125 Hz, so the 0.11 dB of the plan does not hold for this network
    * - R9
      - A vocm divider on vdda draws tens of microamperes from the measured supply.
      - minor
@@ -85,13 +85,13 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - PMOS beta multiplier with wells on their sources and a PMOS input pair with its well on the common source.
      - chain.gain_db; n from the typical operating point in doc/notes_core.md
-     - closed at typical: PMOS pair and multiplier with wells on their sources, n = 1.24 from the operating point; chain.gain_db at the other corners is pending
+     - open: PMOS pair and multiplier with wells on their sources, n = 1.24 from the typical operating point; chain.gain_db is not measured yet, because the chain run stops early
    * - R11
      - The output was read at the rising clk edge, where chop toggles and phi2 ends.
      - minor
      - Output read 1 us before the rising clk edge and held for one non-overlap after it.
      - chain bench read instants
-     - closed: the chain reads 1 us before each rising clk edge (benches/chain.sp, measure/chain.py)
+     - open: the chain reads 1 us before each rising clk edge (benches/chain.sp, measure/chain.py), but the chain run stops before any read is used
    * - R12
      - The kT/C budget counted only the input capacitor.
      - minor
@@ -103,7 +103,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Each OTA compensated for both phases; the figure is the worse of the two.
      - stability.filter_pm_deg, stability.postamp_pm_deg and their CMFB figures
-     - closed at typical: stability.filter_pm_deg 89.2, postamp_pm_deg 89.6 and their CMFB figures 79.6 and 87.5 deg, worst over both phases
+     - closed: stability.filter_pm_deg 84.7 to 89.4, postamp_pm_deg 89.5 to 89.8, and their CMFB figures 78.2 to 90.1 and 87.5 to 89.8 deg, worst over both phases, over the four corners (CI run of 2026-12-23)
 
 3. Cases of the second review
 =============================
