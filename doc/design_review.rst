@@ -31,7 +31,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Band-limiting capacitors from each output to the RL midpoint; the CMFB steers only a share of the load current.
      - stability.preamp_cmfb_pm_deg with the kit's rhigh model
-     - closed: stability.preamp_cmfb_pm_deg 70.7 to 79.6 deg over the four corners with the kit's rhigh (CI run of 2026-12-23); no chain waveform of the CM at a chopper edge has been inspected, since the chain run stops early
+     - closed: stability.preamp_cmfb_pm_deg 70.7 to 79.6 deg over the four corners with the kit's rhigh (CI run of 2026-12-24, 00:02 UTC); no chain waveform of the CM at a chopper edge has been inspected, since the chain run stops early
    * - R2
      - The demodulated preamplifier offset alternates at fs/2; the biquad passes enough of it to keep a 10 uV output out of the 1% band, and means over odd sample counts show false offset.
      - serious
@@ -73,7 +73,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Integrators of 29 units, 1/1/2/2-unit branches.
      - filter.err_db
-     - closed: filter.err_db 0.34 to 0.40 dB over the four corners (CI run of 2026-12-23); an ideal model of the same network gives 0.35 dB at 125 Hz, so the 0.11 dB of the plan does not hold for this network
+     - closed: filter.err_db 0.34 to 0.40 dB over the four corners (CI run of 2026-12-24, 00:02 UTC); an ideal model of the same network gives 0.35 dB at 125 Hz, so the 0.11 dB of the plan does not hold for this network
    * - R9
      - A vocm divider on vdda draws tens of microamperes from the measured supply.
      - minor
@@ -103,7 +103,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Each OTA compensated for both phases; the figure is the worse of the two.
      - stability.filter_pm_deg, stability.postamp_pm_deg and their CMFB figures
-     - closed: stability.filter_pm_deg 84.7 to 89.4, postamp_pm_deg 89.5 to 89.8, and their CMFB figures 78.2 to 90.1 and 87.5 to 89.8 deg, worst over both phases, over the four corners (CI run of 2026-12-23)
+     - closed: stability.filter_pm_deg 84.7 to 89.4, postamp_pm_deg 89.5 to 89.8, and their CMFB figures 78.2 to 90.1 and 87.5 to 89.8 deg, worst over both phases, over the four corners (CI run of 2026-12-24, 00:02 UTC)
 
 3. Cases of the second review
 =============================

@@ -31,7 +31,7 @@ The figures of the benches at the four corners (typ_1p20V_27C, slow_1p08V_0C, sl
 | logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
 | flow_setup, flow_hold, flow_violations | flow.* | 0 ns, 0 ns, 0 | not built | flow |
 
-The clock bench, which has no row and which `signoff run` therefore skips, gave a phase non-overlap of 186 to 404 ns, early phases 63 to 136 ns ahead, and a clkgen supply current of 22 to 100 nA with the phases running, in `signoff sim signoff/honpile.toml clock` on 2026-12-23, before the shunt option was added to its deck.
+The clock bench, which has no row and which `signoff run` therefore skips, gave a phase non-overlap of 186 to 404 ns, early phases 63 to 136 ns ahead, and a clkgen supply current of 22 to 100 nA with the phases running, in `signoff sim signoff/honpile.toml clock` on 2026-12-24 at the four corners.
 
 Rows not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
 
