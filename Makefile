@@ -14,7 +14,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/src/*.cir)))
 SCHEMS   := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics rtl chain check test signoff clean
+.PHONY: all netlists schematics rtl chain check test clean
 
 all: netlists rtl chain
 

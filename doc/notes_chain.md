@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown and clock benches take the synthesised gate netlist through ngspice's d_cosim (benches/sequencer_cosim.inc, built by `make -C rtl cosim`), and the transistor netlist of the standard cells (build/rtl/sequencer.spice) is kept for shorter runs. The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
+The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown and clock benches take the synthesised gate netlist through ngspice's d_cosim (benches/sequencer_cosim.inc, built by `make -C rtl cosim`), and the transistor netlist of the standard cells (build/rtl/sequencer.spice) is built, but no bench uses it yet. The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
 
 ## 2. Design failures met
 
