@@ -83,113 +83,129 @@ MO7 bok_xp bok_xn vddd vddd sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
 MO8 bias_ok_d bok_xn vddd vddd sg13_lv_pmos w=0.3u l=0.2u $ logic size
 MO9 bias_ok_d bok_xn vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 
-* phi1 request, gated by the delayed phi2
-MA1 p1c_n clk_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MA2 p1c_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MA3 p1c_n d2n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MA4 p1c_n clk_a p1s1 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MA5 p1s1 run_a p1s2 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MA6 p1s2 d2n vss vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MA7 p1c p1c_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ drives the early RC and the phi1e driver
-MA8 p1c p1c_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the early RC and the phi1e driver
+* phi1 request, held off until phi2 has been low for the interlock delay
+MA1 g1_n clk_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MA2 g1_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MA3 g1_n ok1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MA4 g1_n clk_a g1s1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MA5 g1s1 run_a g1s2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MA6 g1s2 ok1 vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MA7 g1 g1_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MA8 g1 g1_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
 
-* phi1 fall delay
-RA1 p1c e1c rhigh w=0.5u l=50u b=3 body=vss $ 0.6 MOhm, early fall about 95 ns with CA1
-CA1 e1c vss cap_cmim w=10u l=10u $ 150 fF
-MA9 e1n e1c vdda vdda sg13_lv_pmos w=0.3u l=1u $ long, limits crowbar current on the slow edge
-MA10 e1n e1c vss vss sg13_lv_nmos w=0.15u l=1u $ long, limits crowbar current on the slow edge
-MA11 phi1_l p1c_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MA12 phi1_l e1n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MA13 phi1_l p1c_n p1s3 vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
-MA14 p1s3 e1n vss vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
+* phi1 inner delay
+MA9 t1a g1 vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
+MA10 t1a g1 vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
+MA11 t1 t1a vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
+MA12 t1 t1a vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
 
-* phi1 drivers
-MA15 phi1_n phi1_l vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MA16 phi1_n phi1_l vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MA17 phi1 phi1_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MA18 phi1 phi1_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MA19 phi1e_n p1c vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MA20 phi1e_n p1c vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MA21 phi1e phi1e_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MA22 phi1e phi1e_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
+* phi1, rises with g1 and falls with t1
+MA13 o1s g1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
+MA14 o1_n t1 o1s vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
+MA15 o1_n g1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MA16 o1_n t1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MA17 phi1 o1_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MA18 phi1 o1_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
+MA19 phi1_n phi1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MA20 phi1_n phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
-* phi1 non-overlap delay
-RA2 phi1_l c1 rhigh w=0.5u l=50u b=3 body=vss $ 0.6 MOhm, non-overlap about 290 ns with CA2, 186 ns at the fast corner
-CA2 c1 vss cap_cmim w=18u l=18u $ 490 fF
-MA23 d1n c1 vdda vdda sg13_lv_pmos w=0.3u l=1u $ long, limits crowbar current on the slow edge
-MA24 d1n c1 vss vss sg13_lv_nmos w=0.15u l=1u $ long, limits crowbar current on the slow edge
+* phi1e, rises with t1 and falls with g1
+MA21 e1_n g1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MA22 e1_n t1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MA23 e1_n g1 e1s vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
+MA24 e1s t1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
+MA25 phi1e e1_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MA26 phi1e e1_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
+MA27 phi1e_n phi1e vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MA28 phi1e_n phi1e vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
-* phi2 request, gated by the delayed phi1
-MB10 p2c_n clk_an vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MB11 p2c_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MB12 p2c_n d1n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MB13 p2c_n clk_an p2s1 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MB14 p2s1 run_a p2s2 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MB15 p2s2 d1n vss vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MB16 p2c p2c_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ drives the early RC and the phi2e driver
-MB17 p2c p2c_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the early RC and the phi2e driver
+* interlock delay after phi1
+MA29 k1a phi1_n vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MA30 k1a phi1_n vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MA31 k1b k1a vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MA32 k1b k1a vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MA33 k1c k1b vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MA34 k1c k1b vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MA35 ok2 k1c vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MA36 ok2 k1c vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
 
-* phi2 fall delay
-RB1 p2c e2c rhigh w=0.5u l=50u b=3 body=vss $ 0.6 MOhm, early fall about 95 ns with CB1
-CB1 e2c vss cap_cmim w=10u l=10u $ 150 fF
-MB18 e2n e2c vdda vdda sg13_lv_pmos w=0.3u l=1u $ long, limits crowbar current on the slow edge
-MB19 e2n e2c vss vss sg13_lv_nmos w=0.15u l=1u $ long, limits crowbar current on the slow edge
-MB20 phi2_l p2c_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MB21 phi2_l e2n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MB22 phi2_l p2c_n p2s3 vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
-MB23 p2s3 e2n vss vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
+* phi2 request, held off until phi1 has been low for the interlock delay
+MB1 g2_n clk_an vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MB2 g2_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MB3 g2_n ok2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MB4 g2_n clk_an g2s1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MB5 g2s1 run_a g2s2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MB6 g2s2 ok2 vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MB7 g2 g2_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MB8 g2 g2_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
 
-* phi2 drivers
-MB24 phi2_n phi2_l vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MB25 phi2_n phi2_l vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MB26 phi2 phi2_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MB27 phi2 phi2_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MB28 phi2e_n p2c vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MB29 phi2e_n p2c vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MB30 phi2e phi2e_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MB31 phi2e phi2e_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
+* phi2 inner delay
+MB9 t2a g2 vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
+MB10 t2a g2 vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
+MB11 t2 t2a vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
+MB12 t2 t2a vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
 
-* phi2 non-overlap delay
-RB2 phi2_l c2 rhigh w=0.5u l=50u b=3 body=vss $ 0.6 MOhm, non-overlap about 290 ns with CB2, 186 ns at the fast corner
-CB2 c2 vss cap_cmim w=18u l=18u $ 490 fF
-MB32 d2n c2 vdda vdda sg13_lv_pmos w=0.3u l=1u $ long, limits crowbar current on the slow edge
-MB33 d2n c2 vss vss sg13_lv_nmos w=0.15u l=1u $ long, limits crowbar current on the slow edge
+* phi2, rises with g2 and falls with t2
+MB13 o2s g2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
+MB14 o2_n t2 o2s vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
+MB15 o2_n g2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MB16 o2_n t2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MB17 phi2 o2_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MB18 phi2 o2_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
+MB19 phi2_n phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MB20 phi2_n phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
-* ch, gated by the delayed chb
-MH1 chc_n chop_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH2 chc_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH3 chc_n dbn vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH4 chc_n chop_a chs1 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MH5 chs1 run_a chs2 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MH6 chs2 dbn vss vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MH7 chx chc_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH8 chx chc_n vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
-MH9 ch_n chx vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MH10 ch_n chx vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MH11 ch ch_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MH12 ch ch_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-RH1 chx cc rhigh w=0.5u l=50u body=vss $ 0.15 MOhm, break before make about 17 ns with CH1
-CH1 cc vss cap_cmim w=8u l=8u $ 96 fF
-MH13 dan cc vdda vdda sg13_lv_pmos w=0.3u l=1u $ long, limits crowbar current on the slow edge
-MH14 dan cc vss vss sg13_lv_nmos w=0.15u l=1u $ long, limits crowbar current on the slow edge
+* phi2e, rises with t2 and falls with g2
+MB21 e2_n g2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MB22 e2_n t2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MB23 e2_n g2 e2s vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
+MB24 e2s t2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
+MB25 phi2e e2_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MB26 phi2e e2_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
+MB27 phi2e_n phi2e vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
+MB28 phi2e_n phi2e vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
-* chb, gated by the delayed ch
-MH15 chbc_n chop_an vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH16 chbc_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH17 chbc_n dan vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH18 chbc_n chop_an cbs1 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MH19 cbs1 run_a cbs2 vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MH20 cbs2 dan vss vss sg13_lv_nmos w=0.3u l=0.2u $ three in series
-MH21 chbx chbc_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MH22 chbx chbc_n vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
-MH23 chb_n chbx vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MH24 chb_n chbx vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-MH25 chb chb_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
-MH26 chb chb_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
-RH2 chbx cb rhigh w=0.5u l=50u body=vss $ 0.15 MOhm, break before make about 17 ns with CH2
-CH2 cb vss cap_cmim w=8u l=8u $ 96 fF
-MH27 dbn cb vdda vdda sg13_lv_pmos w=0.3u l=1u $ long, limits crowbar current on the slow edge
-MH28 dbn cb vss vss sg13_lv_nmos w=0.15u l=1u $ long, limits crowbar current on the slow edge
+* interlock delay after phi2
+MB29 k2a phi2_n vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MB30 k2a phi2_n vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MB31 k2b k2a vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MB32 k2b k2a vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MB33 k2c k2b vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MB34 k2c k2b vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MB35 ok1 k2c vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
+MB36 ok1 k2c vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+
+* ch, held off until chb has been low for the break delay
+MH1 c_n chop_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MH2 c_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MH3 c_n okc vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MH4 c_n chop_a chs1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MH5 chs1 run_a chs2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MH6 chs2 okc vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MH7 ch c_n vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
+MH8 ch c_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
+MH9 ch_n ch vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
+MH10 ch_n ch vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
+MH11 kca ch_n vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
+MH12 kca ch_n vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
+MH13 okcb kca vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
+MH14 okcb kca vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
+
+* chb, held off until ch has been low for the break delay
+MH15 cb_n chop_an vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MH16 cb_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MH17 cb_n okcb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
+MH18 cb_n chop_an cbs1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MH19 cbs1 run_a cbs2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MH20 cbs2 okcb vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+MH21 chb cb_n vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
+MH22 chb cb_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
+MH23 chb_n chb vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
+MH24 chb_n chb vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
+MH25 kcb chb_n vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
+MH26 kcb chb_n vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
+MH27 okc kcb vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
+MH28 okc kcb vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
 
 * rst and hold
 MS1 rst_n rsti_a rss1 vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series, 100 fF in about 4 ns
