@@ -20,7 +20,7 @@ GROUND = "vss"
 SUPPLY_PINS = {"VDD": SUPPLY, "VSS": GROUND}
 CONSTANTS = {"1'b1": SUPPLY, "1'h1": SUPPLY, "1'b0": GROUND, "1'h0": GROUND}
 
-# estimated wire load of a routed net, in fF
+# estimated wire load of a routed net, in fF; keep equal to tools/wireload.py
 WIRE_BASE = 1.0
 WIRE_PER_PIN = 0.5
 
