@@ -52,7 +52,36 @@ The benches were run with `signoff sim signoff/honpile.toml BENCH --corner CORNE
 
 The noise at 3.2 kHz is an estimate from .noise. At typical the input pair gives about 80% of the noise power, split between channel thermal noise, the model's correlated gate term (igig, about 0.65 of the channel term in amplitude) and flicker noise. The hand estimate for the pair, 2 x 2kTn/gm1 with n = 1.24, is 31 nV/rtHz, and the NMOS sinks add about 20 nV/rtHz. The load resistors give 0.29 uV/rtHz each at the output, which matches sqrt(4kT RL), so rhigh makes thermal noise in .noise.
 
-## 4. Design failures met
+## 4. Estimated wire loads
+
+The leaf netlists carry an estimated wire load on every signal net, added by tools/wireload.py when `make netlists` turns xschem's netlist (build/cells/raw/CELL.spice) into build/cells/CELL.spice. Each net gets a capacitor to vss of 1 fF plus 0.5 fF per device terminal on it, with four terminals for a MOS device (d, g, s, b), three for rhigh and rppd (p, m, body) and two for cap_cmim. Port nets are loaded like inner nets, and vdda, vddd and vss get nothing. The sequencer's gate netlist uses the same rule (WIRE_BASE and WIRE_PER_PIN in rtl/netlist2spice.py), and a test checks that the two scripts agree. The loads per cell are given below.
+
+| Cell        | Nets loaded | Total    | Largest net                    |
+|-------------|-------------|----------|--------------------------------|
+| preamp      | 15          | 36.0 fF  | 3.5 fF (cs, outp, outn)        |
+| preamp_cmfb | 6           | 13.0 fF  | 3.5 fF (tc)                    |
+| bias        | 19          | 51.5 fF  | 6.5 fF (vbp)                   |
+| chopper     | 8           | 44.0 fF  | 7.0 fF (ina, inb, outa, outb)  |
+| ota         | 17          | 47.0 fF  | 5.0 fF (ib)                    |
+| biquad      | 43          | 175.0 fF | 13.0 fF (vocm)                 |
+| postamp     | 21          | 69.0 fF  | 9.0 fF (vocm)                  |
+| clkgen      | 86          | 252.5 fF | 7.0 fF (run_a)                 |
+
+The table below gives the typical figures without and with the wire loads, from `signoff sim signoff/honpile.toml stability --corner typ_1p20V_27C -j 1` and `signoff sim signoff/honpile.toml noise --corner typ_1p20V_27C -j 1`, after `make netlists`. The table of section 3 predates the wire loads, and the other corners and benches have not been run with them yet.
+
+| Figure                    | Without loads | With loads |
+|---------------------------|---------------|------------|
+| preamp_pm_deg             | 78.79         | 78.76      |
+| preamp_cmfb_pm_deg        | 75.51         | 74.89      |
+| filter_pm_deg             | 89.20         | 88.29      |
+| filter_cmfb_pm_deg        | 79.62         | 78.33      |
+| postamp_pm_deg            | 89.63         | 89.56      |
+| postamp_cmfb_pm_deg       | 87.50         | 87.15      |
+| preamp_nv (nV/rtHz)       | 57.104        | 57.104     |
+
+The largest shift is 1.3 degrees on the filter CMFB loop. The input noise is the same to six digits, since 3.5 fF on each preamplifier output is small beside the band-limiting capacitors and the 0.5 pF load.
+
+## 5. Design failures met
 
 The following failures were met while the first cut was sized, each with its cause and fix.
 
