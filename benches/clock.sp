@@ -47,7 +47,7 @@ Cready ready   0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(rst) v(ready) i(vdda) i(vddd)
+save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(ch) v(chb) v(rst) v(ready) i(vdda) i(vddd)
 tran 20n 3.75m 0 2u uic
 
 let amid = mean(v(vdda)) / 2
@@ -60,6 +60,14 @@ meas tran p1fall  when v(phi1)=$&amid  fall=1 from=2m > /dev/null
 meas tran p2rise  when v(phi2)=$&amid  rise=1 from=2m > /dev/null
 meas tran p1efall when v(phi1e)=$&amid fall=1 from=2m > /dev/null
 meas tran p2efall when v(phi2e)=$&amid fall=1 from=2m > /dev/null
+meas tran p1erise when v(phi1e)=$&amid rise=1 from=2m > /dev/null
+meas tran p2erise when v(phi2e)=$&amid rise=1 from=2m > /dev/null
+
+* one chopper edge each way
+meas tran chfall  when v(ch)=$&amid  fall=1 from=2m > /dev/null
+meas tran chbrise when v(chb)=$&amid rise=1 from=2m > /dev/null
+meas tran chbfall when v(chb)=$&amid fall=1 from=2m > /dev/null
+meas tran chrise  when v(ch)=$&amid  rise=1 from=2m > /dev/null
 
 * wake-up
 meas tran trelease when v(rst)=$&amid fall=1 > /dev/null
@@ -80,10 +88,22 @@ let lead = 1e9 * (p2fall - p2efall)
 if lead < early
   let early = lead
 end
+let late = 1e9 * (p1erise - p1rise)
+let trail = 1e9 * (p2erise - p2rise)
+if trail < late
+  let late = trail
+end
+let break = 1e9 * (chbrise - chfall)
+let other = 1e9 * (chrise - chbfall)
+if other < break
+  let break = other
+end
 let release = 1e3 * (trelease - 5u)
 let supply = 1e6 * iavg
 echo "nonoverlap_ns = $&nonoverlap"
 echo "early_ns = $&early"
+echo "late_ns = $&late"
+echo "break_ns = $&break"
 echo "release_ms = $&release"
 echo "supply_ua = $&supply"
 .endc

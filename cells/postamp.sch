@@ -153,10 +153,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2320 230 0 1 {name=l_MC3PN_D sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 2280 260 0 0 {name=l_MC3PN_G sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 2280 260 0 0 {name=l_MC3PN_G sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 2320 290 0 1 {name=l_MC3PN_S sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 2320 260 0 1 {name=l_MC3PN_B sig_type=std_logic lab=vss}
-T {feedback cleared} 2240 305 0 0 0.2 0.2 {}
+T {feedback cleared on the inner phase, after MF3 opens} 2240 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MC3PP
 l=0.13u
 w=1u
@@ -165,7 +165,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 220 550 0 1 {name=l_MC3PP_D sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 180 520 0 0 {name=l_MC3PP_G sig_type=std_logic lab=phi1_n}
+C {lab_pin.sym} 180 520 0 0 {name=l_MC3PP_G sig_type=std_logic lab=phi1e_n}
 C {lab_pin.sym} 220 490 0 1 {name=l_MC3PP_S sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 220 520 0 1 {name=l_MC3PP_B sig_type=std_logic lab=vdda}
 T {PMOS half, twice as wide} 140 565 0 0 0.2 0.2 {}
@@ -348,10 +348,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1900 1010 0 1 {name=l_MC3NN_D sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 1860 1040 0 0 {name=l_MC3NN_G sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 1860 1040 0 0 {name=l_MC3NN_G sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 1900 1070 0 1 {name=l_MC3NN_S sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 1900 1040 0 1 {name=l_MC3NN_B sig_type=std_logic lab=vss}
-T {feedback cleared} 1820 1085 0 0 0.2 0.2 {}
+T {feedback cleared on the inner phase, after MF3 opens} 1820 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1040 0 0 {name=MC3NP
 l=0.13u
 w=1u
@@ -360,7 +360,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2320 1070 0 1 {name=l_MC3NP_D sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 2280 1040 0 0 {name=l_MC3NP_G sig_type=std_logic lab=phi1_n}
+C {lab_pin.sym} 2280 1040 0 0 {name=l_MC3NP_G sig_type=std_logic lab=phi1e_n}
 C {lab_pin.sym} 2320 1010 0 1 {name=l_MC3NP_S sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 2320 1040 0 1 {name=l_MC3NP_B sig_type=std_logic lab=vdda}
 T {PMOS half, twice as wide} 2240 1085 0 0 0.2 0.2 {}

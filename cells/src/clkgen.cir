@@ -84,128 +84,136 @@ MO8 bias_ok_d bok_xn vddd vddd sg13_lv_pmos w=0.3u l=0.2u $ logic size
 MO9 bias_ok_d bok_xn vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 
 * phi1 request, held off until phi2 has been low for the interlock delay
-MA1 g1_n clk_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MA2 g1_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MA3 g1_n ok1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MA4 g1_n clk_a g1s1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MA5 g1s1 run_a g1s2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MA6 g1s2 ok1 vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MA7 g1 g1_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MA8 g1 g1_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MA1 g1_n clk_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MA2 g1_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MA3 g1_n ok1 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MA4 g1_n clk_a g1s1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MA5 g1s1 run_a g1s2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MA6 g1s2 ok1 vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MA7 g1 g1_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MA8 g1 g1_n vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
 
 * phi1 inner delay
-MA9 t1a g1 vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
-MA10 t1a g1 vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
-MA11 t1 t1a vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
-MA12 t1 t1a vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
+MA9 t1a g1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MA10 t1a g1 vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CA1 t1a vss cap_cmim w=14u l=14u $ 300 fF, inner phase about 8 ns inside the outer at the fast corner
+MA11 t1 t1a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MA12 t1 t1a vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * phi1, rises with g1 and falls with t1
-MA13 o1s g1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
-MA14 o1_n t1 o1s vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
-MA15 o1_n g1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
-MA16 o1_n t1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MA13 o1s g1 vdda vdda sg13_lv_pmos w=0.6u l=0.2u $ two in series
+MA14 o1_n t1 o1s vdda sg13_lv_pmos w=0.6u l=0.2u $ two in series
+MA15 o1_n g1 vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
+MA16 o1_n t1 vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
 MA17 phi1 o1_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MA18 phi1 o1_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 MA19 phi1_n phi1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MA20 phi1_n phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
 * phi1e, rises with t1 and falls with g1
-MA21 e1_n g1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MA22 e1_n t1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MA23 e1_n g1 e1s vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
-MA24 e1s t1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
+MA21 e1_n g1 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MA22 e1_n t1 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MA23 e1_n g1 e1s vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
+MA24 e1s t1 vss vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
 MA25 phi1e e1_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MA26 phi1e e1_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 MA27 phi1e_n phi1e vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MA28 phi1e_n phi1e vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
 * interlock delay after phi1
-MA29 k1a phi1_n vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MA30 k1a phi1_n vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
-MA31 k1b k1a vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MA32 k1b k1a vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
-MA33 k1c k1b vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MA34 k1c k1b vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
-MA35 ok2 k1c vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MA36 ok2 k1c vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MA29 k1a phi1_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MA30 k1a phi1_n vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CA2 k1a vss cap_cmim w=21u l=21u $ 660 fF, half the non-overlap
+MA31 k1b k1a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MA32 k1b k1a vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
+MA33 k1c k1b vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MA34 k1c k1b vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CA3 k1c vss cap_cmim w=21u l=21u $ 660 fF, half the non-overlap
+MA35 ok2 k1c vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MA36 ok2 k1c vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * phi2 request, held off until phi1 has been low for the interlock delay
-MB1 g2_n clk_an vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MB2 g2_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MB3 g2_n ok2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MB4 g2_n clk_an g2s1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MB5 g2s1 run_a g2s2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MB6 g2s2 ok2 vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MB7 g2 g2_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MB8 g2 g2_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MB1 g2_n clk_an vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB2 g2_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB3 g2_n ok2 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB4 g2_n clk_an g2s1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MB5 g2s1 run_a g2s2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MB6 g2s2 ok2 vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MB7 g2 g2_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB8 g2 g2_n vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
 
 * phi2 inner delay
-MB9 t2a g2 vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
-MB10 t2a g2 vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
-MB11 t2 t2a vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage at every corner, sharp edges
-MB12 t2 t2a vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage at every corner, sharp edges
+MB9 t2a g2 vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MB10 t2a g2 vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CB1 t2a vss cap_cmim w=14u l=14u $ 300 fF, inner phase about 8 ns inside the outer at the fast corner
+MB11 t2 t2a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MB12 t2 t2a vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * phi2, rises with g2 and falls with t2
-MB13 o2s g2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
-MB14 o2_n t2 o2s vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series
-MB15 o2_n g2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
-MB16 o2_n t2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ logic size
+MB13 o2s g2 vdda vdda sg13_lv_pmos w=0.6u l=0.2u $ two in series
+MB14 o2_n t2 o2s vdda sg13_lv_pmos w=0.6u l=0.2u $ two in series
+MB15 o2_n g2 vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
+MB16 o2_n t2 vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
 MB17 phi2 o2_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MB18 phi2 o2_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 MB19 phi2_n phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MB20 phi2_n phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
 * phi2e, rises with t2 and falls with g2
-MB21 e2_n g2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MB22 e2_n t2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MB23 e2_n g2 e2s vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
-MB24 e2s t2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two in series
+MB21 e2_n g2 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB22 e2_n t2 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB23 e2_n g2 e2s vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
+MB24 e2s t2 vss vss sg13_lv_nmos w=0.3u l=0.2u $ two in series
 MB25 phi2e e2_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MB26 phi2e e2_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 MB27 phi2e_n phi2e vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 100 fF in about 2 ns
 MB28 phi2e_n phi2e vss vss sg13_lv_nmos w=0.3u l=0.13u $ 100 fF in about 2 ns
 
 * interlock delay after phi2
-MB29 k2a phi2_n vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MB30 k2a phi2_n vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
-MB31 k2b k2a vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MB32 k2b k2a vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
-MB33 k2c k2b vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MB34 k2c k2b vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
-MB35 ok1 k2c vdda vdda sg13_lv_pmos w=0.3u l=5u $ about 9 ns a stage, four give the non-overlap
-MB36 ok1 k2c vss vss sg13_lv_nmos w=0.15u l=5u $ about 9 ns a stage, four give the non-overlap
+MB29 k2a phi2_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MB30 k2a phi2_n vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CB2 k2a vss cap_cmim w=21u l=21u $ 660 fF, half the non-overlap
+MB31 k2b k2a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MB32 k2b k2a vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
+MB33 k2c k2b vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MB34 k2c k2b vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CB3 k2c vss cap_cmim w=21u l=21u $ 660 fF, half the non-overlap
+MB35 ok1 k2c vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MB36 ok1 k2c vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * ch, held off until chb has been low for the break delay
-MH1 c_n chop_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MH2 c_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MH3 c_n okc vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MH4 c_n chop_a chs1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MH5 chs1 run_a chs2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MH6 chs2 okc vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MH7 ch c_n vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
-MH8 ch c_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
-MH9 ch_n ch vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
-MH10 ch_n ch vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
-MH11 kca ch_n vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
-MH12 kca ch_n vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
-MH13 okcb kca vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
-MH14 okcb kca vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
+MH1 c_n chop_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH2 c_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH3 c_n okc vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH4 c_n chop_a chs1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH5 chs1 run_a chs2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH6 chs2 okc vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH7 ch c_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH8 ch c_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH9 ch_n ch vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH10 ch_n ch vss vss sg13_lv_nmos w=0.3u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH11 kca ch_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MH12 kca ch_n vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CH1 kca vss cap_cmim w=14u l=14u $ 300 fF, break before make about 8 ns at the fast corner
+MH13 okcb kca vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MH14 okcb kca vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * chb, held off until ch has been low for the break delay
-MH15 cb_n chop_an vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MH16 cb_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MH17 cb_n okcb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ logic size
-MH18 cb_n chop_an cbs1 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MH19 cbs1 run_a cbs2 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MH20 cbs2 okcb vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
-MH21 chb cb_n vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
-MH22 chb cb_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
-MH23 chb_n chb vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives both choppers, about 200 fF
-MH24 chb_n chb vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives both choppers, about 200 fF
-MH25 kcb chb_n vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
-MH26 kcb chb_n vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
-MH27 okc kcb vdda vdda sg13_lv_pmos w=0.3u l=4u $ about 6 ns a stage, two give the break
-MH28 okc kcb vss vss sg13_lv_nmos w=0.15u l=4u $ about 6 ns a stage, two give the break
+MH15 cb_n chop_an vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH16 cb_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH17 cb_n okcb vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH18 cb_n chop_an cbs1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH19 cbs1 run_a cbs2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH20 cbs2 okcb vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH21 chb cb_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH22 chb cb_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH23 chb_n chb vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH24 chb_n chb vss vss sg13_lv_nmos w=0.3u l=0.13u $ 200 fF of chopper gates in about 4 ns
+MH25 kcb chb_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MH26 kcb chb_n vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CH2 kcb vss cap_cmim w=14u l=14u $ 300 fF, break before make about 8 ns at the fast corner
+MH27 okc kcb vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MH28 okc kcb vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * rst and hold
 MS1 rst_n rsti_a rss1 vdda sg13_lv_pmos w=0.6u l=0.13u $ two in series, 100 fF in about 4 ns

@@ -17,8 +17,8 @@ MI3PN c1p phi1 inp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ samples the biquad
 MI3PP c1p phi1_n inp vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MJ3PN c1p phi2 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ transfer
 MJ3PP c1p phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
-MC3PN c2p phi1 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback cleared
-MC3PP c2p phi1_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
+MC3PN c2p phi1e vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback cleared on the inner phase, after MF3 opens
+MC3PP c2p phi1e_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MF3PN c2p phi1_n y3p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closed except in phi1, holds the output
 MF3PP c2p phi1 y3p vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MH3PN y3p hold vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output to vocm
@@ -35,8 +35,8 @@ MI3NN c1n phi1 inn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ samples the biquad
 MI3NP c1n phi1_n inn vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MJ3NN c1n phi2 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ transfer
 MJ3NP c1n phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
-MC3NN c2n phi1 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback cleared
-MC3NP c2n phi1_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
+MC3NN c2n phi1e vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback cleared on the inner phase, after MF3 opens
+MC3NP c2n phi1e_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MF3NN c2n phi1_n y3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closed except in phi1, holds the output
 MF3NP c2n phi1 y3n vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MH3NN y3n hold vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output to vocm
