@@ -2,6 +2,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/filter.spice
+.include $ROOT/benches/window.inc
 
 .param period = 156.25u
 .param settle = 30m
@@ -16,16 +17,19 @@ ib1 vdda ib1 {100n + 0}
 ib2 vdda ib2 {100n + 0}
 
 * phases: clk rises at k * period, phi1 while it is high, 200 ns non-overlap
-vphi1 phi1 0 pulse(0 {vdd} 0.2u 10n 10n 77.79u {period})
-vphi1n phi1_n 0 pulse({vdd} 0 0.2u 10n 10n 77.79u {period})
-vphi1e phi1e 0 pulse(0 {vdd} 0.2u 10n 10n 77.74u {period})
-vphi1en phi1e_n 0 pulse({vdd} 0 0.2u 10n 10n 77.74u {period})
-vphi2 phi2 0 pulse(0 {vdd} 78.3u 10n 10n 77.74u {period})
-vphi2n phi2_n 0 pulse({vdd} 0 78.3u 10n 10n 77.74u {period})
-vphi2e phi2e 0 pulse(0 {vdd} 78.3u 10n 10n 77.69u {period})
-vphi2en phi2e_n 0 pulse({vdd} 0 78.3u 10n 10n 77.69u {period})
-vrst rst 0 0
-vrstn rst_n 0 {vdd}
+* phases from clkgen, running from the first clk edge with the integrators
+* released; clk rises at k * period
+vvddd vddd 0 {vddd}
+vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u {period})
+ven en 0 {vddd}
+vchop chop 0 0
+vrun run 0 {vddd}
+vrsti rst_int 0 0
+vbok bias_ok 0 {vdd}
+xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
++ ch ch_n chb chb_n phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
++ rst rst_n hold hold_n clkgen
+xwindow step_window
 
 * four tones of 10 mV differential from the preamplifier's resistive output
 vt1 t1 0 sin(0 10m 25)
@@ -46,6 +50,10 @@ xdut vdda 0 inp inn outp outn vocm ib1 ib2 phi1 phi1_n phi2 phi2_n phi1e phi1e_n
 + rst rst_n filter
 cpl outp 0 2.5p
 cnl outn 0 2.5p
+
+* reltol 1e-3 and a charge tolerance of 0.1 pC take a third of the time
+* points of clkgen's edges; the step window keeps those steps short
+.options reltol=1e-3 chgtol=1e-13
 
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 1u {stop} {settle} 10u

@@ -6,6 +6,7 @@ honpile residual input offset with the chopper running
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/filter.spice
 .include $ROOT/benches/thermopile.inc
+.include $ROOT/benches/window.inc
 
 .param period = 156.25u
 .param tstep_in = {12.5 * period + 5u}
@@ -41,6 +42,7 @@ xfilter vdda 0 dem_p dem_n flt_p flt_n vocm ib_ota1 ib_ota2
 + phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n rst rst_n filter
 cpl flt_p 0 2.5p
 cnl flt_n 0 2.5p
+xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)
 * the default truncation tolerance stops some mismatch samples at a clk edge,

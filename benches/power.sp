@@ -4,6 +4,7 @@
 .include $ROOT/spice/honpile.spice
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/thermopile.inc
+.include $ROOT/benches/window.inc
 
 * supplies ramp from zero, so the run starts from rest
 vvdda vdda 0 pwl(0 0 20u {vdd})
@@ -20,6 +21,7 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
+xwindow step_window
 
 * power drawn from both supplies, in uW
 bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
@@ -27,10 +29,12 @@ bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 .save v(power) v(xdut.rst)
 .tran 0.25u 6.25m 0 2u uic
 
-* the 1 TOhm shunts give the floating plates of the switched capacitors a
-* defined DC path; XSPICE keeps the truncation tolerance at 1, which the phase
-* edges need
-.options rshunt=1e12
+* The 1 TOhm shunts give the floating plates of the switched capacitors a
+* defined DC path. The run takes reltol 1e-3, a charge tolerance of 0.1 pC and
+* ngspice's own truncation tolerance of 7 in place of XSPICE's 1, which
+* together take a third of the time points; the step window keeps the steps
+* short where clkgen switches.
+.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12
 
 .control
 set num_threads=1

@@ -10,11 +10,14 @@ MD1 dlost vddd vdda vdda sg13_lv_pmos w=0.15u l=20u $ long, so it leaks little w
 MD2 dlost vddd vss vss sg13_lv_nmos w=0.3u l=0.5u $ holds dlost low once vddd is up
 MD3 alost vdda vddd vddd sg13_lv_pmos w=0.15u l=20u $ long, so it leaks little with vdda 0.24 V below vddd
 MD4 alost vdda vss vss sg13_lv_nmos w=0.3u l=0.5u $ holds alost low once vdda is up
+MD5 vddd_ok dlost vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
+MD6 vddd_ok dlost vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 
 * clk shifter
 MK1 clk_b clk vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ input inverter on vddd
 MK2 clk_b clk vss vss sg13_lv_nmos w=0.15u l=0.13u $ input inverter on vddd
-MK3 clk_xn clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MK3 clk_xn clk clk_xs vss sg13_lv_nmos w=0.6u l=0.13u $ two in series still beat the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MK3S clk_xs vddd_ok vss vss sg13_lv_nmos w=0.6u l=0.13u $ no input moves the latch while vddd is missing
 MK4 clk_xp clk_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
 MK5 clk_xp dlost vss vss sg13_lv_nmos w=0.15u l=0.13u $ forces the low state without vddd
 MK6 clk_xn clk_xp vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
@@ -27,7 +30,8 @@ MK11 clk_an clk_xp vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 * en shifter
 ME1 en_b en vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ input inverter on vddd
 ME2 en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u $ input inverter on vddd
-ME3 en_xn en vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
+ME3 en_xn en en_xs vss sg13_lv_nmos w=0.6u l=0.13u $ two in series still beat the latch PMOS at vddd 1.08 V, vdda 1.32 V
+ME3S en_xs vddd_ok vss vss sg13_lv_nmos w=0.6u l=0.13u $ no input moves the latch while vddd is missing
 ME4 en_xp en_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
 ME5 en_xp dlost vss vss sg13_lv_nmos w=0.15u l=0.13u $ forces the low state without vddd
 ME6 en_xn en_xp vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
@@ -38,20 +42,20 @@ ME9 en_s en_xn vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 * chop shifter
 MC1 chop_b chop vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ input inverter on vddd
 MC2 chop_b chop vss vss sg13_lv_nmos w=0.15u l=0.13u $ input inverter on vddd
-MC3 chop_xn chop vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MC3 chop_xn chop chop_xs vss sg13_lv_nmos w=0.6u l=0.13u $ two in series still beat the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MC3S chop_xs vddd_ok vss vss sg13_lv_nmos w=0.6u l=0.13u $ no input moves the latch while vddd is missing
 MC4 chop_xp chop_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
 MC5 chop_xp dlost vss vss sg13_lv_nmos w=0.15u l=0.13u $ forces the low state without vddd
 MC6 chop_xn chop_xp vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
 MC7 chop_xp chop_xn vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
 MC8 chop_a chop_xn vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
 MC9 chop_a chop_xn vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
-MC10 chop_an chop_xp vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size
-MC11 chop_an chop_xp vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 
 * run shifter
 MR1 run_b run vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ input inverter on vddd
 MR2 run_b run vss vss sg13_lv_nmos w=0.15u l=0.13u $ input inverter on vddd
-MR3 run_xn run vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MR3 run_xn run run_xs vss sg13_lv_nmos w=0.6u l=0.13u $ two in series still beat the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MR3S run_xs vddd_ok vss vss sg13_lv_nmos w=0.6u l=0.13u $ no input moves the latch while vddd is missing
 MR4 run_xp run_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
 MR5 run_xp dlost vss vss sg13_lv_nmos w=0.15u l=0.13u $ forces the low state without vddd
 MR6 run_xn run_xp vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
@@ -64,7 +68,8 @@ MR11 run_an run_xp vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size
 * rst_int shifter
 MI1 rsti_b rst_int vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ input inverter on vddd
 MI2 rsti_b rst_int vss vss sg13_lv_nmos w=0.15u l=0.13u $ input inverter on vddd
-MI3 rsti_xn rst_int vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MI3 rsti_xn rst_int rsti_xs vss sg13_lv_nmos w=0.6u l=0.13u $ two in series still beat the latch PMOS at vddd 1.08 V, vdda 1.32 V
+MI3S rsti_xs vddd_ok vss vss sg13_lv_nmos w=0.6u l=0.13u $ no input moves the latch while vddd is missing
 MI4 rsti_xp rsti_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the latch PMOS at vddd 1.08 V, vdda 1.32 V
 MI5 rsti_xp dlost vss vss sg13_lv_nmos w=0.15u l=0.13u $ forces the low state without vddd
 MI6 rsti_xn rsti_xp vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak latch load
@@ -132,12 +137,20 @@ CA3 k1c vss cap_cmim w=21u l=21u $ 660 fF, half the non-overlap
 MA35 ok2 k1c vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
 MA36 ok2 k1c vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
+* run for the phi2 request, late by about 8 ns, so that the first phi1 after
+* run rises wins against clk_an still falling in its shifter
+MB37 run_da run_a vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+MB38 run_da run_a vss vss sg13_lv_nmos w=0.15u l=0.5u $ slow edge into the capacitor, short gate against gate leakage
+CB4 run_da vss cap_cmim w=14u l=14u $ 300 fF, about 8 ns at the fast corner
+MB39 run_d run_da vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
+MB40 run_d run_da vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
+
 * phi2 request, held off until phi1 has been low for the interlock delay
 MB1 g2_n clk_an vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
-MB2 g2_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MB2 g2_n run_d vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MB3 g2_n ok2 vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MB4 g2_n clk_an g2s1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
-MB5 g2s1 run_a g2s2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MB5 g2s1 run_d g2s2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MB6 g2s2 ok2 vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MB7 g2 g2_n vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MB8 g2 g2_n vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
@@ -181,11 +194,22 @@ CB3 k2c vss cap_cmim w=21u l=21u $ 660 fF, half the non-overlap
 MB35 ok1 k2c vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
 MB36 ok1 k2c vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
+* chop latch, open while phi2 is low, so the chopper moves only in the
+* non-overlap after phi2 and never while the biquad takes its phi2e sample
+MH29 chop_l phi2_n chop_a vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+MH30 chop_l phi2 chop_a vdda sg13_lv_pmos w=0.3u l=0.13u $ pass gate
+MH31 chop_lb chop_l vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH32 chop_lb chop_l vss vss sg13_lv_nmos w=0.15u l=0.2u $ logic size, long for leakage
+MH33 chop_lp chop_lb vdda vdda sg13_lv_pmos w=0.15u l=0.2u $ clocked keeper, weak
+MH34 chop_l phi2_n chop_lp vdda sg13_lv_pmos w=0.15u l=0.2u $ clocked keeper, weak
+MH35 chop_l phi2 chop_ln vss sg13_lv_nmos w=0.15u l=0.2u $ clocked keeper, weak
+MH36 chop_ln chop_lb vss vss sg13_lv_nmos w=0.15u l=0.2u $ clocked keeper, weak
+
 * ch, held off until chb has been low for the break delay
-MH1 c_n chop_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH1 c_n chop_l vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MH2 c_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MH3 c_n okc vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
-MH4 c_n chop_a chs1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH4 c_n chop_l chs1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MH5 chs1 run_a chs2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MH6 chs2 okc vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MH7 ch c_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 200 fF of chopper gates in about 4 ns
@@ -199,10 +223,10 @@ MH13 okcb kca vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ restores a sharp edge
 MH14 okcb kca vss vss sg13_lv_nmos w=0.15u l=0.2u $ restores a sharp edge
 
 * chb, held off until ch has been low for the break delay
-MH15 cb_n chop_an vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
+MH15 cb_n chop_lb vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MH16 cb_n run_a vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
 MH17 cb_n okcb vdda vdda sg13_lv_pmos w=0.3u l=0.2u $ logic size, long for leakage
-MH18 cb_n chop_an cbs1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
+MH18 cb_n chop_lb cbs1 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MH19 cbs1 run_a cbs2 vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MH20 cbs2 okcb vss vss sg13_lv_nmos w=0.45u l=0.2u $ three in series
 MH21 chb cb_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ 200 fF of chopper gates in about 4 ns
