@@ -54,7 +54,7 @@ chain: netlists rtl
 # ------------------------------------------------------------------ checks
 
 test:
-	$(PYTHON) -m pytest -q measure/tests tools/tests
+	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests
 
 check: netlists rtl test
 	signoff run signoff/honpile.toml

@@ -3,7 +3,7 @@ honpile clock generator and sequencer testbench
 * clock.sp  --  clkgen and synthesised sequencer through wake-up
 * ------------------------------------------------------------------------------
 
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/sequencer_xspice.inc
 
 * supplies ramp from zero
 Vdda vdda 0 PWL(0 0 2u {vdd})
@@ -72,8 +72,8 @@ meas tran chrise  when v(ch)=$&amid  rise=1 from=2m > /dev/null
 * wake-up
 meas tran trelease when v(rst)=$&amid fall=1 > /dev/null
 
-* 4 chopper periods while running; the sequencer runs in d_cosim, so this
-* is clkgen alone
+* 4 chopper periods while running; the sequencer is on XSPICE digital models,
+* which draw no current, so this is clkgen alone
 let itotal = -i(vdda) - i(vddd)
 meas tran iavg avg itotal from=1.25m to=2.5m > /dev/null
 

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/honpile.spice
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/sequencer_xspice.inc
 .include $ROOT/benches/thermopile.inc
 .include $ROOT/benches/window.inc
 

@@ -14,9 +14,9 @@ BUILD    := ../build/rtl
 # cells kept out of synthesis
 DONT_USE := sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
-.PHONY: all sim gates synth cosim clean
+.PHONY: all sim gates synth cosim xspice test clean
 
-all: sim synth gates cosim
+all: sim synth gates cosim xspice
 
 # ------------------------------------------------------------------ simulation
 
@@ -78,6 +78,20 @@ $(BUILD)/sequencer_cosim.vvp: sequencer_cosim.sv $(BUILD)/sequencer_syn.v
 	@rm -f $@
 	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@ $^ $(MODELS) 2> $@.err; \
 	    status=$$?; grep -v 'sorry: ifnone' $@.err; rm -f $@.err; exit $$status
+
+# ------------------------------------------------------------------ ngspice XSPICE
+
+# The gate netlist on ngspice's own digital models, for benches that include
+# benches/sequencer_xspice.inc.
+xspice: $(BUILD)/sequencer_xspice.spice
+
+$(BUILD)/sequencer_xspice.spice: $(BUILD)/sequencer_syn.v netlist2xspice.py netlist2spice.py
+	$(PYTHON) netlist2xspice.py $< sequencer $@
+
+# ------------------------------------------------------------------ tests
+
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)

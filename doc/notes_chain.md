@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown and clock benches take the synthesised gate netlist through ngspice's d_cosim (benches/sequencer_cosim.inc, built by `make -C rtl cosim`), and the transistor netlist of the standard cells (build/rtl/sequencer.spice) is built, but no bench uses it yet. The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
+The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown and clock benches take the synthesised gate netlist as XSPICE digital models (benches/sequencer_xspice.inc, section 4). The d_cosim form (benches/sequencer_cosim.inc) and the transistor netlist of the standard cells (build/rtl/sequencer.spice) are built too; no bench uses the transistor netlist. The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
 
 ## 2. Design failures met
 
@@ -19,3 +19,37 @@ The following failures were met while the chain was brought up at typical, each 
 | The chain's read file held thousands of rows of zeros after the reads | wrdata writes as many rows as the plot's scale has points | The reads are copied into a plot of their own before wrdata |
 | The powerdown bench printed no output figures | Its measures read the outputs at 10 ms, the last instant of the run, where ngspice's find fails | The outputs are read at 9.9 ms, from vectors made with let |
 | A run that stopped early still printed figures from stale measures | A failed measure keeps its old value | The whole-macro decks print and write nothing unless the run reached its end |
+
+## 3. Stops at clk and phase edges
+
+The whole-chain transient stopped with 'timestep too small' at every corner. The runs below located the stops, one change at a time. Each was made with `signoff sim` on a copy of a bench deck in build/scratch (or with ngspice on the deck signoff wrote), with every node saved from shortly before the stop and read back from the raw file. The first three rows are the first landed design (the RC-delay clkgen, the sequencer through d_cosim, `method=gear reltol=1e-4`).
+
+| Run | Result | What moved in the last steps |
+|-----|--------|------------------------------|
+| Chain deck cut to 2.5 ms, slow_1p08V_0C | stops at 1.5625 ms, exactly at a rising clk edge, 'cause unrecorded' | nothing: the last 10 us hold six points 2 us apart, and the step from the edge itself fails |
+| The same with the sequencer outputs from bench sources (run at edge 3, chop from edge 4) | stops at 0.547012 ms, 137 ns after a falling clk edge, 'trouble with node vocm' | the phi1 fall delay: its RC node e1c ramps through 0.48 V in 2 to 6 ns steps, then its inverter output e1n jumps from 0.14 V to 0.35 V in one 3.9 ns step, and the next step fails |
+| Full chain deck, typ_1p20V_27C | stops at 9.21875 ms, exactly at a rising clk edge, 'cause unrecorded' | nothing in the last 10 us (2 us steps up to the edge) |
+| Rebuilt clkgen alone (first cut, inverter-chain delays of L = 4 and 5 um), slow_1p08V_70C, gear and reltol 1e-4 | stops 3 ns into the first falling clk edge, 'trouble with node dlost' | the clk shifter starting to switch; removing its dlost pull-down MK5 lets it run, and so do trap or reltol 1e-3 |
+| Rebuilt clkgen in the 2.5 ms chain deck, typ and slow_1p08V_0C, reltol 1e-4 | runs through at both, 152 and 134 CPU s | |
+| The same, full chain at typ_1p20V_27C with reltol 1e-3 and xtrtol 7 | stops at 9.21875 ms, exactly at the clk edge where the first design stopped, 'cause unrecorded' | nothing (2 us steps up to the edge), so this stop does not come from clkgen |
+| The same with a charge tolerance of 0.1 pC, 10 ms | stops at 7.50002 ms, 20 ns after a rising clk edge, 'trouble with node vocm' | one 2.4 ns step moves chop_a, c_n, phi2 and ch each by more than 1 V, and the next step fails |
+| The same with the step window (benches/window.inc), 10 ms | runs through 10 ms, also past 9.21875 ms | |
+| Full chain, window, d_cosim, slow_1p08V_0C and fast_1p32V_70C | stop at 6.7 us and 65.7 us, 'trouble with node vocm' | supply ramp and bias start, with steps that grew to the 2 us limit |
+| Full chain, window, d_cosim, slow_1p08V_70C | d_cosim reports 'time reversal in Icarus Shim VPI, XSPICE time is behind vtime' at 3.59 ms and again at every later edge | ngspice rejected a step after the Icarus side had already moved past it |
+
+Two mechanisms remain once the rows are read together. The first is a long step taken across fast switching: Newton fails on it, and ngspice does not recover once it has cut the step, however short. The RC-fed inverters of the first clkgen made that step likely, because their inputs ramped for hundreds of ns with small derivatives, so the step grew before they flipped. The second is d_cosim itself. It cannot take back a step that ngspice rejects after Icarus has advanced, which shows as the stops exactly at a clk edge with no cause recorded and, in the last row, as the time reversal that d_cosim reports.
+
+The fixes follow the two mechanisms. clkgen was rebuilt so that every delay is an inverter driving a MIM capacitor followed by a restoring inverter, and its switching ends within about 90 ns of each clk edge at the slow corner (doc/notes_clock.md). The long decks carry a step window, a set of bench sources that put a breakpoint every 10 ns over the first 110 ns after each clk edge and every 100 ns over the first 100 us, connected to nothing in the macro. The sequencer no longer runs through d_cosim in the long decks (section 4).
+
+## 4. Sequencer form in the long benches
+
+The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.
+
+The two other forms were kept out for the following reasons.
+
+| Form | Why it is not in the long benches |
+|------|----------------------------------|
+| d_cosim with the gate netlist in Icarus (benches/sequencer_cosim.inc) | Stops at clk edges with no cause recorded, and reports time reversal at the slow corner (section 3) |
+| The kit's standard cells on transistors (build/rtl/sequencer.spice) | The flip-flops stop ngspice unless maxord=1, at about 7 CPU minutes per simulated ms (doc/notes_clock.md, section 3); with XSPICE the sequencer's own supply current is not in the power and powerdown figures, which signoff/pending lists as sequencer_on_transistors |
+
+The tests in rtl/tests check the conversion: every combinational cell's primitives against the function in the kit's Liberty file for every input pattern, the failures on an unknown cell, a missing or unknown pin, two drivers, an undriven output and a garbled file, and one ngspice run of the whole sequencer in both forms (XSPICE and d_cosim) side by side on the same clk, en and bias_ok sources over 300 clk periods with a mid-count bias_ok drop and an en low pulse, where all four outputs agree in every period.
