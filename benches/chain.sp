@@ -67,6 +67,8 @@ if $reached > 55.9e-3
   let readys = {$dataplot}.readys
   wrdata chain.dat reads diffs readys
 end
+* CPU time of the analyses, read by tools/cputime.py
+rusage time
 .endc
 
 .end

@@ -47,7 +47,7 @@ Cready ready   0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(ch) v(chb) v(rst) v(ready) i(vdda) i(vddd)
+save v(vdda) v(vddd) v(phi1) v(phi2) v(phi1e) v(phi2e) v(ch) v(chb) v(rst) v(run) v(ready) i(vdda) i(vddd)
 tran 20n 3.75m 0 2u uic
 
 let amid = mean(v(vdda)) / 2
@@ -69,8 +69,22 @@ meas tran chbrise when v(chb)=$&amid rise=1 from=2m > /dev/null
 meas tran chbfall when v(chb)=$&amid fall=1 from=2m > /dev/null
 meas tran chrise  when v(ch)=$&amid  rise=1 from=2m > /dev/null
 
+* the chopper edge against the phases around it: ch and chb may move only
+* after phi2e has fallen, and the make edge should end before phi1 rises
+let t0 = chfall - 1u
+meas tran p2eb0 when v(phi2e)=$&amid fall=1 from=$&t0 > /dev/null
+meas tran p1a0  when v(phi1)=$&amid  rise=1 from=$&chfall > /dev/null
+let t1 = chbfall - 1u
+meas tran p2eb1 when v(phi2e)=$&amid fall=1 from=$&t1 > /dev/null
+meas tran p1a1  when v(phi1)=$&amid  rise=1 from=$&chbfall > /dev/null
+
 * wake-up
 meas tran trelease when v(rst)=$&amid fall=1 > /dev/null
+
+* phi2 stays low from the rise of run until the first phi1 has ended
+meas tran runrise  when v(run)=$&dmid rise=1 > /dev/null
+meas tran p1first  when v(phi1)=$&amid fall=1 from=$&runrise > /dev/null
+meas tran p2runt   max v(phi2) from=$&runrise to=$&p1first > /dev/null
 
 * 4 chopper periods while running; the sequencer is on XSPICE digital models,
 * which draw no current, so this is clkgen alone
@@ -98,13 +112,29 @@ let other = 1e9 * (chrise - chbfall)
 if other < break
   let break = other
 end
+let after = 1e9 * (chfall - p2eb0)
+let other = 1e9 * (chbfall - p2eb1)
+if other < after
+  let after = other
+end
+let lead = 1e9 * (p1a0 - chbrise)
+let other = 1e9 * (p1a1 - chrise)
+if other < lead
+  let lead = other
+end
+let runt = 1e3 * p2runt
 let release = 1e3 * (trelease - 5u)
 let supply = 1e6 * iavg
 echo "nonoverlap_ns = $&nonoverlap"
 echo "early_ns = $&early"
 echo "late_ns = $&late"
 echo "break_ns = $&break"
+echo "chop_after_phi2e_ns = $&after"
+echo "chop_before_phi1_ns = $&lead"
+echo "phi2_at_run_mv = $&runt"
 echo "release_ms = $&release"
 echo "supply_ua = $&supply"
+* CPU time of the analyses, read by tools/cputime.py
+rusage time
 .endc
 .end

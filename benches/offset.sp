@@ -78,6 +78,8 @@ if $reached > 3.2e-3
   let diffs = {$dataplot}.diffs
   wrdata offset.dat reads diffs
 end
+* CPU time of the analyses, read by tools/cputime.py
+rusage time
 .endc
 
 .end

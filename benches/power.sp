@@ -51,6 +51,8 @@ meas tran power_avg avg v(power) from=$&from to=6.25m
 if $reached > 6.24e-3
   echo "active_uw = $&power_avg"
 end
+* CPU time of the analyses, read by tools/cputime.py
+rusage time
 .endc
 
 .end
