@@ -8,24 +8,24 @@
 .param settle = 30m
 .param stop = 112m
 
-* supplies, references and bias currents
-vvdda vdda 0 {vdd}
+* supplies ramp from zero and the run starts from rest, because the
+* operating point with clkgen's latches fails at ss, 1.08 V, 0 C
+vvdda vdda 0 pwl(0 0 20u {vdd})
 vsrc vocm_src 0 {vdd/2}
 rsrc vocm_src vocm 10k
 cflt vocm 0 10p
 ib1 vdda ib1 {100n + 0}
 ib2 vdda ib2 {100n + 0}
 
-* phases: clk rises at k * period, phi1 while it is high, 200 ns non-overlap
 * phases from clkgen, running from the first clk edge with the integrators
-* released; clk rises at k * period
-vvddd vddd 0 {vddd}
+* released; clk rises at k * period, phi1 while it is high
+vvddd vddd 0 pwl(0 0 20u {vddd})
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u {period})
-ven en 0 {vddd}
+ven en 0 pwl(0 0 20u {vddd})
 vchop chop 0 0
-vrun run 0 {vddd}
+vrun run 0 pwl(0 0 20u {vddd})
 vrsti rst_int 0 0
-vbok bias_ok 0 {vdd}
+vbok bias_ok 0 pwl(0 0 20u {vdd})
 xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
 + ch ch_n chb chb_n phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
 + rst rst_n hold hold_n clkgen
@@ -53,10 +53,13 @@ cnl outn 0 2.5p
 
 * reltol 1e-3 and a charge tolerance of 0.1 pC take a third of the time
 * points of clkgen's edges; the step window keeps those steps short
-.options reltol=1e-3 chgtol=1e-13
+* points of clkgen's edges; the step window keeps those steps short. The
+* 1 TOhm shunts give the floating plates of the switched capacitors a defined
+* DC path.
+.options reltol=1e-3 chgtol=1e-13 rshunt=1e12
 
 .save v(inp) v(inn) v(outp) v(outn)
-.tran 1u {stop} {settle} 10u
+.tran 1u {stop} {settle} 10u uic
 
 .control
 set num_threads=1

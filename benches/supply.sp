@@ -8,6 +8,12 @@ honpile clock generator with one supply missing
 * chopper gate and no enable may rise, rst and hold must stay high. In the
 * second, vddd is up and vdda stays at zero: bias_ok_d must stay low.
 
+.include $ROOT/benches/window.inc
+
+* short steps after every clk edge and while the supply ramps, as in the long
+* benches; without them the slow corner stops 5 us into the ramp
+xwindow step_window first=20u
+
 * first copy: vddd missing
 Vdda1 vdda1 0 PWL(0 0 20u {vdd})
 Vddd1 vddd1 0 0

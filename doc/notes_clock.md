@@ -13,21 +13,35 @@ The following table gives the clk edges, counted from the release of the clear, 
 | rst_int | high    | 16, falls            |
 | ready   | low     | 176, rises           |
 
-clkgen (cells/src/clkgen.cir) is a transistor-only leaf cell. Every signal that crosses between vddd and vdda passes a cross-coupled level shifter. Each shifter has an extra pull-down on one latch node, gated by a detector of the missing source supply (a long PMOS and an NMOS inverter whose input is that supply), so its output is low whenever its source supply is absent. phi1 and phi2 come from a cross-coupled NAND pair whose feedback passes an RC delay of rhigh and cap_cmim, and a second RC delay stretches the fall of phi1 and phi2 behind phi1e and phi2e. ch and chb use the same structure with a shorter delay.
+clkgen (cells/src/clkgen.cir) is a transistor-only leaf cell, rebuilt for the whole-chain run so that its switching ends within about 100 ns of each clk edge in a few steps, with no slowly ramping node on a gate.
+
+- Level shifters. Every signal that crosses between vddd and vdda passes a cross-coupled level shifter. A detector of each shifter's source supply (a long PMOS and an NMOS inverter whose input is that supply) drives a pull-down on one latch node, so the output is low whenever its source supply is absent. In the vddd-to-vdda shifters the input NMOS has a second NMOS in series, gated by vddd_ok, the inverse of that detector, so no input driven high by a host can move the latch while vddd is missing (design review C1).
+- Delays. Each delay is an inverter of short gate (L = 0.5 um) charging a MIM capacitor, followed by a restoring inverter. The capacitor sets the delay; the short gates keep the gate tunnelling of the on devices small, which long-gate inverter chains did not (section 3).
+- Phases. phi1 is requested by clk high and run, phi2 by clk low and a copy of run delayed by about 8 ns (C4). Each request is a NAND3 whose third input is an interlock that goes high only after the other phase has been low for two delay cells (660 fF each), which sets the non-overlap. phi1 and phi2 rise with their request and fall after the inner delay (300 fF); the inner phases phi1e and phi2e rise after the inner delay and fall with the request, so they lie inside the outer phases on both edges.
+- Chopper gates. chop passes a latch that is open only while phi2 is low, so ch and chb move in the gap after phi2e has fallen and never while the biquad takes its phi2e sample (C3). ch and chb each wait until the other has been low for a 300 fF delay (break before make).
+- rst and hold follow rst_int and run with no delay, and en_a follows en through its shifter.
 
 ## 2. Results
 
-clkgen was simulated alone with ideal vddd-level inputs (run, chop, rst_int, en, bias_ok), 100 fF on every phase output and 1.2 ms of run time. The figures below were read at vdda/2.
+The clock bench (benches/clock.sp) runs clkgen with the synthesised sequencer through wake-up, 100 fF on every phase output. The figures below are from `signoff sim signoff/honpile.toml clock --corner CORNER` on 2026-12-24 (03:07 UTC) on the rebuilt clkgen, read at vdda/2, each the smaller of both edges or both phases.
 
-| Corner                 | Non-overlap (ns) | Early fall (ns) | Break before make (ns) | Supply (nA) |
-|------------------------|------------------|-----------------|------------------------|-------------|
-| tt, 1.2 V, 27 C        | 291.7            | 95.9            | 16.8                   | 43          |
-| ss, 1.08 V, 0 C, wcs   | 401.2            | 132.8           | 23.5                   | 33          |
-| ff, 1.32 V, 70 C, bcs  | 186.4            | 61.0            | 11.0                   | 112         |
+| Corner | Non-overlap (ns) | Inner phase early (ns) | Inner phase late (ns) | Break before make (ns) | ch/chb after phi2e falls (ns) | ch/chb made before phi1 rises (ns) | phi2 at the rise of run (mV) | Supply (nA) |
+|--------|------|----|----|----|----|----|--------|-----|
+| typ_1p20V_27C  | 31 | 10 | 7  | 9  | 11 | 20 | 0.002 | 41  |
+| slow_1p08V_0C  | 50 | 16 | 11 | 14 | 19 | 32 | 0.001 | 36  |
+| slow_1p08V_70C | 55 | 17 | 12 | 16 | 20 | 35 | 0.002 | 37  |
+| fast_1p32V_70C | 24 | 8  | 5  | 6  | 9  | 16 | 0.006 | 116 |
 
-The supply figure is the mean of the vdda and vddd currents with the phases running, including the charge of the 100 fF loads. It is 12% over the 0.1 uA budget at the fast and hot corner.
+The supply figure is the mean of the vdda and vddd currents over four chopper periods with the phases running, including the charge of the 100 fF loads; the sequencer is on XSPICE digital models and draws nothing. It is 16% over the plan's 0.1 uA budget for clkgen at the fast and hot corner, and active_power holds the whole macro (4.05 uW at typical, power bench). The first landed clkgen gave 186 to 404 ns of non-overlap; the specification needs only non-overlap, and 20 ns at the fast corner is enough at 6.4 kHz.
 
-With vdda at 1.2 V and vddd at 0 V, en_a, phi1, phi2, ch and chb settle low and rst and hold high, and vdda draws 1.9 nA. With vddd at 1.2 V and vdda at 0 V, bias_ok_d settles low.
+The supply bench (benches/supply.sp) runs two copies of clkgen for 1.5 ms: one with vdda up and vddd held at zero while clk, en, chop and run are driven high or toggle, one with vddd up and vdda held at zero. The figures below are from `signoff sim signoff/honpile.toml supply --corner CORNER` on 2026-12-24 (03:15 to 03:25 UTC), with the step window of the long benches.
+
+| Corner | vddd missing: highest phase, ch, chb or en_a (mV) | lowest rst or hold (V) | vdda current (nA) | vdda missing: bias_ok_d (mV) | vddd current (nA) |
+|--------|------|------|------|------|------|
+| typ_1p20V_27C  | 0.0001 | 1.20 | 2.2 | 0.00005 | 0.69 |
+| slow_1p08V_0C  | 0.00002 | 1.08 | 0.33 | 0.000004 | 0.13 |
+| slow_1p08V_70C | 0.00008 | 1.08 | 0.94 | 0.00004 | 0.26 |
+| fast_1p32V_70C | 0.004 | 1.32 | 62 | 0.001 | 10.6 |
 
 The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised gate netlist with the kit's cell models (`make -C rtl`), with no failures and no unknown outputs. The synthesised sequencer has 52 cells and 1040 um2 of cell area.
 
@@ -38,6 +52,9 @@ The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised
 3. The RTL reset test first reported unknown outputs at power-up because en and bias_ok were initialised at time zero, before the asynchronous clear was sensitive. The testbench now drives them low after 1 ps.
 4. The kit's tie-high cell holds its output only through leakage in SPICE, so the converter ties constant inputs straight to vddd or vss instead of using tie cells.
 5. The environment's PDK variable can name a different kit, so rtl/Makefile names the ihp-sg13g2 folder directly.
+6. The first clkgen's RC delays (rhigh into cap_cmim, then an inverter) fed inverter gates that ramped for hundreds of ns, and the whole-chain run stopped with 'timestep too small' at phase edges (doc/notes_chain.md, section 3). clkgen was rebuilt with delays made of inverters and MIM capacitors, whose switching ends within about 100 ns of each clk edge.
+7. The first rebuild made its delays from chains of long-gate inverters (L = 4 and 5 um). Alone at slow, 1.08 V, 70 C with gear and reltol 1e-4 it stopped 3 ns into the first falling clk edge with 'trouble with node dlost', where the clk shifter fought its dlost pull-down; and at fast, 70 C its static vdda current with en and run low was 97 nA, against 61 nA for the RC version, from gate tunnelling of about 5 nA/um2 through the large on gates. The delays now come from MIM capacitors behind inverters of L = 0.5 um (54 nA static at fast, 70 C, in a scratch deck of clkgen alone), and the chain decks carry the step window.
+8. The review of the rebuilt clkgen (doc/design_review.rst, C1 to C4) found that with vddd missing and en driven high the input NMOS of each vddd-to-vdda shifter still pulled its latch against the dlost pull-down, so en_a could rise without vddd; that the chop shifter could switch ch and chb while the biquad took its phi2e sample; and that at the rise of run the phi2 request could leave a runt on phi2. The fixes are the series NMOS on vddd_ok, the chop latch open only while phi2 is low, and the delayed run for the phi2 request; the supply and clock benches measure each (section 2).
 
 ## 4. Wake-up count
 
