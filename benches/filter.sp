@@ -55,8 +55,9 @@ cnl outn 0 2.5p
 * points of clkgen's edges; the step window keeps those steps short
 * points of clkgen's edges; the step window keeps those steps short. The
 * 1 TOhm shunts give the floating plates of the switched capacitors a defined
-* DC path.
-.options reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* DC path. The absolute current tolerance is 10 pA, as in the chain bench,
+* for the same stop at a clk edge at ss, 1.08 V, 0 C.
+.options reltol=1e-3 chgtol=1e-13 rshunt=1e12 abstol=1e-11
 
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 1u {stop} {settle} 10u uic

@@ -31,13 +31,13 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Band-limiting capacitors from each output to the RL midpoint; the CMFB steers only a share of the load current.
      - stability.preamp_cmfb_pm_deg with the kit's rhigh model
-     - closed: stability.preamp_cmfb_pm_deg 70.7 to 79.6 deg over the four corners with the kit's rhigh (CI run of 2026-12-24, 00:02 UTC); no chain waveform of the CM at a chopper edge has been inspected, since the chain run stops early
+     - closed: stability.preamp_cmfb_pm_deg 70.7 to 79.6 deg over the four corners with the kit's rhigh (CI run of 2026-12-24, 00:02 UTC); in the chain at typical the preamplifier's output common mode moves by 4.2 mV at a chopper edge and is back within 0.002 mV 10 us later (edges bench, ``signoff sim signoff/honpile.toml edges --corner typ_1p20V_27C``, 2026-12-24); the other corners' waveforms have not been read
    * - R2
      - The demodulated preamplifier offset alternates at fs/2; the biquad passes enough of it to keep a 10 uV output out of the 1% band, and means over odd sample counts show false offset.
      - serious
      - Input branch with a zero at z = -1 that keeps sampling during reset; every mean over whole chopper periods.
      - chain bench means (measure/chain.py refuses odd counts); a 10 uV mismatch chain run
-     - open: the zero at z = -1 and whole-period means are built; the 10 uV mismatch chain run has not been made
+     - open: the zero at z = -1 and whole-period means are built, and the chain bench's gain, settling and offset figures are whole-period means of a run that now reaches its end; the 10 uV mismatch chain run has not been made
    * - R3
      - en reached the sequencer only through its synchroniser, so short low pulses were missed and a stopped clk never cleared it.
      - serious
@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: CPU time of each bench and of .ci/run measured and written in the README; the chain's full length has not run yet
+     - R6STATUS
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor
@@ -91,7 +91,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Output read 1 us before the rising clk edge and held for one non-overlap after it.
      - chain bench read instants
-     - open: the chain reads 1 us before each rising clk edge (benches/chain.sp, measure/chain.py), but the chain run stops before any read is used
+     - closed: the chain reads 1 us before each rising clk edge, at the end of phi2, and its gain, settling and ready figures come from those reads in runs that reach 56 ms (R11STATUS)
    * - R12
      - The kT/C budget counted only the input capacitor.
      - minor
@@ -138,3 +138,96 @@ A second reading of the plan raised the cases below. Each is entered here with i
      - The ADC load on outp and outn was not defined; at 50 pF the post-amplifier would not settle in a phase.
      - The largest ADC load is 2 pF per side, sampling capacitor included (pin table of the datasheet). It is on the outputs in the chain, power and powerdown benches and in the post-amplifier's stability circuits.
      - fixed
+
+4. Findings of the review of the first landing
+==============================================
+
+The first landed design was read as netlists, benches and run logs, and the chain deck was rerun with one change at a time. Its findings L1 to L7 stand beside R1 to R13; the runs named are ``signoff sim signoff/honpile.toml BENCH --corner CORNER`` on 2026-12-24 unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The whole-chain transient stops with 'timestep too small' at a clk or phase edge at every corner, as one of clkgen's RC-fed delay inverters starts to switch; no gain, settling or ready figure exists, and the run costs about 1.4 CPU minutes per simulated ms.
+     - serious
+     - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (doc/notes_chain.md, sections 3 to 5).
+     - chain bench through 56 ms at every corner, CPU time in the README
+     - L1STATUS
+   * - L2
+     - The residual offset at fast, 1.32 V, 70 C is 14 to 16 uV in all eight samples and under 0.5 uV when cold, so it is systematic, and it grows with supply.
+     - serious
+     - Locate the current by diagnosis runs and remove it in the circuit.
+     - offset.residual_uv at every corner, on the extracted core
+     - L2STATUS
+   * - L3
+     - The schematic netlists carry junction areas but no estimated wire loads.
+     - minor
+     - One stated rule where the netlists are built: 1 fF on every signal net plus 0.5 fF per device terminal on it, to vss (tools/wireload.py, doc/notes_core.md, section 4).
+     - the netlists in build/cells; tools/tests
+     - closed: every leaf netlist passes tools/wireload.py in ``make netlists``, and its tests pass in ``make test``; every bench since runs on the loaded netlists
+   * - L4
+     - The post-amplifier's feedback switches (phi1_n) and its clear-to-vocm switches (phi1) overlap at every phi1 edge, so the OTA output meets vocm through two closed switches.
+     - minor
+     - The clear switches move to the inner phase phi1e, which rises after phi1 and falls before it, so the feedback switches open before the clear closes and the clear opens before they close again.
+     - clock bench (early_ns, late_ns); edges bench at typical
+     - closed: phi1e rises 5 to 12 ns after phi1 and falls 8 to 17 ns before it over the four corners (clock bench); at typical the output common mode stays within 18.4 mV of vocm and vocm within 1.3 mV of its level in the 2 us after phi1 rises (edges bench)
+   * - L5
+     - filter.err_db is 0.34 to 0.40 dB against 0.5, and the ideal network alone gives 0.35 dB, so the margin rests on the network.
+     - minor
+     - Capacitor ratios pre-warped to H(s).
+     - filter.err_db with the ideal network's figure beside it
+     - open: not part of this work; the filter bench now takes its phases from clkgen (L5STATUS)
+   * - L6
+     - The leaf schematics are typed out from device lists by a script (tools/cir2sch.py), with net labels and no wire.
+     - minor
+     - Schematics drawn with wires, netlists compared once by netgen with the present ones.
+     - the netgen comparison
+     - open: not part of this work; the schematics are still generated by tools/cir2sch.py
+   * - L7
+     - Power-down current at fast, 70 C is 203 nA against 250 nA, with no split-supply run.
+     - minor
+     - Find what leaks and take back margin; run vdda 1.32 V with vddd 1.08 V.
+     - powerdown.iq_na at every corner and at the split-supply crossing
+     - open: powerdown now runs through at every corner, 1.1 to 201.9 nA (202 nA at fast, 70 C); the leak has not been located and the split-supply run is not made (signoff/pending supply_order_bench)
+
+5. Review of the rebuilt clkgen
+===============================
+
+The rebuilt clkgen was read against the specification by a reviewer with no part in it: level shifters with either supply missing, the phases at both supply ends, and break-before-make at the fast corner. Its findings and their fixes follow; each fix is in cells/src/clkgen.cir and doc/notes_clock.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status and run
+   * - C1
+     - With vddd missing and en driven high by the host, the input NMOS of each vddd-to-vdda shifter still pulls its latch against the pull-down of the supply-loss detector, so en_a and the phases can rise without vddd (reopens R4 and S4).
+     - serious
+     - A second NMOS in series with each shifter's input NMOS, gated by vddd_ok, the inverse of the detector output, so no input moves a latch while vddd is missing.
+     - fixed: supply bench at the four corners, vddd held at zero with clk, en, chop and run driven: every phase, ch, chb and en_a stay below 0.005 mV, rst and hold stay at vdda
+   * - C2
+     - With vddd missing and clk running, vdda draws current through the shifters that fight their pull-downs.
+     - minor
+     - The same series NMOS.
+     - fixed: supply bench, vdda current with vddd missing 0.3 to 2.2 nA at typical and slow, 62 nA at fast, 70 C, where the detector and latches leak as in power-down
+   * - C3
+     - chop reaches ch and chb through its shifter with no regard to the phases, so the chopper can switch while the biquad takes its phi2e sample.
+     - minor
+     - A latch on chop that is open only while phi2 is low.
+     - fixed: clock bench, ch and chb move 9 to 20 ns after phi2e falls and are made 16 to 35 ns before phi1 rises, over the four corners
+   * - C4
+     - At the rise of run the phi2 request sees run high while clk_an is still falling in its shifter, which can leave a runt on phi2 before the first phi1.
+     - minor
+     - The phi2 request takes run through a delay of about 8 ns.
+     - fixed: clock bench, phi2 stays below 0.006 mV from the rise of run to the end of the first phi1, over the four corners

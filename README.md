@@ -59,7 +59,9 @@ The project needs ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, P
     make            # netlists, sequencer, chain at typical
     make check      # pytest of the measurement scripts, then signoff run signoff/honpile.toml
 
-`make` netlists every leaf cell with xschem into build/cells, synthesises the sequencer with Yosys to sg13g2_stdcell, and runs the chain bench at typical. .ci/run installs what CI needs and calls `make check`.
+`make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, synthesises the sequencer with Yosys to sg13g2_stdcell, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
+
+The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stop ngspice (doc/notes_chain.md, section 4). The XSPICE models draw no supply current, so the sequencer's own current is not in the power and powerdown figures (signoff/pending, sequencer_on_transistors). The benches clock, edges and supply have no row of the specification and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.
 
 ## 4. Files
 
@@ -69,10 +71,10 @@ The project is laid out as follows.
 |-----------|---------------------------------------------------------------------------|
 | cells/    | xschem leaf cells; cells/src holds the device lists they are drawn from    |
 | spice/    | core.spice, filter.spice, honpile.spice                                   |
-| rtl/      | sequencer.sv, its testbench, synthesis and the d_cosim build              |
+| rtl/      | sequencer.sv, its testbench, synthesis, the XSPICE and d_cosim builds and their tests |
 | benches/  | ngspice decks and the thermopile, vocm and ADC bench models               |
 | measure/  | Python measurement scripts and their tests                                |
-| tools/    | cir2sch.py, which draws the leaf schematics from their device lists       |
+| tools/    | cir2sch.py (leaf schematics from their device lists), wireload.py (estimated wire loads), cputime.py (CPU time of each bench), with tests |
 | signoff/  | honpile.limits.toml (copied from the lock), honpile.toml, pending         |
 | doc/      | design_review.rst and the design notes of each block                      |
 

@@ -39,6 +39,21 @@ The whole-chain transient stopped with 'timestep too small' at every corner. The
 
 Two mechanisms remain once the rows are read together. The first is a long step taken across fast switching: Newton fails on it, and ngspice does not recover once it has cut the step, however short. The RC-fed inverters of the first clkgen made that step likely, because their inputs ramped for hundreds of ns with small derivatives, so the step grew before they flipped. The second is d_cosim itself. It cannot take back a step that ngspice rejects after Icarus has advanced, which shows as the stops exactly at a clk edge with no cause recorded and, in the last row, as the time reversal that d_cosim reports.
 
+With the rebuilt clkgen, the window and the sequencer on XSPICE digital models (section 4), the runs below were made with `signoff sim signoff/honpile.toml BENCH --corner CORNER` on 2026-12-24, one change at a time where a run stopped.
+
+| Run | Result | What moved in the last steps |
+|-----|--------|------------------------------|
+| Chain, typ_1p20V_27C, slow_1p08V_70C and fast_1p32V_70C | run through 56 ms | |
+| Chain, slow_1p08V_0C | stops at 39.3751 ms, 0.1 us after a rising clk edge, 'trouble with node vocm' | |
+| Filter bench with phases from clkgen, slow_1p08V_0C, from an operating point | the operating point fails (nodes of clkgen at NaN) | the latches of clkgen have no defined state at DC |
+| The same from rest, with the supplies ramping from zero | stops at 4.53125 ms, at a rising clk edge, 'trouble with node vocm' | every node saved from 4.52 ms: the last accepted points are 1 and 3 ns into the clk edge, with clk at 0.11 and 0.32 V and no node of the macro yet moving by more than 1 mV, and every later step fails down to 1e-17 s |
+| The same with itl4 = 100 (Newton iterations a step) | stops at the same instant | |
+| The same without the charge tolerance of 0.1 pC, or with reltol 1e-4 | runs past the edge, at about 2.4 times the CPU time of the stopped run | |
+| The same with abstol 1e-11 (10 pA in place of 1 pA) | runs past the edge, at less CPU time than the stopped run | |
+| Chain and filter, slow_1p08V_0C, with abstol 1e-11 | CHAINS0 | |
+
+The stop at the slow corner fits the first mechanism's second half, that ngspice does not recover once it has cut a step. A likely reading, not proven by these runs: the current test of Newton gets harder as the step shrinks, since a capacitor's companion conductance grows as C/h (1e6 S for 10 pF at 1e-17 s) and its current then carries round-off of tens of pA, so a step that fails once at the default absolute tolerance of 1 pA fails at every shorter step too. The runs show only that with 10 pA the steps after the edge converge before they are cut. 10 pA is far below any current that a bench reads; the smallest is the 1 nA supply current of the powerdown bench at the cold corner, whose deck keeps the default.
+
 The fixes follow the two mechanisms. clkgen was rebuilt so that every delay is an inverter driving a MIM capacitor followed by a restoring inverter, and its switching ends within about 90 ns of each clk edge at the slow corner (doc/notes_clock.md). The long decks carry a step window, a set of bench sources that put a breakpoint every 10 ns over the first 110 ns after each clk edge and every 100 ns over the first 100 us, connected to nothing in the macro. The sequencer no longer runs through d_cosim in the long decks (section 4).
 
 ## 4. Sequencer form in the long benches

@@ -34,7 +34,7 @@ The clock bench (benches/clock.sp) runs clkgen with the synthesised sequencer th
 
 The supply figure is the mean of the vdda and vddd currents over four chopper periods with the phases running, including the charge of the 100 fF loads; the sequencer is on XSPICE digital models and draws nothing. It is 16% over the plan's 0.1 uA budget for clkgen at the fast and hot corner, and active_power holds the whole macro (4.05 uW at typical, power bench). The first landed clkgen gave 186 to 404 ns of non-overlap; the specification needs only non-overlap, and 20 ns at the fast corner is enough at 6.4 kHz.
 
-The supply bench (benches/supply.sp) runs two copies of clkgen for 1.5 ms: one with vdda up and vddd held at zero while clk, en, chop and run are driven high or toggle, one with vddd up and vdda held at zero. The figures below are from `signoff sim signoff/honpile.toml supply --corner CORNER` on 2026-12-24 (03:15 to 03:25 UTC), with the step window of the long benches.
+The supply bench (benches/supply.sp) runs two copies of clkgen for 1.5 ms: one with vdda up and vddd held at zero while clk, en, chop and run are driven high or toggle, one with vddd up and vdda held at zero. The figures below are from `signoff sim signoff/honpile.toml supply --corner CORNER` on 2026-12-24 (between 03:00 and 03:15 UTC), with the step window of the long benches.
 
 | Corner | vddd missing: highest phase, ch, chb or en_a (mV) | lowest rst or hold (V) | vdda current (nA) | vdda missing: bias_ok_d (mV) | vddd current (nA) |
 |--------|------|------|------|------|------|
