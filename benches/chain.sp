@@ -34,10 +34,9 @@ xwindow step_window
 * ngspice's own truncation tolerance of 7 in place of XSPICE's 1, which
 * together take a third of the time points; the step window keeps the steps
 * short where clkgen switches. Against reltol 1e-4 the reads move by 0.2 mV,
-* the same at every read, so the gain does not move. An absolute current
-* tolerance of 10 pA in place of 1 pA: at ss, 1.08 V, 0 C a step cut at a clk
-* edge could not converge again at any shorter step, and with 10 pA it
-* converges (doc/notes_chain.md, section 3).
+* the same at every read, so the gain does not move. With an absolute current
+* tolerance of 1 pA, the default, the run at ss, 1.08 V, 0 C stopped at a clk
+* edge; with 10 pA it runs through (doc/notes_chain.md, section 3).
 .options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12 abstol=1e-11
 
 .control

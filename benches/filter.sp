@@ -52,12 +52,11 @@ cpl outp 0 2.5p
 cnl outn 0 2.5p
 
 * reltol 1e-3 and a charge tolerance of 0.1 pC take a third of the time
-* points of clkgen's edges; the step window keeps those steps short
-* points of clkgen's edges; the step window keeps those steps short. The
-* 1 TOhm shunts give the floating plates of the switched capacitors a defined
-* DC path. The absolute current tolerance is 10 pA, as in the chain bench,
-* for the same stop at a clk edge at ss, 1.08 V, 0 C.
-.options reltol=1e-3 chgtol=1e-13 rshunt=1e12 abstol=1e-11
+* points of clkgen's edges; the step window keeps those steps short. The run
+* starts from rest, so it needs no shunts on the floating plates. With 1 TOhm
+* shunts, or with an absolute current tolerance of 10 pA, the run at ss,
+* 1.08 V, 0 C stopped at a clk edge (doc/notes_chain.md, section 3).
+.options reltol=1e-3 chgtol=1e-13
 
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 1u {stop} {settle} 10u uic

@@ -91,7 +91,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Output read 1 us before the rising clk edge and held for one non-overlap after it.
      - chain bench read instants
-     - closed: the chain reads 1 us before each rising clk edge, at the end of phi2, and its gain, settling and ready figures come from those reads in runs that reach 56 ms (R11STATUS)
+     - closed: the chain reads 1 us before each rising clk edge, at the end of phi2, and its gain, settling and ready figures come from those reads in runs that reach 56 ms (chain bench at the four corners, 2026-12-24)
    * - R12
      - The kT/C budget counted only the input capacitor.
      - minor
@@ -159,13 +159,13 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - serious
      - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (doc/notes_chain.md, sections 3 to 5).
      - chain bench through 56 ms at every corner, CPU time in the README
-     - L1STATUS
+     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (``signoff sim signoff/honpile.toml chain`` at each corner, 2026-12-24, 03:39 to 04:19 UTC); 15.9 CPU minutes at typical with seven runs sharing the cores (CPUBENCH); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
    * - L2
      - The residual offset at fast, 1.32 V, 70 C is 14 to 16 uV in all eight samples and under 0.5 uV when cold, so it is systematic, and it grows with supply.
      - serious
      - Locate the current by diagnosis runs and remove it in the circuit.
      - offset.residual_uv at every corner, on the extracted core
-     - L2STATUS
+     - open: not part of this work; 14.5 to 16.3 uV at fast, 70 C in all eight samples (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24), and all 32 offset runs now end
    * - L3
      - The schematic netlists carry junction areas but no estimated wire loads.
      - minor
@@ -183,7 +183,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - minor
      - Capacitor ratios pre-warped to H(s).
      - filter.err_db with the ideal network's figure beside it
-     - open: not part of this work; the filter bench now takes its phases from clkgen (L5STATUS)
+     - open: not part of this work; the filter bench now takes its phases from clkgen
    * - L6
      - The leaf schematics are typed out from device lists by a script (tools/cir2sch.py), with net labels and no wire.
      - minor

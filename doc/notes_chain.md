@@ -44,15 +44,22 @@ With the rebuilt clkgen, the window and the sequencer on XSPICE digital models (
 | Run | Result | What moved in the last steps |
 |-----|--------|------------------------------|
 | Chain, typ_1p20V_27C, slow_1p08V_70C and fast_1p32V_70C | run through 56 ms | |
-| Chain, slow_1p08V_0C | stops at 39.3751 ms, 0.1 us after a rising clk edge, 'trouble with node vocm' | |
+| Chain, slow_1p08V_0C | stops at 39.3751 ms, 70 ns after a rising clk edge, 'trouble with node vocm' | every node saved from 39.36 ms: steps of 1.3 ns while the interlock node k2c ramps through mid-supply and its restoring inverter raises ok1, then every step fails down to 2.5e-18 s |
 | Filter bench with phases from clkgen, slow_1p08V_0C, from an operating point | the operating point fails (nodes of clkgen at NaN) | the latches of clkgen have no defined state at DC |
 | The same from rest, with the supplies ramping from zero | stops at 4.53125 ms, at a rising clk edge, 'trouble with node vocm' | every node saved from 4.52 ms: the last accepted points are 1 and 3 ns into the clk edge, with clk at 0.11 and 0.32 V and no node of the macro yet moving by more than 1 mV, and every later step fails down to 1e-17 s |
 | The same with itl4 = 100 (Newton iterations a step) | stops at the same instant | |
 | The same without the charge tolerance of 0.1 pC, or with reltol 1e-4 | runs past the edge, at about 2.4 times the CPU time of the stopped run | |
 | The same with abstol 1e-11 (10 pA in place of 1 pA) | runs past the edge, at less CPU time than the stopped run | |
-| Chain and filter, slow_1p08V_0C, with abstol 1e-11 | CHAINS0 | |
+| Chain, slow_1p08V_0C, with abstol 1e-11 | runs through 56 ms | |
+| Filter, slow_1p08V_0C, with abstol 1e-11 | stops at 14.0625 ms, at a rising clk edge, 'trouble with node vocm' | |
+| The same from 14.09 ms with KLU, or with pivrel 1e-2, or with gmin 1e-10 | KLU stops at 13.4375 ms, the other two at 14.0625 ms | |
+| The same with the trapezoidal method, or without the 1 TOhm shunts | both run past 14.0625 ms | |
+| Full filter run, slow_1p08V_0C, abstol 1e-11, no shunts | stops at 59.0625 ms, at a rising clk edge | |
+| Full filter run, slow_1p08V_0C, reltol 1e-4, abstol 1e-11, shunts | stops at 15.4688 ms | |
+| Full filter run, slow_1p08V_0C, no shunts, default abstol | runs through 112 ms, err_db 0.384 | |
+| Full filter run, slow_1p08V_0C, abstol 1e-11, shunts, step window extended to 250 ns after each clk edge (every 20 ns after the first 110 ns) | runs through 112 ms, err_db 0.389, with 37% more time points than the run above | |
 
-The stop at the slow corner fits the first mechanism's second half, that ngspice does not recover once it has cut a step. A likely reading, not proven by these runs: the current test of Newton gets harder as the step shrinks, since a capacitor's companion conductance grows as C/h (1e6 S for 10 pF at 1e-17 s) and its current then carries round-off of tens of pA, so a step that fails once at the default absolute tolerance of 1 pA fails at every shorter step too. The runs show only that with 10 pA the steps after the edge converge before they are cut. 10 pA is far below any current that a bench reads; the smallest is the 1 nA supply current of the powerdown bench at the cold corner, whose deck keeps the default.
+At the slow, cold corner each solver setting moved the stop rather than removing it, as with the first design, and no one setting ran both decks through. Each stop names vocm, the first node of the deck that no source holds, and in the saved nodes nothing moves by much in the last accepted steps, so Newton probably fails on every node at once (for example on a model evaluation that returns no number), not on one slow node; this has not been shown. The long decks keep the settings with which they ran through at all four corners: the chain with an absolute current tolerance of 10 pA and the 1 TOhm shunts, the filter with neither. 10 pA is far below any current that the chain bench reads. The cause stays open, listed in signoff/pending (slow_corner_stops).
 
 The fixes follow the two mechanisms. clkgen was rebuilt so that every delay is an inverter driving a MIM capacitor followed by a restoring inverter, and its switching ends within about 90 ns of each clk edge at the slow corner (doc/notes_clock.md). The long decks carry a step window, a set of bench sources that put a breakpoint every 10 ns over the first 110 ns after each clk edge and every 100 ns over the first 100 us, connected to nothing in the macro. The sequencer no longer runs through d_cosim in the long decks (section 4).
 

@@ -59,3 +59,5 @@ The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised
 ## 4. Wake-up count
 
 ready rises 160 clk periods (25 ms) after the integrators are released, while a Butterworth step from rest enters the 1% band 21.0 ms after release. A 4 mV starting error at a 10 uV input (10 mV output, 0.1 mV band) settles within that time when the error sits at the output. An error stored in the first integrator reaches the output through the second integrator and can take longer, and this has not been simulated. READY_CYCLE should therefore be set from a chain run at 10 uV with a fixed-seed mismatch sample. A count of 224 moves ready from about 28.0 ms to about 35.5 ms after enable in the clock bench. No row of the specification limits the rise of ready itself, because the 30 ms row bounds the settling of the output.
+
+In the chain bench at 500 uV with no mismatch, now that it runs its full length, ready rises 27.45 ms after enable (27.61 ms at slow, 0 C), and the output enters its 1% band 21.2 to 23.2 ms after enable, so ready follows the settled output by 4.2 to 6.3 ms over the four corners (`signoff sim signoff/honpile.toml chain --corner CORNER`, 2026-12-24). The 10 uV run with mismatch is still to be made (signoff/pending, ready_at_small_input).
