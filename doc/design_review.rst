@@ -159,7 +159,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - serious
      - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (doc/notes_chain.md, sections 3 to 5).
      - chain bench through 56 ms at every corner, CPU time in the README
-     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (``signoff sim signoff/honpile.toml chain`` at each corner, 2026-12-24, 03:39 to 04:19 UTC); 15.9 CPU minutes at typical with seven runs sharing the cores (CPUBENCH); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
+     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (``signoff sim signoff/honpile.toml chain`` at each corner, 2026-12-24, 03:39 to 04:19 UTC); 18.8 CPU minutes at typical run alone, against the 15 aimed at (doc/notes_chain.md, section 5; signoff/pending, chain_cpu_time); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
    * - L2
      - The residual offset at fast, 1.32 V, 70 C is 14 to 16 uV in all eight samples and under 0.5 uV when cold, so it is systematic, and it grows with supply.
      - serious
@@ -177,7 +177,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - minor
      - The clear switches move to the inner phase phi1e, which rises after phi1 and falls before it, so the feedback switches open before the clear closes and the clear opens before they close again.
      - clock bench (early_ns, late_ns); edges bench at typical
-     - closed: phi1e rises 5 to 12 ns after phi1 and falls 8 to 17 ns before it over the four corners (clock bench); at typical the output common mode stays within 18.4 mV of vocm and vocm within 1.3 mV of its level in the 2 us after phi1 rises (edges bench)
+     - closed: phi1e rises 5 to 12 ns after phi1 and falls 8 to 17 ns before it over the four corners (clock bench); at typical the output common mode stays within 18.4 mV of vocm and vocm within 1.3 mV of its level in the 2 us after phi1 rises (edges bench, 2026-12-24, 04:55 UTC)
    * - L5
      - filter.err_db is 0.34 to 0.40 dB against 0.5, and the ideal network alone gives 0.35 dB, so the margin rests on the network.
      - minor

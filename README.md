@@ -8,30 +8,30 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The following table gives the figures of the current design against the specification's limits. Every figure comes from the schematic netlists (xschem leaf cells with SPICE above them), simulated in ngspice 45 by the run named beside it; none comes from an extracted layout or from the model yet.
+The following table gives the figures of the current design against the specification's limits. Every figure comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in ngspice 45 by the run named beside it; none comes from an extracted layout or from the model yet.
 
-The figures of the benches at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C) are given below; a range runs from the lowest to the highest figure over the corners. They come from the CI run of 2026-12-24 at 00:02 UTC (`bash .ci/run` in a clean clone with an empty HOME, which calls `signoff run signoff/honpile.toml` and ended SIGNOFF OPEN), each bench at every corner of its rows, on the schematic.
+The figures of the benches at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C) are given below; a range runs from the lowest to the highest figure over the corners. They come from the CI run CIRUN (`bash .ci/run` in a clean clone with an empty HOME, which calls `signoff run signoff/honpile.toml`), each bench at every corner of its rows, on the schematic.
 
 | Row | Figure | Limit | Result | Run |
 |-----|--------|-------|--------|-----|
-| function_typ, dc_gain | chain.gain_db | 57 to 63 dB | not measured: the transient stops in ngspice with 'timestep too small' at a phase edge (typical 9.2 ms, other corners 1.1 to 1.6 ms) | chain bench |
-| wakeup | chain.settle_ms | at most 30 ms | not measured, as above | chain bench |
-| ready_order | chain.ready_margin_ms | at least 0 ms | not measured, as above | chain bench |
-| filter_response | filter.err_db | at most 0.5 dB | 0.34 to 0.40 dB, met at every corner | filter bench, phases from bench sources |
-| preamp_noise | noise.preamp_nv | at most 70 nV/rtHz | 52.7 to 66.8 nV/rtHz (estimate from .noise), met at every corner | noise bench |
-| offset | offset.residual_uv | at most 10 uV | 0.15 to 0.46 uV at typical, 0.43 to 0.47 uV at slow 0 C, 2.5 to 2.7 uV at slow 70 C, 14.3 to 16.1 uV at fast 70 C (not met); 4 of 32 runs stop at a clk edge | offset bench, 8 fixed-seed mismatch samples a corner |
-| active_power | power.active_uw | at most 6 uW | 4.04 uW at typical, met | power bench, sequencer through d_cosim |
-| powerdown_current | powerdown.iq_na | at most 250 nA | 1.0 nA at slow 0 C, 9.7 nA at slow 70 C, 203 nA at fast 70 C; the typical run stops at 1.56 ms | powerdown bench |
-| powerdown_output_diff, powerdown_output_cm | powerdown.out_diff_mv, out_cm_err_mv | at most 1 mV, 10 mV | at most 0.0004 mV and 0.019 mV at the slow and fast corners; the typical run stops at 1.56 ms | powerdown bench |
-| pm_preamp, pm_preamp_cmfb | stability.preamp_pm_deg, preamp_cmfb_pm_deg | at least 45 deg | 77.9 to 79.5 deg, 70.7 to 79.6 deg | stability bench |
-| pm_filter, pm_filter_cmfb | stability.filter_pm_deg, filter_cmfb_pm_deg | at least 45 deg | 84.7 to 89.4 deg, 78.2 to 90.1 deg | stability bench, worse of both phases |
-| pm_postamp, pm_postamp_cmfb | stability.postamp_pm_deg, postamp_cmfb_pm_deg | at least 45 deg | 89.5 to 89.8 deg, 87.5 to 89.8 deg | stability bench, worse of both phases, 2 pF ADC load |
-| startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 108 us | startup bench at 1.08 V and 1.32 V |
+| function_typ, dc_gain | chain.gain_db | 57 to 63 dB | 60.70 dB at typical; 59.34 to 60.70 dB over the corners, met | chain bench, 56 ms |
+| wakeup | chain.settle_ms | at most 30 ms | 21.2 to 23.2 ms, met | chain bench |
+| ready_order | chain.ready_margin_ms | at least 0 ms | 4.2 to 6.3 ms, met (ready 27.45 to 27.61 ms after enable) | chain bench |
+| filter_response | filter.err_db | at most 0.5 dB | 0.353 to 0.394 dB, met at every corner | filter bench, phases from clkgen |
+| preamp_noise | noise.preamp_nv | at most 70 nV/rtHz | NOISE, met at every corner | noise bench |
+| offset | offset.residual_uv | at most 10 uV | 0.18 to 0.50 uV at typical, 0.40 to 0.46 uV at slow 0 C, 2.5 to 2.7 uV at slow 70 C, 14.5 to 16.3 uV at fast 70 C (not met); all 32 runs end | offset bench, 8 fixed-seed mismatch samples a corner |
+| active_power | power.active_uw | at most 6 uW | 4.05 uW at typical, met | power bench, sequencer on XSPICE models |
+| powerdown_current | powerdown.iq_na | at most 250 nA | 1.1 nA at slow 0 C, 8.6 nA at typical, 9.8 nA at slow 70 C, 201.9 nA at fast 70 C, met | powerdown bench, clk running then stopped |
+| powerdown_output_diff, powerdown_output_cm | powerdown.out_diff_mv, out_cm_err_mv | at most 1 mV, 10 mV | at most 0.0004 mV and 0.019 mV, met | powerdown bench |
+| pm_preamp, pm_preamp_cmfb | stability.preamp_pm_deg, preamp_cmfb_pm_deg | at least 45 deg | PMPRE | stability bench |
+| pm_filter, pm_filter_cmfb | stability.filter_pm_deg, filter_cmfb_pm_deg | at least 45 deg | PMFLT | stability bench, worse of both phases |
+| pm_postamp, pm_postamp_cmfb | stability.postamp_pm_deg, postamp_cmfb_pm_deg | at least 45 deg | PMPOST | stability bench, worse of both phases, 2 pF ADC load |
+| startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | STARTUP | startup bench at 1.08 V and 1.32 V |
 | noise_integrated, model_agreement | model.* | 2 uVrms, 0.5 dB | not built | model |
 | logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
 | flow_setup, flow_hold, flow_violations | flow.* | 0 ns, 0 ns, 0 | not built | flow |
 
-The clock bench, which has no row and which `signoff run` therefore skips, gave a phase non-overlap of 186 to 404 ns, early phases 63 to 136 ns ahead, and a clkgen supply current of 22 to 100 nA with the phases running, in `signoff sim signoff/honpile.toml clock` on 2026-12-24 at the four corners.
+The benches clock, supply and edges have no row, so `signoff run` skips them; they were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` on 2026-12-24. The clock bench gives a phase non-overlap of 24 to 55 ns, inner phases 8 to 17 ns early and 5 to 12 ns late, 6 to 16 ns of break-before-make on ch and chb, and a clkgen supply current of 36 to 116 nA with the phases running (doc/notes_clock.md, section 2). The supply bench shows clkgen's outputs inactive with either supply missing at every corner. The edges bench, at typical, shows the preamplifier's output common mode moving by 4.2 mV at a chopper edge and back within 0.002 mV 10 us later.
 
 Rows not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
 

@@ -75,3 +75,16 @@ The two other forms were kept out for the following reasons.
 | The kit's standard cells on transistors (build/rtl/sequencer.spice) | The flip-flops stop ngspice unless maxord=1, at about 7 CPU minutes per simulated ms (doc/notes_clock.md, section 3); with XSPICE the sequencer's own supply current is not in the power and powerdown figures, which signoff/pending lists as sequencer_on_transistors |
 
 The tests in rtl/tests check the conversion: every combinational cell's primitives against the function in the kit's Liberty file for every input pattern, the failures on an unknown cell, a missing or unknown pin, two drivers, an undriven output and a garbled file, and one ngspice run of the whole sequencer in both forms (XSPICE and d_cosim) side by side on the same clk, en and bias_ok sources over 300 clk periods with a mid-count bias_ok drop and an en low pulse, where all four outputs agree in every period.
+
+## 5. Results of the chain bench
+
+With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models and the settings of section 3, the chain bench runs its full 56 ms at the four corners. The figures below are from `signoff sim signoff/honpile.toml chain --corner CORNER` on 2026-12-24 (03:39 to 04:19 UTC, several runs sharing the cores, so the CPU times are high); the offset column is the chain's own estimate at 100 uV with no mismatch, which includes the offsets after the demodulator that the offset bench leaves out.
+
+| Corner | Gain (dB) | Settling after enable (ms) | ready after enable (ms) | ready after settling (ms) | Offset estimate (uV) | Time points | CPU (s) |
+|--------|-----------|----------------------------|-------------------------|---------------------------|----------------------|-------------|---------|
+| typ_1p20V_27C  | 60.70 | 23.23 | 27.45 | 4.22 | 1.3   | 90808 | 955  |
+| slow_1p08V_0C  | 59.36 | 22.45 | 27.61 | 5.16 | 9.2   | 88430 | 1298 |
+| slow_1p08V_70C | 59.34 | 22.92 | 27.45 | 4.53 | 13.1  | 88673 | 950  |
+| fast_1p32V_70C | 60.02 | 21.20 | 27.45 | 6.25 | -9.8  | 90938 | 912  |
+
+As a benchmark, the chain at typical was run alone on the machine (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, 2026-12-24, 04:30 UTC, one ngspice thread, load average near 1): 90808 time points and 1129 s of CPU time by ngspice's own statistics, 18.8 minutes, against the 15 minutes aimed at and about 75 minutes for the first design with its stops. The same runs with KLU in place of Sparse 1.3 (`.options klu`) at the four corners had used 15.7 CPU minutes each without reaching their end when they were stopped, so KLU is not faster here. The aim is listed in signoff/pending (chain_cpu_time).
