@@ -69,8 +69,8 @@ if $reached > 55.9e-3
   let readys = {$dataplot}.readys
   wrdata chain.dat reads diffs readys
 end
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

@@ -134,7 +134,7 @@ echo "chop_before_phi1_ns = $&lead"
 echo "phi2_at_run_mv = $&runt"
 echo "release_ms = $&release"
 echo "supply_ua = $&supply"
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

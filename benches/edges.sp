@@ -82,7 +82,7 @@ echo "pre_diff_mv = $&pre_diff_mv"
 echo "vocm_kick_mv = $&vocm_kick"
 echo "out_cm_err_mv = $&outcm_err"
 
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -66,8 +66,8 @@ set num_threads=1
 run
 linearize v(inp) v(inn) v(outp) v(outn)
 wrdata filter.dat v(inp)-v(inn) v(outp)-v(outn)
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

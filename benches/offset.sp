@@ -78,8 +78,8 @@ if $reached > 3.2e-3
   let diffs = {$dataplot}.diffs
   wrdata offset.dat reads diffs
 end
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

@@ -51,8 +51,8 @@ meas tran power_avg avg v(power) from=$&from to=6.25m
 if $reached > 6.24e-3
   echo "active_uw = $&power_avg"
 end
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

@@ -57,8 +57,8 @@ if $reached > 9.99e-3
   echo "out_diff_mv = $&diff_mv"
   echo "out_cm_err_mv = $&cm_mv"
 end
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

@@ -38,7 +38,7 @@ if time_us < 0
 end
 echo "iref_na = $&iref_na"
 echo "time_us = $&time_us"
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

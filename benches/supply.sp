@@ -89,7 +89,7 @@ echo "no_vddd_held_v = $&held_v"
 echo "no_vddd_vdda_na = $&ia_na"
 echo "no_vdda_bias_ok_mv = $&bok_mv"
 echo "no_vdda_vddd_na = $&id_na"
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

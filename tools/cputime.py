@@ -6,17 +6,19 @@
 
 usage: cputime.py FOLDER
 
-Every bench deck ends its control section with 'rusage time', which makes
-ngspice print 'Total analysis time (seconds) = X', the CPU time of its
-analyses. The script reads FOLDER/spec/BENCH/RUN/run.log and prints one row a
-bench: its runs, the sum and the largest of their CPU times. A log with no
-such line is listed by name as having no figure, and the exit status is then 1.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which
+prints 'ngspice CPU time (seconds) = X', the user and system time of the
+ngspice process. (ngspice's own 'Total analysis time' comes from the wall
+clock in this build, so it is not used.) The script reads
+FOLDER/spec/BENCH/RUN/run.log and prints one row a bench: its runs, the sum and
+the largest of their CPU times. A log with no such line is listed by name as
+having no figure, and the exit status is then 1.
 """
 import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+LINE = re.compile(r"^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def read(folder):

@@ -366,6 +366,6 @@ echo "filter_pm_deg = $&f_filter_pm"
 echo "filter_cmfb_pm_deg = $&f_filter_cm"
 echo "postamp_pm_deg = $&f_post_pm"
 echo "postamp_cmfb_pm_deg = $&f_post_cm"
-* CPU time of the analyses, read by tools/cputime.py
-rusage time
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

@@ -87,4 +87,4 @@ With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models
 | slow_1p08V_70C | 59.34 | 22.92 | 27.45 | 4.53 | 13.1  | 88673 | 950  |
 | fast_1p32V_70C | 60.02 | 21.20 | 27.45 | 6.25 | -9.8  | 90938 | 912  |
 
-As a benchmark, the chain at typical was run alone on the machine (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, 2026-12-24, 04:30 UTC, one ngspice thread, load average near 1): 90808 time points and 1129 s of CPU time by ngspice's own statistics, 18.8 minutes, against the 15 minutes aimed at and about 75 minutes for the first design with its stops. The same runs with KLU in place of Sparse 1.3 (`.options klu`) at the four corners had used 15.7 CPU minutes each without reaching their end when they were stopped, so KLU is not faster here. The aim is listed in signoff/pending (chain_cpu_time).
+As a benchmark, the chain at typical was run alone on the machine (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, 2026-12-24, 04:30 UTC, one ngspice thread, load average near 1): 90808 time points and 1129 s of CPU time by ngspice's own statistics, 18.8 minutes, against the 15 minutes aimed at and about 75 minutes for the first design with its stops. The same runs with KLU in place of Sparse 1.3 (`.options klu`) at the four corners had used 15.7 CPU minutes each without reaching their end when they were stopped, so KLU is not faster here. A third attempt raised the chain's largest step from 2 us to 5 us, since between edges the circuit is quiet and the 2 us limit alone forces about 28000 of the points: at typical it took 75865 time points, 16% fewer, with the same figures (60.704 dB, settling 23.23 ms), and 990 CPU s while it shared the cores with a CI run (`ngspice` on a copy of the deck that signoff wrote, 2026-12-24, 05:05 UTC). At the rate of the run alone that is near 15.7 minutes, still above the aim, and it has not been run at the other corners, so the deck keeps 2 us. The aim is listed in signoff/pending (chain_cpu_time).
