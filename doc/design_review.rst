@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - R6STATUS
+     - open: the chain now runs its full 56 ms at four corners; the CPU time of each bench and of .ci/run, measured by the run itself, is in the README (CI run of 2026-12-24, 05:48 UTC: 36.6 minutes of wall time, 284 CPU minutes); a chain at typical takes 17.2 CPU minutes there, above the 15 aimed at (signoff/pending, chain_cpu_time)
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor
@@ -159,7 +159,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - serious
      - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (doc/notes_chain.md, sections 3 to 5).
      - chain bench through 56 ms at every corner, CPU time in the README
-     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (``signoff sim signoff/honpile.toml chain`` at each corner, 2026-12-24, 03:39 to 04:19 UTC); 18.8 CPU minutes at typical run alone, against the 15 aimed at (doc/notes_chain.md, section 5; signoff/pending, chain_cpu_time); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
+     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (CI run of 2026-12-24, 05:48 UTC); 17.2 CPU minutes at typical in that run and 18.8 minutes run alone, against the 15 aimed at (doc/notes_chain.md, section 5; signoff/pending, chain_cpu_time); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
    * - L2
      - The residual offset at fast, 1.32 V, 70 C is 14 to 16 uV in all eight samples and under 0.5 uV when cold, so it is systematic, and it grows with supply.
      - serious

@@ -78,13 +78,13 @@ The tests in rtl/tests check the conversion: every combinational cell's primitiv
 
 ## 5. Results of the chain bench
 
-With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models and the settings of section 3, the chain bench runs its full 56 ms at the four corners. The figures below are from `signoff sim signoff/honpile.toml chain --corner CORNER` on 2026-12-24 (03:39 to 04:19 UTC, several runs sharing the cores, so the CPU times are high); the offset column is the chain's own estimate at 100 uV with no mismatch, which includes the offsets after the demodulator that the offset bench leaves out.
+With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models and the settings of section 3, the chain bench runs its full 56 ms at the four corners. The figures below are from `signoff sim signoff/honpile.toml chain --corner CORNER` on 2026-12-24 (03:39 to 04:19 UTC, several runs sharing the cores); the offset column is the chain's own estimate at 100 uV with no mismatch, which includes the offsets after the demodulator that the offset bench leaves out.
 
-| Corner | Gain (dB) | Settling after enable (ms) | ready after enable (ms) | ready after settling (ms) | Offset estimate (uV) | Time points | CPU (s) |
+| Corner | Gain (dB) | Settling after enable (ms) | ready after enable (ms) | ready after settling (ms) | Offset estimate (uV) | Time points | Analysis time (s) |
 |--------|-----------|----------------------------|-------------------------|---------------------------|----------------------|-------------|---------|
 | typ_1p20V_27C  | 60.70 | 23.23 | 27.45 | 4.22 | 1.3   | 90808 | 955  |
 | slow_1p08V_0C  | 59.36 | 22.45 | 27.61 | 5.16 | 9.2   | 88430 | 1298 |
 | slow_1p08V_70C | 59.34 | 22.92 | 27.45 | 4.53 | 13.1  | 88673 | 950  |
 | fast_1p32V_70C | 60.02 | 21.20 | 27.45 | 6.25 | -9.8  | 90938 | 912  |
 
-As a benchmark, the chain at typical was run alone on the machine (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, 2026-12-24, 04:30 UTC, one ngspice thread, load average near 1): 90808 time points and 1129 s of CPU time by ngspice's own statistics, 18.8 minutes, against the 15 minutes aimed at and about 75 minutes for the first design with its stops. The same runs with KLU in place of Sparse 1.3 (`.options klu`) at the four corners had used 15.7 CPU minutes each without reaching their end when they were stopped, so KLU is not faster here. A third attempt raised the chain's largest step from 2 us to 5 us, since between edges the circuit is quiet and the 2 us limit alone forces about 28000 of the points: at typical it took 75865 time points, 16% fewer, with the same figures (60.704 dB, settling 23.23 ms), and 990 CPU s while it shared the cores with a CI run (`ngspice` on a copy of the deck that signoff wrote, 2026-12-24, 05:05 UTC). At the rate of the run alone that is near 15.7 minutes, still above the aim, and it has not been run at the other corners, so the deck keeps 2 us. The aim is listed in signoff/pending (chain_cpu_time).
+As a benchmark, the chain at typical was run alone on the machine (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, 2026-12-24, 04:30 UTC, one ngspice thread, load average near 1): 90808 time points and 1129 s (18.8 minutes) of ngspice's 'Total analysis time'. That figure comes from the wall clock in this build of ngspice, which is why the runs that shared the cores above show other times; run alone, the process's CPU time read with ps matched its elapsed time (16 min 57 s at 16 min 57 s), so the 18.8 minutes are CPU time, against the 15 minutes aimed at and about 75 minutes for the first design with its stops. The same runs with KLU in place of Sparse 1.3 (`.options klu`) at the four corners had used 15.7 CPU minutes each without reaching their end when they were stopped, so KLU is not faster here. A third attempt raised the chain's largest step from 2 us to 5 us, since between edges the circuit is quiet and the 2 us limit alone forces about 28000 of the points: at typical it took 75865 time points, 16% fewer, with the same figures (60.704 dB, settling 23.23 ms), and 990 s of analysis time (wall clock) while it shared the cores with a CI run (`ngspice` on a copy of the deck that signoff wrote, 2026-12-24, 05:05 UTC). At the rate of the run alone that is near 15.7 minutes, still above the aim, and it has not been run at the other corners, so the deck keeps 2 us. In the CI run of 2026-12-24, 05:48 UTC, which reads the CPU time of each ngspice process (tools/ngspice_cpu.sh), the chain took 959.7 to 1038.7 CPU s over the corners, 1033.5 s (17.2 minutes) at typical. The aim is listed in signoff/pending (chain_cpu_time).
