@@ -4,8 +4,10 @@
 * Newton fails on a time step that spans clkgen's switching after a clk edge,
 * and ngspice does not recover from the cut step. These sources put a
 * breakpoint every 10 ns over the first 110 ns after each rising and falling
-* clk edge, which covers clkgen's switching at the slow corner (the last
-* inner phase rises about 90 ns after the edge at ss, 1.08 V, 70 C). Every
+* clk edge, sized from the phase edges at the slow corner (the last inner
+* phase rises about 90 ns after the edge at ss, 1.08 V, 70 C). clkgen's
+* interlock nodes still move near the window's end at ss, 1.08 V, 0 C, where
+* one run stopped 70 ns after an edge (doc/notes_chain.md, section 3). Every
 * breakpoint restarts the integration with a short step. The sources drive
 * only their own resistors and connect to no node of the macro. The first
 * clk edge is at first, and the edges follow every half clk period. A fourth
