@@ -10,12 +10,14 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER   ?= typ_1p20V_27C
 
-CELLS    := $(basename $(notdir $(wildcard cells/src/*.cir)))
-SCHEMS   := $(CELLS:%=cells/%.sch)
+DRAWN    := chopper preamp preamp_cmfb
+LISTED   := $(basename $(notdir $(wildcard cells/src/*.cir)))
+CELLS    := $(DRAWN) $(LISTED)
+SCHEMS   := $(LISTED:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RAW      := $(CELLS:%=build/cells/raw/%.spice)
 
-.PHONY: all netlists schematics rtl chain check test clean
+.PHONY: all netlists schematics layout rtl chain check test clean
 .SECONDARY: $(RAW)
 
 all: netlists rtl chain
@@ -24,10 +26,12 @@ all: netlists rtl chain
 
 schematics: $(SCHEMS)
 
-cells/%.sch: cells/src/%.cir tools/cir2sch.py
+# only the LISTED cells are typed out from a device list, the DRAWN ones are
+# edited in xschem
+$(SCHEMS): cells/%.sch: cells/src/%.cir tools/cir2sch.py
 	$(PYTHON) tools/cir2sch.py $< $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cells/core.spice
 
 # xschem needs a writable HOME with a .xschem folder, or parallel runs exit 1
 build/cells/raw/%.spice: cells/%.sch
@@ -41,6 +45,26 @@ build/cells/raw/%.spice: cells/%.sch
 build/cells/%.spice: build/cells/raw/%.spice tools/wireload.py
 	$(PYTHON) tools/wireload.py $< $@
 
+# the drawn core: its leaf cells as drawn, with no estimated wire load, since
+# the extracted layout stands in for it
+CORE_LEAVES := chopper preamp preamp_cmfb
+build/cells/core.spice: $(CORE_LEAVES:%=build/cells/raw/%.spice) spice/core.spice
+	cat $^ > $@
+
+# ------------------------------------------------------------------ layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/core.gds
+
+# Magic leaves nSD and EXTBlock out of rhigh, so rhigh_layers.py adds them
+build/layout/core.gds: layout/core.tcl layout/rhigh_layers.py
+	@mkdir -p build/layout
+	rm -f build/layout/core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/rhigh_layers.py build/layout/core_magic.gds $@
+
 # ------------------------------------------------------------------ sequencer
 
 rtl:
@@ -50,6 +74,12 @@ rtl:
 
 chain: netlists rtl
 	signoff sim signoff/honpile.toml chain --corner $(CORNER)
+
+# every bench at the crossings of the ranges, outside CI; an hour or more, three
+# runs at a time
+.PHONY: crossings
+crossings: netlists rtl
+	$(PYTHON) tools/crossings.py sweep --jobs 3
 
 # ------------------------------------------------------------------ checks
 

@@ -3,6 +3,7 @@ honpile preamplifier noise
 * noise.sp  --  preamplifier input noise, one chopper state
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/core.spice
+.include $ROOT/build/cells/bias.spice
 
 * supplies and phases
 vdda vdda 0 {vdd}

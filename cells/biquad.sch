@@ -57,13 +57,13 @@ C {lab_pin.sym} 1040 30 0 0 {name=l_CFB1P_M sig_type=std_logic lab=s1p}
 T {feedback from the output, 1 Cu} 980 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=CINT1P
 model=cap_cmim
-w=69.469u
-l=69.469u
+w=67.77u
+l=67.77u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l_CINT1P_P sig_type=std_logic lab=ca1p}
 C {lab_pin.sym} 1460 30 0 0 {name=l_CINT1P_M sig_type=std_logic lab=co1p}
-T {29 Cu integrator for f0 and Q} 1400 45 0 0 0.2 0.2 {}
+T {27.6 Cu, pre-warped with the damping so the network lies on H(s)} 1400 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=COS1P
 model=cap_cmim
 w=18.204u
@@ -342,13 +342,13 @@ C {lab_pin.sym} 1460 1070 0 0 {name=l_CFB1N_M sig_type=std_logic lab=s1n}
 T {feedback from the output, 1 Cu} 1400 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 1040 0 0 {name=CINT1N
 model=cap_cmim
-w=69.469u
-l=69.469u
+w=67.77u
+l=67.77u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1880 1010 0 0 {name=l_CINT1N_P sig_type=std_logic lab=ca1n}
 C {lab_pin.sym} 1880 1070 0 0 {name=l_CINT1N_M sig_type=std_logic lab=co1n}
-T {29 Cu integrator for f0 and Q} 1820 1085 0 0 0.2 0.2 {}
+T {27.6 Cu, pre-warped with the damping so the network lies on H(s)} 1820 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1040 0 0 {name=COS1N
 model=cap_cmim
 w=18.204u
@@ -609,13 +609,13 @@ C {lab_pin.sym} 1040 2110 0 0 {name=l_CIN2P_M sig_type=std_logic lab=s2p}
 T {2 Cu from the first integrator} 980 2125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 2080 0 0 {name=CDM2P
 model=cap_cmim
-w=18.204u
-l=18.204u
+w=18.61u
+l=18.61u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1460 2050 0 0 {name=l_CDM2P_P sig_type=std_logic lab=d2p}
 C {lab_pin.sym} 1460 2110 0 0 {name=l_CDM2P_M sig_type=std_logic lab=s2p}
-T {2 Cu damping for Q = 0.707} 1400 2125 0 0 0.2 0.2 {}
+T {2.09 Cu damping, pre-warped with the first integrator} 1400 2125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 2080 0 0 {name=CINT2P
 model=cap_cmim
 w=69.469u
@@ -861,13 +861,13 @@ C {lab_pin.sym} 200 3150 0 0 {name=l_CIN2N_M sig_type=std_logic lab=s2n}
 T {2 Cu from the first integrator} 140 3165 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 3120 0 0 {name=CDM2N
 model=cap_cmim
-w=18.204u
-l=18.204u
+w=18.61u
+l=18.61u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 620 3090 0 0 {name=l_CDM2N_P sig_type=std_logic lab=d2n}
 C {lab_pin.sym} 620 3150 0 0 {name=l_CDM2N_M sig_type=std_logic lab=s2n}
-T {2 Cu damping for Q = 0.707} 560 3165 0 0 0.2 0.2 {}
+T {2.09 Cu damping, pre-warped with the first integrator} 560 3165 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 3120 0 0 {name=CINT2N
 model=cap_cmim
 w=69.469u

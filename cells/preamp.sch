@@ -4,206 +4,274 @@ K {}
 V {}
 S {}
 E {}
-T {preamp: drawn by tools/cir2sch.py from cells/src/preamp.cir; edit that file} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=vdda}
-C {iopin.sym} -200 30 0 0 {name=p1 lab=vss}
-C {ipin.sym} -200 60 0 0 {name=p2 lab=inp}
-C {ipin.sym} -200 90 0 0 {name=p3 lab=inn}
-C {opin.sym} -200 120 0 0 {name=p4 lab=outp}
-C {opin.sym} -200 150 0 0 {name=p5 lab=outn}
-C {opin.sym} -200 180 0 0 {name=p6 lab=mid}
-C {ipin.sym} -200 210 0 0 {name=p7 lab=vbp}
-C {ipin.sym} -200 240 0 0 {name=p8 lab=vbpc}
-C {ipin.sym} -200 270 0 0 {name=p9 lab=vbnc}
-C {ipin.sym} -200 300 0 0 {name=p10 lab=vbn}
-C {ipin.sym} -200 330 0 0 {name=p11 lab=vcmfb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT
+L 4 -800 -900 800 -900 {}
+T {preamp.sch  --  telescopic weak-inversion preamplifier, resistive load} -800 -890 0 0 0.3 0.3 {}
+L 4 -800 -860 800 -860 {}
+N -800 -760 800 -760 {}
+N 0 -760 0 -710 {}
+N 0 -680 40 -680 {}
+N 40 -680 40 -760 {}
+N -800 -680 -40 -680 {}
+N 0 -650 0 -620 {}
+N -320 -620 320 -620 {}
+N -320 -620 -320 -590 {}
+N -320 -560 -290 -560 {}
+N -290 -560 -290 -620 {}
+N -800 -560 -360 -560 {}
+N 320 -620 320 -590 {}
+N 320 -560 290 -560 {}
+N 290 -560 290 -620 {}
+N 360 -560 800 -560 {}
+N -320 -530 -320 -500 {}
+N -320 -500 -320 -470 {}
+N -320 -440 -360 -440 {}
+N -360 -440 -360 -500 {}
+N -360 -500 -320 -500 {}
+N 320 -530 320 -500 {}
+N 320 -500 320 -470 {}
+N 320 -440 360 -440 {}
+N 360 -440 360 -500 {}
+N 360 -500 320 -500 {}
+N -280 -440 280 -440 {}
+N 0 -440 0 -490 {}
+N -60 -490 0 -490 {}
+N -320 -410 -320 -360 {}
+N -320 -360 -320 -170 {}
+N 320 -410 320 -360 {}
+N 320 -360 320 -170 {}
+N -800 -360 -560 -360 {}
+N -560 -360 -320 -360 {}
+N 320 -360 560 -360 {}
+N 560 -360 800 -360 {}
+N -320 -360 -220 -360 {}
+N -220 -360 -100 -360 {}
+N -220 -360 -220 -330 {}
+N -100 -360 -100 -330 {}
+N -220 -270 -220 -240 {}
+N -100 -270 -100 -240 {}
+N 320 -360 220 -360 {}
+N 220 -360 100 -360 {}
+N 220 -360 220 -330 {}
+N 100 -360 100 -330 {}
+N 220 -270 220 -240 {}
+N 100 -270 100 -240 {}
+N -220 -240 -100 -240 {}
+N -100 -240 0 -240 {}
+N 0 -240 100 -240 {}
+N 100 -240 220 -240 {}
+N 0 -240 0 -200 {}
+N 0 -200 40 -200 {}
+N -560 -360 -560 -330 {}
+N -560 -270 -560 -140 {}
+N -560 -140 -560 120 {}
+N -560 120 -560 260 {}
+N 560 -360 560 -330 {}
+N 560 -270 560 -140 {}
+N 560 -140 560 120 {}
+N 560 120 560 260 {}
+N -320 -140 -560 -140 {}
+N 320 -140 560 -140 {}
+N -280 -140 280 -140 {}
+N 0 -140 0 -100 {}
+N -60 -100 0 -100 {}
+N -320 -110 -320 -70 {}
+N -320 -70 -320 -30 {}
+N -320 -70 -460 -70 {}
+N -460 -70 -460 90 {}
+N 320 -110 320 -70 {}
+N 320 -70 320 -30 {}
+N 320 -70 460 -70 {}
+N 460 -70 460 90 {}
+N -320 0 -360 0 {}
+N -360 0 -360 60 {}
+N -360 60 -320 60 {}
+N -320 30 -320 60 {}
+N -320 60 -320 260 {}
+N 320 0 360 0 {}
+N 360 0 360 60 {}
+N 360 60 320 60 {}
+N 320 30 320 60 {}
+N 320 60 320 260 {}
+N -280 0 280 0 {}
+N 0 0 0 40 {}
+N -60 40 0 40 {}
+N -460 120 -560 120 {}
+N -460 150 -460 260 {}
+N 460 120 560 120 {}
+N 460 150 460 260 {}
+N -420 120 420 120 {}
+N 0 120 0 160 {}
+N -60 160 0 160 {}
+N -800 260 800 260 {}
+C {iopin.sym} -800 -760 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -800 260 0 1 {name=p2 lab=vss}
+C {ipin.sym} -800 -560 0 0 {name=p3 lab=inp}
+C {ipin.sym} 800 -560 0 1 {name=p4 lab=inn}
+C {opin.sym} 800 -360 0 0 {name=p5 lab=outp}
+C {opin.sym} -800 -360 0 1 {name=p6 lab=outn}
+C {opin.sym} 40 -200 0 0 {name=p7 lab=mid}
+C {ipin.sym} -800 -680 0 0 {name=p8 lab=vbp}
+C {ipin.sym} -60 -490 0 0 {name=p9 lab=vbpc}
+C {ipin.sym} -60 -100 0 0 {name=p10 lab=vbnc}
+C {ipin.sym} -60 40 0 0 {name=p11 lab=vbn}
+C {ipin.sym} -60 160 0 0 {name=p12 lab=vcmfb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -680 0 0 {name=MT
 l=2u
 w=240u
 ng=48
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 220 30 0 1 {name=l_MT_D sig_type=std_logic lab=cs}
-C {lab_pin.sym} 180 0 0 0 {name=l_MT_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -30 0 1 {name=l_MT_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 220 0 0 1 {name=l_MT_B sig_type=std_logic lab=vdda}
-T {12 bias units, 1.2 uA} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MI1
+spiceprefix=X
+}
+T {12 bias units, 1.2 uA} 110 -705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -560 0 0 {name=MI1
 l=2u
 w=240u
 ng=48
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 640 30 0 1 {name=l_MI1_D sig_type=std_logic lab=da}
-C {lab_pin.sym} 600 0 0 0 {name=l_MI1_G sig_type=std_logic lab=inp}
-C {lab_pin.sym} 640 -30 0 1 {name=l_MI1_S sig_type=std_logic lab=cs}
-C {lab_pin.sym} 640 0 0 1 {name=l_MI1_B sig_type=std_logic lab=cs}
-T {12 units at half density, area for flicker} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MI2
+spiceprefix=X
+}
+T {12 units at half density, area for flicker} -380 -545 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -560 0 1 {name=MI2
 l=2u
 w=240u
 ng=48
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l_MI2_D sig_type=std_logic lab=db}
-C {lab_pin.sym} 1020 0 0 0 {name=l_MI2_G sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1060 -30 0 1 {name=l_MI2_S sig_type=std_logic lab=cs}
-C {lab_pin.sym} 1060 0 0 1 {name=l_MI2_B sig_type=std_logic lab=cs}
-T {matches MI1} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MC1
+spiceprefix=X
+}
+T {matches MI1} 380 -545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 1 {name=MC1
 l=1u
 w=80u
 ng=16
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1480 30 0 1 {name=l_MC1_D sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1440 0 0 0 {name=l_MC1_G sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1480 -30 0 1 {name=l_MC1_S sig_type=std_logic lab=da}
-C {lab_pin.sym} 1480 0 0 1 {name=l_MC1_B sig_type=std_logic lab=da}
-T {VSG near the input pair, own well} 1400 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MC2
+spiceprefix=X
+}
+T {VSG near the input pair, own well} -400 -465 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -440 0 0 {name=MC2
 l=1u
 w=80u
 ng=16
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1900 30 0 1 {name=l_MC2_D sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1860 0 0 0 {name=l_MC2_G sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1900 -30 0 1 {name=l_MC2_S sig_type=std_logic lab=db}
-C {lab_pin.sym} 1900 0 0 1 {name=l_MC2_B sig_type=std_logic lab=db}
-T {matches MC1} 1820 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MC3
+spiceprefix=X
+}
+T {matches MC1} 400 -465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -140 0 1 {name=MC3
 l=1u
 w=10u
 ng=2
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2320 -30 0 1 {name=l_MC3_D sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2280 0 0 0 {name=l_MC3_G sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 2320 30 0 1 {name=l_MC3_S sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2320 0 0 1 {name=l_MC3_B sig_type=std_logic lab=vss}
-T {weak inversion at 600 nA} 2240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MC4
+spiceprefix=X
+}
+T {weak inversion at 600 nA} -400 -175 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -140 0 0 {name=MC4
 l=1u
 w=10u
 ng=2
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l_MC4_D sig_type=std_logic lab=outp}
-C {lab_pin.sym} 180 260 0 0 {name=l_MC4_G sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 220 290 0 1 {name=l_MC4_S sig_type=std_logic lab=xb}
-C {lab_pin.sym} 220 260 0 1 {name=l_MC4_B sig_type=std_logic lab=vss}
-T {matches MC3} 140 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=MS1
+spiceprefix=X
+}
+T {matches MC3} 400 -175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 1 {name=MS1
 l=40u
 w=5u
 ng=5
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l_MS1_D sig_type=std_logic lab=xa}
-C {lab_pin.sym} 600 260 0 0 {name=l_MS1_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 640 290 0 1 {name=l_MS1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 260 0 1 {name=l_MS1_B sig_type=std_logic lab=vss}
-T {5 units, 500 nA, long for low gm and flicker} 560 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MS2
+spiceprefix=X
+}
+T {5 units, 500 nA, long
+for low gm and flicker} -260 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MS2
 l=40u
 w=5u
 ng=5
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l_MS2_D sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1020 260 0 0 {name=l_MS2_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 290 0 1 {name=l_MS2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 260 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
-T {matches MS1} 980 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=MS3
+spiceprefix=X
+}
+T {matches MS1} 260 -50 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 120 0 1 {name=MS3
 l=10u
 w=1u
 ng=2
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1480 230 0 1 {name=l_MS3_D sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1440 260 0 0 {name=l_MS3_G sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1480 290 0 1 {name=l_MS3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 260 0 1 {name=l_MS3_B sig_type=std_logic lab=vss}
-T {100 nA, a sixth of the branch, small gate for a fast CM loop} 1400 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 260 0 0 {name=MS4
+spiceprefix=X
+}
+T {100 nA, a sixth of
+the branch, small gate
+for a fast CM loop} -430 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 120 0 0 {name=MS4
 l=10u
 w=1u
 ng=2
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1900 230 0 1 {name=l_MS4_D sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1860 260 0 0 {name=l_MS4_G sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1900 290 0 1 {name=l_MS4_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 260 0 1 {name=l_MS4_B sig_type=std_logic lab=vss}
-T {matches MS3} 1820 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2300 260 0 0 {name=RL1
+spiceprefix=X
+}
+T {matches MS3} 445 135 0 1 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 220 -300 0 1 {name=RL1
 w=0.5u
 l=216u
 model=rhigh
 body=vss
 spiceprefix=X
 b=7
-m=1}
-C {lab_pin.sym} 2300 230 0 0 {name=l_RL1_P sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2300 290 0 0 {name=l_RL1_M sig_type=std_logic lab=mid}
-T {8 RB segments, gain 8 M ln K} 2240 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 520 0 0 {name=RL2
+m=1
+}
+T {8 RB segments, gain 8 M ln K} 130 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -220 -300 0 0 {name=RL2
 w=0.5u
 l=216u
 model=rhigh
 body=vss
 spiceprefix=X
 b=7
-m=1}
-C {lab_pin.sym} 200 490 0 0 {name=l_RL2_P sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 550 0 0 {name=l_RL2_M sig_type=std_logic lab=mid}
-T {matches RL1} 140 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 520 0 0 {name=CB1
+m=1
+}
+T {matches RL1} -130 -405 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -300 0 1 {name=CB1
 model=cap_cmim
 w=17u
 l=17u
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 620 490 0 0 {name=l_CB1_P sig_type=std_logic lab=outp}
-C {lab_pin.sym} 620 550 0 0 {name=l_CB1_M sig_type=std_logic lab=mid}
-T {midpoint follows the outputs, half of the pole capacitance} 560 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CB2
+spiceprefix=X
+}
+T {midpoint follows the outputs,
+half of the pole capacitance} 110 -225 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=CB2
 model=cap_cmim
 w=17u
 l=17u
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1040 490 0 0 {name=l_CB2_P sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1040 550 0 0 {name=l_CB2_M sig_type=std_logic lab=mid}
-T {matches CB1} 980 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 520 0 0 {name=CG1
+spiceprefix=X
+}
+T {matches CB1} -110 -225 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -300 0 1 {name=CG1
 model=cap_cmim
 w=17u
 l=17u
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1460 490 0 0 {name=l_CG1_P sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1460 550 0 0 {name=l_CG1_M sig_type=std_logic lab=vss}
-T {other half, slows the CM loop} 1400 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1880 520 0 0 {name=CG2
+spiceprefix=X
+}
+T {other half, slows the CM loop} 580 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -560 -300 0 0 {name=CG2
 model=cap_cmim
 w=17u
 l=17u
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1880 490 0 0 {name=l_CG2_P sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1880 550 0 0 {name=l_CG2_M sig_type=std_logic lab=vss}
-T {matches CG1} 1820 565 0 0 0.2 0.2 {}
+spiceprefix=X
+}
+T {matches CG1} -580 -315 0 1 0.2 0.2 {}
+C {lab_wire.sym} -150 -620 0 0 {name=l1 sig_type=std_logic lab=cs}
+C {lab_wire.sym} -320 -515 0 0 {name=l2 sig_type=std_logic lab=da}
+C {lab_wire.sym} 320 -515 0 1 {name=l3 sig_type=std_logic lab=db}
+C {lab_wire.sym} -400 -70 0 0 {name=l4 sig_type=std_logic lab=xa}
+C {lab_wire.sym} 400 -70 0 1 {name=l5 sig_type=std_logic lab=xb}

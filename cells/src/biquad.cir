@@ -9,7 +9,7 @@
 CIN1P ia1p s1p cap_cmim w=12.857u l=12.857u $ input, 1 Cu, sampled at the end of phi1
 CDL1P id1p s1p cap_cmim w=9.076u l=9.076u $ half Cu, subtracts the step since the last phi2
 CFB1P if1p s1p cap_cmim w=12.857u l=12.857u $ feedback from the output, 1 Cu
-CINT1P ca1p co1p cap_cmim w=69.469u l=69.469u $ 29 Cu integrator for f0 and Q
+CINT1P ca1p co1p cap_cmim w=67.77u l=67.77u $ 27.6 Cu, pre-warped with the damping so the network lies on H(s)
 COS1P s1p x1n cap_cmim w=18.204u l=18.204u $ holds the OTA offset, large against its gate
 MZ1PN s1p phi1e vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ summing node to vocm, opens first
 MZ1PP s1p phi1e_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
@@ -35,7 +35,7 @@ MG1PP if1p phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as
 CIN1N ia1n s1n cap_cmim w=12.857u l=12.857u $ input, 1 Cu, sampled at the end of phi1
 CDL1N id1n s1n cap_cmim w=9.076u l=9.076u $ half Cu, subtracts the step since the last phi2
 CFB1N if1n s1n cap_cmim w=12.857u l=12.857u $ feedback from the output, 1 Cu
-CINT1N ca1n co1n cap_cmim w=69.469u l=69.469u $ 29 Cu integrator for f0 and Q
+CINT1N ca1n co1n cap_cmim w=67.77u l=67.77u $ 27.6 Cu, pre-warped with the damping so the network lies on H(s)
 COS1N s1n x1p cap_cmim w=18.204u l=18.204u $ holds the OTA offset, large against its gate
 MZ1NN s1n phi1e vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ summing node to vocm, opens first
 MZ1NP s1n phi1e_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
@@ -59,7 +59,7 @@ MG1NN if1n phi2 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ feedback transfer
 MG1NP if1n phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 * second integrator, side p
 CIN2P i2p s2p cap_cmim w=18.204u l=18.204u $ 2 Cu from the first integrator
-CDM2P d2p s2p cap_cmim w=18.204u l=18.204u $ 2 Cu damping for Q = 0.707
+CDM2P d2p s2p cap_cmim w=18.61u l=18.61u $ 2.09 Cu damping, pre-warped with the first integrator
 CINT2P cb2p co2p cap_cmim w=69.469u l=69.469u $ 29 Cu integrator
 COS2P s2p x2n cap_cmim w=18.204u l=18.204u $ holds the OTA offset
 MZ2PN s2p phi2e vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ summing node to vocm, opens first
@@ -82,7 +82,7 @@ MK2PN d2p phi2 vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ damping cleared
 MK2PP d2p phi2_n vocm vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 * second integrator, side n
 CIN2N i2n s2n cap_cmim w=18.204u l=18.204u $ 2 Cu from the first integrator
-CDM2N d2n s2n cap_cmim w=18.204u l=18.204u $ 2 Cu damping for Q = 0.707
+CDM2N d2n s2n cap_cmim w=18.61u l=18.61u $ 2.09 Cu damping, pre-warped with the first integrator
 CINT2N cb2n co2n cap_cmim w=69.469u l=69.469u $ 29 Cu integrator
 COS2N s2n x2p cap_cmim w=18.204u l=18.204u $ holds the OTA offset
 MZ2NN s2n phi2e vocm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ summing node to vocm, opens first

@@ -1,0 +1,73 @@
+* ------------------------------------------------------------------------------
+* chain.inc  --  macro, sources and reads of the chain decks
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/honpile.spice
+.include $ROOT/benches/sequencer_xspice.inc
+.include $ROOT/benches/thermopile.inc
+.include $ROOT/benches/window.inc
+
+* supplies ramp from zero, so the run starts from rest
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vvddd vddd 0 pwl(0 0 20u {vddd})
+xvocm vocm vocm_source
+
+* thermopile with the wanted signal
+vemf emf_p 0 pwl(0 {high} {tstep_in} {high} {tstep_in + 10u} {low})
+xtp inp inn vtp emf_p 0 thermopile
+
+* clk rises at k * 156.25 us, en at 50 us
+vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
+ven en 0 pwl(0 0 50u 0 50.01u {vddd})
+
+* device under test and its ADC load
+xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
+xadc outp outn adc_load
+xwindow step_window
+
+.save v(outp) v(outn) v(ready)
+.tran 0.25u 56m 0 2u uic
+
+* The 1 TOhm shunts give the floating plates of the switched capacitors a
+* defined DC path. The run takes reltol 1e-3, a charge tolerance of 0.1 pC and
+* ngspice's own truncation tolerance of 7 in place of XSPICE's 1, which
+* together take a third of the time points; the step window keeps the steps
+* short where clkgen switches. Against reltol 1e-4 the reads move by 0.2 mV,
+* the same at every read, so the gain does not move. With an absolute current
+* tolerance of 1 pA, the default, the run at ss, 1.08 V, 0 C stopped at a clk
+* edge; with 10 pA it runs through (doc/notes_chain.md, section 3).
+.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12 abstol=1e-11
+
+.control
+set num_threads=1
+run
+let reached = vecmax(time)
+set reached = $&reached
+linearize v(outp) v(outn) v(ready)
+
+* reads 1 us before each rising clk edge (625 grid steps a period)
+let count = 357
+let reads = vector(count)
+let diffs = vector(count)
+let readys = vector(count)
+let k = 0
+while k < count
+  let index = (k + 1) * 625 - 4
+  let reads[k] = time[index]
+  let diffs[k] = v(outp)[index] - v(outn)[index]
+  let readys[k] = v(ready)[index]
+  let k = k + 1
+end
+* wrdata writes as many rows as the plot's scale, so the reads get a plot of
+* their own; an aborted run leaves zeros past its end, so it writes nothing
+if $reached > 55.9e-3
+  set dataplot = $curplot
+  setplot new
+  let reads = {$dataplot}.reads
+  let diffs = {$dataplot}.diffs
+  let readys = {$dataplot}.readys
+  wrdata chain.dat reads diffs readys
+end
+* CPU time of this ngspice process, read by tools/cputime.py
+shell sh $ROOT/tools/ngspice_cpu.sh
+.endc

@@ -94,3 +94,26 @@ The following failures were met while the first cut was sized, each with its cau
 | Input noise 79 nV/rtHz | Flicker noise of a 120 um2 input pair | Input pair area raised to 480 um2, sinks lengthened to 40 um |
 | CM phase margin 42 degrees | Long steered sinks put a pole near 450 kHz on the CMFB diode, with the loop crossing near 600 kHz | Short steered sinks, and half of the pole capacitance moved to vss |
 | Input noise 68 to 70 nV/rtHz at the slow corners | At 1.08 V and 0 C the NMOS switch is nearly off and the 2 um PMOS switch gives about 18% of the noise power | Switch widths raised to 2 um NMOS and 6 um PMOS |
+
+## 6. Drawn schematics
+
+The core's three leaf cells (chopper, preamp and preamp_cmfb) are drawn in xschem with wires, and their .sch files are the source, so they have no device list in cells/src. The preamplifier and its CMFB have vdda at the top and vss at the bottom, with the two halves mirrored about a vertical centre line and each bias input joined to a gate line that crosses it. The chopper has its PMOS row above and its NMOS row below the output lines, the straight switches left of the centre line and the crossed switches right of it, and a line per input, output and clock phase. Each device carries its size reason as a text beside it. The other five leaf cells are still typed out by tools/cir2sch.py.
+
+Each drawn schematic was netlisted with the xschem command of the Makefile into a folder outside the tree and compared on 2026-12-24 with netgen 1.5.321 against the netlist of the generated schematic it replaces (build/cells/raw/CELL.spice, kept from `make netlists` before the change):
+
+```
+netgen -batch lvs "drawn/CELL.spice CELL" "build/cells/raw/CELL.spice CELL" \
+    $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl CELL.out
+```
+
+The results per cell are given below.
+
+| Cell        | Devices | Nets | netgen result                   |
+|-------------|---------|------|---------------------------------|
+| chopper     | 24      | 10   | Circuits match uniquely         |
+| preamp      | 17      | 17   | Circuits match uniquely         |
+| preamp_cmfb | 5       | 8    | Circuits match uniquely         |
+
+The kit devices are subcircuit calls in these netlists, so netgen compares their connections but not their sizes. The drawn netlists are identical to the generated ones apart from the sch_path comment, because the drawn files keep every instance name and property, the instance order and the order of the port pins, which sets the .subckt port order. The old and new schematics were also compared as xschem LVS netlists (`set lvs_netlist 1`), in which netgen checks w, l, ng and m of every device. All three matched uniquely with no property error, and a copy of preamp with MI2 narrowed from 240u to 200u was reported with a property error on W.
+
+After the change, `make -B netlists` gave the same leaf netlists and build/cells/core.spice as before for every cell except biquad, whose four cap_cmim sizes had been changed in cells/src/biquad.cir in the meantime.
