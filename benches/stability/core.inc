@@ -1,7 +1,10 @@
 * ------------------------------------------------------------------------------
 * core.inc  --  preamplifier loops for the stability bench
 * ------------------------------------------------------------------------------
-.include $ROOT/spice/core.spice
+* The drawn core is extracted as one flat cell, so the loops are broken on the
+* preamplifier's own schematic, with its estimated wire loads.
+.include $ROOT/build/cells/preamp.spice
+.include $ROOT/build/cells/preamp_cmfb.spice
 
 * supply, vocm
 vc_dd  c_vdda 0 {vdd}
