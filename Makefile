@@ -20,7 +20,7 @@ RAW      := $(CELLS:%=build/cells/raw/%.spice)
 .PHONY: all netlists schematics layout rtl chain check test clean
 .SECONDARY: $(RAW)
 
-all: netlists rtl chain
+all: netlists rtl layout chain
 
 # ------------------------------------------------------------------ leaf cells
 
@@ -72,7 +72,7 @@ rtl:
 
 # ------------------------------------------------------------------ benches
 
-chain: netlists rtl
+chain: netlists rtl layout
 	signoff sim signoff/honpile.toml chain --corner $(CORNER)
 
 # every bench at the crossings of the ranges, outside CI; an hour or more, three
@@ -86,8 +86,12 @@ crossings: netlists rtl
 test:
 	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests
 
-check: netlists rtl test
-	signoff run signoff/honpile.toml
+# both configurations run, whatever the first one gives
+check: netlists rtl layout test
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/honpile.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

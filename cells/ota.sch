@@ -14,7 +14,7 @@ C {opin.sym} -200 150 0 0 {name=p5 lab=outn}
 C {ipin.sym} -200 180 0 0 {name=p6 lab=vocm}
 C {ipin.sym} -200 210 0 0 {name=p7 lab=ib}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNREF
-l=2u
+l=4u
 w=2u
 ng=1
 m=1
@@ -24,9 +24,9 @@ C {lab_pin.sym} 220 -30 0 1 {name=l_MNREF_D sig_type=std_logic lab=ib}
 C {lab_pin.sym} 180 0 0 0 {name=l_MNREF_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 220 30 0 1 {name=l_MNREF_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l_MNREF_B sig_type=std_logic lab=vss}
-T {sinks the 100 nA reference, sets vbn} 140 45 0 0 0.2 0.2 {}
+T {sinks the 100 nA reference; L of 4u halves the power-down leakage of its mirrors} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MNBP
-l=2u
+l=4u
 w=0.5u
 ng=1
 m=1
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1900 30 0 1 {name=l_MNBN_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 0 0 1 {name=l_MNBN_B sig_type=std_logic lab=vss}
 T {long diode lifts vcn about 0.15 V above a VGS} 1820 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MNBC
-l=2u
+l=4u
 w=0.5u
 ng=1
 m=1
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1480 550 0 1 {name=l_MNCN_S sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1480 520 0 1 {name=l_MNCN_B sig_type=std_logic lab=vss}
 T {matches MNCP} 1400 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 520 0 0 {name=MNFP
-l=2u
+l=4u
 w=2u
 ng=1
 m=1
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1900 550 0 1 {name=l_MNFP_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 520 0 1 {name=l_MNFP_B sig_type=std_logic lab=vss}
 T {100 nA, same size as the reference diode} 1820 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 520 0 0 {name=MNFN
-l=2u
+l=4u
 w=2u
 ng=1
 m=1
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2320 550 0 1 {name=l_MNFN_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 520 0 1 {name=l_MNFN_B sig_type=std_logic lab=vss}
 T {matches MNFP} 2240 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=MNTP
-l=2u
+l=4u
 w=0.25u
 ng=1
 m=1
@@ -242,7 +242,7 @@ C {lab_pin.sym} 220 810 0 1 {name=l_MNTP_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 780 0 1 {name=l_MNTP_B sig_type=std_logic lab=vss}
 T {12.5 nA tail of the outp sense pair} 140 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=MNTN
-l=2u
+l=4u
 w=0.25u
 ng=1
 m=1
