@@ -29,6 +29,17 @@ The input branch realizes (1 + z^-1)/2 with one unit capacitor sampled at the en
 | Shared stability deck (preamplifier and filter loops) found no operating point | In its working phase an OTA's inputs float on the offset capacitors, and held integrating capacitors float on both plates, so the filter cases reached an operating point only through a transient start. The 1 F and 1 GH loop breaks of the preamplifier cases stall that transient. | A 1 GH inductor from each output to the crossed input of a working OTA stands for the charge left by the sampling phase, and rshunt of 100 GOhm defines the floating plates, so every case converges by gmin stepping |
 | CMFB margins of 27 and 39 degrees from H / (1 - H) at vocm | The low figures came from the transient operating point, in which the floating OTA inputs sat away from vocm | The CM loop gain is read at the CMFB output node as the impedance with the OTA outputs held over the impedance with all loops closed, minus one. It gives 80 to 88 degrees, and the OTA needed no change |
 
-## 4. Open points
+## 4. Pre-warped capacitor ratios
 
-The gain error at typical is 0.35 dB with the phases from clkgen (0.34 dB with ideal phases from bench sources in the first landing). An ideal model of the same z-domain network gives 0.35 dB at 125 Hz and 0.41 dB at 250 Hz against H(s), so the error is set by the network, not by the transistors. The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA inputs float on their offset capacitors, because the input pair then adds a second common-mode path.
+The first network (integrators of 29 units, damping of 2 units) lay 0.35 dB below H(s) at 125 Hz and 0.41 dB at 250 Hz even as an ideal z-domain network, because its LDI integrators and the half-sample delays of the input zero shift f0 and Q. The first integrator was therefore cut to 27.6 units and the damping capacitor raised to 2.09 units, the pair that minimizes the largest error of the ideal network at the four tones and over 5 to 400 Hz. The other capacitors are unchanged. tools/biquad_network.py reads the capacitor sizes from the biquad's netlist and prints the ideal network's error, given in the table below.
+
+| Network                         | 25 Hz    | 50 Hz    | 125 Hz   | 250 Hz   | Largest |
+|---------------------------------|----------|----------|----------|----------|---------|
+| 29 / 2 units (first design)     | +0.046 dB | -0.058 dB | -0.348 dB | -0.405 dB | 0.405 dB |
+| 27.6 / 2.09 units (pre-warped)  | -0.006 dB | -0.005 dB | +0.012 dB | -0.001 dB | 0.012 dB |
+
+On transistors the filter bench gives 0.082 dB at typical with the pre-warped ratios, against 0.353 dB before (`signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C`, 2026-12-24, before the OTA sinks were lengthened). The gap between 0.012 dB and 0.08 dB is the OTAs' finite gain and the switches.
+
+## 5. Open points
+
+The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA inputs float on their offset capacitors, because the input pair then adds a second common-mode path.
