@@ -5,8 +5,9 @@
 drc off
 set out  build/layout/core_magic.gds
 set X0   26.0
-set TRUNK_NETS {vdda vss inp inn ch ch_n chb chb_n ap an cs da db pp pn xa xb
-                mid vcmfb tc sa vbp vbpc vbnc vbn vocm outp outn}
+set TRUNK_NETS {vdda vss inp inn shield ch ch_n chb chb_n shield ap an cs da db
+                pp pn xa xb mid vcmfb tc sa vbp vbpc vbnc vbn vocm outp outn}
+set PAIRS      {{inp inn} {ap an} {pp pn} {outp outn}}
 set PORTS {vdda vss inp inn outp outn vocm ch ch_n chb chb_n vbp vbpc vbnc vbn}
 
 proc = {e} { uplevel 1 [list expr $e] }
@@ -139,28 +140,51 @@ proc bus {net y x1 x2} {
 
 proc trunk_x {net} {
     global TRUNK_NETS
-    = {1.0 + 0.8*[lsearch $TRUNK_NETS $net]}
+    = {1.0 + 0.8*[lsearch -exact $TRUNK_NETS $net]}
 }
 
+# Both nets of a pair get the same trunk length and start their Metal3 at the
+# same x, so that the couplings of a to its neighbours equal those of b.
 proc trunks {} {
-    global BUS PORTS
+    global BUS PORTS PAIRS TRUNK_NETS
+    foreach net [array names BUS] {
+        set ys [lsort -real [lmap b $BUS($net) {lindex $b 0}]]
+        set span($net) [list [= {[lindex $ys 0] - 0.15}] [= {[lindex $ys end] + 0.6}] \
+                            [= {[trunk_x $net] - 0.15}]]
+    }
+    foreach pair $PAIRS {
+        lassign $span([lindex $pair 0]) bottom_a top_a start_a
+        lassign $span([lindex $pair 1]) bottom_b top_b start_b
+        set joint [list [= {min($bottom_a,$bottom_b)}] [= {max($top_a,$top_b)}] \
+                       [= {min($start_a,$start_b)}]]
+        foreach net $pair { set span($net) $joint }
+    }
+
+    set low  1e6
+    set high -1e6
     foreach net [array names BUS] {
         set tx [trunk_x $net]
-        set ys {}
+        lassign $span($net) bottom top start
+        set low  [= {min($low, $bottom)}]
+        set high [= {max($high, $top)}]
         foreach b $BUS($net) {
             lassign $b y x1 x2
-            hwire metal3 $y [= {$tx - 0.15}] $x1
+            hwire metal3 $y $start $x1
             via via3 $tx $y
-            lappend ys $y
         }
-        set ys [lsort -real $ys]
-        set top [= {[lindex $ys end] + 0.6}]
-        vwire metal4 $tx [= {[lindex $ys 0] - 0.15}] $top 0.3
+        vwire metal4 $tx $bottom $top 0.3
         if {$net in $PORTS} {
             box values [= {$tx - 0.15}] [= {$top - 0.3}] [= {$tx + 0.15}] $top
             label $net c metal4
             port make
         }
+    }
+
+    # vss shields either side of the clock trunks, tied to every vss bus
+    foreach index [lsearch -all -exact $TRUNK_NETS shield] {
+        set sx [= {1.0 + 0.8*$index}]
+        vwire metal4 $sx $low $high 0.3
+        foreach b $BUS(vss) { via via3 $sx [lindex $b 0] }
     }
 }
 
@@ -190,17 +214,19 @@ edit
 
 # NMOS row below, PMOS row above, the four phases on buses between them.
 # Each switch sits between its two half-width dummies, gated on the other
-# phase, and the a path mirrors the b path about the middle of the row.
+# phase, and the right half of the row is the left half mirrored with a and
+# b swapped. vss and vdda lie next to the phases, so that no signal bus sees
+# a phase bus.
 proc chopper {tag ina inb outa outb xb yb} {
     set switches [list \
         [list $ina $outa ch  ch_n] [list $ina $outb chb chb_n] \
         [list $inb $outa chb chb_n] [list $inb $outb ch  ch_n]]
     set xe [= {$xb + 2.0*12 + 1.0}]
 
-    tie p [= {$xb - 2.0}] [= {$xe + 1.0}] [= {$yb + 0.5}] [= {$yb + 1.5}] \
+    tie p [= {$xb - 2.0}] [= {$xe + 1.0}] [= {$yb + 0.5}] [= {$yb + 4.3}] \
         [list [= {$xb - 1.0}] $xe]
     set ybus [dict create]
-    foreach net [list vss $outa $ina $inb $outb] j {0 1 2 3 4} {
+    foreach net [list $outa $ina $inb $outb vss] j {0 1 2 3 4} {
         dict set ybus n$net [= {$yb + 1.5 + 0.7*$j}]
         bus $net [= {$yb + 1.5 + 0.7*$j}] [= {$xb - 1.5}] [= {$xe + 0.5}]
     }
@@ -219,13 +245,19 @@ proc chopper {tag ina inb outa outb xb yb} {
     set i 0
     foreach sw $switches {
         lassign $sw in out on off
-        foreach part {in main out} {
+        set parts {in main out}
+        set ends  [list $in $out]
+        if {$i >= 6} {
+            set parts {out main in}
+            set ends  [list $out $in]
+        }
+        foreach part $parts {
             set xn [= {$xb + 2.0*$i}]
             set xp [= {$xn + 1.0}]
             set n  [incr i]
             if {$part eq "main"} {
                 set wn 2.0 ; set wp 2.5 ; set gn $on ; set gp $off
-                set a $in ; set b $out
+                lassign $ends a b
             } else {
                 set wn 1.0 ; set wp 1.25 ; set gn $off ; set gp $on
                 set a [expr {$part eq "in" ? $in : $out}] ; set b $a
