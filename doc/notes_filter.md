@@ -40,6 +40,20 @@ The first network (integrators of 29 units, damping of 2 units) lay 0.35 dB belo
 
 On transistors the filter bench gives 0.082 dB at typical with the pre-warped ratios, against 0.353 dB before (`signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C`, 2026-12-24, before the OTA sinks were lengthened). The gap between 0.012 dB and 0.08 dB is the OTAs' finite gain and the switches.
 
-## 5. Open points
+## 5. Offset after the demodulator
+
+An offset after the demodulator is not chopped, so it reaches the input divided only by the core's gain of about 114. The bench benches/offset_post.sp runs clkgen, the bias, the biquad and the post-amplifier with their input held on vocm through the preamplifier's load resistance, releases the integrators at clk edge 4 and reads the output 9.7 to 10.8 ms later, where the filter's step response lies within 4% of its final value. It prints the biquad's output offset (biquad_mv) and the macro's output offset referred to the input by 60 dB (input_uv). Its row, offset_after_demodulator, holds the 0.5 uV that the plan gives these offsets, with 8 fixed-seed mismatch samples at every corner.
+
+Without mismatch the first design gave below 0.001 uV at typical, slow 70 C and fast 70 C. With mismatch the first integrator dominates: the charge of its summing-node switch (MZ1) and of its offset-sampling switch (MA1) differs between the two sides, and the difference is integrated every period, so the biquad's output carries about 0.1 mV and the post-amplifier multiplies it by 10. The runs of the table below were made at typical with 8 samples (`signoff sim signoff/honpile.toml offset_post --corner typ_1p20V_27C`, 2026-12-24).
+
+| Attempt | Change to the first integrator | biquad_mv, sigma | input_uv, range | Result |
+|---------|--------------------------------|------------------|-----------------|--------|
+| 0 | first design: MZ1 and MA1 0.5u NMOS with 1u PMOS, COS1 2 Cu | 0.118 mV | 0.30 to 2.29 uV | 5 of 8 above 0.5 uV |
+| 1 | MZ1 and MA1 0.2u NMOS with 0.4u PMOS, COS1 4 Cu | 0.085 mV | 0.19 to 1.66 uV | 5 of 8 above 0.5 uV, kept |
+| 2 | as 1, and the integrator switch MCS1 0.2u with 0.4u | | 0.12 to 1.55 uV in 6 samples | 2 of 8 runs stopped with 'timestep too small' at 0.23 ms, reverted |
+
+The row is not met and stands in signoff/pending. A further cut needs larger unit capacitors in the first integrator, which costs area and changes f0 and Q, or a second chopper around the biquad's first stage.
+
+## 6. Open points
 
 The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA inputs float on their offset capacitors, because the input pair then adds a second common-mode path.
