@@ -37,7 +37,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Input branch with a zero at z = -1 that keeps sampling during reset; every mean over whole chopper periods.
      - chain bench means (measure/chain.py refuses odd counts); a 10 uV mismatch chain run
-     - open: the zero at z = -1 and whole-period means are built, and the chain bench's gain, settling and offset figures are whole-period means of a run that now reaches its end; the 10 uV mismatch chain run has not been made
+     - closed: the zero at z = -1 and whole-period means are built; the chain at 10 uV, then 20 uV, with two fixed-seed mismatch samples at typical (row ready_order_small, bench chain_small) settles 23.9 to 24.2 ms after enable and ready rises 3.3 to 3.6 ms later (``signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C``, 2026-12-24, schematic core)
    * - R3
      - en reached the sequencer only through its synchroniser, so short low pulses were missed and a stopped clk never cleared it.
      - serious
@@ -55,7 +55,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Level shifters in clkgen for every signal between vddd and vdda.
      - crossing run at fast, 70 C with vdda 1.32 V and vddd 1.08 V, and the reverse
-     - open: shifters built in clkgen; the crossing runs with unequal supplies have not been made
+     - closed on the crossings: powerdown at ff, 70 C with vdda 1.32 V and vddd 1.08 V draws 173.5 nA against 250 nA, and clkgen's outputs stay inactive with either supply missing at every split (doc/crossings.md, make crossings, 2026-12-24); the reverse split (vdda 1.08 V, vddd 1.32 V) stopped at a clk edge in the powerdown deck and ran through at 150 nA with reltol 1e-4 in a diagnostic copy; the chain at the first split stopped at 3.9 ms (signoff/pending, crossings)
    * - R6
      - Eight long runs, each 10 to 25 minutes, overrun the default time cap.
      - serious
@@ -67,7 +67,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Pole near 20 kHz at typical; noise and settling budgeted at both ends.
      - model.noise_uvrms at every corner; chain gain at slow, 0 C
-     - open: the pole is near 19 kHz at typical; the model is not built
+     - open: the pole is near 19 kHz at typical; the chain gain at slow, 0 C is within its limit (CI run, README section 1) and the noise at 3.2 kHz is 57.8 to 68.8 nV/rtHz on the extracted core; model.noise_uvrms is not built
    * - R8
      - Integrators of 20 units and a damping capacitor of 1 or 2 units miss Q and f0.
      - minor
@@ -120,16 +120,16 @@ A second reading of the plan raised the cases below. Each is entered here with i
      - Status and run
    * - S1
      - The offset bench reads the biquad's input, so offsets of the filter and post-amplifier OTAs and the mismatch of the held half-size capacitors never reach residual_uv.
-     - None yet. The offset bench reads the biquad input as the plan says; a shorter whole-chain offset bench with mismatch on the filter and post-amplifier is needed.
-     - still open, listed in signoff/pending
+     - A second offset deck for the blocks after the demodulator, with mismatch on every block and a budget row of its own; smaller offset switches and a larger offset capacitor on the first integrator.
+     - fixed in part: a second deck (offset_post) runs the biquad and post-amplifier with mismatch on every block and its own row, offset_after_demodulator, at 0.5 uV; 0.19 to 1.66 uV at typical over 8 samples after one of two recorded attempts (doc/notes_filter.md, section 5), so the row is listed in signoff/pending; the specification's offset row still reads the core alone
    * - S2
      - If the biquad's OTAs sample their offset while the post-amplifier samples the biquad, the post-amplifier takes the value plus the OTA offset.
      - The second integrator works in phi1 and samples its OTA offset in phi2, so the biquad output that the post-amplifier samples in phi1 is the offset-free value (doc/notes_filter.md).
      - fixed in the biquad; the filter bench reads the biquad at the end of phi1; no mismatch run of the filter has been made
    * - S3
      - At a 10 uV input an OTA offset left by the reset can keep the output outside the 1% band when ready rises at 176 cycles.
-     - The ready count is one parameter of the sequencer (READY_CYCLE). It stays at 176 until a 10 uV chain run with OTA mismatch shows the margin or asks for about 224.
-     - still open, listed in signoff/pending
+     - The ready count is one parameter of the sequencer (READY_CYCLE), checked by a 10 uV chain with mismatch (row ready_order_small).
+     - closed: READY_CYCLE stays at 176 (ready 27.45 ms after enable). The 10 uV chain with mismatch settles at 24.2 ms at worst, 3.3 ms before ready, and the 500 uV chain at every corner 4 ms or more before it, while ready comes 2.5 ms inside the 30 ms of the wake-up limit (chain_small and chain benches, 2026-12-24)
    * - S4
      - With only one supply up, a cross-coupled level shifter with both inputs low can settle either way, so ready or the bias can come up wrongly.
      - Each level shifter in clkgen has a pull-down driven by a detector of its missing source supply, so its output is inactive (en_a low, phases stopped, rst and hold high, bias_ok_d low).
@@ -165,7 +165,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - serious
      - Locate the current by diagnosis runs and remove it in the circuit.
      - offset.residual_uv at every corner, on the extracted core
-     - open: not part of this work; 14.5 to 16.3 uV at fast, 70 C in all eight samples (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24), and all 32 offset runs now end
+     - closed: the current was a gate current of the modulator's on PMOS into the 75 kOhm source (doc/notes_offset.md, section 5); the switches were cut to 2.5u with 1.25u dummies, and the residual at ff, 1.32 V, 70 C fell from 15.3 uV to 3.5 uV on the schematic and to 6.4 to 6.9 uV in eight samples on the extracted core (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24); the 3.1 uV that extraction adds is not from the wiring capacitance and is not located (doc/notes_layout.md)
    * - L3
      - The schematic netlists carry junction areas but no estimated wire loads.
      - minor
@@ -183,19 +183,19 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - minor
      - Capacitor ratios pre-warped to H(s).
      - filter.err_db with the ideal network's figure beside it
-     - open: not part of this work; the filter bench now takes its phases from clkgen
+     - closed: the first integrator cut to 27.6 units and the damping raised to 2.09 units put the ideal network within 0.012 dB of H(s) (tools/biquad_network.py); on transistors 0.082 dB at typical and 0.078 dB at slow, 0 C (filter bench, 2026-12-24) and the CI figures in README section 1 (doc/notes_filter.md, section 4)
    * - L6
      - The leaf schematics are typed out from device lists by a script (tools/cir2sch.py), with net labels and no wire.
      - minor
      - Schematics drawn with wires, netlists compared once by netgen with the present ones.
      - the netgen comparison
-     - open: not part of this work; the schematics are still generated by tools/cir2sch.py
+     - closed for the core: chopper, preamp and preamp_cmfb are drawn in xschem with wires, and netgen matches each with its former netlist uniquely (doc/notes_core.md, section 6); bias, biquad, clkgen, ota and postamp are still typed out by tools/cir2sch.py (signoff/pending, schematics_drawn)
    * - L7
      - Power-down current at fast, 70 C is 203 nA against 250 nA, with no split-supply run.
      - minor
      - Find what leaks and take back margin; run vdda 1.32 V with vddd 1.08 V.
      - powerdown.iq_na at every corner and at the split-supply crossing
-     - open: powerdown now runs through at every corner, 1.1 to 201.9 nA (202 nA at fast, 70 C); the leak has not been located and the split-supply run is not made (signoff/pending supply_order_bench)
+     - closed: the leak is spread over the blocks (at ff, 1.32 V, 70 C from operating points: clkgen 65 nA, each OTA 28 nA, bias 30 nA, core 9 nA), most of it NMOS sinks at VGS = 0 that pull their PMOS mirrors; the OTA sinks on ib were lengthened from 2 um to 4 um, which gave 172.6 nA at ff, 70 C against 201.9 nA (``signoff sim signoff/honpile.toml powerdown --corner fast_1p32V_70C``, 2026-12-24), and the split-supply crossing gave 173.5 nA (doc/crossings.md)
 
 5. Review of the rebuilt clkgen
 ===============================

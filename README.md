@@ -54,14 +54,18 @@ The macro has the following pins.
 
 ## 3. Building and checking
 
-The project needs ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from signoff means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, Magic, Netgen, the klayout Python module ($PYTHON_EXE), Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from signoff means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make            # netlists, sequencer, chain at typical
-    make check      # pytest of the measurement scripts, then signoff run signoff/honpile.toml
+    make            # netlists, sequencer, core layout, chain at typical
+    make layout     # build/layout/core.gds from layout/core.tcl
+    make check      # pytest, then signoff run signoff/core.toml and signoff/honpile.toml
+    make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 
-`make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, synthesises the sequencer with Yosys to sg13g2_stdcell, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
+`make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
 
-The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stop ngspice (doc/notes_chain.md, section 4). The XSPICE models draw no supply current, so the sequencer's own current is not in the power and powerdown figures (signoff/pending, sequencer_on_transistors). The benches clock, edges and supply have no row of the specification and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.
+Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, noise, offset, power, powerdown) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
+
+The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stop ngspice (doc/notes_chain.md, section 4). The XSPICE models draw no supply current, so the sequencer's own current is not in the power and powerdown figures (signoff/pending, sequencer_on_transistors). The benches clock, edges and supply have no row and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.
 
 ## 4. Files
 
@@ -69,16 +73,18 @@ The project is laid out as follows.
 
 | Folder    | Contents                                                                  |
 |-----------|---------------------------------------------------------------------------|
-| cells/    | xschem leaf cells; cells/src holds the device lists they are drawn from    |
+| cells/    | xschem leaf cells; cells/src holds the device lists of the five not yet drawn |
 | spice/    | core.spice, filter.spice, honpile.spice                                   |
 | rtl/      | sequencer.sv, its testbench, synthesis, the XSPICE and d_cosim builds and their tests |
 | benches/  | ngspice decks and the thermopile, vocm and ADC bench models               |
 | measure/  | Python measurement scripts and their tests                                |
-| tools/    | cir2sch.py (leaf schematics from their device lists), wireload.py (estimated wire loads), cputime.py (CPU time of each bench), with tests |
-| signoff/  | honpile.limits.toml (copied from the lock), honpile.toml, pending         |
-| doc/      | design_review.rst and the design notes of each block                      |
+| layout/   | core.tcl (the core in Magic Tcl), rhigh_layers.py (the layers Magic leaves out of rhigh), core_png.py (the layout picture) |
+| tools/    | cir2sch.py (leaf schematics from their device lists), wireload.py (estimated wire loads), cputime.py (CPU time of each bench), biquad_network.py (the ideal biquad against H(s)), crossings.py (the crossings sweep), with tests |
+| tests/    | faults/: the planted layout fault, a patch applied to a copy |
+| signoff/  | honpile.limits.toml and core.limits.toml (copied from the lock), honpile.toml, core.toml, pending |
+| doc/      | design_review.rst, crossings.md, the design notes of each block and the layout picture |
 
-The leaf schematics cells/*.sch are generated by tools/cir2sch.py from cells/src/*.cir (`make schematics`) and committed beside their source.
+The schematics of chopper, preamp and preamp_cmfb are drawn in xschem. Those of bias, biquad, clkgen, ota and postamp are still generated by tools/cir2sch.py from cells/src/*.cir (`make schematics`) and committed beside their source (signoff/pending, schematics_drawn).
 
 ## 5. CPU time
 
