@@ -67,7 +67,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Pole near 20 kHz at typical; noise and settling budgeted at both ends.
      - model.noise_uvrms at every corner; chain gain at slow, 0 C
-     - open: the pole is near 19 kHz at typical; the chain gain at slow, 0 C is within its limit (CI run, README section 1) and the noise at 3.2 kHz is 57.8 to 68.8 nV/rtHz on the extracted core; model.noise_uvrms is not built
+     - open: the pole is near 19 kHz at typical; the chain gain at slow, 0 C is 59.24 dB (CI run of 2026-12-24, 10:22 UTC, commit 170ac16) and the noise at 3.2 kHz is 57.8 to 68.8 nV/rtHz on the extracted core; model.noise_uvrms is not built
    * - R8
      - Integrators of 20 units and a damping capacitor of 1 or 2 units miss Q and f0.
      - minor
@@ -129,7 +129,7 @@ A second reading of the plan raised the cases below. Each is entered here with i
    * - S3
      - At a 10 uV input an OTA offset left by the reset can keep the output outside the 1% band when ready rises at 176 cycles.
      - The ready count is one parameter of the sequencer (READY_CYCLE), checked by a 10 uV chain with mismatch (row ready_order_small).
-     - closed: READY_CYCLE stays at 176 (ready 27.45 ms after enable). The 10 uV chain with mismatch settles at 24.2 ms at worst, 3.3 ms before ready, and the 500 uV chain at every corner 4 ms or more before it, while ready comes 2.5 ms inside the 30 ms of the wake-up limit (chain_small and chain benches, 2026-12-24)
+     - closed: READY_CYCLE stays at 176 (ready 27.45 ms after enable). The 10 uV chain with mismatch settles at 24.2 ms at worst, 3.3 ms before ready, and the 500 uV chain at every corner 4.5 ms or more before it (CI run of 2026-12-24, 10:22 UTC), while ready comes 2.5 ms inside the 30 ms of the wake-up limit (chain_small and chain benches, 2026-12-24)
    * - S4
      - With only one supply up, a cross-coupled level shifter with both inputs low can settle either way, so ready or the bias can come up wrongly.
      - Each level shifter in clkgen has a pull-down driven by a detector of its missing source supply, so its output is inactive (en_a low, phases stopped, rst and hold high, bias_ok_d low).
@@ -183,7 +183,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - minor
      - Capacitor ratios pre-warped to H(s).
      - filter.err_db with the ideal network's figure beside it
-     - closed: the first integrator cut to 27.6 units and the damping raised to 2.09 units put the ideal network within 0.012 dB of H(s) (tools/biquad_network.py); on transistors 0.082 dB at typical and 0.078 dB at slow, 0 C (filter bench, 2026-12-24) and the CI figures in README section 1 (doc/notes_filter.md, section 4)
+     - closed: the first integrator cut to 27.6 units and the damping raised to 2.09 units put the ideal network within 0.012 dB of H(s) (tools/biquad_network.py); on transistors 0.082 dB at typical and 0.078 dB at slow, 0 C (filter bench, 2026-12-24), and 0.061 to 0.088 dB at the four corners in the CI run of 2026-12-24, 10:22 UTC (doc/notes_filter.md, section 4)
    * - L6
      - The leaf schematics are typed out from device lists by a script (tools/cir2sch.py), with net labels and no wire.
      - minor

@@ -8,30 +8,30 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The following table gives the figures of the current design against the specification's limits. Every figure comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in ngspice 45 by the run named beside it; none comes from an extracted layout or from the model yet.
+The following table gives the figures of the current design against the specification's limits and the project's own rows. They come from the CI run of 2026-12-24 started at 10:22 UTC on commit 170ac16 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/honpile.toml`, SIGNOFF OPEN), simulated in ngspice 45 at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C). A range runs from the lowest to the highest figure over the corners and samples. The core (modulator, preamplifier, CMFB, demodulator) is the extracted layout in every bench that holds it, marked "extracted core" below. The other blocks are schematics with estimated wire loads. No figure comes from the model yet.
 
-The figures of the benches at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C) are given below; a range runs from the lowest to the highest figure over the corners. They come from the CI run of 2026-12-24 at 05:48 UTC on commit 379049a (`bash .ci/run` in a clean clone with an empty HOME, which calls `signoff run signoff/honpile.toml` and ended SIGNOFF OPEN), each bench at every corner of its rows, on the schematic.
-
-| Row | Figure | Limit | Result | Run |
-|-----|--------|-------|--------|-----|
-| function_typ, dc_gain | chain.gain_db | 57 to 63 dB | 60.70 dB at typical; 59.34 to 60.70 dB over the corners, met | chain bench, 56 ms |
-| wakeup | chain.settle_ms | at most 30 ms | 21.2 to 23.2 ms, met | chain bench |
-| ready_order | chain.ready_margin_ms | at least 0 ms | 4.2 to 6.3 ms, met (ready 27.45 to 27.61 ms after enable) | chain bench |
-| filter_response | filter.err_db | at most 0.5 dB | 0.353 to 0.394 dB, met at every corner | filter bench, phases from clkgen |
-| preamp_noise | noise.preamp_nv | at most 70 nV/rtHz | 52.7 to 66.8 nV/rtHz (estimate from .noise), met at every corner | noise bench |
-| offset | offset.residual_uv | at most 10 uV | 0.18 to 0.50 uV at typical, 0.40 to 0.46 uV at slow 0 C, 2.5 to 2.7 uV at slow 70 C, 14.5 to 16.3 uV at fast 70 C (not met); all 32 runs end | offset bench, 8 fixed-seed mismatch samples a corner |
-| active_power | power.active_uw | at most 6 uW | 4.05 uW at typical, met | power bench, sequencer on XSPICE models |
-| powerdown_current | powerdown.iq_na | at most 250 nA | 1.1 nA at slow 0 C, 8.6 nA at typical, 9.8 nA at slow 70 C, 201.9 nA at fast 70 C, met | powerdown bench, clk running then stopped |
-| powerdown_output_diff, powerdown_output_cm | powerdown.out_diff_mv, out_cm_err_mv | at most 1 mV, 10 mV | at most 0.0004 mV and 0.019 mV, met | powerdown bench |
-| pm_preamp, pm_preamp_cmfb | stability.preamp_pm_deg, preamp_cmfb_pm_deg | at least 45 deg | 77.9 to 79.5 deg, 70.0 to 79.1 deg | stability bench |
-| pm_filter, pm_filter_cmfb | stability.filter_pm_deg, filter_cmfb_pm_deg | at least 45 deg | 86.0 to 89.4 deg, 76.9 to 89.8 deg | stability bench, worse of both phases |
-| pm_postamp, pm_postamp_cmfb | stability.postamp_pm_deg, postamp_cmfb_pm_deg | at least 45 deg | 89.4 to 89.8 deg, 87.2 to 89.7 deg | stability bench, worse of both phases, 2 pF ADC load |
+| Row | Figure | Limit | Result | Netlist and bench |
+|-----|--------|-------|--------|-------------------|
+| function_typ, dc_gain | chain.gain_db | 57 to 63 dB | 60.77 dB at typical, 59.24 dB at slow 0 C, 59.26 dB at slow 70 C, 60.14 dB at fast 70 C, met | extracted core, chain bench |
+| wakeup | chain.settle_ms | at most 30 ms | 21.2 to 22.9 ms, met | extracted core, chain bench |
+| ready_order | chain.ready_margin_ms | at least 0 ms | 4.5 to 6.3 ms, met | extracted core, chain bench |
+| ready_order_small (own row) | chain_small.ready_margin_ms | at least 0 ms | 3.44 to 3.91 ms at 10 uV, two mismatch samples at typical, met | extracted core, chain_small bench |
+| filter_response | filter.err_db | at most 0.5 dB | 0.061 to 0.088 dB, met (ideal network 0.012 dB) | filter bench, phases from clkgen |
+| preamp_noise, core_noise | noise.preamp_nv, core_noise.preamp_nv | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz (estimate from .noise), met | extracted core |
+| offset | offset.residual_uv | at most 10 uV | 1.90 to 2.08 uV at typical, 1.78 to 1.92 uV at slow 0 C, 0.90 to 1.07 uV at slow 70 C, 6.33 to 6.86 uV at fast 70 C, met; the 3 uV stretch row is missed at fast 70 C | extracted core, offset bench, 8 mismatch samples a corner |
+| offset_after_demodulator (own row) | offset_post.input_uv | at most 0.5 uV | 0.19 to 1.66 uV at typical, 5 of 8 samples outside, not met (signoff/pending) | offset_post bench, 8 mismatch samples |
+| active_power | power.active_uw | at most 6 uW | 4.01 uW at typical, met | extracted core, sequencer on XSPICE models |
+| powerdown_current | powerdown.iq_na | at most 250 nA | 1.2 to 172.6 nA (172.6 at fast 70 C), met | extracted core, clk running then stopped |
+| powerdown_output_diff, powerdown_output_cm | powerdown.out_diff_mv, out_cm_err_mv | at most 1 mV, 10 mV | at most 0.0003 mV and 0.013 mV, met | powerdown bench |
+| pm_preamp, pm_preamp_cmfb | stability.preamp_pm_deg, preamp_cmfb_pm_deg | at least 45 deg | 77.9 to 79.5 deg, 70.0 to 79.1 deg | preamplifier schematic, stability bench |
+| pm_filter, pm_filter_cmfb | stability.filter_pm_deg, filter_cmfb_pm_deg | at least 45 deg | 87.2 to 89.2 deg, 83.6 to 90.0 deg | stability bench, worse of both phases |
+| pm_postamp, pm_postamp_cmfb | stability.postamp_pm_deg, postamp_cmfb_pm_deg | at least 45 deg | 89.5 to 89.9 deg, 87.1 to 89.8 deg | stability bench, worse of both phases |
 | startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | startup bench at 1.08 V and 1.32 V |
 | noise_integrated, model_agreement | model.* | 2 uVrms, 0.5 dB | not built | model |
 | logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
 | flow_setup, flow_hold, flow_violations | flow.* | 0 ns, 0 ns, 0 | not built | flow |
 
-The benches clock, supply and edges have no row, so `signoff run` skips them; they were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` on 2026-12-24. The clock bench gives a phase non-overlap of 24 to 55 ns, inner phases 8 to 17 ns early and 5 to 12 ns late, 6 to 16 ns of break-before-make on ch and chb, and a clkgen supply current of 36 to 116 nA with the phases running (doc/notes_clock.md, section 2). The supply bench shows clkgen's outputs inactive with either supply missing at every corner. The edges bench, at typical, shows the preamplifier's output common mode moving by 4.2 mV at a chopper edge and back within 0.002 mV 10 us later.
+signoff marks the honpile rows "met on the schematic" because the blocks other than the core are not drawn. The benches clock, supply and edges have no row and were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` before this work (doc/notes_clock.md, section 2). The crossings are in doc/crossings.md.
 
 Rows not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
 
@@ -88,20 +88,21 @@ The schematics of chopper, preamp and preamp_cmfb are drawn in xschem. Those of 
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it grows when runs share the cores, and is not used.) The table below is that table from the CI run of 2026-12-24 at 05:48 UTC on commit 379049a, on 8 cores.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The table below is that table from the CI run of 2026-12-24 at 10:22 UTC on commit 170ac16, on 8 cores.
 
-| Bench     | Runs | CPU s, sum | CPU s, largest run | Note |
-|-----------|------|------------|--------------------|------|
-| chain     | 4    | 4006.8     | 1038.7             | 56 ms at each corner; 1033 s at typical |
-| filter    | 4    | 4100.7     | 1110.4             | 112 ms, phases from clkgen |
-| offset    | 32   | 8316.0     | 316.3              | 8 mismatch samples at each corner |
-| power     | 1    | 115.7      | 115.7              | |
-| powerdown | 4    | 415.1      | 107.5              | 10 ms, clk running then stopped |
-| stability | 4    | 70.9       | 19.4               | |
-| startup   | 8    | 6.3        | 0.8                | |
-| noise     | 4    | 2.2        | 0.6                | |
-| all       | 61   | 17033.7    |                    | 284 minutes |
+| Bench       | Runs | CPU s, sum | CPU s, largest run | Note |
+|-------------|------|------------|--------------------|------|
+| core_noise  | 4    | 6.7        | 2.2                | signoff/core.toml |
+| chain       | 4    | 7311.6     | 2024.2             | 56 ms at each corner, extracted core |
+| chain_small | 2    | 2941.9     | 1516.8             | 56 ms, two mismatch samples |
+| filter      | 4    | 4499.2     | 1205.6             | 112 ms, phases from clkgen |
+| offset      | 32   | 14264.1    | 491.2              | 8 mismatch samples at each corner |
+| offset_post | 8    | 1200.6     | 168.4              | 8 mismatch samples at typical |
+| power       | 1    | 236.6      | 236.6              | |
+| powerdown   | 4    | 895.3      | 260.4              | 10 ms, clk running then stopped |
+| stability   | 4    | 106.7      | 31.1               | |
+| startup     | 8    | 8.7        | 1.6                | |
+| noise       | 4    | 5.3        | 1.7                | |
+| all         | 75   | 31476.7    |                    | 525 minutes |
 
-The whole .ci/run took 36.6 minutes of wall time, of which `make check` took 2195 s, and 284.0 minutes of user and 0.6 minutes of system CPU time (bash's `times` at its end, over every child process). CI aims at 30 minutes on 8 cores and ends within its 120; the filter and chain runs, about 17 minutes each, set the wall time.
-
-A full chain run at typical took 17.2 CPU minutes in that CI run, and 18.8 minutes of analysis time when run alone as a benchmark, where the process's CPU time matched its elapsed time; both are above the 15 minutes aimed at, which stays in signoff/pending (chain_cpu_time), with the attempts in doc/notes_chain.md, section 5.
+`make check` took 4946 s (82 minutes) of wall time, and the run used 525 minutes of user and 1.0 minute of system CPU time (bash's `times`). That is within CI's 120 minutes but far above the 30 aimed at. The extracted core roughly doubled the chain's time (2024 s at its largest against 1039 s on the schematic), and the 32 offset runs, the largest share, take about 7.4 minutes each; both stay in signoff/pending (chain_cpu_time).
