@@ -66,16 +66,16 @@ C {lab_pin.sym} 1460 30 0 0 {name=l_CINT1P_M sig_type=std_logic lab=co1p}
 T {27.6 Cu, pre-warped with the damping so the network lies on H(s)} 1400 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=COS1P
 model=cap_cmim
-w=25.767u
-l=25.767u
+w=31.568u
+l=31.568u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1880 -30 0 0 {name=l_COS1P_P sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1880 30 0 0 {name=l_COS1P_M sig_type=std_logic lab=x1n}
-T {4 Cu, divides the charge of the offset switches} 1820 45 0 0 0.2 0.2 {}
+T {6 Cu, divides the charge of the offset switches} 1820 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MZ1PN
 l=0.13u
-w=0.2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -87,7 +87,7 @@ C {lab_pin.sym} 2320 0 0 1 {name=l_MZ1PN_B sig_type=std_logic lab=vss}
 T {summing node to vocm, opens first; small, since its charge mismatch is integrated} 2240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MZ1PP
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -99,7 +99,7 @@ C {lab_pin.sym} 220 260 0 1 {name=l_MZ1PP_B sig_type=std_logic lab=vdda}
 T {PMOS half, twice as wide} 140 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=MA1PN
 l=0.13u
-w=0.2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -111,7 +111,7 @@ C {lab_pin.sym} 640 260 0 1 {name=l_MA1PN_B sig_type=std_logic lab=vss}
 T {offset sampling; small, since its charge mismatch is stored as offset} 560 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MA1PP
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -351,16 +351,16 @@ C {lab_pin.sym} 1880 1070 0 0 {name=l_CINT1N_M sig_type=std_logic lab=co1n}
 T {27.6 Cu, pre-warped with the damping so the network lies on H(s)} 1820 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1040 0 0 {name=COS1N
 model=cap_cmim
-w=25.767u
-l=25.767u
+w=31.568u
+l=31.568u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2300 1010 0 0 {name=l_COS1N_P sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 2300 1070 0 0 {name=l_COS1N_M sig_type=std_logic lab=x1p}
-T {4 Cu, divides the charge of the offset switches} 2240 1085 0 0 0.2 0.2 {}
+T {6 Cu, divides the charge of the offset switches} 2240 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MZ1NN
 l=0.13u
-w=0.2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -372,7 +372,7 @@ C {lab_pin.sym} 220 1300 0 1 {name=l_MZ1NN_B sig_type=std_logic lab=vss}
 T {summing node to vocm, opens first; small, since its charge mismatch is integrated} 140 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1300 0 0 {name=MZ1NP
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -384,7 +384,7 @@ C {lab_pin.sym} 640 1300 0 1 {name=l_MZ1NP_B sig_type=std_logic lab=vdda}
 T {PMOS half, twice as wide} 560 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MA1NN
 l=0.13u
-w=0.2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1060 1300 0 1 {name=l_MA1NN_B sig_type=std_logic lab=vss}
 T {offset sampling; small, since its charge mismatch is stored as offset} 980 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1300 0 0 {name=MA1NP
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos

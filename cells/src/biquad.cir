@@ -10,11 +10,11 @@ CIN1P ia1p s1p cap_cmim w=12.857u l=12.857u $ input, 1 Cu, sampled at the end of
 CDL1P id1p s1p cap_cmim w=9.076u l=9.076u $ half Cu, subtracts the step since the last phi2
 CFB1P if1p s1p cap_cmim w=12.857u l=12.857u $ feedback from the output, 1 Cu
 CINT1P ca1p co1p cap_cmim w=67.77u l=67.77u $ 27.6 Cu, pre-warped with the damping so the network lies on H(s)
-COS1P s1p x1n cap_cmim w=25.767u l=25.767u $ 4 Cu, divides the charge of the offset switches
-MZ1PN s1p phi1e vocm vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ summing node to vocm, opens first; small, since its charge mismatch is integrated
-MZ1PP s1p phi1e_n vocm vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 $ PMOS half, twice as wide
-MA1PN x1n phi1 y1p vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ offset sampling; small, since its charge mismatch is stored as offset
-MA1PP x1n phi1_n y1p vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 $ PMOS half, twice as wide
+COS1P s1p x1n cap_cmim w=31.568u l=31.568u $ 6 Cu, divides the charge of the offset switches
+MZ1PN s1p phi1e vocm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ summing node to vocm, opens first; small, since its charge mismatch is integrated
+MZ1PP s1p phi1e_n vocm vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 $ PMOS half, twice as wide
+MA1PN x1n phi1 y1p vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ offset sampling; small, since its charge mismatch is stored as offset
+MA1PP x1n phi1_n y1p vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 $ PMOS half, twice as wide
 MCS1PN s1p phi2 ca1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ integrator in during phi2
 MCS1PP s1p phi2_n ca1p vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MCO1PN co1p phi2 y1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ integrator out during phi2
@@ -36,11 +36,11 @@ CIN1N ia1n s1n cap_cmim w=12.857u l=12.857u $ input, 1 Cu, sampled at the end of
 CDL1N id1n s1n cap_cmim w=9.076u l=9.076u $ half Cu, subtracts the step since the last phi2
 CFB1N if1n s1n cap_cmim w=12.857u l=12.857u $ feedback from the output, 1 Cu
 CINT1N ca1n co1n cap_cmim w=67.77u l=67.77u $ 27.6 Cu, pre-warped with the damping so the network lies on H(s)
-COS1N s1n x1p cap_cmim w=25.767u l=25.767u $ 4 Cu, divides the charge of the offset switches
-MZ1NN s1n phi1e vocm vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ summing node to vocm, opens first; small, since its charge mismatch is integrated
-MZ1NP s1n phi1e_n vocm vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 $ PMOS half, twice as wide
-MA1NN x1p phi1 y1n vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ offset sampling; small, since its charge mismatch is stored as offset
-MA1NP x1p phi1_n y1n vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 $ PMOS half, twice as wide
+COS1N s1n x1p cap_cmim w=31.568u l=31.568u $ 6 Cu, divides the charge of the offset switches
+MZ1NN s1n phi1e vocm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ summing node to vocm, opens first; small, since its charge mismatch is integrated
+MZ1NP s1n phi1e_n vocm vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 $ PMOS half, twice as wide
+MA1NN x1p phi1 y1n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ offset sampling; small, since its charge mismatch is stored as offset
+MA1NP x1p phi1_n y1n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 $ PMOS half, twice as wide
 MCS1NN s1n phi2 ca1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ integrator in during phi2
 MCS1NP s1n phi2_n ca1n vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ PMOS half, twice as wide
 MCO1NN co1n phi2 y1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ integrator out during phi2

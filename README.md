@@ -19,7 +19,7 @@ The following table gives the figures of the current design against the specific
 | filter_response | filter.err_db | at most 0.5 dB | 0.061 to 0.088 dB, met (ideal network 0.012 dB) | filter bench, phases from clkgen |
 | preamp_noise, core_noise | noise.preamp_nv, core_noise.preamp_nv | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz (estimate from .noise), met | extracted core |
 | offset | offset.residual_uv | at most 10 uV | 1.90 to 2.08 uV at typical, 1.78 to 1.92 uV at slow 0 C, 0.90 to 1.07 uV at slow 70 C, 6.33 to 6.86 uV at fast 70 C, met; the 3 uV stretch row is missed at fast 70 C | extracted core, offset bench, 8 mismatch samples a corner |
-| offset_after_demodulator (own row) | offset_post.input_uv | at most 0.5 uV | 0.19 to 1.66 uV at typical, 5 of 8 samples outside, not met (signoff/pending) | offset_post bench, 8 mismatch samples |
+| offset_after_demodulator (own row) | offset_post.input_uv | at most 0.5 uV | 0.16 to 1.47 uV at typical, 4 of 8 samples outside after three attempts, not met (signoff/pending; signoff sim, 2026-12-24) | offset_post bench, 8 mismatch samples |
 | active_power | power.active_uw | at most 6 uW | 4.01 uW at typical, met | extracted core, sequencer on XSPICE models |
 | powerdown_current | powerdown.iq_na | at most 250 nA | 1.2 to 172.6 nA (172.6 at fast 70 C), met | extracted core, clk running then stopped |
 | powerdown_output_diff, powerdown_output_cm | powerdown.out_diff_mv, out_cm_err_mv | at most 1 mV, 10 mV | at most 0.0003 mV and 0.013 mV, met | powerdown bench |
