@@ -73,7 +73,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Integrators of 29 units, 1/1/2/2-unit branches.
      - filter.err_db
-     - closed: filter.err_db 0.34 to 0.40 dB over the four corners (CI run of 2026-12-24, 00:02 UTC); an ideal model of the same network gives 0.35 dB at 125 Hz, so the 0.11 dB of the plan does not hold for this network
+     - closed: with the pre-warped ratios of L5 (first integrator 27.6 units, damping 2.09 units) the ideal network lies within 0.012 dB of H(s) (tools/biquad_network.py), and filter.err_db is 0.061 to 0.088 dB over the four corners (CI run of 2026-12-24, 10:22 UTC, commit 170ac16); the first network of 29 and 2 units gave 0.34 to 0.40 dB (CI run of 2026-12-24, 00:02 UTC)
    * - R9
      - A vocm divider on vdda draws tens of microamperes from the measured supply.
      - minor
@@ -85,7 +85,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - PMOS beta multiplier with wells on their sources and a PMOS input pair with its well on the common source.
      - chain.gain_db; n from the typical operating point in doc/notes_core.md
-     - open: PMOS pair and multiplier with wells on their sources, n = 1.24 from the typical operating point; chain.gain_db is not measured yet, because the chain run stops early
+     - closed: PMOS pair and multiplier with wells on their sources, n = 1.24 from the typical operating point (doc/notes_core.md); chain.gain_db is 60.77 dB at typical, 59.24 dB at slow 0 C, 59.26 dB at slow 70 C and 60.14 dB at fast 70 C on the extracted core, within 0.8 dB of 60 dB (CI run of 2026-12-24, 10:22 UTC, commit 170ac16)
    * - R11
      - The output was read at the rising clk edge, where chop toggles and phi2 ends.
      - minor

@@ -1,0 +1,105 @@
+# honpile datasheet
+
+Chopper-stabilized thermopile read-out macro, IHP SG13G2, sg13_lv devices.
+
+## 1. Description
+
+honpile amplifies the voltage of an infrared thermopile by 60 dB for the ADC of an ear thermometer's sensor chip. It takes 10 to 600 uV in a 50 Hz band from a source of 75 kOhm and gives a differential output on the ADC's common mode, within 6 uW from a 1.2 V analog supply. A power-down turns every bias off, and a fixed wake-up sequence raises ready only once the output has settled.
+
+The input is chopped at 3.2 kHz by CMOS switches with half-size dummies, amplified by 40 dB in a fully differential telescopic preamplifier in weak inversion, and demodulated. The chopper moves the preamplifier's offset and flicker noise to 3.2 kHz, where a switched-capacitor Butterworth biquad clocked at 6.4 kHz removes them. A switched-capacitor stage adds 20 dB. The preamplifier's gain is its input pair's gm times a differential rhigh load, and gm comes from a beta multiplier with a resistor of the same type, so the gain is a resistor ratio times ln K. The biquad's DC gain and the post-amplifier's gain are capacitor ratios.
+
+The block diagram shows the signal path and the clocking.
+
+    thermopile -- inp/inn --> modulator --> preamp 40 dB --> demodulator --> biquad 0 dB --> post-amp 20 dB --> outp/outn
+                    vtp <-- bias --> currents, bias_ok              clkgen: ch, phi1, phi2 <-- sequencer <-- clk, en, bias_ok
+                                                                    vocm (from the ADC) --> biquad, post-amp, outputs
+
+| Block       | Function                                                                          | Form                        |
+|-------------|-----------------------------------------------------------------------------------|-----------------------------|
+| chopper     | Modulator and demodulator, four CMOS switches with half-size dummies              | drawn core, extracted       |
+| preamp      | Telescopic OTA, PMOS input pair in a common centroid, rhigh load, 40 dB          | drawn core, extracted       |
+| preamp_cmfb | Continuous-time CMFB on the load midpoint                                          | drawn core, extracted       |
+| bias        | PMOS beta multiplier (K = 8), start-up, power-down, vtp replica, bias_ok          | schematic                   |
+| biquad      | Offset-compensated LDI biquad, 6.4 kHz, H(s) = 98596 / (s^2 + 444 s + 98596)      | schematic                   |
+| postamp     | Offset-compensated capacitor-ratio gain stage, C1/C2 = 10                          | schematic                   |
+| ota         | Folded-cascode OTA with CMFB, two in the biquad and one in the post-amplifier     | schematic                   |
+| clkgen      | Level shifters, non-overlapping phases with early phases, chopper drive           | schematic                   |
+| sequencer   | Wake-up sequencer and chopper divider, SystemVerilog on sg13g2_stdcell            | synthesised and routed      |
+
+## 2. Pins
+
+The macro has the following pins.
+
+| Pin        | Type           | Description                                                                  |
+|------------|----------------|------------------------------------------------------------------------------|
+| vdda       | supply         | Analog supply, 1.08 to 1.32 V                                                |
+| vddd       | supply         | Sequencer supply, 1.08 to 1.32 V, independent of vdda                        |
+| vss        | ground         | Common ground and substrate                                                  |
+| inp, inn   | analog input   | Thermopile terminals                                                         |
+| vtp        | analog output  | Thermopile cold end and input common mode, a replica of the input pair's bias |
+| vocm       | analog input   | Output common-mode reference from the ADC, vdda/2, no DC load                |
+| clk        | digital input  | 6.4 kHz, 50% duty, vddd levels, needed for operation                         |
+| en         | digital input  | Enable, asynchronous, high for active                                        |
+| outp, outn | analog output  | Differential output on vocm, valid 1 us before each rising clk edge          |
+| ready      | digital output | High once the output is within 1% of its final value                         |
+
+## 3. Operating conditions
+
+The characteristics of section 4 hold under the following conditions.
+
+| Parameter                    | Value                                                          |
+|------------------------------|----------------------------------------------------------------|
+| Analog supply vdda           | 1.08 to 1.32 V                                                 |
+| Sequencer supply vddd        | 1.08 to 1.32 V, either order of power-up                       |
+| Temperature                  | 0 to 70 C                                                      |
+| Input signal                 | 10 to 600 uV differential, 50 Hz band                          |
+| Source                       | 75 kOhm in series, 10 pF across the terminals, 2 pF to ground  |
+| Clock                        | 6.4 kHz, 50% duty, 10 ns edges                                 |
+| Output load                  | at most 2 pF per side, the ADC's sampling capacitor included   |
+| vocm                         | vdda/2 from a source of 10 kOhm with 10 pF                     |
+
+The corners are typical (tt, 1.2 V, 27 C), slow at 0 C and at 70 C (ss, 1.08 V, resistors and capacitors at their worst case), and fast at 70 C (ff, 1.32 V, resistors and capacitors at their best case).
+
+## 4. Characteristics
+
+The table gives every row of the specification and the project's own rows at every corner, with the range over the mismatch samples where a row has them. It is written by tools/datasheet_table.py from the values that signoff left in the run named below it. The source column says whether a figure comes from transistors (the core as its extracted layout, the other blocks as schematics with estimated wire loads), from the model, or from the logic. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+
+<!-- rows: begin, written by tools/datasheet_table.py -->
+<!-- rows: end -->
+
+RUN_NOTE
+
+Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
+
+## 5. Power-down and wake-up
+
+en switches the bias directly. While en or bias_ok is low the sequencer is cleared: the phases stop, the biquad's integrators are held in reset, the outputs are switched to vocm and ready is low. Any loss of en or of the bias therefore restarts the whole count, even with clk stopped. bias_ok rises when the reference current passes half its nominal value, and it serves as the sequencer's power-on reset. The release of the clear passes a two-stage synchroniser on clk.
+
+The following table gives the wake-up sequence, counted in rising clk edges from the release, with the time from en at 6.4 kHz.
+
+| Step                               | clk edge | Time from en                                     |
+|------------------------------------|----------|--------------------------------------------------|
+| Bias started, bias_ok high         |          | below 0.2 ms (startup bench, time_us)            |
+| Synchronised, phases start (run)   | 2        | bias_ok + 0.16 to 0.31 ms                        |
+| Chopper toggles                    | 3 on     | every later edge                                 |
+| Integrators released (rst_int low) | 16       | bias_ok + 2.3 to 2.5 ms                          |
+| Output within 1% at 500 uV         |          | wakeup row, section 4                            |
+| ready rises                        | 176      | bias_ok + 27.3 to 27.5 ms; ready_order row, section 4 |
+
+In power-down the analog supply carries leakage only, with clk running or stopped (powerdown_current row), and the outputs rest on vocm (powerdown_output_diff and powerdown_output_cm rows). The sequencer's own supply current is not in these figures, because the benches simulate it as XSPICE digital models (section 7).
+
+## 6. Curves
+
+The plots are made by tools/datasheet_plots.py from the runs of the CI run named in section 4.
+
+PLOTS
+
+## 7. Layout and limitations
+
+The core (modulator, preamplifier, CMFB and demodulator) is drawn in Magic by layout/core.tcl, with the input pair in a common centroid with dummies, interleaved load resistors and symmetric chopper wiring. It measures 247.7 um by 162.9 um. signoff/core.toml checks it for DRC, LVS and extraction, and every bench of the macro that holds the core simulates its extraction.
+
+![Core layout](core_layout.png)
+
+The following parts are not built or not met, as signoff/pending lists them at this run.
+
+LIMITS
