@@ -17,7 +17,7 @@ SCHEMS   := $(LISTED:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RAW      := $(CELLS:%=build/cells/raw/%.spice)
 
-.PHONY: all netlists schematics layout rtl chain check test clean
+.PHONY: all netlists schematics layout rtl flow chain check test clean
 .SECONDARY: $(RAW)
 
 all: netlists rtl layout chain
@@ -70,6 +70,12 @@ build/layout/core.gds: layout/core.tcl layout/rhigh_layers.py
 rtl:
 	$(MAKE) -C rtl
 
+# ------------------------------------------------------------------ flow
+
+# the sequencer through OpenROAD-flow-scripts in build/flow, with its figures
+flow:
+	bash flow/run.sh
+
 # ------------------------------------------------------------------ benches
 
 chain: netlists rtl layout
@@ -84,7 +90,7 @@ crossings: netlists rtl
 # ------------------------------------------------------------------ checks
 
 test:
-	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests
+	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests flow/tests
 
 # both configurations run, whatever the first one gives
 check: netlists rtl layout test

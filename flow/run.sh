@@ -59,6 +59,7 @@ read_spef $corner.spef
 set_propagated_clock [all_clocks]
 
 check_setup -verbose > check_$corner.rpt
+report_check_types -max_slew -max_capacitance -max_fanout -violators > electrical_$corner.rpt
 report_checks -path_delay max -digits 3 > setup_$corner.rpt
 report_checks -path_delay min -digits 3 > hold_$corner.rpt
 if {$corner eq "slow"} {
@@ -77,15 +78,21 @@ done
 
 # ------------------------------------------------------------------ figures
 
-# worst slack of a report_checks file, or nothing
+# worst slack of a report_checks file; nothing if a slack line does not parse
 worst() {
-    awk '/^ *-?[0-9.]+ +slack \((MET|VIOLATED)\)/ { s = $1 + 0; if (n == 0 || s < w) { w = s; t = $1 }; n++ }
-         END { if (n) print t }' "$1"
+    awk '/slack \(/ {
+             if ($0 !~ /^ *-?[0-9]+\.[0-9]+ +slack \((MET|VIOLATED)\) *$/) { bad = 1; next }
+             if (n == 0 || $1 + 0 < w) { w = $1 + 0; t = $1 }
+             n++
+         }
+         END { if (n && !bad) print t }' "$1"
 }
 
 for corner in slow fast; do
     [ -f "$run/sta/check_$corner.rpt" ] || fail "no check_setup report at $corner"
     [ ! -s "$run/sta/check_$corner.rpt" ] || fail "check_setup at $corner is not clean, see $run/sta/check_$corner.rpt"
+    [ -f "$run/sta/electrical_$corner.rpt" ] || fail "no slew, load and fanout report at $corner"
+    [ ! -s "$run/sta/electrical_$corner.rpt" ] || fail "Liberty's limits are broken at $corner, see $run/sta/electrical_$corner.rpt"
     for kind in setup hold; do
         [ -f "$run/sta/${kind}_$corner.rpt" ] || fail "no $kind report at $corner"
         value=$(worst "$run/sta/${kind}_$corner.rpt")
