@@ -88,6 +88,7 @@ worst() {
          END { if (n && !bad) print t }' "$1"
 }
 
+declare -A slack
 for corner in slow fast; do
     [ -f "$run/sta/check_$corner.rpt" ] || fail "no check_setup report at $corner"
     [ ! -s "$run/sta/check_$corner.rpt" ] || fail "check_setup at $corner is not clean, see $run/sta/check_$corner.rpt"
@@ -95,13 +96,12 @@ for corner in slow fast; do
     [ ! -s "$run/sta/electrical_$corner.rpt" ] || fail "Liberty's limits are broken at $corner, see $run/sta/electrical_$corner.rpt"
     for kind in setup hold; do
         [ -f "$run/sta/${kind}_$corner.rpt" ] || fail "no $kind report at $corner"
-        value=$(worst "$run/sta/${kind}_$corner.rpt")
-        [ -n "$value" ] || fail "no $kind slack in $run/sta/${kind}_$corner.rpt"
-        eval "${kind}_$corner=\$value"
+        slack[$kind.$corner]=$(worst "$run/sta/${kind}_$corner.rpt")
+        [ -n "${slack[$kind.$corner]}" ] || fail "no $kind slack in $run/sta/${kind}_$corner.rpt"
     done
 done
-setup=$(printf '%s\n%s\n' "$setup_slow" "$setup_fast" | sort -g | head -1)
-hold=$(printf '%s\n%s\n' "$hold_slow" "$hold_fast" | sort -g | head -1)
+setup=$(printf '%s\n' "${slack[setup.slow]}" "${slack[setup.fast]}" | sort -g | head -1)
+hold=$(printf '%s\n' "${slack[hold.slow]}" "${slack[hold.fast]}" | sort -g | head -1)
 
 # The detailed router's last count and its report must agree.
 [ -f "$reports/5_route_drc.rpt" ] || fail "no routing DRC report"

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_run.py  --  tests of the flow script's figures
+# test_flow_run.py  --  tests of the flow script's figures
 # ------------------------------------------------------------------------------
 import os
 import subprocess

@@ -29,7 +29,7 @@ The following table gives the figures of the current design against the specific
 | startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | startup bench at 1.08 V and 1.32 V |
 | noise_integrated, model_agreement | model.* | 2 uVrms, 0.5 dB | not built | model |
 | logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
-| flow_setup, flow_hold, flow_violations | flow.* | 0 ns, 0 ns, 0 | not built | flow |
+| flow_setup, flow_hold, flow_violations | flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, 0 ns, at most 0 | 999.048 ns, 0.127 ns, 0, met (worst of the slow and fast Liberty corners with a 5% derate; signoff sim flow, 2026-12-24, 16:30 UTC) | sequencer routed by ORFS, flow bench |
 
 signoff marks the honpile rows "met on the schematic" because the blocks other than the core are not drawn. The benches clock, supply and edges have no row and were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` before this work (doc/notes_clock.md, section 2). The crossings are in doc/crossings.md.
 
@@ -54,10 +54,11 @@ The macro has the following pins.
 
 ## 3. Building and checking
 
-The project needs ngspice 45, xschem, Magic, Netgen, the klayout Python module ($PYTHON_EXE), Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from signoff means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, Magic, Netgen, the klayout Python module ($PYTHON_EXE), Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from signoff means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make            # netlists, sequencer, core layout, chain at typical
     make layout     # build/layout/core.gds from layout/core.tcl
+    make flow       # the sequencer routed by ORFS in build/flow, with its slack and violations
     make check      # pytest, then signoff run signoff/core.toml and signoff/honpile.toml
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 
@@ -76,6 +77,7 @@ The project is laid out as follows.
 | cells/    | xschem leaf cells; cells/src holds the device lists of the five not yet drawn |
 | spice/    | core.spice, filter.spice, honpile.spice                                   |
 | rtl/      | sequencer.sv, its testbench, synthesis, the XSPICE and d_cosim builds and their tests |
+| flow/     | config.mk, sequencer.sdc and run.sh, the sequencer's ORFS flow and timing, with the track, routing and fill hooks and tests |
 | benches/  | ngspice decks and the thermopile, vocm and ADC bench models               |
 | measure/  | Python measurement scripts and their tests                                |
 | layout/   | core.tcl (the core in Magic Tcl), rhigh_layers.py (the layers Magic leaves out of rhigh), core_png.py (the layout picture) |
