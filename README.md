@@ -29,7 +29,7 @@ The following table gives the figures of the current design against the specific
 | startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | startup bench at 1.08 V and 1.32 V |
 | noise_integrated, model_agreement | model.* | 2 uVrms, 0.5 dB | not built | model |
 | logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
-| flow_setup, flow_hold, flow_violations | flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, 0 ns, at most 0 | 999.048 ns, 0.127 ns, 0, met (worst of the slow and fast Liberty corners with a 5% derate; signoff sim flow, 2026-12-24, 16:30 UTC) | sequencer routed by ORFS, flow bench |
+| flow_setup, flow_hold, flow_violations | flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, 0 ns, at most 0 | 999.048 ns, 0.127 ns, 0, met (worst of the slow and fast Liberty corners with a 5% derate; signoff sim flow, 2026-12-24, 16:36 UTC, commit 6724e3b) | sequencer routed by ORFS, flow bench |
 
 signoff marks the honpile rows "met on the schematic" because the blocks other than the core are not drawn. The benches clock, supply and edges have no row and were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` before this work (doc/notes_clock.md, section 2). The crossings are in doc/crossings.md.
 

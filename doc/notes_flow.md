@@ -45,7 +45,7 @@ The period is set through a variable named clk_period, because ORFS reads ABC's 
 
 ## 4. Results
 
-The figures below come from `signoff sim signoff/honpile.toml flow --corner typ_1p20V_27C --out build/signoff/flow`, run on 2026-12-24 at 16:30 UTC. It printed setup_slack_ns = 999.048, hold_slack_ns = 0.127 and violations = 0, so the rows flow_setup, flow_hold and flow_violations are met. The following table gives each corner's worst paths.
+The figures below come from `signoff sim signoff/honpile.toml flow --corner typ_1p20V_27C --out build/signoff/flow`, run on 2026-12-24 at 16:36 UTC on commit 6724e3b. It printed setup_slack_ns = 999.048, hold_slack_ns = 0.127 and violations = 0, so the rows flow_setup, flow_hold and flow_violations are met. The following table gives each corner's worst paths.
 
 | Corner | Setup slack (ns) | Worst setup path         | Hold slack (ns) | Worst hold path      |
 |--------|------------------|--------------------------|-----------------|----------------------|
@@ -54,7 +54,7 @@ The figures below come from `signoff sim signoff/honpile.toml flow --corner typ_
 
 The setup slack is set by the 1 us output budget. The clear paths from en and bias_ok have 156248.969 ns of slack at slow against their bound of one period. The detailed router ended with 0 violations (26 after its first iteration), check_antennas found 0 net and 0 pin violations, and no slew, load or fanout limit was broken (sync[1] drives 8 pins, at its limit).
 
-Synthesis gave 50 cells of 1038 um2, 13 of them sg13g2_dfrbpq_1. The routed block holds 61 cells at 29% utilisation, among them 3 sg13g2_buf_2 of the clock tree, 7 sg13g2_buf_1 at the ports and on the clear net and a tie cell, and 773 fill cells. The run took 41 s of wall time and 38.5 s of user and 11.6 s of system CPU time (GNU time around signoff sim).
+Synthesis gave 50 cells of 1038 um2, 13 of them sg13g2_dfrbpq_1. The routed block holds 61 cells at 29% utilisation, among them 3 sg13g2_buf_2 of the clock tree, 7 sg13g2_buf_1 at the ports and on the clear net and a tie cell, and 773 fill cells. The run took 49 s of wall time and 46.2 s of user and 14.3 s of system CPU time (GNU time around signoff sim, NUM_CORES unset, so 2).
 
 ## 5. Traps and caveats
 
