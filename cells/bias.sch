@@ -4,381 +4,254 @@ K {}
 V {}
 S {}
 E {}
-T {bias: drawn by tools/cir2sch.py from cells/src/bias.cir; edit that file} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=vdda}
-C {iopin.sym} -200 30 0 0 {name=p1 lab=vss}
-C {ipin.sym} -200 60 0 0 {name=p2 lab=en_a}
-C {ipin.sym} -200 90 0 0 {name=p3 lab=en_a_n}
-C {opin.sym} -200 120 0 0 {name=p4 lab=vtp}
-C {opin.sym} -200 150 0 0 {name=p5 lab=bias_ok}
-C {opin.sym} -200 180 0 0 {name=p6 lab=ib_ota1}
-C {opin.sym} -200 210 0 0 {name=p7 lab=ib_ota2}
-C {opin.sym} -200 240 0 0 {name=p8 lab=ib_post}
-C {opin.sym} -200 270 0 0 {name=p9 lab=vbp}
-C {opin.sym} -200 300 0 0 {name=p10 lab=vbpc}
-C {opin.sym} -200 330 0 0 {name=p11 lab=vbnc}
-C {opin.sym} -200 360 0 0 {name=p12 lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MB1
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 220 30 0 1 {name=l_MB1_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 180 0 0 0 {name=l_MB1_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -30 0 1 {name=l_MB1_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 220 0 0 1 {name=l_MB1_B sig_type=std_logic lab=vdda}
-T {bias unit, deep weak inversion at 100 nA} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MB2
-l=2u
-w=160u
-ng=32
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 640 30 0 1 {name=l_MB2_D sig_type=std_logic lab=nref}
-C {lab_pin.sym} 600 0 0 0 {name=l_MB2_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 640 -30 0 1 {name=l_MB2_S sig_type=std_logic lab=sr}
-C {lab_pin.sym} 640 0 0 1 {name=l_MB2_B sig_type=std_logic lab=sr}
-T {K = 8 units, well on its source} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=RB
-w=0.5u
-l=216u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l_RB_P sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1040 30 0 0 {name=l_RB_M sig_type=std_logic lab=sr}
-T {0.7 MOhm, Iref = n UT ln K / RB} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MB3
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1480 -30 0 1 {name=l_MB3_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1440 0 0 0 {name=l_MB3_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1480 30 0 1 {name=l_MB3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 0 0 1 {name=l_MB3_B sig_type=std_logic lab=vss}
-T {nmos unit, long for matching} 1400 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 0 0 0 {name=MB4
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 1 {name=l_MB4_D sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1860 0 0 0 {name=l_MB4_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1900 30 0 1 {name=l_MB4_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 0 0 1 {name=l_MB4_B sig_type=std_logic lab=vss}
-T {matches MB3} 1820 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MD1
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2320 30 0 1 {name=l_MD1_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2280 0 0 0 {name=l_MD1_G sig_type=std_logic lab=en_a}
-C {lab_pin.sym} 2320 -30 0 1 {name=l_MD1_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2320 0 0 1 {name=l_MD1_B sig_type=std_logic lab=vdda}
-T {gate pull-up, long for low leakage} 2240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MD2
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l_MD2_D sig_type=std_logic lab=nref}
-C {lab_pin.sym} 180 260 0 0 {name=l_MD2_G sig_type=std_logic lab=en_a_n}
-C {lab_pin.sym} 220 290 0 1 {name=l_MD2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 260 0 1 {name=l_MD2_B sig_type=std_logic lab=vss}
-T {gate pull-down} 140 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=MD3
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l_MD3_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 600 260 0 0 {name=l_MD3_G sig_type=std_logic lab=en_a_n}
-C {lab_pin.sym} 640 290 0 1 {name=l_MD3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 260 0 1 {name=l_MD3_B sig_type=std_logic lab=vss}
-T {gate pull-down} 560 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MK1
-l=0.5u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 1 {name=l_MK1_D sig_type=std_logic lab=st}
-C {lab_pin.sym} 1020 260 0 0 {name=l_MK1_G sig_type=std_logic lab=en_a}
-C {lab_pin.sym} 1060 230 0 1 {name=l_MK1_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1060 260 0 1 {name=l_MK1_B sig_type=std_logic lab=vdda}
-T {precharges st in power-down} 980 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 260 0 0 {name=CK1
-model=cap_cmim
-w=5u
-l=5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1460 230 0 0 {name=l_CK1_P sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1460 290 0 0 {name=l_CK1_M sig_type=std_logic lab=st}
-T {lifts st on a supply ramp} 1400 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 260 0 0 {name=MK2
-l=1u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1900 230 0 1 {name=l_MK2_D sig_type=std_logic lab=st}
-C {lab_pin.sym} 1860 260 0 0 {name=l_MK2_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1900 290 0 1 {name=l_MK2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 260 0 1 {name=l_MK2_B sig_type=std_logic lab=vss}
-T {clears st once the loop conducts} 1820 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 260 0 0 {name=MK3
-l=0.5u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2320 230 0 1 {name=l_MK3_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2280 260 0 0 {name=l_MK3_G sig_type=std_logic lab=st}
-C {lab_pin.sym} 2320 290 0 1 {name=l_MK3_S sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2320 260 0 1 {name=l_MK3_B sig_type=std_logic lab=vss}
-T {kick current from vbp into nref} 2240 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MK4
-l=0.5u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 490 0 1 {name=l_MK4_D sig_type=std_logic lab=kick}
-C {lab_pin.sym} 180 520 0 0 {name=l_MK4_G sig_type=std_logic lab=en_a}
-C {lab_pin.sym} 220 550 0 1 {name=l_MK4_S sig_type=std_logic lab=nref}
-C {lab_pin.sym} 220 520 0 1 {name=l_MK4_B sig_type=std_logic lab=vss}
-T {opens the kick path in power-down} 140 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=MO1
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 640 550 0 1 {name=l_MO1_D sig_type=std_logic lab=ib_ota1}
-C {lab_pin.sym} 600 520 0 0 {name=l_MO1_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 640 490 0 1 {name=l_MO1_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 640 520 0 1 {name=l_MO1_B sig_type=std_logic lab=vdda}
-T {one unit, 100 nA} 560 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MO2
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 1 {name=l_MO2_D sig_type=std_logic lab=ib_ota2}
-C {lab_pin.sym} 1020 520 0 0 {name=l_MO2_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1060 490 0 1 {name=l_MO2_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1060 520 0 1 {name=l_MO2_B sig_type=std_logic lab=vdda}
-T {one unit, 100 nA} 980 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 520 0 0 {name=MO3
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1480 550 0 1 {name=l_MO3_D sig_type=std_logic lab=ib_post}
-C {lab_pin.sym} 1440 520 0 0 {name=l_MO3_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1480 490 0 1 {name=l_MO3_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1480 520 0 1 {name=l_MO3_B sig_type=std_logic lab=vdda}
-T {one unit, 100 nA} 1400 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1880 520 0 0 {name=RC1
-w=0.5u
-l=216u
-model=rhigh
-body=vss
-spiceprefix=X
-b=4
-m=1}
-C {lab_pin.sym} 1880 490 0 0 {name=l_RC1_P sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1880 550 0 0 {name=l_RC1_M sig_type=std_logic lab=srep}
-T {5 segments, tail VSD near 0.17 V} 1820 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 520 0 0 {name=MC1
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2320 550 0 1 {name=l_MC1_D sig_type=std_logic lab=vtp}
-C {lab_pin.sym} 2280 520 0 0 {name=l_MC1_G sig_type=std_logic lab=vtp}
-C {lab_pin.sym} 2320 490 0 1 {name=l_MC1_S sig_type=std_logic lab=srep}
-C {lab_pin.sym} 2320 520 0 1 {name=l_MC1_B sig_type=std_logic lab=srep}
-T {input pair density, 50 nA in one unit} 2240 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 780 0 0 {name=RC2
-w=0.5u
-l=216u
-model=rhigh
-body=vss
-spiceprefix=X
-b=4
-m=1}
-C {lab_pin.sym} 200 750 0 0 {name=l_RC2_P sig_type=std_logic lab=vtp}
-C {lab_pin.sym} 200 810 0 0 {name=l_RC2_M sig_type=std_logic lab=vbpc}
-T {5 segments, input VSD near 0.17 V} 140 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=MC2
-l=20u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 640 750 0 1 {name=l_MC2_D sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 600 780 0 0 {name=l_MC2_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 640 810 0 1 {name=l_MC2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 780 0 1 {name=l_MC2_B sig_type=std_logic lab=vss}
-T {half unit, 50 nA} 560 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MN1
-l=2u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 810 0 1 {name=l_MN1_D sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1020 780 0 0 {name=l_MN1_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1060 750 0 1 {name=l_MN1_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1060 780 0 1 {name=l_MN1_B sig_type=std_logic lab=vdda}
-T {one unit, 100 nA} 980 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1460 780 0 0 {name=RN1
-w=0.5u
-l=216u
-model=rhigh
-body=vss
-spiceprefix=X
-b=1
-m=1}
-C {lab_pin.sym} 1460 750 0 0 {name=l_RN1_P sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1460 810 0 0 {name=l_RN1_M sig_type=std_logic lab=vbn}
-T {2 segments, sink VDS margin} 1400 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 780 0 0 {name=MN2
-l=40u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1900 750 0 1 {name=l_MN2_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1860 780 0 0 {name=l_MN2_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1900 810 0 1 {name=l_MN2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 780 0 1 {name=l_MN2_B sig_type=std_logic lab=vss}
-T {one sink finger at its own current; narrow or longer copies mirror badly} 1820 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 780 0 0 {name=MQ1
-l=2u
-w=10u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2320 810 0 1 {name=l_MQ1_D sig_type=std_logic lab=okx}
-C {lab_pin.sym} 2280 780 0 0 {name=l_MQ1_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2320 750 0 1 {name=l_MQ1_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2320 780 0 1 {name=l_MQ1_B sig_type=std_logic lab=vdda}
-T {half unit, Iref/2} 2240 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1040 0 0 {name=MQ2
-l=20u
-w=4u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 1010 0 1 {name=l_MQ2_D sig_type=std_logic lab=okx}
-C {lab_pin.sym} 180 1040 0 0 {name=l_MQ2_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 220 1070 0 1 {name=l_MQ2_S sig_type=std_logic lab=sq}
-C {lab_pin.sym} 220 1040 0 1 {name=l_MQ2_B sig_type=std_logic lab=vss}
-T {degenerated sink, nearly fixed current} 140 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 620 1040 0 0 {name=RQ1
-w=0.5u
-l=216u
-model=rhigh
-body=vss
-spiceprefix=X
-b=3
-m=1}
-C {lab_pin.sym} 620 1010 0 0 {name=l_RQ1_P sig_type=std_logic lab=sq}
-C {lab_pin.sym} 620 1070 0 0 {name=l_RQ1_M sig_type=std_logic lab=vss}
-T {4 segments, trips near Iref = 45 nA} 560 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MQ3
-l=0.5u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 1010 0 1 {name=l_MQ3_D sig_type=std_logic lab=okx}
-C {lab_pin.sym} 1020 1040 0 0 {name=l_MQ3_G sig_type=std_logic lab=en_a_n}
-C {lab_pin.sym} 1060 1070 0 1 {name=l_MQ3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1040 0 1 {name=l_MQ3_B sig_type=std_logic lab=vss}
-T {low in power-down} 980 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=MQ4
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1480 1070 0 1 {name=l_MQ4_D sig_type=std_logic lab=okb}
-C {lab_pin.sym} 1440 1040 0 0 {name=l_MQ4_G sig_type=std_logic lab=okx}
-C {lab_pin.sym} 1480 1010 0 1 {name=l_MQ4_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1480 1040 0 1 {name=l_MQ4_B sig_type=std_logic lab=vdda}
-T {slow input, small shoot-through} 1400 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1040 0 0 {name=MQ5
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1900 1010 0 1 {name=l_MQ5_D sig_type=std_logic lab=okb}
-C {lab_pin.sym} 1860 1040 0 0 {name=l_MQ5_G sig_type=std_logic lab=okx}
-C {lab_pin.sym} 1900 1070 0 1 {name=l_MQ5_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 1040 0 1 {name=l_MQ5_B sig_type=std_logic lab=vss}
-T {same length as MQ4} 1820 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1040 0 0 {name=MQ6
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2320 1070 0 1 {name=l_MQ6_D sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 2280 1040 0 0 {name=l_MQ6_G sig_type=std_logic lab=okb}
-C {lab_pin.sym} 2320 1010 0 1 {name=l_MQ6_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2320 1040 0 1 {name=l_MQ6_B sig_type=std_logic lab=vdda}
-T {output buffer, drives one shifter gate} 2240 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MQ7
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 1 {name=l_MQ7_D sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 180 1300 0 0 {name=l_MQ7_G sig_type=std_logic lab=okb}
-C {lab_pin.sym} 220 1330 0 1 {name=l_MQ7_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1300 0 1 {name=l_MQ7_B sig_type=std_logic lab=vss}
-T {half of MQ6 for a balanced inverter} 140 1345 0 0 0.2 0.2 {}
+L 4 -600 -860 3900 -860 {}
+T {bias.sch  --  weak-inversion PMOS beta multiplier and mirrors} -600 -850 0 0 0.3 0.3 {}
+L 4 -600 -820 3900 -820 {}
+N -600 -700 3900 -700 {}
+N -600 260 3900 260 {}
+N -260 -540 3900 -540 {}
+N -20 80 2220 80 {}
+N -440 -620 -300 -620 {}
+N -260 -650 -260 -700 {}
+N -260 -620 -240 -620 {}
+N -240 -620 -240 -700 {}
+N -260 -590 -260 -540 {}
+N 20 -650 20 -700 {}
+N 20 -620 40 -620 {}
+N 40 -620 40 -700 {}
+N 20 -590 20 -540 {}
+N 20 -540 20 130 {}
+N -20 -620 -20 -540 {}
+N 20 190 20 260 {}
+N 20 160 40 160 {}
+N 40 160 40 260 {}
+N -20 160 -20 80 {}
+N 300 -650 300 -700 {}
+N 300 -590 300 -450 {}
+N 300 -420 320 -420 {}
+N 320 -420 320 -470 {}
+N 320 -470 300 -470 {}
+N 260 -420 260 -540 {}
+N 300 -390 300 80 {}
+N 300 80 300 130 {}
+N 260 160 260 80 {}
+N 300 190 300 260 {}
+N 300 160 320 160 {}
+N 320 160 320 260 {}
+N 580 130 580 80 {}
+N 580 190 580 260 {}
+N 580 160 600 160 {}
+N 600 160 600 260 {}
+N 860 -650 860 -700 {}
+N 860 -620 880 -620 {}
+N 880 -620 880 -700 {}
+N 860 -590 860 130 {}
+N 1000 -650 1000 -700 {}
+N 1000 -590 1000 -560 {}
+N 1000 -560 860 -560 {}
+N 820 160 820 80 {}
+N 860 190 860 260 {}
+N 860 160 880 160 {}
+N 880 160 880 260 {}
+N 1100 -380 860 -380 {}
+N 1140 -410 1140 -540 {}
+N 1140 -350 1140 -230 {}
+N 1140 -170 1140 80 {}
+N 1140 -380 1160 -380 {}
+N 1160 -380 1160 260 {}
+N 1140 -200 1160 -200 {}
+N 1420 -650 1420 -700 {}
+N 1420 -590 1420 -450 {}
+N 1420 -420 1440 -420 {}
+N 1440 -420 1440 -470 {}
+N 1440 -470 1420 -470 {}
+N 1420 -390 1420 -230 {}
+N 1380 -420 1380 -320 {}
+N 1380 -320 1420 -320 {}
+N 1420 -300 1520 -300 {}
+N 1420 -170 1420 130 {}
+N 1420 0 1520 0 {}
+N 1380 160 1380 80 {}
+N 1420 190 1420 260 {}
+N 1420 160 1440 160 {}
+N 1440 160 1440 260 {}
+N 1700 -650 1700 -700 {}
+N 1700 -620 1720 -620 {}
+N 1720 -620 1720 -700 {}
+N 1660 -620 1660 -540 {}
+N 1700 -590 1700 -330 {}
+N 1700 -400 1800 -400 {}
+N 1700 -270 1700 130 {}
+N 1700 40 1800 40 {}
+N 1660 160 1660 100 {}
+N 1660 100 1700 100 {}
+N 1700 100 1980 100 {}
+N 1980 100 1980 130 {}
+N 1700 190 1700 260 {}
+N 1700 160 1720 160 {}
+N 1720 160 1720 260 {}
+N 1980 190 1980 260 {}
+N 1980 160 2000 160 {}
+N 2000 160 2000 260 {}
+N 2260 -650 2260 -700 {}
+N 2260 -620 2280 -620 {}
+N 2280 -620 2280 -700 {}
+N 2220 -620 2220 -540 {}
+N 2260 -590 2260 -130 {}
+N 2220 -100 2220 80 {}
+N 2260 -100 2280 -100 {}
+N 2280 -100 2280 260 {}
+N 2260 -70 2260 -30 {}
+N 2260 30 2260 260 {}
+N 2260 -160 2420 -160 {}
+N 2420 -160 2580 -160 {}
+N 2420 130 2420 -160 {}
+N 2420 190 2420 260 {}
+N 2420 160 2440 160 {}
+N 2440 160 2440 260 {}
+N 2620 -650 2620 -700 {}
+N 2620 -620 2640 -620 {}
+N 2640 -620 2640 -700 {}
+N 2580 -620 2580 160 {}
+N 2620 -590 2620 130 {}
+N 2620 190 2620 260 {}
+N 2620 160 2640 160 {}
+N 2640 160 2640 260 {}
+N 2620 -160 2820 -160 {}
+N 2860 -650 2860 -700 {}
+N 2860 -620 2880 -620 {}
+N 2880 -620 2880 -700 {}
+N 2820 -620 2820 160 {}
+N 2860 -590 2860 130 {}
+N 2860 190 2860 260 {}
+N 2860 160 2880 160 {}
+N 2880 160 2880 260 {}
+N 2860 -160 2960 -160 {}
+N 3140 -650 3140 -700 {}
+N 3140 -620 3160 -620 {}
+N 3160 -620 3160 -700 {}
+N 3100 -620 3100 -540 {}
+N 3140 -590 3140 -460 {}
+N 3140 -460 3220 -460 {}
+N 3420 -650 3420 -700 {}
+N 3420 -620 3440 -620 {}
+N 3440 -620 3440 -700 {}
+N 3380 -620 3380 -540 {}
+N 3420 -590 3420 -460 {}
+N 3420 -460 3500 -460 {}
+N 3700 -650 3700 -700 {}
+N 3700 -620 3720 -620 {}
+N 3720 -620 3720 -700 {}
+N 3660 -620 3660 -540 {}
+N 3700 -590 3700 -460 {}
+N 3700 -460 3780 -460 {}
+C {iopin.sym} -600 -700 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -600 260 0 1 {name=p2 lab=vss}
+C {ipin.sym} -440 -620 0 0 {name=p3 lab=en_a}
+C {ipin.sym} -440 0 0 0 {name=p4 lab=en_a_n}
+C {opin.sym} 1520 -300 0 0 {name=p5 lab=vtp}
+C {opin.sym} 2960 -160 0 0 {name=p6 lab=bias_ok}
+C {opin.sym} 3220 -460 0 0 {name=p7 lab=ib_ota1}
+C {opin.sym} 3500 -460 0 0 {name=p8 lab=ib_ota2}
+C {opin.sym} 3780 -460 0 0 {name=p9 lab=ib_post}
+C {opin.sym} 3900 -540 0 0 {name=p10 lab=vbp}
+C {opin.sym} 1520 0 0 0 {name=p11 lab=vbpc}
+C {opin.sym} 1800 -400 0 0 {name=p12 lab=vbnc}
+C {opin.sym} 1800 40 0 0 {name=p13 lab=vbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -620 0 0 {name=MB1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias unit, deep weak
+inversion at 100 nA} 50 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=MB2 l=2u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {K = 8 units,
+well on its source} 330 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 -620 0 0 {name=RB w=0.5u l=216u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.7 MOhm,
+Iref = n UT ln K / RB} 330 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MB3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos unit,
+long for matching} 50 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 160 0 0 {name=MB4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MB3} 330 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 -620 0 0 {name=MD1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate pull-up, long
+for low leakage} -230 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 160 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate pull-down} 610 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 160 0 0 {name=MD3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate pull-down} 2010 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -620 0 0 {name=MK1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharges st
+in power-down} 890 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -620 0 0 {name=CK1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {lifts st on a
+supply ramp} 1020 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 160 0 0 {name=MK2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears st once the
+loop conducts} 890 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -380 0 0 {name=MK3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {kick current from
+vbp into nref} 1170 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -200 0 0 {name=MK4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {opens the kick path
+in power-down} 1170 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -620 0 0 {name=MO1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 100 nA} 3150 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -620 0 0 {name=MO2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 100 nA} 3430 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -620 0 0 {name=MO3 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 100 nA} 3710 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1420 -620 0 0 {name=RC1 w=0.5u l=216u model=rhigh body=vss spiceprefix=X b=4 m=1}
+T {5 segments, tail
+VSD near 0.17 V} 1450 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -420 0 0 {name=MC1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair density,
+50 nA in one unit} 1460 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1420 -200 0 0 {name=RC2 w=0.5u l=216u model=rhigh body=vss spiceprefix=X b=4 m=1}
+T {5 segments, input
+VSD near 0.17 V} 1450 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=MC2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half unit, 50 nA} 1450 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -620 0 0 {name=MN1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 100 nA} 1730 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1700 -300 0 0 {name=RN1 w=0.5u l=216u model=rhigh body=vss spiceprefix=X b=1 m=1}
+T {2 segments,
+sink VDS margin} 1730 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 160 0 0 {name=MN2 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one sink finger at its own
+current; narrow or longer
+copies mirror badly} 1730 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -620 0 0 {name=MQ1 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half unit, Iref/2} 2290 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -100 0 0 {name=MQ2 l=20u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {degenerated sink,
+nearly fixed current} 2290 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2260 0 0 0 {name=RQ1 w=0.5u l=216u model=rhigh body=vss spiceprefix=X b=3 m=1}
+T {4 segments, trips
+near Iref = 45 nA} 2290 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MQ3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low in power-down} 2450 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -620 0 0 {name=MQ4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slow input, small
+shoot-through} 2650 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MQ5 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same length
+as MQ4} 2650 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -620 0 0 {name=MQ6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output buffer, drives
+one shifter gate} 2890 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 160 0 0 {name=MQ7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MQ6 for a
+balanced inverter} 2890 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -620 0 0 {name=l1 sig_type=std_logic lab=en_a}
+C {lab_pin.sym} 1100 -200 0 0 {name=l2 sig_type=std_logic lab=en_a}
+C {lab_pin.sym} 540 160 0 0 {name=l3 sig_type=std_logic lab=en_a_n}
+C {lab_pin.sym} 1940 160 0 0 {name=l4 sig_type=std_logic lab=en_a_n}
+C {lab_pin.sym} 2380 160 0 0 {name=l5 sig_type=std_logic lab=en_a_n}
+C {lab_wire.sym} 300 -520 0 0 {name=l6 sig_type=std_logic lab=sr}
+C {lab_wire.sym} 700 80 0 0 {name=l7 sig_type=std_logic lab=nref}
+C {lab_wire.sym} 860 -300 0 0 {name=l8 sig_type=std_logic lab=st}
+C {lab_wire.sym} 1140 -290 0 0 {name=l9 sig_type=std_logic lab=kick}
+C {lab_wire.sym} 1420 -520 0 0 {name=l10 sig_type=std_logic lab=srep}
+C {lab_wire.sym} 2260 -260 0 0 {name=l11 sig_type=std_logic lab=okx}
+C {lab_wire.sym} 2260 -50 0 0 {name=l12 sig_type=std_logic lab=sq}
+C {lab_wire.sym} 2620 -300 0 0 {name=l13 sig_type=std_logic lab=okb}
