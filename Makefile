@@ -10,26 +10,17 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER   ?= typ_1p20V_27C
 
-DRAWN    := chopper preamp preamp_cmfb
-LISTED   := $(basename $(notdir $(wildcard cells/src/*.cir)))
-CELLS    := $(DRAWN) $(LISTED)
-SCHEMS   := $(LISTED:%=cells/%.sch)
+DRAWN    := bias biquad chopper clkgen ota postamp preamp preamp_cmfb
+CELLS    := $(DRAWN)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RAW      := $(CELLS:%=build/cells/raw/%.spice)
 
-.PHONY: all netlists schematics layout rtl chain check test clean
+.PHONY: all netlists layout rtl chain check test clean
 .SECONDARY: $(RAW)
 
 all: netlists rtl layout chain
 
 # ------------------------------------------------------------------ leaf cells
-
-schematics: $(SCHEMS)
-
-# only the LISTED cells are typed out from a device list, the DRAWN ones are
-# edited in xschem
-$(SCHEMS): cells/%.sch: cells/src/%.cir tools/cir2sch.py
-	$(PYTHON) tools/cir2sch.py $< $@
 
 netlists: $(NETLISTS) build/cells/core.spice
 

@@ -185,11 +185,11 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - filter.err_db with the ideal network's figure beside it
      - closed: the first integrator cut to 27.6 units and the damping raised to 2.09 units put the ideal network within 0.012 dB of H(s) (tools/biquad_network.py); on transistors 0.082 dB at typical and 0.078 dB at slow, 0 C (filter bench, 2026-12-24), and 0.061 to 0.088 dB at the four corners in the CI run of 2026-12-24, 10:22 UTC (doc/notes_filter.md, section 4)
    * - L6
-     - The leaf schematics are typed out from device lists by a script (tools/cir2sch.py), with net labels and no wire.
+     - The leaf schematics are typed out from device lists by a script, with net labels and no wire.
      - minor
      - Schematics drawn with wires, netlists compared once by netgen with the present ones.
      - the netgen comparison
-     - closed for the core: chopper, preamp and preamp_cmfb are drawn in xschem with wires, and netgen matches each with its former netlist uniquely (doc/notes_core.md, section 6); bias, biquad, clkgen, ota and postamp are still typed out by tools/cir2sch.py (signoff/pending, schematics_drawn)
+     - closed: all eight leaf cells are drawn in xschem with wires, and netgen matches each with its former netlist uniquely (core and bias design notes, section 6, for chopper, preamp and preamp_cmfb; leaf schematic notes, section 2, for bias, biquad, clkgen, ota and postamp, 2026-12-24)
    * - L7
      - Power-down current at fast, 70 C is 203 nA against 250 nA, with no split-supply run.
      - minor
@@ -200,7 +200,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
 5. Review of the rebuilt clkgen
 ===============================
 
-The rebuilt clkgen was read against the specification by a reviewer with no part in it: level shifters with either supply missing, the phases at both supply ends, and break-before-make at the fast corner. Its findings and their fixes follow; each fix is in cells/src/clkgen.cir and doc/notes_clock.md.
+The rebuilt clkgen was read against the specification by a reviewer with no part in it: level shifters with either supply missing, the phases at both supply ends, and break-before-make at the fast corner. Its findings and their fixes follow; each fix is in the clkgen schematic and in the clkgen and sequencer design notes.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ The following table gives the clk edges, counted from the release of the clear, 
 | rst_int | high    | 16, falls            |
 | ready   | low     | 176, rises           |
 
-clkgen (cells/src/clkgen.cir) is a transistor-only leaf cell, rebuilt for the whole-chain run so that its switching ends within about 100 ns of each clk edge in a few steps, with no slowly ramping node on a gate.
+clkgen (cells/clkgen.sch) is a transistor-only leaf cell, rebuilt for the whole-chain run so that its switching ends within about 100 ns of each clk edge in a few steps, with no slowly ramping node on a gate.
 
 - Level shifters. Every signal that crosses between vddd and vdda passes a cross-coupled level shifter. A detector of each shifter's source supply (a long PMOS and an NMOS inverter whose input is that supply) drives a pull-down on one latch node, so the output is low whenever its source supply is absent. In the vddd-to-vdda shifters the input NMOS has a second NMOS in series, gated by vddd_ok, the inverse of that detector, so no input driven high by a host can move the latch while vddd is missing (design review C1).
 - Delays. Each delay is an inverter of short gate (L = 0.5 um) charging a MIM capacitor, followed by a restoring inverter. The capacitor sets the delay; the short gates keep the gate tunnelling of the on devices small, which long-gate inverter chains did not (section 3).

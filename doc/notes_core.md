@@ -97,7 +97,7 @@ The following failures were met while the first cut was sized, each with its cau
 
 ## 6. Drawn schematics
 
-The core's three leaf cells (chopper, preamp and preamp_cmfb) are drawn in xschem with wires, and their .sch files are the source, so they have no device list in cells/src. The preamplifier and its CMFB have vdda at the top and vss at the bottom, with the two halves mirrored about a vertical centre line and each bias input joined to a gate line that crosses it. The chopper has its PMOS row above and its NMOS row below the output lines, the straight switches left of the centre line and the crossed switches right of it, and a line per input, output and clock phase. Each device carries its size reason as a text beside it. The other five leaf cells are still typed out by tools/cir2sch.py.
+The core's three leaf cells (chopper, preamp and preamp_cmfb) are drawn in xschem with wires, and their .sch files are the source. The preamplifier and its CMFB have vdda at the top and vss at the bottom, with the two halves mirrored about a vertical centre line and each bias input joined to a gate line that crosses it. The chopper has its PMOS row above and its NMOS row below the output lines, the straight switches left of the centre line and the crossed switches right of it, and a line per input, output and clock phase. Each device carries its size reason as a text beside it. The other five leaf cells were drawn later in the same way (leaf schematic notes, section 1).
 
 Each drawn schematic was netlisted with the xschem command of the Makefile into a folder outside the tree and compared on 2026-12-24 with netgen 1.5.321 against the netlist of the generated schematic it replaces (build/cells/raw/CELL.spice, kept from `make netlists` before the change):
 
@@ -116,4 +116,4 @@ The results per cell are given below.
 
 The kit devices are subcircuit calls in these netlists, so netgen compares their connections but not their sizes. The drawn netlists are identical to the generated ones apart from the sch_path comment, because the drawn files keep every instance name and property, the instance order and the order of the port pins, which sets the .subckt port order. The old and new schematics were also compared as xschem LVS netlists (`set lvs_netlist 1`), in which netgen checks w, l, ng and m of every device. All three matched uniquely with no property error, and a copy of preamp with MI2 narrowed from 240u to 200u was reported with a property error on W.
 
-After the change, `make -B netlists` gave the same leaf netlists and build/cells/core.spice as before for every cell except biquad, whose four cap_cmim sizes had been changed in cells/src/biquad.cir in the meantime.
+After the change, `make -B netlists` gave the same leaf netlists and build/cells/core.spice as before for every cell except biquad, whose four cap_cmim sizes had been changed in its device list in the meantime.
