@@ -50,8 +50,8 @@ The netlists were then simulated at typ_1p20V_27C, one bench each, with `signoff
 | Bench     | Cells checked                | Figures at typical |
 |-----------|------------------------------|--------------------|
 | startup   | bias                         | iref_na 110.44 at 1.08 V and 115.84 at 1.32 V, time_us 0 |
-| stability | ota, postamp, biquad         | filter_pm_deg 89.60, filter_cmfb_pm_deg 84.65, postamp_pm_deg 89.60, postamp_cmfb_pm_deg 87.20 (preamp 78.76 and 74.89) |
+| stability | bias, biquad, ota, postamp   | filter_pm_deg 89.60, filter_cmfb_pm_deg 84.65, postamp_pm_deg 89.60, postamp_cmfb_pm_deg 87.20 (preamp 78.76 and 74.89) |
 | clock     | clkgen                       | nonoverlap_ns 31, early_ns 10, late_ns 7, break_ns 9, chop_after_phi2e_ns 11, chop_before_phi1_ns 20, phi2_at_run_mv 0.002, supply_ua 0.041 |
-| filter    | biquad, postamp, ota, clkgen | err_db 0.0865 (1179 CPU s) |
+| filter    | biquad, ota, clkgen          | err_db 0.0865 (1179 CPU s) |
 
 Every figure is within the specification's limit. Since the netlists did not change, these runs show that the build from the drawn sheets netlists and simulates; they say nothing new about the design.
