@@ -54,4 +54,4 @@ The netlists were then simulated at typ_1p20V_27C, one bench each, with `signoff
 | clock     | clkgen                       | nonoverlap_ns 31, early_ns 10, late_ns 7, break_ns 9, chop_after_phi2e_ns 11, chop_before_phi1_ns 20, phi2_at_run_mv 0.002, supply_ua 0.041 |
 | filter    | biquad, ota, clkgen          | err_db 0.0865 (1179 CPU s) |
 
-Every figure is within the specification's limit. Since the netlists did not change, these runs show that the build from the drawn sheets netlists and simulates; they say nothing new about the design.
+Every figure that has a row is within the specification's limit. The clock bench has no row, and its figures equal the typical row of the clkgen and sequencer design notes, section 2. Since the netlists did not change, these runs show that the build from the drawn sheets netlists and simulates; they say nothing new about the design.
