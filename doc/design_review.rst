@@ -43,13 +43,13 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Sequencer cleared asynchronously while en or bias_ok is low; released through the two-stage synchroniser.
      - powerdown bench, clk stopped case; sequencer testbench in Icarus
-     - open: asynchronous clear built and checked in the sequencer testbench in Icarus; the powerdown bench has the clk-stopped case; the full sequencer bench is not built
+     - closed: the sequencer bench (rtl/macro_tb.sv around the model and rtl/sequencer.sv, command bench sequencer) clears the macro at once on en low pulses of 1 to 100 us at 5, 30, 55 and 80% of the clk period, on en toggled at edge 100 of a wake-up and on en falling with clk stopped, and restarts the whole count each time, with 0 failures and 0 unknown outputs (``signoff sim signoff/honpile.toml sequencer --corner typ_1p20V_27C``, 2026-12-24); the planted fault sync_clear (a synchronous clear of the synchroniser) gives 34 failures there; the powerdown bench runs the transistors with clk stopped
    * - R4
      - No power-on reset: the counter could power up past the ready count.
      - serious
      - bias_ok from the bias block clears the sequencer together with en.
      - sequencer testbench with en high from time zero
-     - open: bias_ok clears the sequencer; the testbench covers en high from time zero, the full sequencer bench is not built
+     - closed for the logic: in the sequencer bench an instance with en high from time zero stays cleared until bias_ok and raises ready 176 edges after it, and one whose bias_ok comes 5 ms late starts nothing before it, with every output known from the first nanosecond (``signoff sim signoff/honpile.toml sequencer``, 2026-12-24); no whole-macro bench ramps both supplies with en high (signoff/pending, supply_order_bench)
    * - R5
      - A 1.08 V high on a gate in the 1.32 V domain leaves its PMOS conducting.
      - serious
