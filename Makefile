@@ -17,10 +17,10 @@ SCHEMS   := $(LISTED:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RAW      := $(CELLS:%=build/cells/raw/%.spice)
 
-.PHONY: all netlists schematics layout rtl chain check test clean
+.PHONY: all netlists schematics layout rtl model chain check test clean
 .SECONDARY: $(RAW)
 
-all: netlists rtl layout chain
+all: netlists rtl model layout chain
 
 # ------------------------------------------------------------------ leaf cells
 
@@ -70,6 +70,21 @@ build/layout/core.gds: layout/core.tcl layout/rhigh_layers.py
 rtl:
 	$(MAKE) -C rtl
 
+# ------------------------------------------------------------------ model
+
+MODEL_SOURCES := model/honpile_model_tb.sv model/honpile_model.sv rtl/sequencer.sv
+
+model: build/model/honpile_model.log
+
+build/model/honpile_model.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# one wake-up on the typical defaults, read like the chain bench
+build/model/honpile_model.log: build/model/honpile_model.vvp
+	cd build/model && vvp -n honpile_model.vvp +reads=honpile_model_reads.txt > honpile_model.log
+	$(PYTHON) measure/chain.py build/model/honpile_model_reads.txt --step-ms 31 --en-ms 0.05 | tee -a $@
+
 # ------------------------------------------------------------------ benches
 
 chain: netlists rtl layout
@@ -84,7 +99,7 @@ crossings: netlists rtl
 # ------------------------------------------------------------------ checks
 
 test:
-	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests
+	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests model/tests
 
 # both configurations run, whatever the first one gives
 check: netlists rtl layout test

@@ -1,0 +1,605 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bench.py  --  model bench: block runs, model, short chain
+# ------------------------------------------------------------------------------
+"""Model bench of honpile at one corner.
+
+The gain comparison: a transistor chain of 30 ms (500 uV from enable, 100 uV
+from 18 ms) and the model are driven by exactly the same stimulus and read at
+exactly the same instants (1 us before each rising clk edge). Each gives
+20 log10((V500 - V100) / 400 uV) from means over the 16 reads (whole chopper
+periods) before the step and before the end. Neither window has settled to
+1%, but the model carries the same biquad, from the same capacitors, so the
+unsettled part is common to both and cancels in gain_error_db. gain_db is the
+model's gain from settled outputs of its own 56 ms run, as the chain bench
+reads it.
+"""
+import math
+import os
+import re
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.chain import measure as chain_measure  # noqa: E402
+from measure.wrdata import DataError, read_vectors, whole_period_mean  # noqa: E402
+from model import noise, params  # noqa: E402
+
+PERIOD_S = 156.25e-6
+SAMPLE_HZ = 1 / PERIOD_S
+BAND_HZ = (0.5, 50.0)
+THERMOPILE_OHM = 75e3
+
+# short chain: 500 uV then 100 uV, read like the chain bench
+SHORT_STEP_MS = 18.0
+SHORT_STOP_MS = 30.0
+MEAN_PERIODS = 16
+EN_MS = 0.05
+
+NOISE_POINTS = 313  # odd multiples of 3.2 kHz up to 2 MHz
+
+
+class BenchError(Exception):
+    """A simulation failed or gave no usable result."""
+
+
+# ------------------------------------------------------------------ decks
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+SUPPLIES = """\
+vdda vdda 0 {vdd}
+ven  en_a 0 {vdd}
+venn en_a_n 0 0
+vcm vcm0 0 {vdd/2}
+rcm vcm0 vocm 10k
+ccm vocm 0 10p
+"""
+
+CORE_DECK = """honpile model bench, preamplifier gain, pole and noise
+.include {header}
+.include {netlist}
+{supplies}
+* one chopper state
+vch  ch 0 {{vdd}}
+vchn ch_n 0 0
+vchb chb 0 0
+vchbn chb_n 0 {{vdd}}
+
+* bias with the OTA reference loads
+xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
+xload1 ib1 ib1 0 0 sg13_lv_nmos w=1u l=1u
+xload2 ib2 ib2 0 0 sg13_lv_nmos w=1u l=1u
+xload3 ib3 ib3 0 0 sg13_lv_nmos w=1u l=1u
+
+* noiseless source, core loaded by the biquad's input capacitor
+vsig inp inn dc 0 ac 1
+vcold inn vtp 0
+xcore vdda 0 inp inn outp outn vocm ch ch_n chb chb_n vbp vbpc vbnc vbn core
+cload1 outp 0 {cin1}
+cload2 outn 0 {cin1}
+
+* the same behind the thermopile's 75 kOhm and capacitances
+vsigt hot vtp dc 0 ac 1
+rser hot tinp 75k
+vcoldt tinn vtp 0
+cacross tinp tinn 10p
+ctp tinp 0 2p
+ctn tinn 0 2p
+xcoret vdda 0 tinp tinn toutp toutn vocm ch ch_n chb chb_n vbp vbpc vbnc vbn core
+cloadt1 toutp 0 {cin1}
+cloadt2 toutn 0 {cin1}
+
+.control
+set num_threads=1
+ac dec 50 1 10meg
+let gain = mag(v(outp) - v(outn))
+let phase = cph(v(outp) - v(outn))
+wrdata core_ac.dat gain phase
+noise v(outp,outn) vsig lin {points} 3200 {stop}
+setplot noise1
+wrdata core_noise.dat onoise_spectrum inoise_spectrum
+noise v(toutp,toutn) vsigt lin {points} 3200 {stop}
+setplot noise3
+wrdata core_noise_source.dat onoise_spectrum
+shell sh {root}/tools/ngspice_cpu.sh
+.endc
+.end
+"""
+
+OTA_DECK = """honpile model bench, OTA gain and sampled noise
+.include {header}
+.include {netlist}
+{supplies}
+xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
+
+* open loop: DC feedback through 1 GH, test signal through 1 F
+xotag vdda 0 ginp ginn goutp goutn vocm ib1 ota
+lgp goutn ginp 1g
+lgn goutp ginn 1g
+cgp ginp ginjp 1
+cgn ginn ginjn 1
+vginjp ginjp 0 dc 0 ac 0.5
+vginjn ginjn 0 dc 0 ac -0.5
+cgl1 goutp 0 2.5p
+cgl2 goutn 0 2.5p
+
+* each OTA at unity gain, as in its offset-sampling phase, on its offset capacitor
+{unity}
+.control
+set num_threads=1
+ac dec 20 1 1g
+let gain = mag(v(goutp) - v(goutn)) / mag(v(ginp) - v(ginn))
+wrdata ota_ac.dat gain
+{noises}
+shell sh {root}/tools/ngspice_cpu.sh
+.endc
+.end
+"""
+
+UNITY = """\
+xota{n} vdda 0 o{n}n o{n}m o{n}p o{n}n vocm {ib} ota
+vsig{n} o{n}m o{n}p dc 0 ac 1
+cl{n}p o{n}p vocm {cos}
+cl{n}n o{n}n vocm {cos}
+"""
+
+UNITY_NOISE = """\
+noise v(o{n}p,o{n}n) vsig{n} dec 20 1 1g
+setplot noise{totals}
+let ota{n}_total = onoise_total
+echo "ota{n}_total_v = $&ota{n}_total"
+setplot noise{spectrum}
+let ota{n}_density = inoise_spectrum[60] * 1e9
+echo "ota{n}_input_nv_1khz = $&ota{n}_density"
+wrdata ota{n}_noise.dat onoise_spectrum
+"""
+
+BIAS_DECK = """honpile model bench, bias start from enable
+.include {header}
+.include {netlist}
+vdda vdda 0 {{vdd}}
+ven  en_a 0 pwl(0 0 10u 0 10.01u {{vdd}})
+venn en_a_n 0 pwl(0 {{vdd}} 10u {{vdd}} 10.01u 0)
+xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
+xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=4u
+xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=4u
+xload3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=4u
+.tran 0.1u 1.5m 0 0.5u
+.control
+set num_threads=1
+run
+let okv = v(bias_ok) / v(vdda)
+linearize okv
+wrdata bias.dat okv
+shell sh {root}/tools/ngspice_cpu.sh
+.endc
+.end
+"""
+
+POST_DECK = """honpile model bench, post-amplifier settling in phi2
+.include {header}
+.include {netlist}
+.include {root}/spice/filter.spice
+{supplies}
+xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
+xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=4u
+xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=4u
+
+* phases of a 156.25 us clk period with 50 ns of non-overlap; phi1 from 0.05 us,
+* phi2 from 78.2 us, inner phases 10 ns inside
+vp1   phi1    0 pulse(0 {{vdd}} 50n 5n 5n 78.0u 156.25u)
+vp1n  phi1_n  0 pulse({{vdd}} 0 50n 5n 5n 78.0u 156.25u)
+vp1e  phi1e   0 pulse(0 {{vdd}} 60n 5n 5n 77.98u 156.25u)
+vp1en phi1e_n 0 pulse({{vdd}} 0 60n 5n 5n 77.98u 156.25u)
+vp2   phi2    0 pulse(0 {{vdd}} 78.2u 5n 5n 78.0u 156.25u)
+vp2n  phi2_n  0 pulse({{vdd}} 0 78.2u 5n 5n 78.0u 156.25u)
+vp2e  phi2e   0 pulse(0 {{vdd}} 78.21u 5n 5n 77.98u 156.25u)
+vp2en phi2e_n 0 pulse({{vdd}} 0 78.21u 5n 5n 77.98u 156.25u)
+vhold hold 0 0
+vholdn hold_n 0 {{vdd}}
+
+* biquad output held at +/-25 mV, ADC load on the outputs
+vinp inp 0 {{vdd/2 + 0.025}}
+vinn inn 0 {{vdd/2 - 0.025}}
+xpost vdda 0 inp inn outp outn vocm ib3 phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n hold hold_n poststage
+cadcp outp 0 2p
+cadcn outn 0 2p
+
+.tran 0.1u 0.47m 0 0.2u
+.options rshunt=1e12
+.control
+set num_threads=1
+run
+let diff = v(outp) - v(outn)
+linearize diff
+wrdata post.dat diff
+shell sh {root}/tools/ngspice_cpu.sh
+.endc
+.end
+"""
+
+CHAIN_DECK = """honpile model bench, short chain at 500 uV then 100 uV
+.include {header}
+.include {netlist}
+.include {root}/spice/filter.spice
+{top}
+{sequencer}
+.include {root}/benches/thermopile.inc
+.include {root}/benches/window.inc
+
+.param tstep_in = {step_ms}m
+.param high = 500u
+.param low = 100u
+
+vvdda vdda 0 pwl(0 0 20u {{vdd}})
+vvddd vddd 0 pwl(0 0 20u {{vddd}})
+xvocm vocm vocm_source
+vemf emf_p 0 pwl(0 {{high}} {{tstep_in}} {{high}} {{tstep_in + 10u}} {{low}})
+xtp inp inn vtp emf_p 0 thermopile
+vclk clk 0 pulse(0 {{vddd}} 0 10n 10n 78.115u 156.25u)
+ven en 0 pwl(0 0 50u 0 50.01u {{vddd}})
+xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
+xadc outp outn adc_load
+xwindow step_window
+
+.save v(outp) v(outn) v(ready)
+.tran 0.25u {stop_ms}m 0 2u uic
+
+* the chain bench's own settings (benches/chain.inc)
+.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12 abstol=1e-11
+
+.control
+set num_threads=1
+run
+let reached = vecmax(time)
+set reached = $&reached
+linearize v(outp) v(outn) v(ready)
+let count = {count}
+let reads = vector(count)
+let diffs = vector(count)
+let readys = vector(count)
+let k = 0
+while k < count
+  let index = (k + 1) * 625 - 4
+  let reads[k] = time[index]
+  let diffs[k] = v(outp)[index] - v(outn)[index]
+  let readys[k] = v(ready)[index]
+  let k = k + 1
+end
+if $reached > {reach}
+  set dataplot = $curplot
+  setplot new
+  let reads = {{$dataplot}}.reads
+  let diffs = {{$dataplot}}.diffs
+  let readys = {{$dataplot}}.readys
+  wrdata chain_short.dat reads diffs readys
+end
+shell sh {root}/tools/ngspice_cpu.sh
+.endc
+.end
+"""
+
+
+def top_level():
+    """spice/honpile.spice without its includes; the netlist holds the core."""
+    lines = []
+    for line in (ROOT / "spice" / "honpile.spice").read_text().splitlines():
+        if line.lower().startswith(".include"):
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def sequencer_models():
+    text = (ROOT / "benches" / "sequencer_xspice.inc").read_text()
+    return text.replace("$ROOT", str(ROOT))
+
+
+# ------------------------------------------------------------------ runs
+
+def start_ngspice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def finish_ngspice(folder, name, process, log):
+    status = process.wait()
+    log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    cpu = re.findall(r"ngspice CPU time \(seconds\) = ([0-9.eE+-]+)", text)
+    if status != 0 or not cpu:
+        raise BenchError(f"{name}: ngspice exited with {status} (see {name}.log)")
+    for pattern in (r"^Error", r"Timestep too small", r"simulation\(s\) aborted", r"doAnalyses: "):
+        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"{name}: '{pattern}' in {name}.log")
+    print(f"{name}: ngspice CPU time {float(cpu[-1]):.1f} s")
+    return text, float(cpu[-1])
+
+
+def echoed(text, name):
+    match = re.search(rf"^{name} = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"no '{name} = ...' in the log")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise BenchError(f"{name} not finite")
+    return value
+
+
+def read_table(path, count):
+    try:
+        return read_vectors(path, count)
+    except DataError as error:
+        raise BenchError(str(error)) from None
+
+
+def preamp_figures(folder):
+    """DC gain, -3 dB pole and the two noise spectra of the core."""
+    frequencies, (gains, phases) = read_table(folder / "core_ac.dat", 2)
+    gain = gains[0]
+    if not gain > 1:
+        raise BenchError(f"preamplifier gain {gain:g} at {frequencies[0]:g} Hz")
+    if math.cos(phases[0]) < 0.99:
+        raise BenchError(f"preamplifier phase {phases[0]:g} rad at {frequencies[0]:g} Hz")
+    pole = None
+    for index in range(1, len(gains)):
+        if gains[index] < gain / math.sqrt(2) <= gains[index - 1]:
+            low, high = gains[index - 1], gains[index]
+            ratio = (gain / math.sqrt(2) - low) / (high - low)
+            pole = frequencies[index - 1] * (frequencies[index] / frequencies[index - 1]) ** ratio
+            break
+    if pole is None:
+        raise BenchError("the preamplifier gain never falls by 3 dB")
+    noise_frequencies, (output, inputs) = read_table(folder / "core_noise.dat", 2)
+    source_frequencies, (output_source,) = read_table(folder / "core_noise_source.dat", 1)
+    if source_frequencies != noise_frequencies:
+        raise BenchError("the two noise runs differ in frequency")
+    return gain, pole, noise_frequencies, output, inputs[0], output_source
+
+
+def post_settling(folder, input_v=0.05):
+    """Time constant of the post-amplifier's approach in its third phi2, from
+    three points of its tail, and its gain at the read instant."""
+    instants, (outputs,) = read_table(folder / "post.dat", 1)
+    start = 2 * PERIOD_S + 78.2e-6
+
+    def at(offset):
+        target = start + offset
+        index = min(range(len(instants)), key=lambda i: abs(instants[i] - target))
+        if abs(instants[index] - target) > 0.2e-6:
+            raise BenchError(f"post.dat has no point near {target:g} s")
+        return outputs[index]
+
+    first, second, third = at(50e-6), at(60e-6), at(70e-6)
+    if not third > second > first > 0:
+        raise BenchError("the post-amplifier output does not rise towards its value in phi2")
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 1:
+        raise BenchError(f"post-amplifier tail ratio {ratio:g}")
+    tau = -10e-6 / math.log(ratio)
+    read = at(PERIOD_S - 78.2e-6 - 1e-6)
+    return tau, read / input_v
+
+
+def bias_delay_us(folder):
+    instants, (levels,) = read_table(folder / "bias.dat", 1)
+    if levels[0] > 0.5:
+        raise BenchError("bias_ok high before enable")
+    for index in range(1, len(levels)):
+        if levels[index] >= 0.5 > levels[index - 1]:
+            fraction = (0.5 - levels[index - 1]) / (levels[index] - levels[index - 1])
+            crossing = instants[index - 1] + fraction * (instants[index] - instants[index - 1])
+            return (crossing - 10e-6) * 1e6
+    raise BenchError("bias_ok never rose")
+
+
+# ------------------------------------------------------------------ model
+
+def compile_model(folder):
+    binary = folder / "honpile_model.vvp"
+    sources = [ROOT / "model" / "honpile_model_tb.sv", ROOT / "model" / "honpile_model.sv",
+               ROOT / "rtl" / "sequencer.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(folder, binary, parameters_path, name, step_ms, stop_ms):
+    reads = folder / f"{name}.txt"
+    result = subprocess.run(
+        ["vvp", "-n", str(binary), f"+honpile_params={parameters_path}", f"+reads={reads}",
+         f"+step_ms={step_ms}", f"+stop_ms={stop_ms}", f"+en_ms={EN_MS}"],
+        capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search("FATAL|ERROR", result.stdout + result.stderr):
+        raise BenchError(f"model run {name} failed (see {name}.log)")
+    _, (instants, outputs, ready) = read_table(reads, 3)
+    expected = int(round(stop_ms * 1e-3 / PERIOD_S))
+    if len(instants) != expected:
+        raise BenchError(f"{reads}: {len(instants)} reads, expected {expected}")
+    return instants, outputs, ready
+
+
+def step_gain_db(instants, outputs, step_s, high_uv=500.0, low_uv=100.0):
+    """Gain from the means over the last reads before the step and the end."""
+    before = [value for t, value in zip(instants, outputs) if t < step_s]
+    after = [value for t, value in zip(instants, outputs) if t > step_s]
+    try:
+        swing = whole_period_mean(before, MEAN_PERIODS) - whole_period_mean(after, MEAN_PERIODS)
+    except DataError as error:
+        raise BenchError(str(error)) from None
+    if swing <= 0:
+        raise BenchError(f"output moved by {swing:.4g} V for a falling input step")
+    return 20 * math.log10(swing / ((high_uv - low_uv) * 1e-6))
+
+
+# ------------------------------------------------------------------ bench
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    header = Path(settings["SIGNOFF_HEADER"])
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    temperature_k = float(settings["SIGNOFF_TEMP"]) + 273.15
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=pdk / "osdi"))
+
+    # capacitors at this corner, from the netlist
+    area = params.cmim_area(header.read_text(), pdk / "models")
+    caps = params.capacitors(netlist.read_text(), area)
+    for name in sorted(caps):
+        print(f"capacitor {name[:-2]}: {caps[name] * 1e15:.2f} fF")
+
+    # transistor chain first, since it takes longest
+    count = int(round(SHORT_STOP_MS * 1e-3 / PERIOD_S))
+    chain = start_ngspice(folder, "chain_short", CHAIN_DECK.format(
+        header=header, netlist=netlist, root=ROOT, top=top_level(), sequencer=sequencer_models(),
+        step_ms=SHORT_STEP_MS, stop_ms=SHORT_STOP_MS, count=count,
+        reach=f"{SHORT_STOP_MS * 1e-3 - 0.1e-3:.6g}"))
+
+    try:
+        cpu = blocks(folder, header, netlist, caps, temperature_k, chain, count)
+    finally:
+        if chain[0].poll() is None:
+            chain[0].kill()
+            chain[0].wait()
+    print(f"ngspice CPU time of the bench (seconds) = {cpu:.1f}")
+    return 0
+
+
+def blocks(folder, header, netlist, caps, temperature_k, chain, count):
+    """Block runs, parameters, noise, model runs and the chain comparison."""
+    # block runs one after the other, beside the chain
+    supplies = SUPPLIES
+    loads = {1: ("ib1", caps["COS1_F"]), 2: ("ib2", caps["COS2_F"]), 3: ("ib3", caps["COS3_F"])}
+    unity = "".join(UNITY.format(n=n, ib=ib, cos=cos) for n, (ib, cos) in loads.items())
+    noises = "".join(UNITY_NOISE.format(n=n, spectrum=2 * n - 1, totals=2 * n) for n in loads)
+    decks = {
+        "core": CORE_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
+                                 cin1=caps["CIN1_F"], points=NOISE_POINTS,
+                                 stop=3200 + (NOISE_POINTS - 1) * SAMPLE_HZ),
+        "ota": OTA_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
+                               unity=unity, noises=noises),
+        "bias": BIAS_DECK.format(header=header, netlist=netlist, root=ROOT),
+        "post": POST_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies),
+    }
+    cpu = 0.0
+    logs = {}
+    for name, deck in decks.items():
+        logs[name], seconds = finish_ngspice(folder, name, *start_ngspice(folder, name, deck))
+        cpu += seconds
+    ota_log = logs["ota"]
+
+    # block figures
+    preamp_gain, preamp_pole, frequencies, output, preamp_nv, output_source = preamp_figures(folder)
+    ota_frequencies, (ota_gains,) = read_table(folder / "ota_ac.dat", 1)
+    ota_gain = max(g for f, g in zip(ota_frequencies, ota_gains) if f <= 10.0)
+    # offset sample to the end of the working phase: half a clk period
+    ota_sampled = {}
+    for n in loads:
+        echoed(ota_log, f"ota{n}_total_v")
+        spectrum = read_table(folder / f"ota{n}_noise.dat", 1)
+        ota_sampled[n] = noise.double_sampled_variance(spectrum[0], spectrum[1][0], PERIOD_S / 2)
+    delay_us = bias_delay_us(folder)
+    post_tau, post_read_gain = post_settling(folder)
+    print(f"preamp_gain = {preamp_gain:.4f}")
+    print(f"preamp_gain_db = {20 * math.log10(preamp_gain):.4f}")
+    print(f"preamp_pole_khz = {preamp_pole / 1e3:.4f}")
+    print(f"preamp_nv = {preamp_nv * 1e9:.3f}")
+    print(f"ota_gain_db = {20 * math.log10(ota_gain):.3f}")
+    print(f"bias_delay_us = {delay_us:.3f}")
+    print(f"post_tau_us = {post_tau * 1e6:.3f}")
+    print(f"post_gain_at_read = {post_read_gain:.4f}")
+    for n in loads:
+        print(f"ota{n}_sampled_uvrms = {math.sqrt(ota_sampled[n]) * 1e6:.2f}")
+
+    values = dict(caps)
+    values.update(BIAS_DELAY_US=delay_us, PREAMP_GAIN=preamp_gain, PREAMP_POLE_HZ=preamp_pole,
+                  OTA_GAIN=ota_gain, POST_TAU_US=post_tau * 1e6)
+    parameters_path = folder / "honpile_model.params"
+    params.write_parameters(parameters_path, values)
+    params.read_parameters(parameters_path)
+
+    # noise, input-referred over the band
+    print("noise: an estimate from .noise of the blocks (ngspice has no periodic noise analysis),"
+          " folded at the biquad's sampling and carried through the model's difference equations")
+    preamp_density = noise.folded_density(frequencies, [v ** 2 for v in output], SAMPLE_HZ, preamp_gain)
+    total_density = noise.folded_density(frequencies, [v ** 2 for v in output_source], SAMPLE_HZ, preamp_gain)
+    source_density = total_density - preamp_density
+    if source_density <= 0:
+        raise BenchError("the thermopile adds no noise")
+    ktc_rms, ota_rms = noise.sampled_noise(values, SAMPLE_HZ, preamp_gain, *BAND_HZ, temperature_k,
+                                           ota_sampled)
+    preamp_rms = noise.band_rms(preamp_density, *BAND_HZ)
+    source_rms = noise.band_rms(source_density, *BAND_HZ)
+    total_rms = math.sqrt(preamp_rms ** 2 + ktc_rms ** 2 + ota_rms ** 2)
+    print(f"noise_preamp_uvrms = {preamp_rms * 1e6:.4f}")
+    print(f"noise_ktc_uvrms = {ktc_rms * 1e6:.4f}")
+    print(f"noise_ota_uvrms = {ota_rms * 1e6:.4f}")
+    print(f"noise_source_uvrms = {source_rms * 1e6:.4f}")
+    print(f"noise_uvrms = {total_rms * 1e6:.4f}")
+
+    # model runs
+    binary = compile_model(folder)
+    full = run_model(folder, binary, parameters_path, "model_full", 31.0, 56.0)
+    try:
+        figures = chain_measure(*full, 31e-3, EN_MS * 1e-3, 500.0, 100.0, PERIOD_S)
+    except DataError as error:
+        raise BenchError(f"model run: {error}") from None
+    print(f"model_settle_ms = {figures['settle_ms']:.3f}")
+    print(f"model_ready_margin_ms = {figures['ready_margin_ms']:.3f}")
+    print(f"gain_db = {figures['gain_db']:.4f}")
+    short = run_model(folder, binary, parameters_path, "model_short", SHORT_STEP_MS, SHORT_STOP_MS)
+    model_short_db = step_gain_db(short[0], short[1], SHORT_STEP_MS * 1e-3)
+    print(f"model_short_gain_db = {model_short_db:.4f}")
+
+    # transistor chain on the same stimulus and reads
+    _, seconds = finish_ngspice(folder, "chain_short", *chain)
+    cpu += seconds
+    instants, (outputs, _) = read_table(folder / "chain_short.dat", 2)
+    if len(instants) != count:
+        raise BenchError(f"chain_short.dat: {len(instants)} reads, expected {count}")
+    for model_instant, chain_instant in zip(short[0], instants):
+        if abs(model_instant - chain_instant) > 0.3e-6:
+            raise BenchError(f"read at {chain_instant:g} s in the chain, {model_instant:g} s in the model")
+    chain_db = step_gain_db(instants, outputs, SHORT_STEP_MS * 1e-3)
+    print(f"chain_gain_db = {chain_db:.4f}")
+    print(f"gain_error_db = {abs(model_short_db - chain_db):.4f}")
+    return cpu
+
+
+if __name__ == "__main__":
+    # a time-out's SIGTERM unwinds main, so the chain run is stopped too
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
+    try:
+        sys.exit(main())
+    except (BenchError, params.ParameterError, noise.NoiseError, OSError) as error:
+        sys.stderr.write(f"model: {error}\n")
+        sys.exit(1)

@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------
+# test_bench.py  --  tests of the model bench's reads
+# ------------------------------------------------------------------------------
+import math
+
+import pytest
+
+from model import bench
+
+PERIOD = 156.25e-6
+
+
+def write_columns(path, rows):
+    path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+
+
+def reads(gain, step_s=18e-3, stop_s=30e-3, ripple=1e-3):
+    instants, outputs = [], []
+    k = 1
+    while k * PERIOD - 1e-6 < stop_s:
+        t = k * PERIOD - 1e-6
+        value = gain * (500e-6 if t < step_s else 100e-6)
+        instants.append(t)
+        outputs.append(value + ripple * (1 if k % 2 else -1))
+        k += 1
+    return instants, outputs
+
+
+def test_step_gain_from_whole_chopper_periods():
+    instants, outputs = reads(1000.0)
+    assert bench.step_gain_db(instants, outputs, 18e-3) == pytest.approx(60.0, abs=1e-9)
+    instants, outputs = reads(500.0)
+    assert bench.step_gain_db(instants, outputs, 18e-3) == pytest.approx(20 * math.log10(500), abs=1e-9)
+
+
+def test_step_gain_rejects_a_swapped_sign():
+    instants, outputs = reads(-1000.0)
+    with pytest.raises(bench.BenchError):
+        bench.step_gain_db(instants, outputs, 18e-3)
+
+
+def test_step_gain_needs_samples_on_both_sides():
+    instants, outputs = reads(1000.0, stop_s=18e-3)
+    with pytest.raises(bench.BenchError):
+        bench.step_gain_db(instants, outputs, 18e-3)
+
+
+def test_post_settling_from_a_known_tail(tmp_path):
+    tau = 13e-6
+    final = 0.49
+    rows = []
+    for index in range(4701):
+        t = index * 0.1e-6
+        start = 2 * PERIOD + 78.2e-6
+        value = final * (1 - math.exp(-(t - start) / tau)) if t >= start else 0.0
+        rows.append((t, value))
+    write_columns(tmp_path / "post.dat", rows)
+    found_tau, gain = bench.post_settling(tmp_path)
+    assert found_tau == pytest.approx(tau, rel=1e-3)
+    read = final * (1 - math.exp(-(PERIOD - 79.2e-6) / tau))
+    assert gain == pytest.approx(read / 0.05, rel=1e-3)
+
+
+def test_post_settling_rejects_a_falling_output(tmp_path):
+    rows = [(index * 0.1e-6, -index * 1e-6) for index in range(4701)]
+    write_columns(tmp_path / "post.dat", rows)
+    with pytest.raises(bench.BenchError):
+        bench.post_settling(tmp_path)
+
+
+def test_bias_delay_from_the_crossing(tmp_path):
+    rows = [(index * 0.1e-6, 1.0 if index * 0.1e-6 > 35e-6 else 0.0) for index in range(1000)]
+    write_columns(tmp_path / "bias.dat", rows)
+    assert bench.bias_delay_us(tmp_path) == pytest.approx(25.05, abs=0.06)
+    write_columns(tmp_path / "bias.dat", [(index * 0.1e-6, 0.0) for index in range(1000)])
+    with pytest.raises(bench.BenchError):
+        bench.bias_delay_us(tmp_path)
+
+
+def test_preamp_gain_and_pole(tmp_path):
+    frequencies = [10 ** (k / 50) for k in range(351)]
+    gains = [100 / math.sqrt(1 + (f / 20e3) ** 2) for f in frequencies]
+    write_columns(tmp_path / "core_ac.dat",
+                  [(f, g, f, -math.atan(f / 20e3)) for f, g in zip(frequencies, gains)])
+    noise_grid = [(m + 0.5) * 6400 for m in range(5)]
+    write_columns(tmp_path / "core_noise.dat", [(f, 1e-6, f, 5e-8) for f in noise_grid])
+    write_columns(tmp_path / "core_noise_source.dat", [(f, 2e-6) for f in noise_grid])
+    gain, pole, grid, output, input_density, source = bench.preamp_figures(tmp_path)
+    assert gain == pytest.approx(100, rel=1e-6)
+    assert pole == pytest.approx(20e3, rel=0.01)
+    assert input_density == 5e-8 and output[0] == 1e-6 and source[0] == 2e-6
+
+
+def test_preamp_inverted_or_garbled_fails(tmp_path):
+    frequencies = [10 ** (k / 50) for k in range(351)]
+    write_columns(tmp_path / "core_ac.dat", [(f, 100 / math.sqrt(1 + (f / 20e3) ** 2), f, math.pi)
+                                             for f in frequencies])
+    write_columns(tmp_path / "core_noise.dat", [(3200, 1e-6, 3200, 5e-8), (9600, 1e-6, 9600, 5e-8)])
+    write_columns(tmp_path / "core_noise_source.dat", [(3200, 2e-6), (9600, 2e-6)])
+    with pytest.raises(bench.BenchError):
+        bench.preamp_figures(tmp_path)
+    (tmp_path / "core_ac.dat").write_text("1 2 3\n")
+    with pytest.raises(bench.BenchError):
+        bench.preamp_figures(tmp_path)
+
+
+def test_bench_without_its_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
