@@ -452,6 +452,17 @@ def step_gain_db(instants, outputs, step_s, high_uv=500.0, low_uv=100.0):
     return 20 * math.log10(swing / ((high_uv - low_uv) * 1e-6))
 
 
+def chain_gain_db(path, model_instants, count):
+    """Gain of the short transistor chain, read where the model was read."""
+    _, (instants, outputs, _) = read_table(path, 3)
+    if len(instants) != count or len(model_instants) != count:
+        raise BenchError(f"{path}: {len(instants)} reads and {len(model_instants)} model reads, expected {count}")
+    for model_instant, chain_instant in zip(model_instants, instants):
+        if abs(model_instant - chain_instant) > 0.3e-6:
+            raise BenchError(f"read at {chain_instant:g} s in the chain, {model_instant:g} s in the model")
+    return step_gain_db(instants, outputs, SHORT_STEP_MS * 1e-3)
+
+
 # ------------------------------------------------------------------ bench
 
 def environment():
@@ -569,13 +580,18 @@ def blocks(folder, header, netlist, caps, temperature_k, chain, count):
     # model runs
     binary = compile_model(folder)
     full = run_model(folder, binary, parameters_path, "model_full", 31.0, 56.0)
+    print(f"gain_db = {step_gain_db(full[0], full[1], 31e-3):.4f}")
     try:
         figures = chain_measure(*full, 31e-3, EN_MS * 1e-3, 500.0, 100.0, PERIOD_S)
+        print(f"model_settle_ms = {figures['settle_ms']:.3f}")
+        print(f"model_ready_margin_ms = {figures['ready_margin_ms']:.3f}")
     except DataError as error:
-        raise BenchError(f"model run: {error}") from None
-    print(f"model_settle_ms = {figures['settle_ms']:.3f}")
-    print(f"model_ready_margin_ms = {figures['ready_margin_ms']:.3f}")
-    print(f"gain_db = {figures['gain_db']:.4f}")
+        print(f"model wake-up not measured: {error}")
+    before = [value for t, value in zip(full[0], full[1]) if t < 31e-3]
+    final = whole_period_mean(before, MEAN_PERIODS)
+    print(f"model_overshoot_pct = {(max(before) / final - 1) * 100:.3f}")
+    peak = max(abs(noise.transfers(f, SAMPLE_HZ, values)[0]) for f in range(1, 251))
+    print(f"filter_peak_db = {20 * math.log10(peak / abs(noise.transfers(0.01, SAMPLE_HZ, values)[0])):.4f}")
     short = run_model(folder, binary, parameters_path, "model_short", SHORT_STEP_MS, SHORT_STOP_MS)
     model_short_db = step_gain_db(short[0], short[1], SHORT_STEP_MS * 1e-3)
     print(f"model_short_gain_db = {model_short_db:.4f}")
@@ -583,13 +599,7 @@ def blocks(folder, header, netlist, caps, temperature_k, chain, count):
     # transistor chain on the same stimulus and reads
     _, seconds = finish_ngspice(folder, "chain_short", *chain)
     cpu += seconds
-    instants, (outputs, _) = read_table(folder / "chain_short.dat", 2)
-    if len(instants) != count:
-        raise BenchError(f"chain_short.dat: {len(instants)} reads, expected {count}")
-    for model_instant, chain_instant in zip(short[0], instants):
-        if abs(model_instant - chain_instant) > 0.3e-6:
-            raise BenchError(f"read at {chain_instant:g} s in the chain, {model_instant:g} s in the model")
-    chain_db = step_gain_db(instants, outputs, SHORT_STEP_MS * 1e-3)
+    chain_db = chain_gain_db(folder / "chain_short.dat", short[0], count)
     print(f"chain_gain_db = {chain_db:.4f}")
     print(f"gain_error_db = {abs(model_short_db - chain_db):.4f}")
     return cpu

@@ -1,0 +1,77 @@
+# honpile model design notes
+
+## 1. Design
+
+model/honpile_model.sv is a real-number SystemVerilog model of the whole chain for Icarus (`iverilog -g2012`). It instantiates the sequencer of rtl/sequencer.sv unchanged, and every analog block is written as the equation that it obeys at its switching instants. The model has the following ports.
+
+| Port    | Type        | Description                                                      |
+|---------|-------------|------------------------------------------------------------------|
+| vin     | input real  | Differential thermopile emf, V                                   |
+| clk     | input       | 6.4 kHz clock                                                    |
+| en      | input       | Enable                                                           |
+| vout    | output real | outp - outn, V; 0 (vocm) while cleared and during phi1           |
+| bias_ok | output      | Rises BIAS_DELAY_US after en rises, falls at once with en        |
+| chop, run, rst_int, ready | output | The sequencer's own outputs                        |
+
+The blocks follow the chain in this order.
+
+- Bias. Each rise of en starts a timer of BIAS_DELAY_US, and bias_ok rises at its end if en is still high. A fall of en clears bias_ok at once.
+- Modulator and preamplifier. With m = +1 for chop low and -1 for chop high, the preamplifier output approaches PREAMP_GAIN m vin with the single pole PREAMP_POLE_HZ, and rests at zero while bias_ok is low. The solution between events is exact, and the state is advanced to every change of vin, chop or bias_ok and to every sample.
+- Demodulator. Its output is m times the preamplifier output, so the output recovers from each chopper edge with the preamplifier pole.
+- Biquad. phi1 is clk high and phi2 clk low while run is high, each starting 30 ns after its clk edge. CIN1 takes the demodulator output at the end of phi1 (a) and CDL1 at the end of phi2e (b). In period n, with A the OTA gain and the summing node at -y/A while its OTA integrates,
+  - phi1: y2 [CINT2 (1 + 1/A) + CDM2 + (CIN2 + CDM2)/A] = CINT2 (1 + 1/A) y2[n-1] + CIN2 y1[n-1],
+  - phi2: y1 [CINT1 (1 + 1/A) + (CIN1 + CDL1 + CFB1)/A] = CINT1 (1 + 1/A) y1[n-1] + CIN1 a[n] - CDL1 (b[n] - b[n-1]) - CFB1 y2[n].
+  With CDL1 = CIN1/2 the input branch gives the zero (1 + 1/z)/2, and the DC gain is CIN1/CFB1. While rst_int is high both outputs are held at zero, and b is still taken every period.
+- Post-amplifier. It samples y2 in phi1 and gives y3 = CIN3 y2 / (CFB3 + (CIN3 + CFB3)/A) in phi2. vout approaches y3 from zero with POST_TAU_US through phi2, is held at the clk edge, and returns to zero when phi1 starts, where the OTA samples its offset at unity gain. The chain reads it 1 us before the rising clk edge, about 77 us into phi2.
+
+The parameters have typical defaults, so the model runs alone. A file of `NAME value` lines named with `+honpile_params=FILE` replaces them at time zero; an unknown name, a garbled line or a missing file stops the run with $fatal. model/honpile_model_tb.sv drives the chain decks' stimulus (clk rising at k * 156.25 us, en at 50 us, 500 uV then 100 uV) and writes the reads in the column pairs of ngspice's wrdata, so measure/chain.py reads them unchanged. `make model` compiles both and runs one wake-up at the defaults.
+
+## 2. Parameters
+
+The model bench (model/bench.py, the command bench `model`) takes every parameter from block runs at its corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and writes them to honpile_model.params in its run folder. The following table gives the source of each parameter.
+
+| Parameter      | Source |
+|----------------|--------|
+| BIAS_DELAY_US  | Transient of the bias block, en_a stepped at 10 us, bias_ok crossing vdda/2 |
+| PREAMP_GAIN    | .ac of the extracted core with the bias in one chopper state, each output loaded by CIN1, gain at 1 Hz |
+| PREAMP_POLE_HZ | The same run, where the gain has fallen by 3 dB |
+| OTA_GAIN       | .ac of the OTA with its bias, loop closed at DC through 1 GH and opened through 1 F, largest gain up to 10 Hz |
+| POST_TAU_US    | Transient of the post-amplifier with its bias, phases from bench sources and its input held at 50 mV, the time constant of the third phi2's tail |
+| CIN1_F to CFB3_F | The cap_cmim instances of biquad and postamp read from $SIGNOFF_NETLIST (side p, checked against side n), with the area capacitance of the corner's cornerCAP.lib section and the kit's 40 aF/um of perimeter |
+
+A wrong capacitor in biquad or postamp therefore moves the model's filter, gain and noise. With the damping capacitor CDM2 at one unit in place of 2.09, Q rises from 0.707 to about 1.4 and the model's step overshoots by about 25%.
+
+The parameters at typical (`signoff sim signoff/honpile.toml model --corner typ_1p20V_27C`, 2026-12-24) are the model's defaults: BIAS_DELAY_US 5.05, PREAMP_GAIN 113.74 (41.12 dB), PREAMP_POLE_HZ 20.14 kHz, OTA_GAIN 943 (59.5 dB), POST_TAU_US 13.0, CIN1 250.0 fF, CDL1 125.0 fF, CFB1 250.0 fF, CINT1 6.900 pF, CIN2 500.0 fF, CDM2 522.5 fF, CINT2 7.250 pF, CIN3 2.500 pF, CFB3 250.0 fF. The preamplifier's input noise at 3.2 kHz in the same run is 57.8 nV/rtHz.
+
+## 3. Gain and its comparison with the transistors
+
+gain_db is the model's gain from settled outputs of its own 56 ms run, read and reduced by measure/chain.py exactly as the chain bench reads the transistors: 20 log10((V500 - V100) / 400 uV) from means over 16 reads (whole chopper periods) before the step at 31 ms and before the end.
+
+A 56 ms transistor chain takes up to 34 CPU minutes, so the model bench runs a 30 ms chain instead (500 uV from enable, 100 uV from 18 ms), with the chain bench's deck settings, XSPICE sequencer and step window. The model runs on exactly the same stimulus and is read at exactly the same instants. Both gains come from the means over the 16 reads before the step and the 16 reads before the end. Neither window has settled to 1%, but the model carries the same biquad from the same capacitors, so the unsettled part is common to both and cancels in gain_error_db = |model - transistors|. chain_gain_db is the transistor figure of that short run, and model_short_gain_db the model's.
+
+## 4. Noise
+
+The noise is an estimate from .noise, since ngspice has no periodic noise analysis. It is referred to the input and integrated from 0.5 to 50 Hz. Every part is printed under its own name, and the thermopile's 75 kOhm is printed apart and left out of the total.
+
+- Preamplifier (noise_preamp_uvrms). .noise of the extracted core with the bias in one chopper state gives the output density at every odd multiple of 3.2 kHz up to 2 MHz. The demodulator alternates at every sample of the biquad, so the baseband of the samples holds twice the sum of those densities (both sidebands), with a one-pole tail beyond 2 MHz. It is referred to the input by PREAMP_GAIN and is flat over the band.
+- Thermopile (noise_source_uvrms). The same with the thermopile's 75 kOhm, 10 pF and 2 pF in front of a second copy of the core, minus the preamplifier's part.
+- kT/C (noise_ktc_uvrms). Every capacitor switched at a summing node (CIN1, CDL1, CFB1 of the first integrator, CIN2, CDM2 of the second, CIN3, CFB3 of the post-amplifier) puts 2 kT C of charge variance on it per period on each side, for its sampling and its transfer. The charge reaches the output through the model's difference equations and is referred to the input by the signal's own transfer at each frequency.
+- OTAs (noise_ota_uvrms). Each OTA's output density at unity gain on its own offset capacitor, as in its offset-sampling phase, is weighted by 4 sin^2(pi f T/2) for the difference between its sample and its noise half a period later (the mean of 2 above 1/(4 T/2)), and integrated. That voltage, times the capacitance that transfers at its summing node, is carried like the kT/C charges.
+
+The total is the root sum of the squares of the first, third and fourth parts.
+
+## 5. Results
+
+The following table gives the figures of the model bench. The CPU time is the sum of its ngspice runs (tools/ngspice_cpu.sh); the Icarus runs take under a second.
+
+| Corner | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | preamp | ktc | ota | source | CPU s |
+|--------|---------|---------------------|---------------|---------------|-------------|--------|-----|-----|--------|-------|
+| typ_1p20V_27C | | | | | | | | | | |
+
+## 6. Design failures
+
+The following table lists the failures met while building the model and its bench.
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| The first typical run of the bench printed a model gain of 60.65 dB from the defaults, with VVP ERROR lines and no stop | Icarus 13 compiles a case statement on a string but fails each comparison at run time, so no parameter of the file was taken | An if-else chain on the names, and the bench fails on any ERROR or FATAL in the model's log |
