@@ -375,27 +375,31 @@ def preamp_figures(folder):
 
 
 def post_settling(folder, input_v=0.05):
-    """Time constant of the post-amplifier's approach in its third phi2, from
-    three points of its tail, and its gain at the read instant."""
+    """Rise time constant of the post-amplifier in its third phi2 (where it
+    first reaches 1 - 1/e of its peak), and its gain at the read instant."""
     instants, (outputs,) = read_table(folder / "post.dat", 1)
     start = 2 * PERIOD_S + 78.2e-6
+    read_s = PERIOD_S - 78.2e-6 - 1e-6
+    phase = [(t - start, v) for t, v in zip(instants, outputs) if start <= t <= start + read_s + 0.2e-6]
+    if len(phase) < 100:
+        raise BenchError("post.dat does not cover the third phi2")
+    peak = max(v for _, v in phase)
+    if not peak > 0.5 * input_v:
+        raise BenchError(f"the post-amplifier output peaks at {peak:g} V for {input_v:g} V in")
+    tau = next(t for t, v in phase if v >= (1 - math.exp(-1)) * peak)
+    read = min(phase, key=lambda point: abs(point[0] - read_s))
+    if abs(read[0] - read_s) > 0.2e-6 or tau <= 0:
+        raise BenchError("post.dat has no point at the read instant")
+    return tau, read[1] / input_v
 
-    def at(offset):
-        target = start + offset
-        index = min(range(len(instants)), key=lambda i: abs(instants[i] - target))
-        if abs(instants[index] - target) > 0.2e-6:
-            raise BenchError(f"post.dat has no point near {target:g} s")
-        return outputs[index]
 
-    first, second, third = at(50e-6), at(60e-6), at(70e-6)
-    if not third > second > first > 0:
-        raise BenchError("the post-amplifier output does not rise towards its value in phi2")
-    ratio = (third - second) / (second - first)
-    if not 0 < ratio < 1:
-        raise BenchError(f"post-amplifier tail ratio {ratio:g}")
-    tau = -10e-6 / math.log(ratio)
-    read = at(PERIOD_S - 78.2e-6 - 1e-6)
-    return tau, read / input_v
+def post_droop_per_ms(tau_s, read_gain, caps, ota_gain):
+    """Decay rate that brings the model's phi2 approach onto the block run's
+    gain at the read instant; zero when the block run reads above it."""
+    read_s = PERIOD_S - 78.2e-6 - 1e-6
+    ideal = caps["CIN3_F"] / (caps["CFB3_F"] + (caps["CIN3_F"] + caps["CFB3_F"]) / ota_gain)
+    ratio = read_gain / (ideal * (1 - math.exp(-read_s / tau_s)))
+    return max(0.0, -math.log(ratio) / (read_s * 1e3))
 
 
 def bias_delay_us(folder):
@@ -548,12 +552,15 @@ def blocks(folder, header, netlist, caps, temperature_k, chain, count):
     print(f"bias_delay_us = {delay_us:.3f}")
     print(f"post_tau_us = {post_tau * 1e6:.3f}")
     print(f"post_gain_at_read = {post_read_gain:.4f}")
+    post_droop = post_droop_per_ms(post_tau, post_read_gain, caps, ota_gain)
+    print(f"post_droop_per_ms = {post_droop:.4f}")
     for n in loads:
         print(f"ota{n}_sampled_uvrms = {math.sqrt(ota_sampled[n]) * 1e6:.2f}")
 
     values = dict(caps)
     values.update(BIAS_DELAY_US=delay_us, PREAMP_GAIN=preamp_gain, PREAMP_POLE_HZ=preamp_pole,
-                  OTA_GAIN=ota_gain, POST_TAU_US=post_tau * 1e6)
+                  OTA_GAIN=ota_gain, POST_TAU_US=post_tau * 1e6,
+                  POST_DROOP_PER_MS=post_droop)
     parameters_path = folder / "honpile_model.params"
     params.write_parameters(parameters_path, values)
     params.read_parameters(parameters_path)

@@ -5,21 +5,22 @@
 `timescale 1ns / 1ps
 
 module honpile_model #(
-    parameter real BIAS_DELAY_US  = 5.05,       // en high to bias_ok high
-    parameter real PREAMP_GAIN    = 113.74,     // preamplifier, one chopper state, V/V
-    parameter real PREAMP_POLE_HZ = 20.14e3,    // preamplifier differential pole
-    parameter real OTA_GAIN       = 943.2,      // filter and post-amplifier OTA, open loop
-    parameter real POST_TAU_US    = 13.0,       // post-amplifier approach in phi2
-    parameter real CIN1_F         = 250.01e-15, // first integrator input
-    parameter real CDL1_F         = 125.01e-15, // half-unit input step branch
-    parameter real CFB1_F         = 250.01e-15, // first integrator feedback
-    parameter real CINT1_F        = 6.9000e-12, // first integrating capacitor
-    parameter real CIN2_F         = 499.99e-15, // second integrator input
-    parameter real CDM2_F         = 522.48e-15, // damping
-    parameter real CINT2_F        = 7.2500e-12, // second integrating capacitor
-    parameter real CIN3_F         = 2.5001e-12, // post-amplifier input
-    parameter real CFB3_F         = 250.01e-15, // post-amplifier feedback
-    parameter real NONOVERLAP_NS  = 30.0        // clk edge to the start of the next phase
+    parameter real BIAS_DELAY_US     = 5.05,        // en high to bias_ok high
+    parameter real PREAMP_GAIN       = 113.74,      // preamplifier, one chopper state, V/V
+    parameter real PREAMP_POLE_HZ    = 20.14e3,     // preamplifier differential pole
+    parameter real OTA_GAIN          = 943.2,       // filter and post-amplifier OTA, open loop
+    parameter real POST_TAU_US       = 14.8,        // post-amplifier approach in phi2
+    parameter real POST_DROOP_PER_MS = 0.0067,      // post-amplifier decay through phi2
+    parameter real CIN1_F            = 250.01e-15,  // first integrator input
+    parameter real CDL1_F            = 125.01e-15,  // half-unit input step branch
+    parameter real CFB1_F            = 250.01e-15,  // first integrator feedback
+    parameter real CINT1_F           = 6.9000e-12,  // first integrating capacitor
+    parameter real CIN2_F            = 499.99e-15,  // second integrator input
+    parameter real CDM2_F            = 522.48e-15,  // damping
+    parameter real CINT2_F           = 7.2500e-12,  // second integrating capacitor
+    parameter real CIN3_F            = 2.5001e-12,  // post-amplifier input
+    parameter real CFB3_F            = 250.01e-15,  // post-amplifier feedback
+    parameter real NONOVERLAP_NS     = 30.0         // clk edge to the start of the next phase
 ) (
     input  real  vin,
     input  logic clk,
@@ -36,7 +37,7 @@ module honpile_model #(
     // The figures start from the parameters and are replaced by those of a
     // file named with +honpile_params=FILE (lines of "NAME value").
 
-    real bias_delay_us, preamp_gain, preamp_pole_hz, ota_gain, post_tau_us;
+    real bias_delay_us, preamp_gain, preamp_pole_hz, ota_gain, post_tau_us, post_droop;
     real cin1, cdl1, cfb1, cint1, cin2, cdm2, cint2, cin3, cfb3;
 
     initial begin
@@ -46,6 +47,7 @@ module honpile_model #(
         preamp_pole_hz = PREAMP_POLE_HZ;
         ota_gain       = OTA_GAIN;
         post_tau_us    = POST_TAU_US;
+        post_droop     = POST_DROOP_PER_MS;
         cin1  = CIN1_F;
         cdl1  = CDL1_F;
         cfb1  = CFB1_F;
@@ -76,6 +78,7 @@ module honpile_model #(
             else if (name == "PREAMP_POLE_HZ") preamp_pole_hz = value;
             else if (name == "OTA_GAIN")       ota_gain       = value;
             else if (name == "POST_TAU_US")    post_tau_us    = value;
+            else if (name == "POST_DROOP_PER_MS") post_droop  = value;
             else if (name == "CIN1_F")         cin1           = value;
             else if (name == "CDL1_F")         cdl1           = value;
             else if (name == "CFB1_F")         cfb1           = value;
@@ -201,8 +204,9 @@ module honpile_model #(
     // Samples y2 in phi1 and amplifies in phi2. In phi1 its OTA samples its
     // own offset at unity gain, so the output is at vocm, and it is held at
     // vocm while the sequencer is cleared. In phi2 the output approaches its
-    // value with the time constant of the post-amplifier's tail, and is read
-    // 1 us before the rising clk edge, about 77 us into phi2.
+    // value with the post-amplifier's rise time constant and decays at the
+    // droop rate of its block run (largest at the fast, hot corner), and is
+    // read 1 us before the rising clk edge, about 77 us into phi2.
 
     function automatic real amplified(input real sample);
         return cin3 * sample / (cfb3 + (cin3 + cfb3) / ota_gain);
@@ -216,7 +220,8 @@ module honpile_model #(
         real elapsed;
         elapsed = 0.0;
         while (phi2_active && clk === 1'b0 && run === 1'b1) begin
-            vout = y3 * (1.0 - $exp(-elapsed / (post_tau_us * 1.0e3)));
+            vout = y3 * (1.0 - $exp(-elapsed / (post_tau_us * 1.0e3)))
+                      * $exp(-post_droop * elapsed * 1.0e-6);
             #(OUTPUT_STEP_NS);
             elapsed += OUTPUT_STEP_NS;
         end

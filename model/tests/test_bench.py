@@ -56,9 +56,21 @@ def test_post_settling_from_a_known_tail(tmp_path):
         rows.append((t, value))
     write_columns(tmp_path / "post.dat", rows)
     found_tau, gain = bench.post_settling(tmp_path)
-    assert found_tau == pytest.approx(tau, rel=1e-3)
+    assert found_tau == pytest.approx(tau, abs=0.15e-6)
     read = final * (1 - math.exp(-(PERIOD - 79.2e-6) / tau))
     assert gain == pytest.approx(read / 0.05, rel=1e-3)
+
+
+def test_droop_brings_the_model_onto_the_read_gain():
+    caps = {"CIN3_F": 2.5e-12, "CFB3_F": 0.25e-12}
+    tau = 13e-6
+    read_s = PERIOD - 79.2e-6
+    ideal = 10 / (1 + 11 / 1000.0)
+    settled = ideal * (1 - math.exp(-read_s / tau))
+    assert bench.post_droop_per_ms(tau, settled, caps, 1000.0) == pytest.approx(0.0, abs=1e-9)
+    rate = bench.post_droop_per_ms(tau, 0.99 * settled, caps, 1000.0)
+    assert rate == pytest.approx(-math.log(0.99) / (read_s * 1e3), rel=1e-6)
+    assert bench.post_droop_per_ms(tau, 1.01 * settled, caps, 1000.0) == 0.0
 
 
 def test_post_settling_rejects_a_falling_output(tmp_path):
@@ -108,3 +120,18 @@ def test_bench_without_its_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+def test_chain_gain_on_the_model_reads(tmp_path):
+    instants, outputs = reads(1000.0)
+    count = len(instants)
+    write_columns(tmp_path / "chain.dat", [(t, t, t, v, t, 0.0) for t, v in zip(instants, outputs)])
+    assert bench.chain_gain_db(tmp_path / "chain.dat", instants, count) == pytest.approx(60.0, abs=1e-9)
+    shifted = [t + 1e-6 for t in instants]
+    with pytest.raises(bench.BenchError):
+        bench.chain_gain_db(tmp_path / "chain.dat", shifted, count)
+    with pytest.raises(bench.BenchError):
+        bench.chain_gain_db(tmp_path / "chain.dat", instants[:-1], count)
+    write_columns(tmp_path / "chain.dat", [(t, v) for t, v in zip(instants, outputs)])
+    with pytest.raises(bench.BenchError):
+        bench.chain_gain_db(tmp_path / "chain.dat", instants, count)
