@@ -2,18 +2,6 @@
 # ------------------------------------------------------------------------------
 # bench.py  --  model bench: block runs, model, short chain
 # ------------------------------------------------------------------------------
-"""Model bench of honpile at one corner.
-
-The gain comparison: a transistor chain of 30 ms (500 uV from enable, 100 uV
-from 18 ms) and the model are driven by exactly the same stimulus and read at
-exactly the same instants (1 us before each rising clk edge). Each gives
-20 log10((V500 - V100) / 400 uV) from means over the 16 reads (whole chopper
-periods) before the step and before the end. Neither window has settled to
-1%, but the model carries the same biquad, from the same capacitors, so the
-unsettled part is common to both and cancels in gain_error_db. gain_db is the
-model's gain from settled outputs of its own 56 ms run, as the chain bench
-reads it.
-"""
 import math
 import os
 import re
@@ -32,9 +20,16 @@ from model import noise, params  # noqa: E402
 PERIOD_S = 156.25e-6
 SAMPLE_HZ = 1 / PERIOD_S
 BAND_HZ = (0.5, 50.0)
-THERMOPILE_OHM = 75e3
 
-# short chain: 500 uV then 100 uV, read like the chain bench
+# Gain comparison. A 56 ms transistor chain takes up to 34 CPU minutes, so
+# the bench runs a 30 ms chain (500 uV from enable, 100 uV from 18 ms) and the
+# model on exactly the same stimulus, read at exactly the same instants (1 us
+# before each rising clk edge). Each gives 20 log10((V500 - V100) / 400 uV)
+# from the means over the 16 reads (whole chopper periods) before the step
+# and before the end. Neither window has settled to 1%, but the model carries
+# the same biquad from the same capacitors, so the unsettled part is common
+# to both and cancels in gain_error_db. gain_db is the model's gain from the
+# settled outputs of its own 56 ms run, read as the chain bench reads.
 SHORT_STEP_MS = 18.0
 SHORT_STOP_MS = 30.0
 MEAN_PERIODS = 16
