@@ -314,6 +314,11 @@ def start_ngspice(folder, name, deck):
                             stderr=subprocess.STDOUT), log
 
 
+def stopped_on_a_step(folder, name):
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    return "Timestep too small" in text
+
+
 def finish_ngspice(folder, name, process, log):
     status = process.wait()
     log.close()
@@ -494,17 +499,18 @@ def main():
         step_ms=SHORT_STEP_MS, stop_ms=SHORT_STOP_MS, count=count,
         reach=f"{SHORT_STOP_MS * 1e-3 - 0.1e-3:.6g}"))
 
+    running = {"chain": chain}
     try:
-        cpu = blocks(folder, header, netlist, caps, temperature_k, chain, count)
+        cpu = blocks(folder, header, netlist, caps, temperature_k, running, count)
     finally:
-        if chain[0].poll() is None:
-            chain[0].kill()
-            chain[0].wait()
+        if running["chain"][0].poll() is None:
+            running["chain"][0].kill()
+            running["chain"][0].wait()
     print(f"ngspice CPU time of the bench (seconds) = {cpu:.1f}")
     return 0
 
 
-def blocks(folder, header, netlist, caps, temperature_k, chain, count):
+def blocks(folder, header, netlist, caps, temperature_k, running, count):
     """Block runs, parameters, noise, model runs and the chain comparison."""
     # block runs one after the other, beside the chain
     supplies = SUPPLIES
@@ -599,9 +605,26 @@ def blocks(folder, header, netlist, caps, temperature_k, chain, count):
     print(f"model_short_gain_db = {model_short_db:.4f}")
 
     # transistor chain on the same stimulus and reads
-    _, seconds = finish_ngspice(folder, "chain_short", *chain)
+    chain = running["chain"]
+    chain[0].wait()
+    chain[1].close()
+    if stopped_on_a_step(folder, "chain_short"):
+        # The chain's stops at switching edges move with the tolerances
+        # (doc/notes_chain.md, section 3), so a run that stops is repeated
+        # once with an absolute current tolerance of 100 pA in place of 10 pA.
+        seconds = float(re.findall(r"ngspice CPU time \(seconds\) = ([0-9.eE+-]+)",
+                                   (folder / "chain_short.log").read_text(errors="replace"))[-1])
+        print(f"chain_short: stopped with 'Timestep too small' after {seconds:.1f} CPU s, run again with abstol 1e-10")
+        cpu += seconds
+        deck = (folder / "chain_short.sp").read_text().replace(" abstol=1e-11", " abstol=1e-10")
+        chain = running["chain"] = start_ngspice(folder, "chain_short_abstol", deck)
+        name = "chain_short_abstol"
+    else:
+        name = "chain_short"
+    _, seconds = finish_ngspice(folder, name, *chain)
     cpu += seconds
     chain_db = chain_gain_db(folder / "chain_short.dat", short[0], count)
+    print(f"chain run: {name}.sp")
     print(f"chain_gain_db = {chain_db:.4f}")
     print(f"gain_error_db = {abs(model_short_db - chain_db):.4f}")
     return cpu
