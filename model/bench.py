@@ -190,10 +190,6 @@ POST_DECK = """honpile model bench, post-amplifier settling in phi2
 .include {netlist}
 .include {root}/spice/filter.spice
 {supplies}
-xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
-xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=4u
-xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=4u
-
 * phases of a 156.25 us clk period with 50 ns of non-overlap; phi1 from 0.05 us,
 * phi2 from 78.2 us, inner phases 10 ns inside
 vp1   phi1    0 pulse(0 {{vdd}} 50n 5n 5n 78.0u 156.25u)
@@ -207,25 +203,39 @@ vp2en phi2e_n 0 pulse({{vdd}} 0 78.21u 5n 5n 77.98u 156.25u)
 vhold hold 0 0
 vholdn hold_n 0 {{vdd}}
 
-* biquad output held at +/-25 mV, ADC load on the outputs
-vinp inp 0 {{vdd/2 + 0.025}}
-vinn inn 0 {{vdd/2 - 0.025}}
-xpost vdda 0 inp inn outp outn vocm ib3 phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n hold hold_n poststage
-cadcp outp 0 2p
-cadcn outn 0 2p
-
+* the biquad output held at three levels, each stage with its own bias and
+* the ADC load on its outputs
+{stages}
 .tran 0.1u 0.47m 0 0.2u
 .options rshunt=1e12
 .control
 set num_threads=1
 run
-let diff = v(outp) - v(outn)
-linearize diff
-wrdata post.dat diff
+let diff1 = v(out1p) - v(out1n)
+let diff2 = v(out2p) - v(out2n)
+let diff3 = v(out3p) - v(out3n)
+linearize diff1 diff2 diff3
+wrdata post.dat diff1 diff2 diff3
 shell sh {root}/tools/ngspice_cpu.sh
 .endc
 .end
 """
+
+POST_STAGE = """\
+xbias{n} vdda 0 en_a en_a_n vtp{n} ok{n} ib{n}a ib{n}b ib{n}c vbp{n} vbpc{n} vbnc{n} vbn{n} bias
+xload{n}a ib{n}a ib{n}a 0 0 sg13_lv_nmos w=2u l=4u
+xload{n}b ib{n}b ib{n}b 0 0 sg13_lv_nmos w=2u l=4u
+vin{n}p in{n}p 0 {{vdd/2 + {half}}}
+vin{n}n in{n}n 0 {{vdd/2 - {half}}}
+xpost{n} vdda 0 in{n}p in{n}n out{n}p out{n}n vocm ib{n}c phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n hold hold_n poststage
+cadc{n}p out{n}p 0 2p
+cadc{n}n out{n}n 0 2p
+"""
+
+# post-amplifier inputs of the block run: the biquad output at these macro
+# inputs, through the preamplifier gain of the core run and the biquad's
+# capacitor ratio, so the chain's two levels are read without interpolation
+POST_LEVELS_UV = (100.0, 500.0, 600.0)
 
 CHAIN_DECK = """honpile model bench, short chain at 500 uV then 100 uV
 .include {header}
@@ -374,32 +384,33 @@ def preamp_figures(folder):
     return gain, pole, noise_frequencies, output, inputs[0], output_source
 
 
-def post_settling(folder, input_v=0.05):
-    """Rise time constant of the post-amplifier in its third phi2 (where it
-    first reaches 1 - 1/e of its peak), and its gain at the read instant."""
-    instants, (outputs,) = read_table(folder / "post.dat", 1)
+def post_curve(folder, inputs_v):
+    """Output of each post-amplifier stage at the read instant of its third
+    phi2, and the rise time constant of the smallest (where it first reaches
+    1 - 1/e of its peak)."""
+    instants, outputs = read_table(folder / "post.dat", len(inputs_v))
     start = 2 * PERIOD_S + 78.2e-6
     read_s = PERIOD_S - 78.2e-6 - 1e-6
-    phase = [(t - start, v) for t, v in zip(instants, outputs) if start <= t <= start + read_s + 0.2e-6]
-    if len(phase) < 100:
+    window = [index for index, t in enumerate(instants) if start <= t <= start + read_s + 0.2e-6]
+    if len(window) < 100:
         raise BenchError("post.dat does not cover the third phi2")
-    peak = max(v for _, v in phase)
-    if not peak > 0.5 * input_v:
-        raise BenchError(f"the post-amplifier output peaks at {peak:g} V for {input_v:g} V in")
-    tau = next(t for t, v in phase if v >= (1 - math.exp(-1)) * peak)
-    read = min(phase, key=lambda point: abs(point[0] - read_s))
-    if abs(read[0] - read_s) > 0.2e-6 or tau <= 0:
+    read = min(window, key=lambda index: abs(instants[index] - start - read_s))
+    if abs(instants[read] - start - read_s) > 0.2e-6:
         raise BenchError("post.dat has no point at the read instant")
-    return tau, read[1] / input_v
-
-
-def post_droop_per_ms(tau_s, read_gain, caps, ota_gain):
-    """Decay rate that brings the model's phi2 approach onto the block run's
-    gain at the read instant; zero when the block run reads above it."""
-    read_s = PERIOD_S - 78.2e-6 - 1e-6
-    ideal = caps["CIN3_F"] / (caps["CFB3_F"] + (caps["CIN3_F"] + caps["CFB3_F"]) / ota_gain)
-    ratio = read_gain / (ideal * (1 - math.exp(-read_s / tau_s)))
-    return max(0.0, -math.log(ratio) / (read_s * 1e3))
+    points = []
+    for input_v, column in zip(inputs_v, outputs):
+        value = column[read]
+        if not value > 0.5 * input_v:
+            raise BenchError(f"the post-amplifier reads {value:g} V for {input_v:g} V in")
+        points.append((input_v, value))
+    if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise BenchError("the post-amplifier read does not grow with its input")
+    smallest = outputs[0]
+    peak = max(smallest[index] for index in window)
+    tau = next(instants[index] - start for index in window if smallest[index] >= (1 - math.exp(-1)) * peak)
+    if tau <= 0:
+        raise BenchError("no rise in the post-amplifier's phi2")
+    return tau, points
 
 
 def bias_delay_us(folder):
@@ -524,7 +535,6 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
         "ota": OTA_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
                                unity=unity, noises=noises),
         "bias": BIAS_DECK.format(header=header, netlist=netlist, root=ROOT),
-        "post": POST_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies),
     }
     cpu = 0.0
     logs = {}
@@ -532,9 +542,16 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
         logs[name], seconds = finish_ngspice(folder, name, *start_ngspice(folder, name, deck))
         cpu += seconds
     ota_log = logs["ota"]
+    preamp_gain, preamp_pole, frequencies, output, preamp_nv, output_source = preamp_figures(folder)
+
+    post_inputs = [level * 1e-6 * preamp_gain * caps["CIN1_F"] / caps["CFB1_F"] for level in POST_LEVELS_UV]
+    deck = POST_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
+                            stages="".join(POST_STAGE.format(n=n, half=f"{v / 2:.6g}")
+                                           for n, v in enumerate(post_inputs, 1)))
+    _, seconds = finish_ngspice(folder, "post", *start_ngspice(folder, "post", deck))
+    cpu += seconds
 
     # block figures
-    preamp_gain, preamp_pole, frequencies, output, preamp_nv, output_source = preamp_figures(folder)
     ota_frequencies, (ota_gains,) = read_table(folder / "ota_ac.dat", 1)
     ota_gain = max(g for f, g in zip(ota_frequencies, ota_gains) if f <= 10.0)
     # offset sample to the end of the working phase: half a clk period
@@ -544,7 +561,7 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
         spectrum = read_table(folder / f"ota{n}_noise.dat", 1)
         ota_sampled[n] = noise.double_sampled_variance(spectrum[0], spectrum[1][0], PERIOD_S / 2)
     delay_us = bias_delay_us(folder)
-    post_tau, post_read_gain = post_settling(folder)
+    post_tau, post_points = post_curve(folder, post_inputs)
     print(f"preamp_gain = {preamp_gain:.4f}")
     print(f"preamp_gain_db = {20 * math.log10(preamp_gain):.4f}")
     print(f"preamp_pole_khz = {preamp_pole / 1e3:.4f}")
@@ -552,16 +569,17 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
     print(f"ota_gain_db = {20 * math.log10(ota_gain):.3f}")
     print(f"bias_delay_us = {delay_us:.3f}")
     print(f"post_tau_us = {post_tau * 1e6:.3f}")
-    print(f"post_gain_at_read = {post_read_gain:.4f}")
-    post_droop = post_droop_per_ms(post_tau, post_read_gain, caps, ota_gain)
-    print(f"post_droop_per_ms = {post_droop:.4f}")
+    for level, (input_v, output_v) in zip(POST_LEVELS_UV, post_points):
+        print(f"post_gain_at_read_{level:.0f}uv = {output_v / input_v:.4f}")
     for n in loads:
         print(f"ota{n}_sampled_uvrms = {math.sqrt(ota_sampled[n]) * 1e6:.2f}")
 
     values = dict(caps)
     values.update(BIAS_DELAY_US=delay_us, PREAMP_GAIN=preamp_gain, PREAMP_POLE_HZ=preamp_pole,
-                  OTA_GAIN=ota_gain, POST_TAU_US=post_tau * 1e6,
-                  POST_DROOP_PER_MS=post_droop)
+                  OTA_GAIN=ota_gain, POST_TAU_US=post_tau * 1e6)
+    for n, (input_v, output_v) in enumerate(post_points, 1):
+        values[f"POST_IN{n}_V"] = input_v
+        values[f"POST_OUT{n}_V"] = output_v
     parameters_path = folder / "honpile_model.params"
     params.write_parameters(parameters_path, values)
     params.read_parameters(parameters_path)

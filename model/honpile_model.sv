@@ -9,8 +9,13 @@ module honpile_model #(
     parameter real PREAMP_GAIN       = 113.74,      // preamplifier, one chopper state, V/V
     parameter real PREAMP_POLE_HZ    = 20.14e3,     // preamplifier differential pole
     parameter real OTA_GAIN          = 943.2,       // filter and post-amplifier OTA, open loop
-    parameter real POST_TAU_US       = 14.8,        // post-amplifier approach in phi2
-    parameter real POST_DROOP_PER_MS = 0.0067,      // post-amplifier decay through phi2
+    parameter real POST_TAU_US       = 13.9,        // post-amplifier approach in phi2
+    parameter real POST_IN1_V        = 0.011374,    // post-amplifier input at 100 uV
+    parameter real POST_OUT1_V       = 0.11186,     // its output at the read instant
+    parameter real POST_IN2_V        = 0.056872,    // at 500 uV
+    parameter real POST_OUT2_V       = 0.54836,
+    parameter real POST_IN3_V        = 0.068246,    // at 600 uV
+    parameter real POST_OUT3_V       = 0.60282,
     parameter real CIN1_F            = 250.01e-15,  // first integrator input
     parameter real CDL1_F            = 125.01e-15,  // half-unit input step branch
     parameter real CFB1_F            = 250.01e-15,  // first integrator feedback
@@ -37,7 +42,8 @@ module honpile_model #(
     // The figures start from the parameters and are replaced by those of a
     // file named with +honpile_params=FILE (lines of "NAME value").
 
-    real bias_delay_us, preamp_gain, preamp_pole_hz, ota_gain, post_tau_us, post_droop;
+    real bias_delay_us, preamp_gain, preamp_pole_hz, ota_gain, post_tau_us;
+    real post_in[1:3], post_out[1:3];
     real cin1, cdl1, cfb1, cint1, cin2, cdm2, cint2, cin3, cfb3;
 
     initial begin
@@ -47,7 +53,12 @@ module honpile_model #(
         preamp_pole_hz = PREAMP_POLE_HZ;
         ota_gain       = OTA_GAIN;
         post_tau_us    = POST_TAU_US;
-        post_droop     = POST_DROOP_PER_MS;
+        post_in[1]     = POST_IN1_V;
+        post_out[1]    = POST_OUT1_V;
+        post_in[2]     = POST_IN2_V;
+        post_out[2]    = POST_OUT2_V;
+        post_in[3]     = POST_IN3_V;
+        post_out[3]    = POST_OUT3_V;
         cin1  = CIN1_F;
         cdl1  = CDL1_F;
         cfb1  = CFB1_F;
@@ -78,7 +89,12 @@ module honpile_model #(
             else if (name == "PREAMP_POLE_HZ") preamp_pole_hz = value;
             else if (name == "OTA_GAIN")       ota_gain       = value;
             else if (name == "POST_TAU_US")    post_tau_us    = value;
-            else if (name == "POST_DROOP_PER_MS") post_droop  = value;
+            else if (name == "POST_IN1_V")     post_in[1]     = value;
+            else if (name == "POST_OUT1_V")    post_out[1]    = value;
+            else if (name == "POST_IN2_V")     post_in[2]     = value;
+            else if (name == "POST_OUT2_V")    post_out[2]    = value;
+            else if (name == "POST_IN3_V")     post_in[3]     = value;
+            else if (name == "POST_OUT3_V")    post_out[3]    = value;
             else if (name == "CIN1_F")         cin1           = value;
             else if (name == "CDL1_F")         cdl1           = value;
             else if (name == "CFB1_F")         cfb1           = value;
@@ -201,27 +217,50 @@ module honpile_model #(
     endtask
 
     // ------------------------------------------------------------------ post-amplifier
-    // Samples y2 in phi1 and amplifies in phi2. In phi1 its OTA samples its
-    // own offset at unity gain, so the output is at vocm, and it is held at
-    // vocm while the sequencer is cleared. In phi2 the output approaches its
-    // value with the post-amplifier's rise time constant and decays at the
-    // droop rate of its block run (largest at the fast, hot corner), and is
-    // read 1 us before the rising clk edge, about 77 us into phi2.
+    // Samples y2 in phi1 and amplifies in phi2 by its capacitor ratio, less
+    // its OTA's finite gain. It does not settle fully in phi2, and at the low
+    // supply it slews and reaches its swing limit, so its output at the read
+    // instant is taken from its block run at three input levels: the ratio of
+    // that output to the ideal one is interpolated over the ideal output, and
+    // held beyond the last level. In phi2 vout rises to the read value with
+    // the block's time constant. In phi1 the OTA samples its own offset at
+    // unity gain, so the output is at vocm, as it is while cleared.
 
-    function automatic real amplified(input real sample);
+    function automatic real ideal_post(input real sample);
         return cin3 * sample / (cfb3 + (cin3 + cfb3) / ota_gain);
+    endfunction
+
+    function automatic real read_efficiency(input real ideal);
+        real level, low, high;
+        level = (ideal < 0.0) ? -ideal : ideal;
+        for (int k = 1; k <= 3; k++) begin
+            high = ideal_post(post_in[k]);
+            if (level <= high) begin
+                if (k == 1) return post_out[1] / high;
+                low = ideal_post(post_in[k - 1]);
+                return post_out[k - 1] / low + (post_out[k] / high - post_out[k - 1] / low)
+                       * (level - low) / (high - low);
+            end
+        end
+        return post_out[3] / ideal_post(post_in[3]);
     endfunction
 
     initial vout = 0.0;
 
     localparam real OUTPUT_STEP_NS = 250.0;
+    localparam real READ_BEFORE_NS = 1000.0;
+
+    real half_period_ns = 78125.0;
+    real clk_rise_time = 0.0;
 
     task automatic settle_output;
-        real elapsed;
+        real elapsed, read_ns, shape;
         elapsed = 0.0;
+        read_ns = half_period_ns - NONOVERLAP_NS - READ_BEFORE_NS;
         while (phi2_active && clk === 1'b0 && run === 1'b1) begin
-            vout = y3 * (1.0 - $exp(-elapsed / (post_tau_us * 1.0e3)))
-                      * $exp(-post_droop * elapsed * 1.0e-6);
+            shape = (1.0 - $exp(-elapsed / (post_tau_us * 1.0e3)))
+                  / (1.0 - $exp(-read_ns / (post_tau_us * 1.0e3)));
+            vout = y3 * ((shape < 1.0) ? shape : 1.0);
             #(OUTPUT_STEP_NS);
             elapsed += OUTPUT_STEP_NS;
         end
@@ -233,6 +272,7 @@ module honpile_model #(
     // of that edge have settled; it ends at the edge.
 
     always @(posedge clk) begin
+        clk_rise_time = $realtime;
         if (phi2_active) begin
             sample_phi2e = demodulated();
             integrate_first();
@@ -247,12 +287,14 @@ module honpile_model #(
     end
 
     always @(negedge clk) begin
+        half_period_ns = $realtime - clk_rise_time;
         if (phi1_active) begin
             sample_phi1 = demodulated();
             phi1_active = 1'b0;
             #(NONOVERLAP_NS);
             if (run === 1'b1 && clk === 1'b0) begin
-                y3 = amplified(y2);
+                y3 = ideal_post(y2);
+                y3 = y3 * read_efficiency(y3);
                 phi2_active = 1'b1;
                 settle_output();
             end

@@ -11,7 +11,7 @@ CMIM_PERIMETER_F_PER_UM = 40e-18
 # model parameter names, in the order written
 NAMES = (
     "BIAS_DELAY_US", "PREAMP_GAIN", "PREAMP_POLE_HZ", "OTA_GAIN", "POST_TAU_US",
-    "POST_DROOP_PER_MS",
+    "POST_IN1_V", "POST_OUT1_V", "POST_IN2_V", "POST_OUT2_V", "POST_IN3_V", "POST_OUT3_V",
     "CIN1_F", "CDL1_F", "CFB1_F", "CINT1_F", "CIN2_F", "CDM2_F", "CINT2_F",
     "CIN3_F", "CFB3_F",
 )

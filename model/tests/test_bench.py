@@ -45,39 +45,39 @@ def test_step_gain_needs_samples_on_both_sides():
         bench.step_gain_db(instants, outputs, 18e-3)
 
 
-def test_post_settling_from_a_known_tail(tmp_path):
-    tau = 13e-6
-    final = 0.49
+def post_rows(tau, finals):
     rows = []
+    start = 2 * PERIOD + 78.2e-6
     for index in range(4701):
         t = index * 0.1e-6
-        start = 2 * PERIOD + 78.2e-6
-        value = final * (1 - math.exp(-(t - start) / tau)) if t >= start else 0.0
-        rows.append((t, value))
-    write_columns(tmp_path / "post.dat", rows)
-    found_tau, gain = bench.post_settling(tmp_path)
-    assert found_tau == pytest.approx(tau, abs=0.15e-6)
-    read = final * (1 - math.exp(-(PERIOD - 79.2e-6) / tau))
-    assert gain == pytest.approx(read / 0.05, rel=1e-3)
+        values = [final * (1 - math.exp(-(t - start) / tau)) if t >= start else 0.0 for final in finals]
+        rows.append(sum(([t, value] for value in values), []))
+    return rows
 
 
-def test_droop_brings_the_model_onto_the_read_gain():
-    caps = {"CIN3_F": 2.5e-12, "CFB3_F": 0.25e-12}
+def test_post_curve_from_known_outputs(tmp_path):
     tau = 13e-6
-    read_s = PERIOD - 79.2e-6
-    ideal = 10 / (1 + 11 / 1000.0)
-    settled = ideal * (1 - math.exp(-read_s / tau))
-    assert bench.post_droop_per_ms(tau, settled, caps, 1000.0) == pytest.approx(0.0, abs=1e-9)
-    rate = bench.post_droop_per_ms(tau, 0.99 * settled, caps, 1000.0)
-    assert rate == pytest.approx(-math.log(0.99) / (read_s * 1e3), rel=1e-6)
-    assert bench.post_droop_per_ms(tau, 1.01 * settled, caps, 1000.0) == 0.0
+    inputs = [0.011, 0.055, 0.066]
+    finals = [0.11, 0.55, 0.60]
+    write_columns(tmp_path / "post.dat", post_rows(tau, finals))
+    found_tau, points = bench.post_curve(tmp_path, inputs)
+    assert found_tau == pytest.approx(tau, abs=0.15e-6)
+    settled = 1 - math.exp(-(PERIOD - 79.2e-6) / tau)
+    for (input_v, output_v), expected_in, final in zip(points, inputs, finals):
+        assert input_v == expected_in
+        assert output_v == pytest.approx(final * settled, rel=1e-3)
 
 
-def test_post_settling_rejects_a_falling_output(tmp_path):
-    rows = [(index * 0.1e-6, -index * 1e-6) for index in range(4701)]
-    write_columns(tmp_path / "post.dat", rows)
+def test_post_curve_rejects_a_swapped_or_falling_output(tmp_path):
+    write_columns(tmp_path / "post.dat", post_rows(13e-6, [-0.11, -0.55, -0.60]))
     with pytest.raises(bench.BenchError):
-        bench.post_settling(tmp_path)
+        bench.post_curve(tmp_path, [0.011, 0.055, 0.066])
+    write_columns(tmp_path / "post.dat", post_rows(13e-6, [0.11, 0.60, 0.55]))
+    with pytest.raises(bench.BenchError):
+        bench.post_curve(tmp_path, [0.011, 0.055, 0.066])
+    write_columns(tmp_path / "post.dat", post_rows(13e-6, [0.11, 0.55]))
+    with pytest.raises(bench.BenchError):
+        bench.post_curve(tmp_path, [0.011, 0.055, 0.066])
 
 
 def test_bias_delay_from_the_crossing(tmp_path):
