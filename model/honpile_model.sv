@@ -218,8 +218,8 @@ module honpile_model #(
 
     // ------------------------------------------------------------------ post-amplifier
     // Samples y2 in phi1 and amplifies in phi2 by its capacitor ratio, less
-    // its OTA's finite gain. It does not settle fully in phi2, and at the low
-    // supply it slews and reaches its swing limit, so its output at the read
+    // its OTA's finite gain. It does not settle fully in phi2, and near half a
+    // volt it slews and reaches its swing limit, so its output at the read
     // instant is taken from its block run at three input levels: the ratio of
     // that output to the ideal one is interpolated over the ideal output, and
     // held beyond the last level. In phi2 vout rises to the read value with

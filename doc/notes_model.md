@@ -22,7 +22,7 @@ The blocks follow the chain in this order.
   - phi1: y2 [CINT2 (1 + 1/A) + CDM2 + (CIN2 + CDM2)/A] = CINT2 (1 + 1/A) y2[n-1] + CIN2 y1[n-1],
   - phi2: y1 [CINT1 (1 + 1/A) + (CIN1 + CDL1 + CFB1)/A] = CINT1 (1 + 1/A) y1[n-1] + CIN1 a[n] - CDL1 (b[n] - b[n-1]) - CFB1 y2[n].
   With CDL1 = CIN1/2 the input branch gives the zero (1 + 1/z)/2, and the DC gain is CIN1/CFB1. While rst_int is high both outputs are held at zero, and b is still taken every period.
-- Post-amplifier. It samples y2 in phi1 and settles towards y3 = CIN3 y2 / (CFB3 + (CIN3 + CFB3)/A) in phi2, as vout = y3 (1 - exp(-t/POST_TAU_US)) exp(-POST_DROOP_PER_MS t), with t from the start of phi2, updated every 250 ns. vout is held at the clk edge and returns to zero when phi1 starts, where the OTA samples its offset at unity gain. The chain reads it 1 us before the rising clk edge, about 77 us into phi2.
+- Post-amplifier. It samples y2 in phi1, and in phi2 its ideal output is y3 = CIN3 y2 / (CFB3 + (CIN3 + CFB3)/A). It does not settle fully in phi2, and near 0.5 V it slews and meets its swing limit, so the output at the read instant is y3 times a read efficiency taken from its block run at three input levels (those of 100, 500 and 600 uV at the macro input). The efficiency is interpolated linearly over |y3| between the levels and held outside them. vout rises to that value as 1 - exp(-t/POST_TAU_US), scaled to reach it at the read instant, with t from the start of phi2, updated every 250 ns. It is held at the clk edge and returns to zero when phi1 starts, where the OTA samples its offset at unity gain. The chain reads it 1 us before the rising clk edge, about 77 us into phi2.
 
 The parameters have typical defaults, so the model runs alone. A file of `NAME value` lines named with `+honpile_params=FILE` replaces them at time zero; an unknown name, a garbled line or a missing file stops the run with $fatal. model/honpile_model_tb.sv drives the chain decks' stimulus (clk rising at k * 156.25 us, en at 50 us, 500 uV then 100 uV) and writes the reads in the column pairs of ngspice's wrdata, so measure/chain.py reads them unchanged. `make model` compiles both and runs one wake-up at the defaults.
 
@@ -36,13 +36,13 @@ The model bench (model/bench.py, the command bench `model`) takes every paramete
 | PREAMP_GAIN    | .ac of the extracted core with the bias in one chopper state, each output loaded by CIN1, gain at 1 Hz |
 | PREAMP_POLE_HZ | The same run, where the gain has fallen by 3 dB |
 | OTA_GAIN       | .ac of the OTA with its bias, loop closed at DC through 1 GH and opened through 1 F, largest gain up to 10 Hz |
-| POST_TAU_US    | Transient of the post-amplifier with its bias, phases from bench sources, its input held at 50 mV and 2 pF of ADC load on each output: the time at which the third phi2 first reaches 1 - 1/e of its peak |
-| POST_DROOP_PER_MS | The same run: the decay rate that puts the model on the block's gain at the read instant, zero when the block reads higher |
+| POST_IN1_V to POST_OUT3_V | Transient of three post-amplifier stages, each with its own bias, phases from bench sources and 2 pF of ADC load on each output, their inputs held at PREAMP_GAIN CIN1/CFB1 times 100, 500 and 600 uV: each output at the read instant of the third phi2 |
+| POST_TAU_US    | The same run at the 100 uV level: the time at which the third phi2 first reaches 1 - 1/e of its peak |
 | CIN1_F to CFB3_F | The cap_cmim instances of biquad and postamp read from $SIGNOFF_NETLIST (side p, checked against side n), with the area capacitance of the corner's cornerCAP.lib section and the kit's 40 aF/um of perimeter |
 
 A wrong capacitor in biquad or postamp therefore moves the model's filter, gain and noise. The bench prints two figures of the model's own filter for this: filter_peak_db, the largest gain from 1 to 250 Hz over the DC gain, from the difference equations, and model_overshoot_pct, the largest read before the step over the mean of the last 16. With the damping capacitor CDM2 at one unit in place of 2.09 units, filter_peak_db rises from 0 to 3.8 dB (Q of about 1.5), the overshoot from 4.4% to 33%, the 500 uV output has not settled by 31 ms, and noise_uvrms falls from 1.48 to 1.42 uVrms (model runs on the typical parameters with CDM2 changed, outside the bench).
 
-The parameters at typical (`signoff sim signoff/honpile.toml model --corner typ_1p20V_27C`, 2026-12-24) are the model's defaults: BIAS_DELAY_US 5.05, PREAMP_GAIN 113.74 (41.12 dB), PREAMP_POLE_HZ 20.14 kHz, OTA_GAIN 943 (59.5 dB), POST_TAU_US 14.8, POST_DROOP_PER_MS 0.0067, CIN1 250.0 fF, CDL1 125.0 fF, CFB1 250.0 fF, CINT1 6.900 pF, CIN2 500.0 fF, CDM2 522.5 fF, CINT2 7.250 pF, CIN3 2.500 pF, CFB3 250.0 fF. The preamplifier's input noise at 3.2 kHz in the same run is 57.8 nV/rtHz.
+The parameters at typical (`signoff sim signoff/honpile.toml model --corner typ_1p20V_27C`, 2026-12-24) are the model's defaults: BIAS_DELAY_US 5.05, PREAMP_GAIN 113.74 (41.12 dB), PREAMP_POLE_HZ 20.14 kHz, OTA_GAIN 943 (59.5 dB), POST_TAU_US 13.9, post-amplifier gain at the read instant 9.835, 9.642 and 8.833 at the 100, 500 and 600 uV levels (POST_IN and POST_OUT in the defaults), CIN1 250.0 fF, CDL1 125.0 fF, CFB1 250.0 fF, CINT1 6.900 pF, CIN2 500.0 fF, CDM2 522.5 fF, CINT2 7.250 pF, CIN3 2.500 pF, CFB3 250.0 fF. The preamplifier's input noise at 3.2 kHz in the same run is 57.8 nV/rtHz.
 
 ## 3. Gain and its comparison with the transistors
 
@@ -71,8 +71,11 @@ The following table gives the figures of the model bench. The CPU time is the su
 
 ## 6. Design failures
 
-The following table lists the failures met while building the model and its bench.
+The following table lists the failures met while building the model and its bench, in the order met. The runs named are `signoff sim signoff/honpile.toml model --corner CORNER` on 2026-12-24 between 16:30 and 17:20 UTC on earlier versions of the bench.
 
 | Failure | Cause | Fix |
 |---------|-------|-----|
-| The first typical run of the bench printed a model gain of 60.65 dB from the defaults, with VVP ERROR lines and no stop | Icarus 13 compiles a case statement on a string but fails each comparison at run time, so no parameter of the file was taken | An if-else chain on the names, and the bench fails on any ERROR or FATAL in the model's log |
+| The first run printed a model gain from the defaults, with VVP ERROR lines in the model's log and no stop | Icarus 13 compiles a case statement on a string but fails every comparison at run time, so no parameter of the file was taken | An if-else chain on the names, and the bench fails on any ERROR or FATAL in the model's log |
+| With a linear post-amplifier (capacitor ratio, finite gain and one time constant) the model read 0.36 dB above the transistors at typical and 1.51 dB above at slow, 1.08 V, 0 C | The post-amplifier does not settle in phi2 and slews into its 2 pF ADC load. Its block run reads a gain of 9.83 at the 100 uV level and 9.64 at 500 uV at typical, and 9.23 and 8.45 at slow, 1.08 V, 0 C, against 9.88 and 9.69 from its capacitor ratio and OTA gain. The gain that the chain bench measures between 100 and 500 uV is therefore compressed, by about 0.1 dB at typical and 0.8 dB at slow, 0 C | The model takes the post-amplifier's output at the read instant from its block run at the chain's own levels. The compression itself is a property of the design, left as it is: every corner still meets the gain row |
+| The post-amplifier's output at fast, 1.32 V, 70 C peaks 45 us into phi2 and falls by 1% by the read instant, so a time constant fitted to its tail failed | A decay in phi2 that the other corners do not show, not located | The read efficiency from the block run holds it |
+| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA; a scratch run with that setting passed the instant |
