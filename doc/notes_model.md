@@ -76,6 +76,6 @@ The following table lists the failures met while building the model and its benc
 | Failure | Cause | Fix |
 |---------|-------|-----|
 | The first run printed a model gain from the defaults, with VVP ERROR lines in the model's log and no stop | Icarus 13 compiles a case statement on a string but fails every comparison at run time, so no parameter of the file was taken | An if-else chain on the names, and the bench fails on any ERROR or FATAL in the model's log |
-| With a linear post-amplifier (capacitor ratio, finite gain and one time constant) the model read 0.36 dB above the transistors at typical and 1.51 dB above at slow, 1.08 V, 0 C | The post-amplifier does not settle in phi2 and slews into its 2 pF ADC load. Its block run reads a gain of 9.83 at the 100 uV level and 9.64 at 500 uV at typical, and 9.23 and 8.45 at slow, 1.08 V, 0 C, against 9.88 and 9.69 from its capacitor ratio and OTA gain. The gain that the chain bench measures between 100 and 500 uV is therefore compressed, by about 0.1 dB at typical and 0.8 dB at slow, 0 C | The model takes the post-amplifier's output at the read instant from its block run at the chain's own levels. The compression itself is a property of the design, left as it is: every corner still meets the gain row |
+| With a linear post-amplifier (capacitor ratio, finite gain and one time constant) the model read 0.36 dB above the transistors at typical and 1.51 dB above at slow, 1.08 V, 0 C | The post-amplifier does not settle in phi2 and slews into its 2 pF ADC load. Its block run reads a gain of 9.83 at the 100 uV level and 9.64 at 500 uV at typical, and 9.23 and 8.45 at slow, 1.08 V, 0 C, against 9.88 and 9.69 from its capacitor ratio and OTA gain. The post-amplifier's gain between the 100 and 500 uV levels is therefore 0.22 dB below its read gain at 100 uV at typical, and 0.97 dB below at slow, 0 C | The model takes the post-amplifier's output at the read instant from its block run at the chain's own levels. The compression itself is a property of the design, left as it is: every corner still meets the gain row |
 | The post-amplifier's output at fast, 1.32 V, 70 C peaks 45 us into phi2 and falls by 1% by the read instant, so a time constant fitted to its tail failed | A decay in phi2 that the other corners do not show, not located | The read efficiency from the block run holds it |
 | The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA; a scratch run with that setting passed the instant |
