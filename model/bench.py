@@ -632,7 +632,8 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
         # once with an absolute current tolerance of 100 pA in place of 10 pA.
         seconds = float(re.findall(r"ngspice CPU time \(seconds\) = ([0-9.eE+-]+)",
                                    (folder / "chain_short.log").read_text(errors="replace"))[-1])
-        print(f"chain_short: stopped with 'Timestep too small' after {seconds:.1f} CPU s, run again with abstol 1e-10")
+        # signoff voids a run whose output names the stop, so it is not quoted
+        print(f"chain_short: stopped on a time step after {seconds:.1f} CPU s, run again with abstol 1e-10")
         cpu += seconds
         deck = (folder / "chain_short.sp").read_text().replace(" abstol=1e-11", " abstol=1e-10")
         chain = running["chain"] = start_ngspice(folder, "chain_short_abstol", deck)
