@@ -8,7 +8,7 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The following table gives the figures of the current design against the specification's limits and the project's own rows. They come from the CI run of 2026-12-24 started at 10:22 UTC on commit 170ac16 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/honpile.toml`, SIGNOFF OPEN), simulated in ngspice 45 at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C). A range runs from the lowest to the highest figure over the corners and samples. The core (modulator, preamplifier, CMFB, demodulator) is the extracted layout in every bench that holds it, marked "extracted core" below. The other blocks are schematics with estimated wire loads. No figure comes from the model yet.
+The following table gives the figures of the current design against the specification's limits and the project's own rows. They come from the CI run of 2026-12-24 started at 10:22 UTC on commit 170ac16 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/honpile.toml`, SIGNOFF OPEN), simulated in ngspice 45 at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C). A range runs from the lowest to the highest figure over the corners and samples. The core (modulator, preamplifier, CMFB, demodulator) is the extracted layout in every bench that holds it, marked "extracted core" below. The other blocks are schematics with estimated wire loads. The model's figures come from `signoff sim` runs of the model bench after that CI run (doc/notes_model.md, section 5).
 
 | Row | Figure | Limit | Result | Netlist and bench |
 |-----|--------|-------|--------|-------------------|
@@ -27,7 +27,7 @@ The following table gives the figures of the current design against the specific
 | pm_filter, pm_filter_cmfb | stability.filter_pm_deg, filter_cmfb_pm_deg | at least 45 deg | 87.2 to 89.2 deg, 83.6 to 90.0 deg | stability bench, worse of both phases |
 | pm_postamp, pm_postamp_cmfb | stability.postamp_pm_deg, postamp_cmfb_pm_deg | at least 45 deg | 89.5 to 89.9 deg, 87.1 to 89.8 deg | stability bench, worse of both phases |
 | startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | startup bench at 1.08 V and 1.32 V |
-| noise_integrated, model_agreement | model.* | 2 uVrms, 0.5 dB | not built | model |
+| noise_integrated, model_agreement | model.noise_uvrms, model.gain_error_db | 2 uVrms, 0.5 dB | 1.48 to 1.67 uVrms (estimate from .noise), met; the 1.4 uVrms stretch row is missed. Gain error 0.010 to 0.083 dB, met (signoff sim model at each corner, 2026-12-24, doc/notes_model.md) | model, from block runs of the extracted core and the schematics, against its own 30 ms chain |
 | logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
 | flow_setup, flow_hold, flow_violations | flow.* | 0 ns, 0 ns, 0 | not built | flow |
 
@@ -56,12 +56,13 @@ The macro has the following pins.
 
 The project needs ngspice 45, xschem, Magic, Netgen, the klayout Python module ($PYTHON_EXE), Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from signoff means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make            # netlists, sequencer, core layout, chain at typical
+    make            # netlists, sequencer, model, core layout, chain at typical
+    make model      # the real-number model and one wake-up on its defaults
     make layout     # build/layout/core.gds from layout/core.tcl
     make check      # pytest, then signoff run signoff/core.toml and signoff/honpile.toml
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 
-`make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
+`make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, compiles the real-number model and runs one wake-up on it, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
 
 Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, noise, offset, power, powerdown) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
 
@@ -75,6 +76,7 @@ The project is laid out as follows.
 |-----------|---------------------------------------------------------------------------|
 | cells/    | xschem leaf cells; cells/src holds the device lists of the five not yet drawn |
 | spice/    | core.spice, filter.spice, honpile.spice                                   |
+| model/    | honpile_model.sv (real-number model of the chain), its testbench, bench.py (the model bench) and their tests |
 | rtl/      | sequencer.sv, its testbench, synthesis, the XSPICE and d_cosim builds and their tests |
 | benches/  | ngspice decks and the thermopile, vocm and ADC bench models               |
 | measure/  | Python measurement scripts and their tests                                |

@@ -40,7 +40,7 @@ The model bench (model/bench.py, the command bench `model`) takes every paramete
 | POST_TAU_US    | The same run at the 100 uV level: the time at which the third phi2 first reaches 1 - 1/e of its peak |
 | CIN1_F to CFB3_F | The cap_cmim instances of biquad and postamp read from $SIGNOFF_NETLIST (side p, checked against side n), with the area capacitance of the corner's cornerCAP.lib section and the kit's 40 aF/um of perimeter |
 
-A wrong capacitor in biquad or postamp therefore moves the model's filter, gain and noise. The bench prints two figures of the model's own filter for this: filter_peak_db, the largest gain from 1 to 250 Hz over the DC gain, from the difference equations, and model_overshoot_pct, the largest read before the step over the mean of the last 16. With the damping capacitor CDM2 at one unit in place of 2.09 units, filter_peak_db rises from 0 to 3.8 dB (Q of about 1.5), the overshoot from 4.4% to 33%, the 500 uV output has not settled by 31 ms, and noise_uvrms falls from 1.48 to 1.42 uVrms (model runs on the typical parameters with CDM2 changed, outside the bench).
+A wrong capacitor in biquad or postamp therefore moves the model's filter, gain and noise. The bench prints two figures of the model's own filter for this: filter_peak_db, the largest gain from 1 to 250 Hz over the DC gain, from the difference equations, and model_overshoot_pct, the largest read before the step over the mean of the last 16. With the damping capacitor CDM2 at one unit in place of 2.09 units, filter_peak_db rises from 0 to 3.8 dB (Q of about 1.5), the overshoot from 2.7% to 21.5%, gain_db falls from 60.74 to 59.95 dB because the 500 uV output has not settled by 31 ms, and noise_uvrms falls from 1.48 to 1.42 uVrms (model runs on the typical parameters with CDM2 changed, outside the bench). gain_error_db does not move, since the transistor chain carries the same capacitor.
 
 The parameters at typical (`signoff sim signoff/honpile.toml model --corner typ_1p20V_27C`, 2026-12-24) are the model's defaults: BIAS_DELAY_US 5.05, PREAMP_GAIN 113.74 (41.12 dB), PREAMP_POLE_HZ 20.14 kHz, OTA_GAIN 943 (59.5 dB), POST_TAU_US 13.9, post-amplifier gain at the read instant 9.835, 9.642 and 8.833 at the 100, 500 and 600 uV levels (POST_IN and POST_OUT in the defaults), CIN1 250.0 fF, CDL1 125.0 fF, CFB1 250.0 fF, CINT1 6.900 pF, CIN2 500.0 fF, CDM2 522.5 fF, CINT2 7.250 pF, CIN3 2.500 pF, CFB3 250.0 fF. The preamplifier's input noise at 3.2 kHz in the same run is 57.8 nV/rtHz.
 
@@ -63,11 +63,25 @@ The total is the root sum of the squares of the first, third and fourth parts.
 
 ## 5. Results
 
-The following table gives the figures of the model bench. The CPU time is the sum of its ngspice runs (tools/ngspice_cpu.sh); the Icarus runs take under a second.
+The following table gives the figures of the model bench, from `signoff sim signoff/honpile.toml model --corner CORNER --out build/signoff/model_NAME` on 2026-12-24. The typical run started at 17:46 UTC and the slow runs at 17:23 UTC. The fast run started at 17:22 UTC and gave every figure, but signoff voided it because the bench's note of the retry quoted ngspice's stop message; the note was reworded and the fast corner was run again from 18:00 UTC. Gains are in dB, noise in uVrms (an estimate from .noise), and the CPU time is the sum of the bench's ngspice runs (tools/ngspice_cpu.sh); the Icarus runs take under a second.
 
 | Corner | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | preamp | ktc | ota | source | CPU s |
 |--------|---------|---------------------|---------------|---------------|-------------|--------|-----|-----|--------|-------|
-| typ_1p20V_27C | | | | | | | | | | |
+| typ_1p20V_27C  | 60.736 | 60.993 | 61.044 | 0.051  | 1.482 | 1.157 | 0.509 | 0.775 | 0.748 | 892  |
+| slow_1p08V_0C  | 59.157 | 59.381 | 59.394 | 0.012  | 1.504 | 1.162 | 0.475 | 0.829 | 0.602 | 1303 |
+| slow_1p08V_70C | 59.211 | 59.464 | 59.455 | 0.010  | 1.665 | 1.275 | 0.543 | 0.923 | 0.730 | 1261 |
+| fast_1p32V_70C | 60.050 | 60.205 | 60.288 | 0.083  | 1.639 | 1.284 | 0.588 | 0.831 | 0.988 | 1583 |
+
+The block figures behind them are given in the next table.
+
+| Corner | Preamplifier gain (dB) | Pole (kHz) | Input noise at 3.2 kHz (nV/rtHz) | OTA gain (dB) | bias_ok delay (us) | Post-amplifier read gain at 100, 500, 600 uV |
+|--------|------|------|------|------|------|------|
+| typ_1p20V_27C  | 41.12 | 20.14 | 57.8 | 59.5 | 5.05  | 9.835, 9.642, 8.833 |
+| slow_1p08V_0C  | 40.89 | 14.08 | 67.0 | 50.8 | 22.95 | 9.226, 8.446, 7.581 |
+| slow_1p08V_70C | 40.72 | 16.61 | 68.8 | 52.7 | 7.25  | 9.579, 8.675, 7.957 |
+| fast_1p32V_70C | 40.89 | 32.12 | 53.1 | 61.6 | 0.95  | 9.865, 9.249, 8.026 |
+
+The model agrees with the transistors within 0.09 dB at every corner against the 0.5 dB of the specification, and the noise meets its 2 uVrms limit at every corner. The 1.4 uVrms stretch row is missed at every corner. The OTA part is the main excess over the plan's budget (0.2 uVrms planned), because each OTA's white noise (about 630 nV/rtHz at 1 kHz) is sampled on its offset capacitor and again at the end of its working phase. The first short chain at fast stopped on a time step after 456 CPU s and ran through with abstol 1e-10 in 1094 CPU s, which puts that corner above the 20 CPU minutes aimed at. model_settle_ms and model_ready_margin_ms (22.9 and 4.5 ms at typical) are printed for reference and have no row.
 
 ## 6. Design failures
 
@@ -78,4 +92,5 @@ The following table lists the failures met while building the model and its benc
 | The first run printed a model gain from the defaults, with VVP ERROR lines in the model's log and no stop | Icarus 13 compiles a case statement on a string but fails every comparison at run time, so no parameter of the file was taken | An if-else chain on the names, and the bench fails on any ERROR or FATAL in the model's log |
 | With a linear post-amplifier (capacitor ratio, finite gain and one time constant) the model read 0.36 dB above the transistors at typical and 1.51 dB above at slow, 1.08 V, 0 C | The post-amplifier does not settle in phi2 and slews into its 2 pF ADC load. Its block run reads a gain of 9.83 at the 100 uV level and 9.64 at 500 uV at typical, and 9.23 and 8.45 at slow, 1.08 V, 0 C, against 9.88 and 9.69 from its capacitor ratio and OTA gain. The post-amplifier's gain between the 100 and 500 uV levels is therefore 0.22 dB below its read gain at 100 uV at typical, and 0.97 dB below at slow, 0 C | The model takes the post-amplifier's output at the read instant from its block run at the chain's own levels. The compression itself is a property of the design, left as it is: every corner still meets the gain row |
 | The post-amplifier's output at fast, 1.32 V, 70 C peaks 45 us into phi2 and falls by 1% by the read instant, so a time constant fitted to its tail failed | A decay in phi2 that the other corners do not show, not located | The read efficiency from the block run holds it |
-| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA; a scratch run with that setting passed the instant |
+| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA, which ran through 30 ms at fast |
+| signoff voided the fast run that recovered this way | The bench's note of the retry quoted ngspice's stop message, which signoff reads as a failed run | The note no longer quotes it |
