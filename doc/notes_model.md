@@ -81,7 +81,7 @@ The block figures behind them are given in the next table.
 | slow_1p08V_70C | 40.72 | 16.61 | 68.8 | 52.7 | 7.25  | 9.579, 8.675, 7.957 |
 | fast_1p32V_70C | 40.89 | 32.12 | 53.1 | 61.6 | 0.95  | 9.865, 9.249, 8.026 |
 
-The model agrees with the transistors within 0.09 dB at every corner against the 0.5 dB of the specification, and the noise meets its 2 uVrms limit at every corner. The 1.4 uVrms stretch row is missed at every corner. The OTA part is the main excess over the plan's budget (0.2 uVrms planned), because each OTA's white noise (about 630 nV/rtHz at 1 kHz) is sampled on its offset capacitor and again at the end of its working phase. The first short chain at fast stopped on a time step after 336 CPU s and ran through with abstol 1e-10 in 796 CPU s, which puts that corner above the 20 CPU minutes aimed at. model_settle_ms and model_ready_margin_ms (22.9 and 4.5 ms at typical) are printed for reference and have no row.
+The model agrees with the transistors within 0.09 dB at every corner against the 0.5 dB of the specification, and the noise meets its 2 uVrms limit at every corner. The 1.4 uVrms stretch row is missed at every corner. The OTA part is the main excess over the plan's budget (0.2 uVrms planned), because each OTA's white noise (about 630 nV/rtHz at 1 kHz) is sampled on its offset capacitor and again at the end of its working phase. The first short chain at fast stopped on a time step after 336 CPU s and ran through with abstol 1e-10 in 796 CPU s, 19 CPU minutes for the whole bench; the slow corners take 21 and 22 CPU minutes. model_settle_ms and model_ready_margin_ms (22.9 and 4.5 ms at typical) are printed for reference and have no row.
 
 ## 6. Design failures
 
