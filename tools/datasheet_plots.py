@@ -75,6 +75,23 @@ def wake_up(spec, out):
     plt.close(figure)
 
 
+def noise_spectrum(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for marker, (corner, label) in zip("osv^", CORNERS.items()):
+        frequency, (outputs, _) = read_vectors(spec / "model" / corner / "core_noise.dat", 2)
+        axes.loglog(np.array(frequency) / 1e3, np.array(outputs) * 1e6, marker,
+                    markersize=2.5, label=label)
+    axes.set_xlabel("Frequency (kHz), odd multiples of 3.2 kHz")
+    axes.set_ylabel("Preamplifier output noise (uV/rtHz)")
+    axes.set_title("Densities that fold onto the biquad's samples, estimate from .noise",
+                   fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "noise_spectrum.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spec", type=Path, help="build/signoff/honpile/spec of a finished run")
@@ -83,6 +100,7 @@ def main(argv=None):
     try:
         filter_response(args.spec, args.out)
         wake_up(args.spec, args.out)
+        noise_spectrum(args.spec, args.out)
     except (DataError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,35 @@
+# Planted faults
+
+## 1. Faults
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project before it reruns the named check. Every patch begins with lines that say it is a deliberate test bug and what it breaks. The following table lists the four faults.
+
+| Fault                  | Configuration | Slip                                                                  | Caught by |
+|------------------------|---------------|-----------------------------------------------------------------------|-----------|
+| pair_quadrant_drain    | core.toml     | one quadrant of the input pair drains onto the other side's bus       | lvs |
+| bias_resistor_half     | honpile.toml  | the beta multiplier's RB drawn at 108 um in place of 216 um           | spec:active_power |
+| multiplier_ratio       | honpile.toml  | MB2 entered at the unit size of MB1, so K is 1 in place of 8          | spec:startup_current |
+| sync_clear             | honpile.toml  | the synchroniser written with a synchronous clear only                | spec:logic_bench |
+
+bias_resistor_half is the fault that moves a figure of the model. The preamplifier's gain is gm times RL, and gm follows the reference current, so halving RB doubles the gain, and the model bench takes that gain from its block run of the core with the bias.
+
+## 2. Runs before CI
+
+The runs below were made on copies of the project with the patch applied (`patch -p1`, then `make netlists rtl layout`), on 2026-12-24. The CI run is the record of the catches.
+
+| Fault              | Run                                                             | Result |
+|--------------------|-----------------------------------------------------------------|--------|
+| bias_resistor_half | `signoff sim signoff/honpile.toml power --corner typ_1p20V_27C` | active_uw 7.665 against 6 (4.01 without the fault) |
+| bias_resistor_half | `signoff sim signoff/honpile.toml model --corner typ_1p20V_27C` | MODEL_RUN |
+| multiplier_ratio   | `signoff sim signoff/honpile.toml startup --corner CORNER`, four corners | iref_na 7.6 to 16.2 nA against at least 20 at every corner and both supply ends |
+| sync_clear         | rtl/macro_tb.sv in Icarus with the patched sequencer and the model | 34 failures and 8 unknown outputs, against 0 and 0 |
+
+## 3. Faults tried and not kept
+
+The following slips were tried as the second circuit fault and dropped. A fault must make its row fail with a measured figure at every corner, since a run that stops counts as no catch.
+
+| Slip | Run | Why it was dropped |
+|------|-----|--------------------|
+| The start-up capacitor CK1 tied to vss in place of vdda | startup at typical | the bias still starts from leakage and the kick path, 110 nA at 1.08 V, so no row fails |
+| The gates of the outn clamp to vocm swapped (hold and hold_n) | powerdown at the four corners | out_diff_mv 34.8 and 24.7 mV at typical and slow 70 C, but the runs at slow 0 C and fast 70 C stopped with 'timestep too small', since the clamp shorts the running output to vocm |
+| The source label of the outn clamp reading y3n in place of vocm | powerdown at the four corners; `signoff run signoff/honpile.toml --only faults` | out_diff_mv 28.9, 1.6 and 8.3 mV at typical and the slow corners, but the run at fast 70 C stopped 1.1 ms after power-down, and signoff's faults run reported the row as an error |
