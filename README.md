@@ -63,6 +63,8 @@ The project needs ngspice 45, xschem, Magic, Netgen, the klayout Python module (
     make check      # pytest, then signoff run signoff/core.toml and signoff/honpile.toml
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 
+The datasheet's row table and curves are written from a finished `signoff run` by tools/datasheet_table.py and tools/datasheet_plots.py; the latter needs matplotlib, which CI does not install, since CI does not draw them.
+
 `make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, compiles the real-number model and runs one wake-up on it, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
 
 Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, noise, offset, power, powerdown) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
@@ -83,10 +85,10 @@ The project is laid out as follows.
 | benches/  | ngspice decks and the thermopile, vocm and ADC bench models               |
 | measure/  | Python measurement scripts and their tests                                |
 | layout/   | core.tcl (the core in Magic Tcl), rhigh_layers.py (the layers Magic leaves out of rhigh), core_png.py (the layout picture) |
-| tools/    | wireload.py (estimated wire loads), cputime.py (CPU time of each bench), biquad_network.py (the ideal biquad against H(s)), crossings.py (the crossings sweep), with tests |
-| tests/    | faults/: the planted layout fault, a patch applied to a copy |
+| tools/    | wireload.py (estimated wire loads), cputime.py (CPU time of each bench), biquad_network.py (the ideal biquad against H(s)), crossings.py (the crossings sweep), datasheet_table.py and datasheet_plots.py (the datasheet's row table and curves from a sign-off run), with tests |
+| tests/    | faults/: the four planted faults, patches applied to a copy (doc/notes_faults.md); cases/: inputs of the tools' tests |
 | signoff/  | honpile.limits.toml and core.limits.toml (copied from the lock), honpile.toml, core.toml, pending |
-| doc/      | design_review.rst, crossings.md, the design notes of each block and the layout picture |
+| doc/      | datasheet.md with its plots, design_review.rst, crossings.md, the design notes of each block and the layout picture |
 
 Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmfb) is drawn in xschem with wires, and its .sch file is the source of its netlist (leaf schematic notes, section 1).
 

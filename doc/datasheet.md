@@ -79,7 +79,7 @@ The following table gives the wake-up sequence, counted in rising clk edges from
 
 | Step                               | clk edge | Time from en                                     |
 |------------------------------------|----------|--------------------------------------------------|
-| Bias started, bias_ok high         |          | below 0.2 ms (startup bench, time_us)            |
+| Bias started, bias_ok high         |          | 1 to 23 us (block run of the bias in the model bench) |
 | Synchronised, phases start (run)   | 2        | bias_ok + 0.16 to 0.31 ms                        |
 | Chopper toggles                    | 3 on     | every later edge                                 |
 | Integrators released (rst_int low) | 16       | bias_ok + 2.3 to 2.5 ms                          |
