@@ -67,7 +67,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Pole near 20 kHz at typical; noise and settling budgeted at both ends.
      - model.noise_uvrms at every corner; chain gain at slow, 0 C
-     - open: the pole is near 19 kHz at typical; the chain gain at slow, 0 C is 59.24 dB (CI run of 2026-12-24, 10:22 UTC, commit 170ac16) and the noise at 3.2 kHz is 57.8 to 68.8 nV/rtHz on the extracted core; model.noise_uvrms is not built
+     - closed: the preamplifier pole is 14.1 kHz at slow 0 C and 32.1 kHz at fast 70 C (20.1 kHz at typical), and model.noise_uvrms with fold-over is 1.48 to 1.67 uVrms over the four corners against 2 uVrms, highest at slow 70 C (``signoff sim signoff/honpile.toml model --corner CORNER``, 2026-12-24, doc/notes_model.md, section 5); the chain gain at slow, 0 C is 59.24 dB (CI run of 2026-12-24, 10:22 UTC, commit 170ac16); the 1.4 uVrms stretch row is missed at every corner, mostly through the OTA part (0.78 to 0.92 uVrms against the 0.2 planned)
    * - R8
      - Integrators of 20 units and a damping capacitor of 1 or 2 units miss Q and f0.
      - minor
@@ -97,7 +97,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Every switched capacitor at a virtual ground is counted.
      - model.noise_uvrms with its parts
-     - open: the model is not built
+     - closed: the model bench counts the kT/C of CIN1, CDL1, CFB1, CIN2, CDM2, CIN3 and CFB3 at their summing nodes and prints each part: kT/C 0.48 to 0.59, preamplifier 1.16 to 1.28, OTAs 0.78 to 0.92 uVrms, with the thermopile's 0.60 to 0.99 uVrms apart (``signoff sim signoff/honpile.toml model --corner CORNER``, 2026-12-24, doc/notes_model.md, sections 4 and 5)
    * - R13
      - Stability was shown only in the amplifying phase; in the offset-sampling phase the OTAs run near unity feedback.
      - minor
@@ -133,7 +133,7 @@ A second reading of the plan raised the cases below. Each is entered here with i
    * - S4
      - With only one supply up, a cross-coupled level shifter with both inputs low can settle either way, so ready or the bias can come up wrongly.
      - Each level shifter in clkgen has a pull-down driven by a detector of its missing source supply, so its output is inactive (en_a low, phases stopped, rst and hold high, bias_ok_d low).
-     - fixed in clkgen and simulated in a scratch deck with each supply at zero (doc/notes_clock.md); the ramp-order bench and the powerdown run at vdda 1.32 V, vddd 1.08 V are not built, listed in signoff/pending
+     - fixed in clkgen: the supply bench holds each supply at zero with the other up, at the four corners, and clkgen's outputs stay inactive (doc/notes_clock.md, section 2); powerdown at vdda 1.32 V with vddd 1.08 V draws 173.5 nA (doc/crossings.md); no whole-macro bench ramps the two supplies in turn (signoff/pending, supply_order_bench)
    * - S5
      - The ADC load on outp and outn was not defined; at 50 pF the post-amplifier would not settle in a phase.
      - The largest ADC load is 2 pF per side, sampling capacitor included (pin table of the datasheet). It is on the outputs in the chain, power and powerdown benches and in the post-amplifier's stability circuits.
