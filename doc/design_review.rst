@@ -125,7 +125,7 @@ A second reading of the plan raised the cases below. Each is entered here with i
    * - S2
      - If the biquad's OTAs sample their offset while the post-amplifier samples the biquad, the post-amplifier takes the value plus the OTA offset.
      - The second integrator works in phi1 and samples its OTA offset in phi2, so the biquad output that the post-amplifier samples in phi1 is the offset-free value (doc/notes_filter.md).
-     - fixed in the biquad; the filter bench reads the biquad at the end of phi1; no mismatch run of the filter has been made
+     - fixed in the biquad; the filter bench reads the biquad at the end of phi1, and the offset_post bench runs the biquad and the post-amplifier with mismatch on every block (8 samples at typical, biquad_mv sigma 0.076 mV, doc/notes_filter.md, section 5); no run separates the OTA offset that this case is about from the switches' charge
    * - S3
      - At a 10 uV input an OTA offset left by the reset can keep the output outside the 1% band when ready rises at 176 cycles.
      - The ready count is one parameter of the sequencer (READY_CYCLE), checked by a 10 uV chain with mismatch (row ready_order_small).
