@@ -20,7 +20,7 @@ The runs below were made on copies of the project with the patch applied (`patch
 | Fault              | Run                                                             | Result |
 |--------------------|-----------------------------------------------------------------|--------|
 | bias_resistor_half | `signoff sim signoff/honpile.toml power --corner typ_1p20V_27C` | active_uw 7.665 against 6 (4.01 without the fault) |
-| bias_resistor_half | `signoff sim signoff/honpile.toml model --corner typ_1p20V_27C` | MODEL_RUN |
+| bias_resistor_half | `signoff sim signoff/honpile.toml model --corner typ_1p20V_27C` | the model moves with the transistors: preamplifier gain 44.71 dB against 41.12, model.gain_db 62.57 against 60.74 dB, model.noise_uvrms 1.00 against 1.48 uVrms; gain_error_db stays at 0.073 dB, since the transistor chain carries the same fault |
 | multiplier_ratio   | `signoff sim signoff/honpile.toml startup --corner CORNER`, four corners | iref_na 7.6 to 16.2 nA against at least 20 at every corner and both supply ends |
 | sync_clear         | rtl/macro_tb.sv in Icarus with the patched sequencer and the model | 34 failures and 8 unknown outputs, against 0 and 0 |
 
