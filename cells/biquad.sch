@@ -257,18 +257,18 @@ the output, 1 Cu} -1460 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -640 3 0 {name=CINT1P model=cap_cmim w=67.77u l=67.77u m=1 spiceprefix=X}
 T {27.6 Cu, pre-warped with the damping
 so the network lies on H(s)} -640 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -700 -300 3 0 {name=COS1P model=cap_cmim w=31.568u l=31.568u m=1 spiceprefix=X}
-T {6 Cu, divides the charge
+C {sg13g2_pr/cap_cmim.sym} -700 -300 3 0 {name=COS1P model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
+T {4 Cu, divides the charge
 of the offset switches} -760 -280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -130 0 0 {name=MZ1PN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -130 0 0 {name=MZ1PN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {summing node to vocm, opens first; small,
 since its charge mismatch is integrated} -970 -185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -130 2 1 {name=MZ1PP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -130 2 1 {name=MZ1PP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half, twice as wide} -970 -125 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -390 2 1 {name=MA1PN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -390 2 1 {name=MA1PN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {offset sampling; small, since its charge
 mismatch is stored as offset} 130 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -390 0 0 {name=MA1PP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -390 0 0 {name=MA1PP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half, twice as wide} 130 -385 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -820 -420 2 1 {name=MCS1PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {integrator in
@@ -320,18 +320,18 @@ the output, 1 Cu} -1460 670 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -600 640 3 0 {name=CINT1N model=cap_cmim w=67.77u l=67.77u m=1 spiceprefix=X}
 T {27.6 Cu, pre-warped with the damping
 so the network lies on H(s)} -640 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -700 300 3 0 {name=COS1N model=cap_cmim w=31.568u l=31.568u m=1 spiceprefix=X}
-T {6 Cu, divides the charge
+C {sg13g2_pr/cap_cmim.sym} -700 300 3 0 {name=COS1N model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
+T {4 Cu, divides the charge
 of the offset switches} -760 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1020 130 2 1 {name=MZ1NN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 130 2 1 {name=MZ1NN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {summing node to vocm, opens first; small,
 since its charge mismatch is integrated} -970 155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 130 0 0 {name=MZ1NP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 130 0 0 {name=MZ1NP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half, twice as wide} -970 125 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 390 0 0 {name=MA1NN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 390 0 0 {name=MA1NN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {offset sampling; small, since its charge
 mismatch is stored as offset} 130 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 390 2 1 {name=MA1NP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 390 2 1 {name=MA1NP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half, twice as wide} 130 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -820 420 0 0 {name=MCS1NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {integrator in
