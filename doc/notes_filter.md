@@ -51,11 +51,11 @@ Without mismatch the first design gave below 0.001 uV at typical, slow 70 C and 
 | 0 | first design: MZ1 and MA1 0.5u NMOS with 1u PMOS, COS1 2 Cu | 0.118 mV | 0.30 to 2.29 uV | 5 of 8 above 0.5 uV |
 | 1 | MZ1 and MA1 0.2u NMOS with 0.4u PMOS, COS1 4 Cu | 0.085 mV | 0.19 to 1.66 uV | 5 of 8 above 0.5 uV, kept |
 | 2 | as 1, and the integrator switch MCS1 0.2u with 0.4u | | 0.12 to 1.55 uV in 6 samples | 2 of 8 runs stopped with 'timestep too small' at 0.23 ms, reverted |
-| 3 | as 1, with MZ1 and MA1 at the smallest width (0.15u NMOS, 0.3u PMOS) and COS1 6 Cu | 0.076 mV | 0.16 to 1.47 uV | 4 of 8 above 0.5 uV, kept |
+| 3 | as 1, with MZ1 and MA1 at the smallest width (0.15u NMOS, 0.3u PMOS) and COS1 6 Cu | 0.076 mV | 0.16 to 1.47 uV | 4 of 8 above 0.5 uV; reverted, because the chain then stopped at fast 70 C and slow 0 C and the powerdown run at fast 70 C |
 
 Before attempt 3, two runs without mismatch measured the sensitivity of the figure to each offset switch, with one NMOS half made 10% wider (`signoff sim ... offset_post --samples 0`, typical). MZ1PN at 0.22u gave 0.58 uV and MA1PN at 0.22u gave 0.89 uV, against 0.0005 uV with both at 0.2u. Attempt 3 cut the charge of both switches by a quarter and raised COS1 by half, which predicted about half the spread, but the sigma fell only from 0.085 to 0.076 mV. The switches of attempts 1 and 3 are therefore no longer the main source. The integrating capacitor's own switches (MCS1, MCO1) leave their charge on CINT1 when they open, and it is integrated every period, so they are the next suspects (attempt 2 shrank MCS1 and the runs stopped).
 
-The row is not met after three attempts and stands in signoff/pending with the best figure, 0.16 to 1.47 uV. A further cut needs larger unit capacitors in the first integrator, which costs area and loads its OTA, or a second chopper around the biquad's first stage, which is an architecture change that needs its own review.
+Attempt 3 was first kept. In the CI run of 2026-12-24 started at 18:25 UTC (commit ce2ca3b) the chain then stopped with 'timestep too small' at 11.72 ms at fast 70 C and at 32.5 ms at slow 0 C, and the powerdown run at 3.87 ms at fast 70 C, all three of which had run through with the switches of attempt 1 (CI run of 10:22 UTC). The model bench's own 30 ms chain stopped at 11.72 ms at fast 70 C as well. The smaller switches leave the first integrator's summing node on less conductance at the phase edges, as in attempt 2, so the biquad went back to the switches of attempt 1. The row is not met after three attempts and stands in signoff/pending with 0.19 to 1.66 uV for the design as it is, and 0.16 to 1.47 uV as the best figure measured. A further cut needs larger unit capacitors in the first integrator, which costs area and loads its OTA, or a second chopper around the biquad's first stage, which is an architecture change that needs its own review.
 
 ## 6. Open points
 
