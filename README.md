@@ -8,32 +8,29 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The following table gives the figures of the current design against the specification's limits and the project's own rows. They come from the CI run of 2026-12-24 started at 10:22 UTC on commit 170ac16 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/honpile.toml`, SIGNOFF OPEN), simulated in ngspice 45 at the four corners (typ_1p20V_27C, slow_1p08V_0C, slow_1p08V_70C, fast_1p32V_70C). A range runs from the lowest to the highest figure over the corners and samples. The core (modulator, preamplifier, CMFB, demodulator) is the extracted layout in every bench that holds it, marked "extracted core" below. The other blocks are schematics with estimated wire loads. The model's figures come from `signoff sim` runs of the model bench after that CI run (doc/notes_model.md, section 5).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run, of 2026-12-24 started at 18:25 UTC on commit ce2ca3b (`HOME= bash .ci/run` in a clean clone), gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml, and exited with 2. In that commit the biquad carried the offset switches of a third attempt (doc/notes_filter.md, section 5), with which the chain stopped with 'timestep too small' at slow 0 C and fast 70 C and the powerdown run at fast 70 C. Those switches were taken back to the ones of the CI run of 10:22 UTC, under which every corner had run through, and the three runs were made again alone on the reverted netlist (`signoff sim signoff/honpile.toml BENCH --corner CORNER`, started 19:53 UTC). No whole CI run has been made on the reverted commit.
 
-| Row | Figure | Limit | Result | Netlist and bench |
-|-----|--------|-------|--------|-------------------|
-| function_typ, dc_gain | chain.gain_db | 57 to 63 dB | 60.77 dB at typical, 59.24 dB at slow 0 C, 59.26 dB at slow 70 C, 60.14 dB at fast 70 C, met | extracted core, chain bench |
-| wakeup | chain.settle_ms | at most 30 ms | 21.2 to 22.9 ms, met | extracted core, chain bench |
-| ready_order | chain.ready_margin_ms | at least 0 ms | 4.5 to 6.3 ms, met | extracted core, chain bench |
-| ready_order_small (own row) | chain_small.ready_margin_ms | at least 0 ms | 3.44 to 3.91 ms at 10 uV, two mismatch samples at typical, met | extracted core, chain_small bench |
-| filter_response | filter.err_db | at most 0.5 dB | 0.061 to 0.088 dB, met (ideal network 0.012 dB) | filter bench, phases from clkgen |
-| preamp_noise, core_noise | noise.preamp_nv, core_noise.preamp_nv | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz (estimate from .noise), met | extracted core |
-| offset | offset.residual_uv | at most 10 uV | 1.90 to 2.08 uV at typical, 1.78 to 1.92 uV at slow 0 C, 0.90 to 1.07 uV at slow 70 C, 6.33 to 6.86 uV at fast 70 C, met; the 3 uV stretch row is missed at fast 70 C | extracted core, offset bench, 8 mismatch samples a corner |
-| offset_after_demodulator (own row) | offset_post.input_uv | at most 0.5 uV | 0.16 to 1.47 uV at typical, 4 of 8 samples outside after three attempts, not met (signoff/pending; signoff sim, 2026-12-24) | offset_post bench, 8 mismatch samples |
-| active_power | power.active_uw | at most 6 uW | 4.01 uW at typical, met | extracted core, sequencer on XSPICE models |
-| powerdown_current | powerdown.iq_na | at most 250 nA | 1.2 to 172.6 nA (172.6 at fast 70 C), met | extracted core, clk running then stopped |
-| powerdown_output_diff, powerdown_output_cm | powerdown.out_diff_mv, out_cm_err_mv | at most 1 mV, 10 mV | at most 0.0003 mV and 0.013 mV, met | powerdown bench |
-| pm_preamp, pm_preamp_cmfb | stability.preamp_pm_deg, preamp_cmfb_pm_deg | at least 45 deg | 77.9 to 79.5 deg, 70.0 to 79.1 deg | preamplifier schematic, stability bench |
-| pm_filter, pm_filter_cmfb | stability.filter_pm_deg, filter_cmfb_pm_deg | at least 45 deg | 87.2 to 89.2 deg, 83.6 to 90.0 deg | stability bench, worse of both phases |
-| pm_postamp, pm_postamp_cmfb | stability.postamp_pm_deg, postamp_cmfb_pm_deg | at least 45 deg | 89.5 to 89.9 deg, 87.1 to 89.8 deg | stability bench, worse of both phases |
-| startup_current, startup_time | startup.iref_na, time_us | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | startup bench at 1.08 V and 1.32 V |
-| noise_integrated, model_agreement | model.noise_uvrms, model.gain_error_db | 2 uVrms, 0.5 dB | 1.48 to 1.67 uVrms (estimate from .noise), met; the 1.4 uVrms stretch row is missed. Gain error 0.010 to 0.083 dB, met (signoff sim model at each corner, 2026-12-24, doc/notes_model.md) | model, from block runs of the extracted core and the schematics, against its own 30 ms chain |
-| logic_bench, logic_reset | sequencer.* | 0, 0 | not built as a bench (the Icarus testbench in rtl/ gives 0 failures, 0 unknown outputs) | sequencer |
-| flow_setup, flow_hold, flow_violations | flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, 0 ns, at most 0 | 999.048 ns, 0.127 ns, 0, met (worst of the slow and fast Liberty corners with a 5% derate; signoff sim flow, 2026-12-24, 16:36 UTC, commit 6724e3b) | sequencer routed by ORFS, flow bench |
+The following table gives the main figures. The core is the extracted layout in every bench that holds it, the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
-signoff marks the honpile rows "met on the schematic" because the blocks other than the core are not drawn. The benches clock, supply and edges have no row and were run with `signoff sim signoff/honpile.toml BENCH --corner CORNER` before this work (doc/notes_clock.md, section 2). The crossings are in doc/crossings.md.
+| Row | Limit | Result | Run |
+|-----|-------|--------|-----|
+| dc_gain | 57 to 63 dB | 60.77 dB typical, 59.26 dB slow 70 C; 59.24 dB slow 0 C, 60.14 dB fast 70 C | CI 18:25; runs after the revert |
+| wakeup, ready_order | at most 30 ms, at least 0 ms | 22.92 and 21.98 ms, ready 4.53 and 5.47 ms later, at typical and slow 70 C; 21.67 and 21.20 ms, ready 6.09 and 6.25 ms later, at slow 0 C and fast 70 C | CI 18:25; runs after the revert |
+| filter_response | at most 0.5 dB | 0.062 to 0.087 dB | CI 18:25 |
+| preamp_noise | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz | CI 18:25 |
+| offset (8 samples a corner) | at most 10 uV | 0.90 to 6.86 uV, the 3 uV stretch row missed at fast 70 C | CI 18:25 |
+| noise_integrated | at most 2 uVrms | 1.48 to 1.67 uVrms, the 1.4 uVrms stretch row missed | CI 18:25, model bench |
+| model_agreement | at most 0.5 dB | 0.010 to 0.083 dB | CI 18:25, model bench |
+| active_power | at most 6 uW | 4.01 uW | CI 18:25 |
+| powerdown_current | at most 250 nA | 1.2 to 9.1 nA at typical and slow; 172.6 nA at fast 70 C | CI 18:25; fast 70 C after the revert |
+| phase margins | at least 45 deg | 70.0 deg at the least (preamplifier CMFB, fast 70 C) | CI 18:25 |
+| startup_current, startup_time | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | CI 18:25 |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | CI 18:25 |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 | CI 18:25 |
+| ready_order_small (own row) | at least 0 ms | 3.44 to 3.91 ms at 10 uV | CI 18:25 |
+| offset_after_demodulator (own row) | at most 0.5 uV | 0.19 to 1.66 uV at typical, not met (signoff/pending) | signoff sim, 2026-12-24 |
 
-Rows not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
+The four planted faults were caught in that CI run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 
 ## 2. Pins
 
@@ -94,21 +91,21 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The table below is that table from the CI run of 2026-12-24 at 10:22 UTC on commit 170ac16, on 8 cores.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table. The table below is from the CI run of 2026-12-24 started at 18:25 UTC on commit ce2ca3b, on 8 cores, in which the chain at slow 0 C and fast 70 C and the powerdown run at fast 70 C stopped early (section 1), so their sums are short of a full run.
 
 | Bench       | Runs | CPU s, sum | CPU s, largest run | Note |
 |-------------|------|------------|--------------------|------|
-| core_noise  | 4    | 6.7        | 2.2                | signoff/core.toml |
-| chain       | 4    | 7311.6     | 2024.2             | 56 ms at each corner, extracted core |
-| chain_small | 2    | 2941.9     | 1516.8             | 56 ms, two mismatch samples |
-| filter      | 4    | 4499.2     | 1205.6             | 112 ms, phases from clkgen |
-| offset      | 32   | 14264.1    | 491.2              | 8 mismatch samples at each corner |
-| offset_post | 8    | 1200.6     | 168.4              | 8 mismatch samples at typical |
-| power       | 1    | 236.6      | 236.6              | |
-| powerdown   | 4    | 895.3      | 260.4              | 10 ms, clk running then stopped |
-| stability   | 4    | 106.7      | 31.1               | |
-| startup     | 8    | 8.7        | 1.6                | |
-| noise       | 4    | 5.3        | 1.7                | |
-| all         | 75   | 31476.7    |                    | 525 minutes |
+| core_noise  | 4    | 6.9        | 2.3                | signoff/core.toml |
+| chain       | 4    | 5627.2     | 1977.2             | 56 ms at each corner, extracted core; two runs stopped |
+| chain_small | 2    | 3454.6     | 1793.1             | 56 ms, two mismatch samples |
+| filter      | 4    | 4922.6     | 1368.4             | 112 ms, phases from clkgen |
+| offset      | 32   | 17964.6    | 678.1              | 8 mismatch samples at each corner |
+| offset_post | 8    | 1484.8     | 251.6              | 8 mismatch samples at typical |
+| power       | 1    | 236.1      | 236.1              | |
+| powerdown   | 4    | 871.3      | 272.1              | 10 ms, clk running then stopped; one run stopped |
+| stability   | 4    | 116.4      | 34.8               | |
+| startup     | 8    | 10.1       | 1.8                | |
+| noise       | 4    | 8.2        | 2.4                | |
+| all         | 75   | 34702.8    |                    | 578 minutes |
 
-`make check` took 4946 s (82 minutes) of wall time, and the run used 525 minutes of user and 1.0 minute of system CPU time (bash's `times`). That is within CI's 120 minutes but far above the 30 aimed at. The extracted core roughly doubled the chain's time (2024 s at its largest against 1039 s on the schematic), and the 32 offset runs, the largest share, take about 7.4 minutes each; both stay in signoff/pending (chain_cpu_time).
+`make check` took 6217 s (104 minutes) of wall time, and the run used 666 minutes of user and 1.6 minutes of system CPU time (bash's `times`), which includes the model bench (its four 30 ms chains), the flow and the faults. That is within CI's 120 minutes but far above the 30 aimed at (signoff/pending, chain_cpu_time). signoff starts the benches in the order of their rows, so the two chain_small runs of the project's own row started 69 minutes into the run and ran alone at its end.

@@ -65,9 +65,52 @@ The corners are typical (tt, 1.2 V, 27 C), slow at 0 C and at 70 C (ss, 1.08 V, 
 The table gives every row of the specification and the project's own rows at every corner, with the range over the mismatch samples where a row has them. It is written by tools/datasheet_table.py from the values that signoff left in the run named below it. The source column says whether a figure comes from transistors (the core as its extracted layout, the other blocks as schematics with estimated wire loads), from the model, or from the logic. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 <!-- rows: begin, written by tools/datasheet_table.py -->
+| Row | Limit | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result | Source |
+|---|---|---|---|---|---|---|---|
+| function_typ | at least 57, at most 63 dB | 60.8 |  |  |  | met | transistors, extracted core |
+| dc_gain | at least 57, at most 63 dB |  |  |  |  | not measured | transistors, extracted core |
+| filter_response | at most 0.5 dB | 0.0865 | 0.0774 | 0.0871 | 0.0621 | met | transistors, schematic |
+| preamp_noise | at most 70 nV/rtHz | 57.8 | 67 | 68.8 | 53.1 | met | transistors, extracted core (.noise estimate) |
+| offset | at most 10 uV | 1.9 to 2.08 | 1.78 to 1.94 | 0.904 to 1.07 | 6.33 to 6.86 | met | transistors, extracted core |
+| offset_stretch | at most 3 uV | 1.9 to 2.08 | 1.78 to 1.94 | 0.904 to 1.07 | 6.33 to 6.86 | missed (stretch) | transistors, extracted core |
+| noise_integrated | at most 2 uVrms | 1.48 | 1.5 | 1.67 | 1.64 | met | model, from block runs |
+| noise_integrated_stretch | at most 1.4 uVrms | 1.48 | 1.5 | 1.67 | 1.64 | missed (stretch) | model, from block runs |
+| model_agreement | at most 0.5 dB | 0.051 | 0.0122 | 0.0097 | 0.0825 | met | model, from block runs |
+| active_power | at most 6 uW | 4.01 |  |  |  | met | transistors, extracted core |
+| powerdown_current | at most 250 nA |  |  |  |  | not measured | transistors, extracted core |
+| powerdown_output_diff | at most 1 mV |  |  |  |  | not measured | transistors, extracted core |
+| powerdown_output_cm | at most 10 mV |  |  |  |  | not measured | transistors, extracted core |
+| wakeup | at most 30 ms |  |  |  |  | not measured | transistors, extracted core |
+| ready_order | at least 0 ms |  |  |  |  | not measured | transistors, extracted core |
+| pm_preamp | at least 45 deg | 78.8 | 79.5 | 79.5 | 77.9 | met | transistors, schematic |
+| pm_preamp_cmfb | at least 45 deg | 74.9 | 79.1 | 76 | 70 | met | transistors, schematic |
+| pm_filter | at least 45 deg | 89.6 | 89.4 | 85.7 | 85.1 | met | transistors, schematic |
+| pm_filter_cmfb | at least 45 deg | 84.6 | 90 | 88 | 83.7 | met | transistors, schematic |
+| pm_postamp | at least 45 deg | 89.6 | 89.9 | 89.6 | 89.5 | met | transistors, schematic |
+| pm_postamp_cmfb | at least 45 deg | 87.2 | 89.8 | 88.6 | 87.1 | met | transistors, schematic |
+| startup_current | at least 20 nA | 110 to 116 | 74.8 to 79.2 | 110 to 115 | 182 to 190 | met | transistors, schematic |
+| startup_time | at most 1000 us | 0 | 36.8 to 102 | 0 | 0 | met | transistors, schematic |
+| logic_bench | at most 0 | 0 |  |  |  | met | logic, Icarus |
+| logic_reset | at most 0 | 0 |  |  |  | met | logic, Icarus |
+| flow_setup | at least 0 ns | 999 |  |  |  | met | logic, routed standard cells |
+| flow_hold | at least 0 ns | 0.127 |  |  |  | met | logic, routed standard cells |
+| flow_violations | at most 0 | 0 |  |  |  | met | logic, routed standard cells |
+| ready_order_small | at least 0 ms | 3.44 to 3.91 |  |  |  | met | transistors, extracted core |
+| offset_after_demodulator | at most 0.5 uV | 0.164 to 1.47 |  |  |  | missed | transistors, schematic |
 <!-- rows: end -->
 
-RUN_NOTE
+The table holds the values of the CI run of 2026-12-24 started at 18:25 UTC on commit ce2ca3b (`HOME= bash .ci/run` in a clean clone). In that commit the biquad carried the offset switches of a third attempt, with which the chain stopped at slow 0 C and fast 70 C and the powerdown run at fast 70 C, so signoff wrote no value for the rows of those two benches. The switches were taken back to the ones under which every corner had run through, and the stopped runs and the chain at the other corners are given in the next table, from that CI run and from runs alone on the reverted netlist (`signoff sim signoff/honpile.toml BENCH --corner CORNER`, started 2026-12-24, 19:53 UTC).
+
+| Row | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result |
+|---|---|---|---|---|---|
+| dc_gain (dB) | 60.77 | 59.24 (alone) | 59.26 | 60.14 (alone) | met |
+| wakeup (ms) | 22.92 | 21.67 (alone) | 21.98 | 21.20 (alone) | met |
+| ready_order (ms) | 4.53 | 6.09 (alone) | 5.47 | 6.25 (alone) | met |
+| powerdown_current (nA) | 7.88 | 1.20 | 9.07 | 172.6 (alone) | met |
+| powerdown_output_diff (mV) | 0.0001 | 0.000002 | 0.0003 | 0.0002 (alone) | met |
+| powerdown_output_cm (mV) | 0.0008 | 0.0013 | 0.0013 | 0.013 (alone) | met |
+
+The model bench at fast 70 C on the reverted netlist gives 1.68 uVrms and a model agreement of 0.082 dB. offset_after_demodulator in the row table is the figure of the third attempt; with the switches kept it is 0.19 to 1.66 uV (signoff/pending).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 
