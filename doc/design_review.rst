@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: the chain now runs its full 56 ms at four corners; the CPU time of each bench and of .ci/run, measured by the run itself, is in the README (CI run of 2026-12-24, 05:48 UTC: 36.6 minutes of wall time, 284 CPU minutes); a chain at typical takes 17.2 CPU minutes there, above the 15 aimed at (signoff/pending, chain_cpu_time)
+     - open: eight long runs are budgeted (four chains and the model bench's four 30 ms chains), each with its own minutes; in the CI run of 2026-12-24, 18:25 UTC (commit ce2ca3b) a chain took up to 1977 CPU s and make check 104 minutes of wall time, within CI's 120 but far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor

@@ -133,9 +133,19 @@ In power-down the analog supply carries leakage only, with clk running or stoppe
 
 ## 6. Curves
 
-The plots are made by tools/datasheet_plots.py from the runs of the CI run named in section 4.
+The plots are made by tools/datasheet_plots.py from the run folders of section 4: the filter bench and the model bench of the CI run of 18:25 UTC, and the chain of that run at typical and slow 70 C with the runs on the reverted netlist at slow 0 C and fast 70 C (and the model bench at fast 70 C).
 
-PLOTS
+The filter's gain at its four tones lies on H(s) at every corner.
+
+![Filter response against H(s)](filter_response.png)
+
+The chain wakes up at 500 uV and steps to 100 uV at 31 ms. ready (dashed) rises after the output has settled at every corner.
+
+![Wake-up with ready](wakeup.png)
+
+The preamplifier's output noise at the odd multiples of 3.2 kHz folds onto the biquad's samples; the model bench sums these densities into noise_preamp_uvrms.
+
+![Noise spectrum with fold-over](noise_spectrum.png)
 
 ## 7. Layout and limitations
 
@@ -145,4 +155,10 @@ The core (modulator, preamplifier, CMFB and demodulator) is drawn in Magic by la
 
 The following parts are not built or not met, as signoff/pending lists them at this run.
 
-LIMITS
+- crossings: the crossings were run once (doc/crossings.md, make crossings): no figure missed a limit, but three runs stopped with 'timestep too small' at a clk edge and gave no figure (powerdown at ff 70 C with vdda 1.08 V and vddd 1.32 V, filter at ss 0 C with vdda 1.32 V and vddd 1.08 V, chain at ff 70 C with vdda 1.32 V and vddd 1.08 V); offset with mismatch, and powerdown and offset on the final biquad, were not run there
+- sequencer_on_transistors: power and powerdown take the sequencer as XSPICE digital models, which draw no current, not on its standard cells' transistors: the kit's flip-flops stop ngspice unless maxord=1 (7 CPU minutes per simulated ms), and with the step window, reltol 1e-3, chgtol 1e-13 and abstol 1e-11 the clock bench with them still stops at 0.9575 ms at typical, 5 ns after a clk edge
+- supply_order_bench: no bench ramps vdda and vddd of the whole macro in both orders; powerdown at vdda 1.32 V with vddd 1.08 V gave 173.5 nA (doc/crossings.md), and the reverse split stopped at a clk edge
+- slow_corner_stops: at ss, 1.08 V, 0 C the chain and filter runs stopped at clk edges with 'timestep too small' under settings that run the other corners; each deck now runs through with its own settings (chain: abstol 10 pA and 1 TOhm shunts; filter: neither), but the cause is not found, so a change to either deck may bring a stop back (doc/notes_chain.md, section 3)
+- chain_cpu_time: a full chain at typical on the extracted core takes up to 1977 CPU s (33 minutes) and the offset bench 32 runs of up to 678 CPU s each in the CI run of 2026-12-24, 18:25 UTC, against the 15 minutes aimed at for a chain; make check took 104 minutes of wall time there against the 30 aimed at and the 120 allowed, with the model bench's four 30 ms chains added and the two chain_small runs started last; KLU was not faster, and a 5 us largest step is not yet run at every corner (doc/notes_chain.md, section 5)
+- own_rule_script: the own script measuring the kit's LU.b and wide-metal spacing rules is not built: signoff's KLayout deck checks both rules on the drawn core, and the project writes no copy of a check that signoff makes
+- honpile:spec:offset_after_demodulator: the project's own budget row of 0.5 uV for the offsets after the demodulator: 0.19 to 1.66 uV at typical over 8 samples, 5 outside, for the switches kept (attempt 1); attempt 3 gave 0.16 to 1.47 uV but stopped the chain at fast 70 C and slow 0 C and was reverted; the three attempts are recorded in doc/notes_filter.md, section 5
