@@ -28,7 +28,7 @@ The following table gives the main figures. The core is the extracted layout in 
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | CI 18:25 |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 | CI 18:25 |
 | ready_order_small (own row) | at least 0 ms | 3.44 to 3.91 ms at 10 uV | CI 18:25 |
-| offset_after_demodulator (own row) | at most 0.5 uV | 0.19 to 1.66 uV at typical, not met (signoff/pending) | signoff sim, 2026-12-24 |
+| offset_after_demodulator (own row) | at most 0.5 uV | 0.19 to 1.66 uV at typical with the switches kept, best figure 0.16 to 1.47 uV with those of attempt 3 (reverted), not met after three attempts (signoff/pending) | signoff sim offset_post, 2026-12-24; CI 18:25 |
 
 The four planted faults were caught in that CI run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 

@@ -11,7 +11,7 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy of 
 | multiplier_ratio       | honpile.toml  | MB2 entered at the unit size of MB1, so K is 1 in place of 8          | spec:startup_current |
 | sync_clear             | honpile.toml  | the synchroniser written with a synchronous clear only                | spec:logic_bench |
 
-bias_resistor_half is the fault that moves a figure of the model. The preamplifier's gain is gm times RL, and gm follows the reference current, so halving RB doubles the gain, and the model bench takes that gain from its block run of the core with the bias.
+bias_resistor_half is the fault that moves a figure of the model. The preamplifier's gain is gm times RL, and gm follows the reference current, so halving RB raises the gain, and the model bench takes that gain from its block run of the core with the bias. The gain rose by 3.6 dB in that run (section 2), less than the 6 dB of a doubled gm; the cause of the difference was not examined.
 
 ## 2. Runs before CI
 
