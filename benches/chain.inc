@@ -26,7 +26,9 @@ xadc outp outn adc_load
 xwindow step_window
 
 .save v(outp) v(outn) v(ready)
-.tran 0.25u 56m 0 2u uic
+* tstop, set by the deck, is read by the control section too
+.csparam tstop = {tstop}
+.tran 0.25u {tstop} 0 2u uic
 
 * The 1 TOhm shunts give the floating plates of the switched capacitors a
 * defined DC path. The run takes reltol 1e-3, a charge tolerance of 0.1 pC and
@@ -45,8 +47,9 @@ let reached = vecmax(time)
 set reached = $&reached
 linearize v(outp) v(outn) v(ready)
 
-* reads 1 us before each rising clk edge (625 grid steps a period)
-let count = 357
+* reads 1 us before each rising clk edge (625 grid steps a period), one for
+* each whole period of the run but the last
+let count = floor(tstop / 156.25u + 1e-6) - 1
 let reads = vector(count)
 let diffs = vector(count)
 let readys = vector(count)
@@ -60,7 +63,9 @@ while k < count
 end
 * wrdata writes as many rows as the plot's scale, so the reads get a plot of
 * their own; an aborted run leaves zeros past its end, so it writes nothing
-if $reached > 55.9e-3
+let enough = tstop - 0.1m
+set enough = $&enough
+if $reached > $enough
   set dataplot = $curplot
   setplot new
   let reads = {$dataplot}.reads

@@ -101,3 +101,30 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert chain.main(["chain.dat", "--step-ms", "31", "--ready-threshold", "0.6"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["gain_db"]) == pytest.approx(60.0, abs=0.01)
+
+
+def test_wakeup_alone_gives_the_same_figures():
+    instants, outputs, ready = record()
+    before = [(t, v, r) for t, v, r in zip(instants, outputs, ready) if t < STEP]
+    figures = chain.measure_wakeup(*map(list, zip(*before)), 0.0, PERIOD, ready_threshold=0.6)
+    full = run(instants, outputs, ready)
+    for name in ("settle_ms", "ready_ms", "ready_margin_ms", "final_high_mv"):
+        assert figures[name] == pytest.approx(full[name])
+    assert "gain_db" not in figures
+
+
+def test_wakeup_alone_unsettled_at_the_end_fails():
+    instants, outputs, ready = record(tau=20e-3, end=STEP)
+    with pytest.raises(DataError):
+        chain.measure_wakeup(instants, outputs, ready, 0.0, PERIOD, ready_threshold=0.6)
+
+
+def test_main_without_step_prints_wakeup_figures(tmp_path, monkeypatch, capsys):
+    instants, outputs, ready = record(end=STEP)
+    with open(tmp_path / "chain.dat", "w") as handle:
+        for t, v, r in zip(instants, outputs, ready):
+            handle.write(f"0 {t:.9e} 0 {v:.9e} 0 {r:.4e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main(["chain.dat", "--no-step", "--ready-threshold", "0.6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(lines) == {"settle_ms", "ready_ms", "ready_margin_ms"}
