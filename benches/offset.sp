@@ -48,7 +48,7 @@ xwindow step_window first=1u
 * the default truncation tolerance stops some mismatch samples at a clk edge,
 * and the floating plates of the switched capacitors need a defined DC path
 .options trtol=1 rshunt=1e12
-.tran 0.3125u 3.21m 0 2u uic
+.tran 0.3125u 2.9m 0 2u uic
 
 .control
 set num_threads=1
@@ -57,8 +57,11 @@ let reached = vecmax(time)
 set reached = $&reached
 linearize v(dem_p) v(dem_n)
 
-* reads 1 us before each falling clk edge (500 grid steps a period)
-let count = 21
+* reads 1 us before each falling clk edge (500 grid steps a period); the
+* first read after the step is settled within 0.5 uV at the output (CI run of
+* 2026-12-24, 18:25 UTC), so the mean after the step takes the six reads from
+* it, and the run ends at the sixth
+let count = 19
 let reads = vector(count)
 let diffs = vector(count)
 let k = 0
@@ -71,7 +74,7 @@ end
 
 * a plot of their own, or wrdata pads them to the length of time
 * an aborted run leaves zeros past its end, so it writes nothing
-if $reached > 3.2e-3
+if $reached > 2.895e-3
   set dataplot = $curplot
   setplot new
   let reads = {$dataplot}.reads
