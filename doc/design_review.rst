@@ -37,7 +37,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Input branch with a zero at z = -1 that keeps sampling during reset; every mean over whole chopper periods.
      - chain bench means (measure/chain.py refuses odd counts); a 10 uV mismatch chain run
-     - closed: the zero at z = -1 and whole-period means are built; the chain at 10 uV, then 20 uV, with two fixed-seed mismatch samples at typical (row ready_order_small, bench chain_small) settles 23.9 to 24.2 ms after enable and ready rises 3.3 to 3.6 ms later (``signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C``, 2026-12-24, schematic core)
+     - closed: the zero at z = -1 and whole-period means are built; the chain at 10 uV, then 20 uV, with two fixed-seed mismatch samples at typical (row ready_order_small, bench chain_small) settles 23.9 to 24.2 ms after enable and ready rises 3.3 to 3.6 ms later (``signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C``, 2026-12-24, schematic core); the bench now ends at that wake-up (31.25 ms), and in the CI run of 2026-12-24, 23:17 UTC, on the extracted core, the two samples settle 23.5 to 24.0 ms after enable and ready rises 3.44 to 3.91 ms later
    * - R3
      - en reached the sequencer only through its synchroniser, so short low pulses were missed and a stopped clk never cleared it.
      - serious
@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: eight long runs are budgeted (four chains and the model bench's four 30 ms chains), each with its own minutes; in the CI run of 2026-12-24, 18:25 UTC (commit ce2ca3b) a chain took up to 1977 CPU s and make check 104 minutes of wall time, within CI's 120 but far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
+     - open: eight long runs are budgeted (four chains and the model bench's four 30 ms chains), each with its own minutes; in the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b) a chain took up to 2241 CPU s and make check 81 minutes of wall time, down from 104 minutes at 18:25 UTC once chain_small ended at its 10 uV wake-up, within CI's 120 but far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor

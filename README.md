@@ -8,29 +8,29 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run, of 2026-12-24 started at 18:25 UTC on commit ce2ca3b (`HOME= bash .ci/run` in a clean clone), gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml, and exited with 2. In that commit the biquad carried the offset switches of a third attempt (doc/notes_filter.md, section 5), with which the chain stopped with 'timestep too small' at slow 0 C and fast 70 C and the powerdown run at fast 70 C. Those switches were taken back to the ones of the CI run of 10:22 UTC, under which every corner had run through, and the three runs were made again alone on the reverted netlist (`signoff sim signoff/honpile.toml BENCH --corner CORNER`, started 19:53 UTC). No whole CI run has been made on the reverted commit.
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run, of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b (`HOME= bash .ci/run` in a clean clone, empty HOME), gave SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/honpile.toml (everything that failed is on the pending list), and exited with 0. Every bench ran through at every corner.
 
-The following table gives the main figures. The core is the extracted layout in every bench that holds it, the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
+The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
-| Row | Limit | Result | Run |
-|-----|-------|--------|-----|
-| dc_gain | 57 to 63 dB | 60.77 dB typical, 59.26 dB slow 70 C; 59.24 dB slow 0 C, 60.14 dB fast 70 C | CI 18:25; runs after the revert |
-| wakeup, ready_order | at most 30 ms, at least 0 ms | 22.92 and 21.98 ms, ready 4.53 and 5.47 ms later, at typical and slow 70 C; 21.67 and 21.20 ms, ready 6.09 and 6.25 ms later, at slow 0 C and fast 70 C | CI 18:25; runs after the revert |
-| filter_response | at most 0.5 dB | 0.062 to 0.087 dB | CI 18:25 |
-| preamp_noise | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz | CI 18:25 |
-| offset (8 samples a corner) | at most 10 uV | 0.90 to 6.86 uV, the 3 uV stretch row missed at fast 70 C | CI 18:25 |
-| noise_integrated | at most 2 uVrms | 1.48 to 1.67 uVrms, the 1.4 uVrms stretch row missed | CI 18:25, model bench |
-| model_agreement | at most 0.5 dB | 0.010 to 0.083 dB | CI 18:25, model bench |
-| active_power | at most 6 uW | 4.01 uW | CI 18:25 |
-| powerdown_current | at most 250 nA | 1.2 to 9.1 nA at typical and slow; 172.6 nA at fast 70 C | CI 18:25; fast 70 C after the revert |
-| phase margins | at least 45 deg | 70.0 deg at the least (preamplifier CMFB, fast 70 C) | CI 18:25 |
-| startup_current, startup_time | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us | CI 18:25 |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | CI 18:25 |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 | CI 18:25 |
-| ready_order_small (own row) | at least 0 ms | 3.44 to 3.91 ms at 10 uV | CI 18:25 |
-| offset_after_demodulator (own row) | at most 0.5 uV | 0.19 to 1.66 uV at typical with the switches kept, best figure 0.16 to 1.47 uV with those of attempt 3 (reverted), not met after three attempts (signoff/pending) | signoff sim offset_post, 2026-12-24; CI 18:25 |
+| Row | Limit | Result |
+|-----|-------|--------|
+| dc_gain | 57 to 63 dB | 60.77 dB typical, 59.24 dB slow 0 C, 59.26 dB slow 70 C, 60.14 dB fast 70 C |
+| wakeup, ready_order | at most 30 ms, at least 0 ms | settled 21.20 to 22.92 ms after enable, ready 4.53 to 6.25 ms later |
+| filter_response | at most 0.5 dB | 0.061 to 0.088 dB |
+| preamp_noise | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz |
+| offset (8 samples a corner, extracted core) | at most 10 uV | 0.90 to 6.86 uV, the 3 uV stretch row missed at fast 70 C |
+| noise_integrated (model bench) | at most 2 uVrms | 1.52 to 1.71 uVrms, the 1.4 uVrms stretch row missed |
+| model_agreement (model bench) | at most 0.5 dB | 0.010 to 0.082 dB |
+| active_power | at most 6 uW | 4.01 uW |
+| powerdown_current | at most 250 nA | 1.2 to 9.1 nA at typical and slow, 172.6 nA at fast 70 C |
+| phase margins | at least 45 deg | 70.0 deg at the least (preamplifier CMFB, fast 70 C) |
+| startup_current, startup_time | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 |
+| ready_order_small (own row) | at least 0 ms | 3.44 to 3.91 ms at 10 uV, two mismatch samples |
+| offset_after_demodulator (own row) | at most 0.5 uV | 0.19 to 1.66 uV at typical, not met after three attempts; best figure 0.16 to 1.47 uV from attempt 3, taken back since it stopped the chain at two corners (signoff/pending) |
 
-The four planted faults were caught in that CI run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
+The four planted faults were caught in that run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 
 ## 2. Pins
 
@@ -91,21 +91,21 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table. The table below is from the CI run of 2026-12-24 started at 18:25 UTC on commit ce2ca3b, on 8 cores, in which the chain at slow 0 C and fast 70 C and the powerdown run at fast 70 C stopped early (section 1), so their sums are short of a full run.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table. The table below is from the CI run of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b, on 8 cores.
 
 | Bench       | Runs | CPU s, sum | CPU s, largest run | Note |
 |-------------|------|------------|--------------------|------|
-| core_noise  | 4    | 6.9        | 2.3                | signoff/core.toml |
-| chain       | 4    | 5627.2     | 1977.2             | 56 ms at each corner, extracted core; two runs stopped |
-| chain_small | 2    | 3454.6     | 1793.1             | 56 ms, two mismatch samples |
-| filter      | 4    | 4922.6     | 1368.4             | 112 ms, phases from clkgen |
-| offset      | 32   | 17964.6    | 678.1              | 8 mismatch samples at each corner |
-| offset_post | 8    | 1484.8     | 251.6              | 8 mismatch samples at typical |
-| power       | 1    | 236.1      | 236.1              | |
-| powerdown   | 4    | 871.3      | 272.1              | 10 ms, clk running then stopped; one run stopped |
-| stability   | 4    | 116.4      | 34.8               | |
-| startup     | 8    | 10.1       | 1.8                | |
-| noise       | 4    | 8.2        | 2.4                | |
-| all         | 75   | 34702.8    |                    | 578 minutes |
+| core_noise  | 4    | 7.3        | 2.1                | signoff/core.toml |
+| chain       | 4    | 8191.2     | 2240.8             | 56 ms at each corner, extracted core |
+| chain_small | 2    | 1584.1     | 824.8              | 31.25 ms wake-up at 10 uV, two mismatch samples |
+| filter      | 4    | 5193.2     | 1420.3             | 112 ms, phases from clkgen |
+| offset      | 32   | 13074.0    | 481.7              | 2.9 ms, 8 mismatch samples at each corner |
+| offset_post | 8    | 1166.8     | 155.6              | 8 mismatch samples at typical |
+| power       | 1    | 272.0      | 272.0              | largest step 0.5 us |
+| powerdown   | 4    | 805.5      | 232.2              | 10 ms, clk running then stopped |
+| stability   | 4    | 85.0       | 23.9               | |
+| startup     | 8    | 7.1        | 1.0                | |
+| noise       | 4    | 7.8        | 2.1                | |
+| all         | 75   | 30394.0    |                    | 507 minutes |
 
-`make check` took 6217 s (104 minutes) of wall time, and the run used 666 minutes of user and 1.6 minutes of system CPU time (bash's `times`), which includes the model bench (its four 30 ms chains), the flow and the faults. That is within CI's 120 minutes but far above the 30 aimed at (signoff/pending, chain_cpu_time). signoff starts the benches in the order of their rows, so the two chain_small runs of the project's own row started 69 minutes into the run and ran alone at its end.
+`make check` took 4885 s (81 minutes) of wall time, and the run used 580 minutes of user and 1.5 minutes of system CPU time (bash's `times`), which includes the model bench (its four 30 ms chains), the flow and the faults. That is within CI's 120 minutes but far above the 30 aimed at (signoff/pending, chain_cpu_time). signoff starts the benches in the order of their rows, so the two chain_small runs of the project's own row started 62 minutes into the run; they now end at the 10 uV wake-up (31.25 ms, about 13 minutes), where they ran the whole 56 ms before (30 minutes in the CI run of 18:25 UTC, which took 104 minutes). The offset deck ends after the six reads past its step, 2.9 ms in place of 3.21 ms, and the faults' three runs took the last 4.6 minutes.

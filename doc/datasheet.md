@@ -68,24 +68,24 @@ The table gives every row of the specification and the project's own rows at eve
 | Row | Limit | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result | Source |
 |---|---|---|---|---|---|---|---|
 | function_typ | at least 57, at most 63 dB | 60.8 |  |  |  | met | transistors, extracted core |
-| dc_gain | at least 57, at most 63 dB |  |  |  |  | not measured | transistors, extracted core |
-| filter_response | at most 0.5 dB | 0.0865 | 0.0774 | 0.0871 | 0.0621 | met | transistors, schematic |
+| dc_gain | at least 57, at most 63 dB | 60.8 | 59.2 | 59.3 | 60.1 | met | transistors, extracted core |
+| filter_response | at most 0.5 dB | 0.0859 | 0.0783 | 0.0881 | 0.0614 | met | transistors, schematic |
 | preamp_noise | at most 70 nV/rtHz | 57.8 | 67 | 68.8 | 53.1 | met | transistors, extracted core (.noise estimate) |
-| offset | at most 10 uV | 1.9 to 2.08 | 1.78 to 1.94 | 0.904 to 1.07 | 6.33 to 6.86 | met | transistors, extracted core |
-| offset_stretch | at most 3 uV | 1.9 to 2.08 | 1.78 to 1.94 | 0.904 to 1.07 | 6.33 to 6.86 | missed (stretch) | transistors, extracted core |
-| noise_integrated | at most 2 uVrms | 1.48 | 1.5 | 1.67 | 1.64 | met | model, from block runs |
-| noise_integrated_stretch | at most 1.4 uVrms | 1.48 | 1.5 | 1.67 | 1.64 | missed (stretch) | model, from block runs |
-| model_agreement | at most 0.5 dB | 0.051 | 0.0122 | 0.0097 | 0.0825 | met | model, from block runs |
+| offset | at most 10 uV | 1.9 to 2.08 | 1.78 to 1.92 | 0.904 to 1.07 | 6.33 to 6.86 | met | transistors, extracted core |
+| offset_stretch | at most 3 uV | 1.9 to 2.08 | 1.78 to 1.92 | 0.904 to 1.07 | 6.33 to 6.86 | missed (stretch) | transistors, extracted core |
+| noise_integrated | at most 2 uVrms | 1.52 | 1.55 | 1.71 | 1.68 | met | model, from block runs |
+| noise_integrated_stretch | at most 1.4 uVrms | 1.52 | 1.55 | 1.71 | 1.68 | missed (stretch) | model, from block runs |
+| model_agreement | at most 0.5 dB | 0.0506 | 0.0119 | 0.0099 | 0.0823 | met | model, from block runs |
 | active_power | at most 6 uW | 4.01 |  |  |  | met | transistors, extracted core |
-| powerdown_current | at most 250 nA |  |  |  |  | not measured | transistors, extracted core |
-| powerdown_output_diff | at most 1 mV |  |  |  |  | not measured | transistors, extracted core |
-| powerdown_output_cm | at most 10 mV |  |  |  |  | not measured | transistors, extracted core |
-| wakeup | at most 30 ms |  |  |  |  | not measured | transistors, extracted core |
-| ready_order | at least 0 ms |  |  |  |  | not measured | transistors, extracted core |
+| powerdown_current | at most 250 nA | 7.88 | 1.2 | 9.07 | 173 | met | transistors, extracted core |
+| powerdown_output_diff | at most 1 mV | 0.000116 | 2.63e-06 | 0.000217 | 0.000221 | met | transistors, extracted core |
+| powerdown_output_cm | at most 10 mV | 0.000816 | 0.00128 | 0.00126 | 0.013 | met | transistors, extracted core |
+| wakeup | at most 30 ms | 22.9 | 21.7 | 22 | 21.2 | met | transistors, extracted core |
+| ready_order | at least 0 ms | 4.53 | 6.09 | 5.47 | 6.25 | met | transistors, extracted core |
 | pm_preamp | at least 45 deg | 78.8 | 79.5 | 79.5 | 77.9 | met | transistors, schematic |
 | pm_preamp_cmfb | at least 45 deg | 74.9 | 79.1 | 76 | 70 | met | transistors, schematic |
-| pm_filter | at least 45 deg | 89.6 | 89.4 | 85.7 | 85.1 | met | transistors, schematic |
-| pm_filter_cmfb | at least 45 deg | 84.6 | 90 | 88 | 83.7 | met | transistors, schematic |
+| pm_filter | at least 45 deg | 89.1 | 89.2 | 87.2 | 87.8 | met | transistors, schematic |
+| pm_filter_cmfb | at least 45 deg | 84.7 | 90 | 88 | 83.6 | met | transistors, schematic |
 | pm_postamp | at least 45 deg | 89.6 | 89.9 | 89.6 | 89.5 | met | transistors, schematic |
 | pm_postamp_cmfb | at least 45 deg | 87.2 | 89.8 | 88.6 | 87.1 | met | transistors, schematic |
 | startup_current | at least 20 nA | 110 to 116 | 74.8 to 79.2 | 110 to 115 | 182 to 190 | met | transistors, schematic |
@@ -96,21 +96,10 @@ The table gives every row of the specification and the project's own rows at eve
 | flow_hold | at least 0 ns | 0.127 |  |  |  | met | logic, routed standard cells |
 | flow_violations | at most 0 | 0 |  |  |  | met | logic, routed standard cells |
 | ready_order_small | at least 0 ms | 3.44 to 3.91 |  |  |  | met | transistors, extracted core |
-| offset_after_demodulator | at most 0.5 uV | 0.164 to 1.47 |  |  |  | missed | transistors, schematic |
+| offset_after_demodulator | at most 0.5 uV | 0.192 to 1.66 |  |  |  | missed | transistors, schematic |
 <!-- rows: end -->
 
-The table holds the values of the CI run of 2026-12-24 started at 18:25 UTC on commit ce2ca3b (`HOME= bash .ci/run` in a clean clone). In that commit the biquad carried the offset switches of a third attempt, with which the chain stopped at slow 0 C and fast 70 C and the powerdown run at fast 70 C, so signoff wrote no value for the rows of those two benches. The switches were taken back to the ones under which every corner had run through, and the stopped runs and the chain at the other corners are given in the next table, from that CI run and from runs alone on the reverted netlist (`signoff sim signoff/honpile.toml BENCH --corner CORNER`, started 2026-12-24, 19:53 UTC).
-
-| Row | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result |
-|---|---|---|---|---|---|
-| dc_gain (dB) | 60.77 | 59.24 (alone) | 59.26 | 60.14 (alone) | met |
-| wakeup (ms) | 22.92 | 21.67 (alone) | 21.98 | 21.20 (alone) | met |
-| ready_order (ms) | 4.53 | 6.09 (alone) | 5.47 | 6.25 (alone) | met |
-| powerdown_current (nA) | 7.88 | 1.20 | 9.07 | 172.6 (alone) | met |
-| powerdown_output_diff (mV) | 0.0001 | 0.000002 | 0.0003 | 0.0002 (alone) | met |
-| powerdown_output_cm (mV) | 0.0008 | 0.0013 | 0.0013 | 0.013 (alone) | met |
-
-The model bench at fast 70 C on the reverted netlist gives 1.68 uVrms and a model agreement of 0.082 dB. offset_after_demodulator in the row table is the figure of the third attempt; with the switches kept it is 0.19 to 1.66 uV (signoff/pending).
+The table holds the values of the CI run of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b (`HOME= bash .ci/run` in a clean clone), in which every bench ran through at every corner. The core is its extracted layout in every bench that holds it. offset_after_demodulator is unmet at 0.19 to 1.66 uV against the project's budget of 0.5 uV; the best figure measured, 0.16 to 1.47 uV, came from a third attempt that stopped the chain at two corners and was taken back (signoff/pending; doc/notes_filter.md, section 5).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 
@@ -133,7 +122,7 @@ In power-down the analog supply carries leakage only, with clk running or stoppe
 
 ## 6. Curves
 
-The plots are made by tools/datasheet_plots.py from the run folders of section 4: the filter bench and the model bench of the CI run of 18:25 UTC, and the chain of that run at typical and slow 70 C with the runs on the reverted netlist at slow 0 C and fast 70 C (and the model bench at fast 70 C).
+The plots are made by tools/datasheet_plots.py from the run folders of the CI run of section 4 (2026-12-24, 23:17 UTC): the filter bench, the chain bench and the model bench at the four corners.
 
 The filter's gain at its four tones lies on H(s) at every corner.
 
@@ -159,6 +148,6 @@ The following parts are not built or not met, as signoff/pending lists them at t
 - sequencer_on_transistors: power and powerdown take the sequencer as XSPICE digital models, which draw no current, not on its standard cells' transistors: the kit's flip-flops stop ngspice unless maxord=1 (7 CPU minutes per simulated ms), and with the step window, reltol 1e-3, chgtol 1e-13 and abstol 1e-11 the clock bench with them still stops at 0.9575 ms at typical, 5 ns after a clk edge
 - supply_order_bench: no bench ramps vdda and vddd of the whole macro in both orders; powerdown at vdda 1.32 V with vddd 1.08 V gave 173.5 nA (doc/crossings.md), and the reverse split stopped at a clk edge
 - slow_corner_stops: at ss, 1.08 V, 0 C the chain and filter runs stopped at clk edges with 'timestep too small' under settings that run the other corners; each deck now runs through with its own settings (chain: abstol 10 pA and 1 TOhm shunts; filter: neither), but the cause is not found, so a change to either deck may bring a stop back (doc/notes_chain.md, section 3)
-- chain_cpu_time: a full chain at typical on the extracted core takes up to 1977 CPU s (33 minutes) and the offset bench 32 runs of up to 678 CPU s each in the CI run of 2026-12-24, 18:25 UTC, against the 15 minutes aimed at for a chain; make check took 104 minutes of wall time there against the 30 aimed at and the 120 allowed, with the model bench's four 30 ms chains added and the two chain_small runs started last; KLU was not faster, and a 5 us largest step is not yet run at every corner (doc/notes_chain.md, section 5)
+- chain_cpu_time: a full chain on the extracted core takes 1887 to 2241 CPU s (31 to 37 minutes) over the corners and the offset bench 32 runs of up to 482 CPU s each in the CI run of 2026-12-24, 23:17 UTC, against the 15 minutes aimed at for a chain; make check took 81 minutes of wall time there against the 30 aimed at and the 120 allowed, with the model bench's four 30 ms chains added and the two chain_small runs started 62 minutes in, since signoff starts benches in the order of their rows; KLU was not faster, and a 5 us largest step is not yet run at every corner (doc/notes_chain.md, section 5)
 - own_rule_script: the own script measuring the kit's LU.b and wide-metal spacing rules is not built: signoff's KLayout deck checks both rules on the drawn core, and the project writes no copy of a check that signoff makes
 - honpile:spec:offset_after_demodulator: the project's own budget row of 0.5 uV for the offsets after the demodulator: 0.19 to 1.66 uV at typical over 8 samples, 5 outside, for the switches kept (attempt 1); attempt 3 gave 0.16 to 1.47 uV but stopped the chain at fast 70 C and slow 0 C and was reverted; the three attempts are recorded in doc/notes_filter.md, section 5

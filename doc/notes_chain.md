@@ -88,3 +88,11 @@ With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models
 | fast_1p32V_70C | 60.02 | 21.20 | 27.45 | 6.25 | -9.8  | 90938 | 912  |
 
 As a benchmark, the chain at typical was run alone on the machine (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, 2026-12-24, 04:30 UTC, one ngspice thread, load average near 1): 90808 time points and 1129 s (18.8 minutes) of ngspice's 'Total analysis time'. That figure comes from the wall clock in this build of ngspice, which is why the runs that shared the cores above show other times; run alone, the process's CPU time read with ps matched its elapsed time (16 min 57 s at 16 min 57 s), so the 18.8 minutes are CPU time, against the 15 minutes aimed at and about 75 minutes for the first design with its stops. The same runs with KLU in place of Sparse 1.3 (`.options klu`) at the four corners had used 15.7 CPU minutes each without reaching their end when they were stopped, so KLU is not faster here. A third attempt raised the chain's largest step from 2 us to 5 us, since between edges the circuit is quiet and the 2 us limit alone forces about 28000 of the points: at typical it took 75865 time points, 16% fewer, with the same figures (60.704 dB, settling 23.23 ms), and 990 s of analysis time (wall clock) while it shared the cores with a CI run (`ngspice` on a copy of the deck that signoff wrote, 2026-12-24, 05:05 UTC). At the rate of the run alone that is near 15.7 minutes, still above the aim, and it has not been run at the other corners, so the deck keeps 2 us. In the CI run of 2026-12-24, 05:48 UTC, which reads the CPU time of each ngspice process (tools/ngspice_cpu.sh), the chain took 959.7 to 1038.7 CPU s over the corners, 1033.5 s (17.2 minutes) at typical. The aim is listed in signoff/pending (chain_cpu_time).
+
+## 6. Wall time of CI
+
+In the CI run of 2026-12-24, 18:25 UTC, make check took 104 minutes, and the project's CI on commit 93252cd took 6468 s (108 minutes), close to the 120 allowed. signoff starts the benches in the order of their rows, so the two 56 ms chain_small runs of the project's own row began 69 minutes in and ran alone for the last 30 minutes. Their row reads ready against the settled output of the 10 uV wake-up only, and the step to 20 uV at 31 ms served no row, so chain_small now ends after 200 clk periods (31.25 ms) and measure/chain.py reads it with --no-step; chain.inc takes its stop time from each deck (.csparam). The run of the new deck at typical gave the same figures as the 56 ms runs of the CI run of 18:25 UTC, a ready margin of 3.44 to 3.91 ms, in 1215 and 1133 CPU s while sharing the cores (`signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C`, 2026-12-24, 22:58 UTC); the chain deck through the same include gave 60.773 dB at typical, as before.
+
+The offset deck ran 3.21 ms, though the first read after its step at 1.958 ms is already within 0.5 uV of the later ones at the output (CI run of 18:25 UTC, samples at all four corners), so it now ends at 2.9 ms, after the six reads that its mean takes. At fast 70 C it gives the same 6.328 to 6.857 uV (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C`, 2026-12-24, 22:57 UTC).
+
+In the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), make check took 4885 s (81 minutes) and 580 CPU minutes; chain_small took 825 CPU s at the most and the offset runs 482 s at the most (README, section 5). The aim of 30 minutes is not met (signoff/pending, chain_cpu_time).
