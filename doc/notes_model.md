@@ -83,6 +83,15 @@ The block figures behind them are given in the next table.
 
 The model agrees with the transistors within 0.09 dB at every corner against the 0.5 dB of the specification, and the noise meets its 2 uVrms limit at every corner. The 1.4 uVrms stretch row is missed at every corner. The OTA part is the main excess over the plan's budget (0.2 uVrms planned), because each OTA's white noise (about 630 nV/rtHz at 1 kHz) is sampled on its offset capacitor and again at the end of its working phase. The first short chain at fast stopped on a time step after 336 CPU s and ran through with abstol 1e-10 in 796 CPU s, 19 CPU minutes for the whole bench; the slow corners take 21 and 22 CPU minutes. model_settle_ms and model_ready_margin_ms (22.9 and 4.5 ms at typical) are printed for reference and have no row.
 
+The runs above were made while the biquad carried the offset switches of the third attempt on the offsets after the demodulator (doc/notes_filter.md, section 5), which was taken back. The model bench of the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), on the switches kept, gave the figures below, in the same columns. Only the OTA part of the noise moved (by 0.07 uVrms at typical); the gains are the same within 0.001 dB.
+
+| Corner | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | preamp | ktc | ota | source | CPU s |
+|--------|---------|---------------------|---------------|---------------|-------------|--------|-----|-----|--------|-------|
+| typ_1p20V_27C  | 60.736 | 60.993 | 61.043 | 0.051 | 1.518 | 1.157 | 0.509 | 0.842 | 0.748 | 863  |
+| slow_1p08V_0C  | 59.157 | 59.381 | 59.393 | 0.012 | 1.545 | 1.162 | 0.475 | 0.901 | 0.602 | 957  |
+| slow_1p08V_70C | 59.211 | 59.464 | 59.455 | 0.010 | 1.711 | 1.275 | 0.543 | 1.004 | 0.730 | 900  |
+| fast_1p32V_70C | 60.050 | 60.205 | 60.287 | 0.082 | 1.676 | 1.284 | 0.588 | 0.902 | 0.988 | 1327 |
+
 ## 6. Design failures
 
 The following table lists the failures met while building the model and its bench, in the order met. The runs named are `signoff sim signoff/honpile.toml model --corner CORNER` on 2026-12-24 between 16:30 and 17:20 UTC on earlier versions of the bench.
