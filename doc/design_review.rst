@@ -121,7 +121,7 @@ A second reading of the plan raised the cases below. Each is entered here with i
    * - S1
      - The offset bench reads the biquad's input, so offsets of the filter and post-amplifier OTAs and the mismatch of the held half-size capacitors never reach residual_uv.
      - A second offset deck for the blocks after the demodulator, with mismatch on every block and a budget row of its own; smaller offset switches and a larger offset capacitor on the first integrator.
-     - fixed in part: a second deck (offset_post) runs the biquad and post-amplifier with mismatch on every block and its own row, offset_after_demodulator, at 0.5 uV; 0.19 to 1.66 uV at typical over 8 samples with the switches kept, and 0.16 to 1.47 uV with those of the third attempt, which stopped the chain at two corners and was reverted (signoff sim offset_post and the CI run of 2026-12-24, 18:25 UTC; doc/notes_filter.md, section 5), so the row is listed in signoff/pending; the specification's offset row still reads the core alone
+     - fixed in part: a second deck (offset_post) runs the biquad and post-amplifier with mismatch on every block and its own row, offset_after_demodulator, at 0.5 uV; 0.19 to 1.66 uV at typical over 8 samples with the switches kept, and 0.16 to 1.47 uV with those of the third attempt, which stopped the chain at two corners and was reverted (signoff sim offset_post and the CI run of 2026-12-24, 18:25 UTC; doc/notes_filter.md, section 5), and 0.19 to 1.66 uV again with the switches kept in the CI run of 23:17 UTC, so the row is listed in signoff/pending; the specification's offset row still reads the core alone
    * - S2
      - If the biquad's OTAs sample their offset while the post-amplifier samples the biquad, the post-amplifier takes the value plus the OTA offset.
      - The second integrator works in phi1 and samples its OTA offset in phi2, so the biquad output that the post-amplifier samples in phi1 is the offset-free value (doc/notes_filter.md).
