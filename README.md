@@ -8,7 +8,7 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run, of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b (`HOME= bash .ci/run` in a clean clone, empty HOME), gave SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/honpile.toml (everything that failed is on the pending list), and exited with 0. Every bench ran through at every corner. A second whole CI run, on commit 96f08dd (documentation changes only since 2f7eb4b; started 2026-12-25, 00:45 UTC), gave the same verdicts and the same values of every row, with make check in 4648 s (77 minutes).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run, of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b (`HOME= bash .ci/run` in a clean clone, empty HOME), gave SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/honpile.toml (everything that failed is on the pending list), and exited with 0. Every bench ran through at every corner. A second whole CI run, on commit 96f08dd (since 2f7eb4b only the documentation, the wording of signoff/pending and the reason of the row ready_order_small changed; started 2026-12-25, 00:45 UTC), gave the same verdicts and the same values of every row, with make check in 4648 s (77 minutes).
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
