@@ -148,6 +148,6 @@ The following parts are not built or not met, as signoff/pending lists them at t
 - sequencer_on_transistors: power and powerdown take the sequencer as XSPICE digital models, which draw no current, not on its standard cells' transistors: the kit's flip-flops stop ngspice unless maxord=1 (7 CPU minutes per simulated ms), and with the step window, reltol 1e-3, chgtol 1e-13 and abstol 1e-11 the clock bench with them still stops at 0.9575 ms at typical, 5 ns after a clk edge
 - supply_order_bench: no bench ramps vdda and vddd of the whole macro in both orders; powerdown at vdda 1.32 V with vddd 1.08 V gave 173.5 nA (doc/crossings.md), and the reverse split stopped at a clk edge
 - slow_corner_stops: at ss, 1.08 V, 0 C the chain and filter runs stopped at clk edges with 'timestep too small' under settings that run the other corners; each deck now runs through with its own settings (chain: abstol 10 pA and 1 TOhm shunts; filter: neither), but the cause is not found, so a change to either deck may bring a stop back (doc/notes_chain.md, section 3)
-- chain_cpu_time: a full chain on the extracted core takes 1887 to 2241 CPU s (31 to 37 minutes) over the corners and the offset bench 32 runs of up to 482 CPU s each in the CI run of 2026-12-24, 23:17 UTC, against the 15 minutes aimed at for a chain; make check took 81 minutes of wall time there against the 30 aimed at and the 120 allowed, with the model bench's four 30 ms chains added and the two chain_small runs started 62 minutes in, since signoff starts benches in the order of their rows; KLU was not faster, and a 5 us largest step is not yet run at every corner (doc/notes_chain.md, section 5)
+- chain_cpu_time: a full chain on the extracted core takes 1887 to 2241 CPU s (31 to 37 minutes) over the corners and the offset bench 32 runs of up to 482 CPU s each in the CI run of 2026-12-24, 23:17 UTC, against the 15 minutes aimed at for a chain; make check took 81 minutes of wall time there against the 30 aimed at and the 120 allowed, with the model bench's four 30 ms chains added and the two chain_small runs started 62 minutes in, since signoff starts benches in the order of their rows; KLU was not faster, and a 5 us largest step is not yet run at every corner (doc/notes_chain.md, sections 5 and 6)
 - own_rule_script: the own script measuring the kit's LU.b and wide-metal spacing rules is not built: signoff's KLayout deck checks both rules on the drawn core, and the project writes no copy of a check that signoff makes
 - honpile:spec:offset_after_demodulator: the project's own budget row of 0.5 uV for the offsets after the demodulator: 0.19 to 1.66 uV at typical over 8 samples, 5 outside, for the switches kept (attempt 1); attempt 3 gave 0.16 to 1.47 uV but stopped the chain at fast 70 C and slow 0 C and was reverted; the three attempts are recorded in doc/notes_filter.md, section 5

@@ -91,8 +91,8 @@ As a benchmark, the chain at typical was run alone on the machine (`signoff sim 
 
 ## 6. Wall time of CI
 
-In the CI run of 2026-12-24, 18:25 UTC, make check took 104 minutes, and the project's CI on commit 93252cd took 6468 s (108 minutes), close to the 120 allowed. signoff starts the benches in the order of their rows, so the two 56 ms chain_small runs of the project's own row began 69 minutes in and ran alone for the last 30 minutes. Their row reads ready against the settled output of the 10 uV wake-up only, and the step to 20 uV at 31 ms served no row, so chain_small now ends after 200 clk periods (31.25 ms) and measure/chain.py reads it with --no-step; chain.inc takes its stop time from each deck (.csparam). The run of the new deck at typical gave the same figures as the 56 ms runs of the CI run of 18:25 UTC, a ready margin of 3.44 to 3.91 ms, in 1215 and 1133 CPU s while sharing the cores (`signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C`, 2026-12-24, 22:58 UTC); the chain deck through the same include gave 60.773 dB at typical, as before.
+In the CI run of 2026-12-24, 18:25 UTC, make check took 104 minutes, and the project's CI on commit 93252cd took 6468 s (108 minutes), close to the 120 allowed. signoff starts the benches in the order of their rows, so the two 56 ms chain_small runs of the project's own row began 69 minutes in and ran for 30 minutes, the last 13 of them alone. Their row reads ready against the settled output of the 10 uV wake-up only, and the step to 20 uV at 31 ms served no row, so chain_small now ends after 200 clk periods (31.25 ms) and measure/chain.py reads it with --no-step; chain.inc takes its stop time from each deck (.csparam). The run of the new deck at typical gave the same figures as the 56 ms runs of the CI run of 18:25 UTC, a ready margin of 3.44 to 3.91 ms, in 1215 and 1133 CPU s while sharing the cores (`signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C`, started 2026-12-24, 22:34 UTC); the chain deck through the same include gave 60.773 dB at typical, as before (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, started 22:34 UTC).
 
-The offset deck ran 3.21 ms, though the first read after its step at 1.958 ms is already within 0.5 uV of the later ones at the output (CI run of 18:25 UTC, one sample at each of the four corners), so it now ends at 2.9 ms, after the six reads that its mean takes. At fast 70 C it gives the same 6.328 to 6.857 uV (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C`, 2026-12-24, 22:57 UTC).
+The offset deck ran 3.21 ms, though the first read after its step at 1.958 ms is already within 0.5 uV of the later ones at the output (CI run of 18:25 UTC, one sample at each of the four corners), so it now ends at 2.9 ms, after the six reads that its mean takes. At fast 70 C it gives the same 6.328 to 6.857 uV (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C`, started 2026-12-24, 22:46 UTC).
 
 In the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), make check took 4885 s (81 minutes) and 580 CPU minutes; chain_small took 825 CPU s at the most and the offset runs 482 s at the most (README, section 5). The aim of 30 minutes is not met (signoff/pending, chain_cpu_time).

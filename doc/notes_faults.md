@@ -40,4 +40,4 @@ In the project's CI run on commit 93252cd (2026-12-24, make check 6468 s), the f
 
 Cause: the power deck's settings together (largest step 2 us, reltol 1e-3, charge tolerance 0.1 pC, truncation tolerance 7) stop on the design with its bias currents raised; changing any one of four of them runs through to the same figure, so the stop comes from the bench's settings, not from the faulted circuit. The cause inside ngspice was not examined. Runs of the faulted copy at typical, each changing one setting (2026-12-24): without xtrtol 7.6651 uW (603 CPU s); reltol 1e-4 7.6652 uW (651 s); largest step 0.5 us 7.6653 uW (482 s); without chgtol 7.6646 uW (590 s). An absolute current tolerance of 10 pA alone did not help (stop at the same instant).
 
-Fix: the power deck takes a largest step of 0.5 us. The run without the fault gives the same figure with it, 4.0138 uW (`signoff sim signoff/honpile.toml power --corner typ_1p20V_27C`, 2026-12-24, 22:50 UTC), in 336 CPU s against 236 s with 2 us in the CI run of 18:25 UTC.
+Fix: the power deck takes a largest step of 0.5 us. The run without the fault gives the same figure with it, 4.0138 uW (`signoff sim signoff/honpile.toml power --corner typ_1p20V_27C`, started 2026-12-24, 22:45 UTC), in 336 CPU s while sharing the cores, against 236 s with 2 us in the CI run of 18:25 UTC; in the CI run of 23:17 UTC it took 272 CPU s, and the faults check caught bias_resistor_half there.
