@@ -59,8 +59,8 @@ linearize v(dem_p) v(dem_n)
 
 * reads 1 us before each falling clk edge (500 grid steps a period); the
 * first read after the step is settled within 0.5 uV at the output (one sample
-* at each corner in the CI run of 2026-12-24, 18:25 UTC), so the mean after the step takes the six reads from
-* it, and the run ends at the sixth
+* at each corner in the CI run of 2026-12-24, 18:25 UTC), so the mean after
+* the step takes the six reads from it, and the run ends at the sixth
 let count = 19
 let reads = vector(count)
 let diffs = vector(count)
