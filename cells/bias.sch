@@ -164,8 +164,8 @@ inversion at 100 nA} 50 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=MB2 l=2u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {K = 8 units,
 well on its source} 330 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 -620 0 0 {name=RB w=0.5u l=216u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.7 MOhm,
+C {sg13g2_pr/rhigh.sym} 300 -620 0 0 {name=RB w=0.5u l=184u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.6 MOhm, 184 um for the noise margin,
 Iref = n UT ln K / RB} 330 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MB3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nmos unit,
