@@ -117,3 +117,28 @@ The results per cell are given below.
 The kit devices are subcircuit calls in these netlists, so netgen compares their connections but not their sizes. The drawn netlists are identical to the generated ones apart from the sch_path comment, because the drawn files keep every instance name and property, the instance order and the order of the port pins, which sets the .subckt port order. The old and new schematics were also compared as xschem LVS netlists (`set lvs_netlist 1`), in which netgen checks w, l, ng and m of every device. All three matched uniquely with no property error, and a copy of preamp with MI2 narrowed from 240u to 200u was reported with a property error on W.
 
 After the change, `make -B netlists` gave the same leaf netlists and build/cells/core.spice as before for every cell except biquad, whose four cap_cmim sizes had been changed in its device list in the meantime.
+
+## 7. Noise margin at the slow corners
+
+The preamplifier input noise at slow, 1.08 V, 70 C was 68.8 nV/rtHz on the extracted core against the 70 nV/rtHz limit, a margin of 1.7%. A breakdown of the .noise run at that corner (extracted core, RB of 186 um, the per-device output densities of ngspice's noise1 plot) gives the share of the noise power below.
+
+| Source                                   | Share of the noise power |
+|------------------------------------------|--------------------------|
+| Input pair (both halves)                 | 69%                      |
+| Modulator PMOS switches (2.5u/0.13u)     | 13%                      |
+| Fixed NMOS sinks (vbn)                   | 11%                      |
+| Steered NMOS sinks (vcmfb)               | 6%                       |
+| Modulator NMOS switches                  | 1%                       |
+
+Only the bias can move without redrawing the core, so the reference current was raised by a shorter RB. The pair's gm rises with it, and the sinks' noise rises too, so the density falls more slowly than 1/sqrt(gm). The gain is still M ln K RL/RB and rises by the ratio, about 1.4 dB for 184 um. The densities below are from `signoff sim signoff/honpile.toml noise --corner CORNER` on 2026-12-25 between 06:10 and 06:30 UTC, extracted core.
+
+| RB length (um) | typ_1p20V_27C | slow_1p08V_0C | slow_1p08V_70C | fast_1p32V_70C |
+|----------------|---------------|---------------|----------------|----------------|
+| 216 (before)   | 57.8          | 67.0          | 68.8           | 53.1           |
+| 200            | 56.3          | 66.3          | 67.5           | 51.7           |
+| 192            | 55.6          | 66.1          | 66.9           | 51.1           |
+| 186            | 55.0          | 66.1          | 66.5           | 50.5           |
+| 184 (taken)    | 54.8          | 66.1          | 66.3           | 50.4           |
+| 180            | 54.4          | 66.1          | 66.0           | 50.0           |
+
+RB is one segment of 184 um, so RL is no longer a whole number of RB segments. The ratio still tracks the sheet resistance, since both are rhigh of the same width, and the contact heads add the same small term to each segment. At slow, 0 C the density stays at 66.1 nV/rtHz below 192 um, so more current buys nothing there. The next step would be a quieter modulator switch or longer sinks in the drawn core.
