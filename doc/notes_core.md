@@ -4,7 +4,7 @@
 
 The preamplifier is a fully differential telescopic stage in weak inversion. A PMOS pair (12 bias units at half density, 240u/2u each, well on the common source) feeds PMOS cascodes, NMOS cascodes and NMOS sinks, and the load is two rhigh resistors of 8 segments from each output to the midpoint. The sinks are split into a fixed part (5 of 6) and a part steered by the CMFB (1 of 6). Half of the band-limiting capacitance goes from each output to the midpoint, so the sensed midpoint follows the outputs at high frequency, and the other half goes to vss to slow the common-mode loop.
 
-The bias is a PMOS beta multiplier (K = 8, each device in its own well on its source, RB of one 0.7 MOhm rhigh segment). The preamplifier gain is gm1 RL = M ln K RL/RB with RL = 8 RB, and every PMOS mirror is built from the same 20u/2u unit. A replica chain (rhigh, input-density PMOS diode, rhigh, NMOS sink) sets vtp and the PMOS cascode gate from vdda, so the tail and the input pair keep their VSD when the supply moves. The NMOS sink gate vbn comes from one sink finger fed by a full PMOS unit, so the sinks track the tail current.
+The bias is a PMOS beta multiplier (K = 8, each device in its own well on its source, RB of one rhigh segment of 184 um, about 0.6 MOhm). The preamplifier gain is gm1 RL = M ln K RL/RB with RL of eight 216 um segments, about 9.4 RB (section 7), and every PMOS mirror is built from the same 20u/2u unit. A replica chain (rhigh, input-density PMOS diode, rhigh, NMOS sink) sets vtp and the PMOS cascode gate from vdda, so the tail and the input pair keep their VSD when the supply moves. The NMOS sink gate vbn comes from one sink finger fed by a full PMOS unit, so the sinks track the tail current.
 
 Start-up precharges a node in power-down (and couples it up through 37 fF on a supply ramp), kicks current from vbp into the NMOS side, and is cleared once the NMOS mirror conducts, so it draws nothing after start. bias_ok compares half a unit against a source-degenerated NMOS sink and trips near Iref = 45 nA.
 
