@@ -8,6 +8,12 @@
 * impedance with the OTA outputs held by 1 F over the impedance with every loop
 * closed, minus one.
 *
+* cmp is held by capacitors alone. A 1 GH inductor from a bench source at the
+* level the switched capacitors settle to (output common mode minus vocm plus
+* the replica level cmb) gives it its DC level and opens above a few hertz.
+* Each OTA's two cases hold its CMFB capacitor Cs once on cmp and once on its
+* refresh levels, so both phases of the CMFB are measured.
+*
 * In its working phase an OTA's inputs float on the offset capacitors. A 1 GH
 * inductor from each output to the crossed input stands for the charge stored
 * in the previous phase, so the operating point is the one that phase leaves.
@@ -33,9 +39,13 @@ vf_a1_cm      f_a1_cm      0 {vdd/2}
 vf_a1_inp     f_a1_inp     0 {vdd/2}
 vf_a1_inn     f_a1_inn     0 {vdd/2}
 xf_a1_bq vdda_f 0 f_a1_inp f_a1_inn f_a1_cm f_a1_phi1 f_a1_phi1_n f_a1_phi2 f_a1_phi2_n f_a1_phi1e f_a1_phi1e_n f_a1_phi2e f_a1_phi2e_n f_a1_rst f_a1_rst_n f_a1_x1p f_a1_x1n f_a1_y1p f_a1_y1n f_a1_x2p f_a1_x2n f_a1_y2p f_a1_y2n biquad
-xf_a1_ota1 vdda_f 0 f_a1_x1op f_a1_x1on f_a1_y1p f_a1_y1n f_a1_cm f_a1_ib1 ota
+xf_a1_ota1 vdda_f 0 f_a1_x1op f_a1_x1on f_a1_y1p f_a1_y1n f_a1_cm f_a1_ib1 f_a1_phi1 f_a1_phi1_n f_a1_phi2 f_a1_phi2_n ota
+bf_a1_cm1 f_a1_cmset1 0 v = (v(f_a1_y1p) + v(f_a1_y1n)) / 2 - v(f_a1_cm) + v(xf_a1_ota1.cmb)
+lf_a1_cm1 f_a1_cmset1 xf_a1_ota1.cmp 1e9
 if_a1_ib1 vdda_f f_a1_ib1 100n
-xf_a1_ota2 vdda_f 0 f_a1_x2p f_a1_x2n f_a1_y2p f_a1_y2n f_a1_cm f_a1_ib2 ota
+xf_a1_ota2 vdda_f 0 f_a1_x2p f_a1_x2n f_a1_y2p f_a1_y2n f_a1_cm f_a1_ib2 f_a1_phi2 f_a1_phi2_n f_a1_phi1 f_a1_phi1_n ota
+bf_a1_cm2 f_a1_cmset2 0 v = (v(f_a1_y2p) + v(f_a1_y2n)) / 2 - v(f_a1_cm) + v(xf_a1_ota2.cmb)
+lf_a1_cm2 f_a1_cmset2 xf_a1_ota2.cmp 1e9
 if_a1_ib2 vdda_f f_a1_ib2 100n
 cf_a1_lp f_a1_y2p 0 2.5p
 cf_a1_ln f_a1_y2n 0 2.5p
@@ -66,9 +76,13 @@ vf_a2_cm      f_a2_cm      0 {vdd/2}
 vf_a2_inp     f_a2_inp     0 {vdd/2}
 vf_a2_inn     f_a2_inn     0 {vdd/2}
 xf_a2_bq vdda_f 0 f_a2_inp f_a2_inn f_a2_cm f_a2_phi1 f_a2_phi1_n f_a2_phi2 f_a2_phi2_n f_a2_phi1e f_a2_phi1e_n f_a2_phi2e f_a2_phi2e_n f_a2_rst f_a2_rst_n f_a2_x1p f_a2_x1n f_a2_y1p f_a2_y1n f_a2_x2p f_a2_x2n f_a2_y2p f_a2_y2n biquad
-xf_a2_ota1 vdda_f 0 f_a2_x1p f_a2_x1n f_a2_y1p f_a2_y1n f_a2_cm f_a2_ib1 ota
+xf_a2_ota1 vdda_f 0 f_a2_x1p f_a2_x1n f_a2_y1p f_a2_y1n f_a2_cm f_a2_ib1 f_a2_phi1 f_a2_phi1_n f_a2_phi2 f_a2_phi2_n ota
+bf_a2_cm1 f_a2_cmset1 0 v = (v(f_a2_y1p) + v(f_a2_y1n)) / 2 - v(f_a2_cm) + v(xf_a2_ota1.cmb)
+lf_a2_cm1 f_a2_cmset1 xf_a2_ota1.cmp 1e9
 if_a2_ib1 vdda_f f_a2_ib1 100n
-xf_a2_ota2 vdda_f 0 f_a2_x2op f_a2_x2on f_a2_y2p f_a2_y2n f_a2_cm f_a2_ib2 ota
+xf_a2_ota2 vdda_f 0 f_a2_x2op f_a2_x2on f_a2_y2p f_a2_y2n f_a2_cm f_a2_ib2 f_a2_phi2 f_a2_phi2_n f_a2_phi1 f_a2_phi1_n ota
+bf_a2_cm2 f_a2_cmset2 0 v = (v(f_a2_y2p) + v(f_a2_y2n)) / 2 - v(f_a2_cm) + v(xf_a2_ota2.cmb)
+lf_a2_cm2 f_a2_cmset2 xf_a2_ota2.cmp 1e9
 if_a2_ib2 vdda_f f_a2_ib2 100n
 cf_a2_lp f_a2_y2p 0 2.5p
 cf_a2_ln f_a2_y2n 0 2.5p
@@ -99,9 +113,13 @@ vf_b1_cm      f_b1_cm      0 {vdd/2}
 vf_b1_inp     f_b1_inp     0 {vdd/2}
 vf_b1_inn     f_b1_inn     0 {vdd/2}
 xf_b1_bq vdda_f 0 f_b1_inp f_b1_inn f_b1_cm f_b1_phi1 f_b1_phi1_n f_b1_phi2 f_b1_phi2_n f_b1_phi1e f_b1_phi1e_n f_b1_phi2e f_b1_phi2e_n f_b1_rst f_b1_rst_n f_b1_x1p f_b1_x1n f_b1_y1p f_b1_y1n f_b1_x2p f_b1_x2n f_b1_y2p f_b1_y2n biquad
-xf_b1_ota1 vdda_f 0 f_b1_x1op f_b1_x1on f_b1_y1p f_b1_y1n f_b1_cm f_b1_ib1 ota
+xf_b1_ota1 vdda_f 0 f_b1_x1op f_b1_x1on f_b1_y1p f_b1_y1n f_b1_cm f_b1_ib1 f_b1_phi1 f_b1_phi1_n f_b1_phi2 f_b1_phi2_n ota
+bf_b1_cm1 f_b1_cmset1 0 v = (v(f_b1_y1p) + v(f_b1_y1n)) / 2 - v(f_b1_cm) + v(xf_b1_ota1.cmb)
+lf_b1_cm1 f_b1_cmset1 xf_b1_ota1.cmp 1e9
 if_b1_ib1 vdda_f f_b1_ib1 100n
-xf_b1_ota2 vdda_f 0 f_b1_x2p f_b1_x2n f_b1_y2p f_b1_y2n f_b1_cm f_b1_ib2 ota
+xf_b1_ota2 vdda_f 0 f_b1_x2p f_b1_x2n f_b1_y2p f_b1_y2n f_b1_cm f_b1_ib2 f_b1_phi2 f_b1_phi2_n f_b1_phi1 f_b1_phi1_n ota
+bf_b1_cm2 f_b1_cmset2 0 v = (v(f_b1_y2p) + v(f_b1_y2n)) / 2 - v(f_b1_cm) + v(xf_b1_ota2.cmb)
+lf_b1_cm2 f_b1_cmset2 xf_b1_ota2.cmp 1e9
 if_b1_ib2 vdda_f f_b1_ib2 100n
 cf_b1_lp f_b1_y2p 0 2.5p
 cf_b1_ln f_b1_y2n 0 2.5p
@@ -132,9 +150,13 @@ vf_b2_cm      f_b2_cm      0 {vdd/2}
 vf_b2_inp     f_b2_inp     0 {vdd/2}
 vf_b2_inn     f_b2_inn     0 {vdd/2}
 xf_b2_bq vdda_f 0 f_b2_inp f_b2_inn f_b2_cm f_b2_phi1 f_b2_phi1_n f_b2_phi2 f_b2_phi2_n f_b2_phi1e f_b2_phi1e_n f_b2_phi2e f_b2_phi2e_n f_b2_rst f_b2_rst_n f_b2_x1p f_b2_x1n f_b2_y1p f_b2_y1n f_b2_x2p f_b2_x2n f_b2_y2p f_b2_y2n biquad
-xf_b2_ota1 vdda_f 0 f_b2_x1p f_b2_x1n f_b2_y1p f_b2_y1n f_b2_cm f_b2_ib1 ota
+xf_b2_ota1 vdda_f 0 f_b2_x1p f_b2_x1n f_b2_y1p f_b2_y1n f_b2_cm f_b2_ib1 f_b2_phi1 f_b2_phi1_n f_b2_phi2 f_b2_phi2_n ota
+bf_b2_cm1 f_b2_cmset1 0 v = (v(f_b2_y1p) + v(f_b2_y1n)) / 2 - v(f_b2_cm) + v(xf_b2_ota1.cmb)
+lf_b2_cm1 f_b2_cmset1 xf_b2_ota1.cmp 1e9
 if_b2_ib1 vdda_f f_b2_ib1 100n
-xf_b2_ota2 vdda_f 0 f_b2_x2op f_b2_x2on f_b2_y2p f_b2_y2n f_b2_cm f_b2_ib2 ota
+xf_b2_ota2 vdda_f 0 f_b2_x2op f_b2_x2on f_b2_y2p f_b2_y2n f_b2_cm f_b2_ib2 f_b2_phi2 f_b2_phi2_n f_b2_phi1 f_b2_phi1_n ota
+bf_b2_cm2 f_b2_cmset2 0 v = (v(f_b2_y2p) + v(f_b2_y2n)) / 2 - v(f_b2_cm) + v(xf_b2_ota2.cmb)
+lf_b2_cm2 f_b2_cmset2 xf_b2_ota2.cmp 1e9
 if_b2_ib2 vdda_f f_b2_ib2 100n
 cf_b2_lp f_b2_y2p 0 2.5p
 cf_b2_ln f_b2_y2n 0 2.5p
@@ -165,7 +187,9 @@ vf_c_cm      f_c_cm      0 {vdd/2}
 vf_c_inp     f_c_inp     0 {vdd/2}
 vf_c_inn     f_c_inn     0 {vdd/2}
 xf_c_pa vdda_f 0 f_c_inp f_c_inn f_c_cm f_c_phi1 f_c_phi1_n f_c_phi2 f_c_phi2_n f_c_phi1e f_c_phi1e_n f_c_hold f_c_hold_n f_c_x3p f_c_x3n f_c_y3p f_c_y3n postamp
-xf_c_ota3 vdda_f 0 f_c_x3op f_c_x3on f_c_y3p f_c_y3n f_c_cm f_c_ib3 ota
+xf_c_ota3 vdda_f 0 f_c_x3op f_c_x3on f_c_y3p f_c_y3n f_c_cm f_c_ib3 f_c_phi1 f_c_phi1_n f_c_phi2 f_c_phi2_n ota
+bf_c_cm3 f_c_cmset3 0 v = (v(f_c_y3p) + v(f_c_y3n)) / 2 - v(f_c_cm) + v(xf_c_ota3.cmb)
+lf_c_cm3 f_c_cmset3 xf_c_ota3.cmp 1e9
 if_c_ib3 vdda_f f_c_ib3 100n
 cf_c_lp f_c_y3p 0 2p
 cf_c_ln f_c_y3n 0 2p
@@ -194,7 +218,9 @@ vf_d_cm      f_d_cm      0 {vdd/2}
 vf_d_inp     f_d_inp     0 {vdd/2}
 vf_d_inn     f_d_inn     0 {vdd/2}
 xf_d_pa vdda_f 0 f_d_inp f_d_inn f_d_cm f_d_phi1 f_d_phi1_n f_d_phi2 f_d_phi2_n f_d_phi1e f_d_phi1e_n f_d_hold f_d_hold_n f_d_x3p f_d_x3n f_d_y3p f_d_y3n postamp
-xf_d_ota3 vdda_f 0 f_d_x3op f_d_x3on f_d_y3p f_d_y3n f_d_cm f_d_ib3 ota
+xf_d_ota3 vdda_f 0 f_d_x3op f_d_x3on f_d_y3p f_d_y3n f_d_cm f_d_ib3 f_d_phi1 f_d_phi1_n f_d_phi2 f_d_phi2_n ota
+bf_d_cm3 f_d_cmset3 0 v = (v(f_d_y3p) + v(f_d_y3n)) / 2 - v(f_d_cm) + v(xf_d_ota3.cmb)
+lf_d_cm3 f_d_cmset3 xf_d_ota3.cmp 1e9
 if_d_ib3 vdda_f f_d_ib3 100n
 cf_d_lp f_d_y3p 0 2p
 cf_d_ln f_d_y3n 0 2p
