@@ -217,9 +217,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -380 160 0 1 {name=MNFN l=4u w=2u ng=1 m=1 model=
 T {matches MNFP} -520 100 0 0 0.2 0.2 {}
 T {Cs rides on the outputs in phi1 and is refreshed in phi2. An OTA that works in phi1 gets its phases swapped.} 700 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -470 0 0 {name=CCP model=cap_cmim w=12.857u l=12.857u m=1 spiceprefix=X}
-T {Cc, 1 Cu: the pair carries the
-output common mode to cmp,
-four times the source gates} 560 -660 0 0 0.2 0.2 {}
+T {Cc, 1 Cu: carries the output
+common mode to cmp, well above
+the gates of MPSP and MPSN} 560 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 -470 0 0 {name=CCN model=cap_cmim w=12.857u l=12.857u m=1 spiceprefix=X}
 T {matches CCP} 850 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -490 0 0 {name=MSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -230,8 +230,8 @@ T {Cs onto the replica
 level in phi2} 1720 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 -300 0 0 {name=CSP model=cap_cmim w=12.857u l=12.857u m=1 spiceprefix=X}
 T {Cs, 1 Cu: equal to Cc, so
-about 45% of an error goes
-each period} 1380 -250 0 0 0.2 0.2 {}
+close to half of an error
+goes each period} 1380 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1620 -300 0 0 {name=CSN model=cap_cmim w=12.857u l=12.857u m=1 spiceprefix=X}
 T {matches CSP} 1650 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -100 2 1 {name=MKPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -10,9 +10,13 @@
 *
 * cmp is held by capacitors alone. A 1 GH inductor from a bench source at the
 * level the switched capacitors settle to (output common mode minus vocm plus
-* the replica level cmb) gives it its DC level and opens above a few hertz.
+* the replica level cmb) gives it its DC level; it resonates with cmp near
+* 6 Hz, below the sweep.
 * Each OTA's two cases hold its CMFB capacitor Cs once on cmp and once on its
-* refresh levels, so both phases of the CMFB are measured.
+* refresh levels, so both phases of the CMFB are measured. The test currents
+* are 1 nA, because cmp is a capacitive node: 1 A drove the output common mode
+* to gigavolts, and the smallest asymmetry carried that into the differential
+* loop gain of the same run.
 *
 * In its working phase an OTA's inputs float on the offset capacitors. A 1 GH
 * inductor from each output to the crossed input stands for the charge stored
@@ -57,7 +61,7 @@ cf_a1_p f_a1_x1op f_a1_injp 1
 cf_a1_n f_a1_x1on f_a1_injn 1
 vf_a1_injp f_a1_injp 0 dc 0 ac 0.5
 vf_a1_injn f_a1_injn 0 dc 0 ac -0.5
-if_a1_cmfb 0 xf_a1_ota1.cmp dc 0 ac 1
+if_a1_cmfb 0 xf_a1_ota1.cmp dc 0 ac 1n
 cf_a1_kp f_a1_y1p 0 1e-18
 cf_a1_kn f_a1_y1n 0 1e-18
 
@@ -94,7 +98,7 @@ cf_a2_p f_a2_x2op f_a2_injp 1
 cf_a2_n f_a2_x2on f_a2_injn 1
 vf_a2_injp f_a2_injp 0 dc 0 ac 0.5
 vf_a2_injn f_a2_injn 0 dc 0 ac -0.5
-if_a2_cmfb 0 xf_a2_ota2.cmp dc 0 ac 1
+if_a2_cmfb 0 xf_a2_ota2.cmp dc 0 ac 1n
 cf_a2_kp f_a2_y2p 0 1e-18
 cf_a2_kn f_a2_y2n 0 1e-18
 
@@ -131,7 +135,7 @@ cf_b1_p f_b1_x1op f_b1_injp 1
 cf_b1_n f_b1_x1on f_b1_injn 1
 vf_b1_injp f_b1_injp 0 dc 0 ac 0.5
 vf_b1_injn f_b1_injn 0 dc 0 ac -0.5
-if_b1_cmfb 0 xf_b1_ota1.cmp dc 0 ac 1
+if_b1_cmfb 0 xf_b1_ota1.cmp dc 0 ac 1n
 cf_b1_kp f_b1_y1p 0 1e-18
 cf_b1_kn f_b1_y1n 0 1e-18
 
@@ -168,7 +172,7 @@ cf_b2_p f_b2_x2op f_b2_injp 1
 cf_b2_n f_b2_x2on f_b2_injn 1
 vf_b2_injp f_b2_injp 0 dc 0 ac 0.5
 vf_b2_injn f_b2_injn 0 dc 0 ac -0.5
-if_b2_cmfb 0 xf_b2_ota2.cmp dc 0 ac 1
+if_b2_cmfb 0 xf_b2_ota2.cmp dc 0 ac 1n
 cf_b2_kp f_b2_y2p 0 1e-18
 cf_b2_kn f_b2_y2n 0 1e-18
 
@@ -199,7 +203,7 @@ cf_c_p f_c_x3op f_c_injp 1
 cf_c_n f_c_x3on f_c_injn 1
 vf_c_injp f_c_injp 0 dc 0 ac 0.5
 vf_c_injn f_c_injn 0 dc 0 ac -0.5
-if_c_cmfb 0 xf_c_ota3.cmp dc 0 ac 1
+if_c_cmfb 0 xf_c_ota3.cmp dc 0 ac 1n
 cf_c_kp f_c_y3p 0 1e-18
 cf_c_kn f_c_y3n 0 1e-18
 
@@ -232,7 +236,7 @@ cf_d_p f_d_x3op f_d_injp 1
 cf_d_n f_d_x3on f_d_injn 1
 vf_d_injp f_d_injp 0 dc 0 ac 0.5
 vf_d_injn f_d_injn 0 dc 0 ac -0.5
-if_d_cmfb 0 xf_d_ota3.cmp dc 0 ac 1
+if_d_cmfb 0 xf_d_ota3.cmp dc 0 ac 1n
 cf_d_kp f_d_y3p 0 1e-18
 cf_d_kn f_d_y3n 0 1e-18
 

@@ -11,7 +11,7 @@ The sheets are laid out as follows.
 | Cell    | Layout |
 |---------|--------|
 | bias    | vdda at the top and vss at the bottom. From left to right: the beta multiplier (MB1 to MB4, RB) with its power-down pull-ups, the start-up kick, the vtp and vbpc branch, the vbnc and vbn branch, the bias_ok comparator with its two inverters, and the three reference outputs. The vbp and nref gate lines cross the sheet. |
-| ota     | vdda at the top and vss at the bottom. The bias diodes are at the left, the folded cascode is mirrored about a vertical centre line (outn half left, outp half right, tail at the top of the centre line), and the two CMFB sense pairs with their diode MPCM are at the right. The cmp, vcp, vbp, vcn and ib lines cross the stage. |
+| ota     | vdda at the top and vss at the bottom. The bias diodes are at the left, the folded cascode is mirrored about a vertical centre line (outn half left, outp half right, tail at the top of the centre line), and the switched-capacitor CMFB is at the right: Cc from each output to the cmp line, the Cs pair on its shared plate csb between the two PMOS plate switches, the output and vocm switches of each side below it, and the replica of one output half (MPCM, MPCR, MNCR, MNTP, MPTR) at the far right. The cmp, vcp, vbp, vcn and ib lines cross the stage. |
 | postamp | Side p above and side n mirrored below a horizontal vocm line. The signal runs from inp through the input switch, the input capacitor, the summing node and the offset capacitor to x3n; the feedback capacitor and its switches sit above the summing node, and the shunt switches hang from their nodes to vocm. Each switch is an NMOS and a PMOS side by side. |
 | clkgen  | Five strips, each with vdda at its top and vss at its bottom, joined at the left edge: the supply-loss detectors, the five vddd-to-vdda shifters and the bias_ok shifter (with the vddd rail above vdda); the phi1 request, inner delay, phi1, phi1e and interlock delay; the same for phi2 with the run delay; the chop latch and ch with its break delay; chb with its break delay, rst, hold and en_a. Gates are drawn as CMOS stacks, signals within a strip are wired and signals between strips are labelled. |
 | biquad  | Side p above and side n mirrored below a horizontal vocm line, the first integrator on the left and the second on the right. Each integrator has its input branches at the left, the summing node on the middle line, the integrating capacitor with its reset switch above, and the offset capacitor and the offset-sampling switch at the right. The crossed feedback (y2n into side p, y2p into side n) is labelled. |
