@@ -57,6 +57,102 @@ Before attempt 3, two runs without mismatch measured the sensitivity of the figu
 
 Attempt 3 was first kept. In the CI run of 2026-12-24 started at 18:25 UTC (commit ce2ca3b) the chain then stopped with 'timestep too small' at 11.72 ms at fast 70 C and at 32.5 ms at slow 0 C, and the powerdown run at 3.87 ms at fast 70 C, all three of which had run through with the switches of attempt 1 (CI run of 10:22 UTC). The model bench's own 30 ms chain stopped at 11.72 ms at fast 70 C as well. The smaller switches leave the first integrator's summing node on less conductance at the phase edges, as in attempt 2, so the biquad went back to the switches of attempt 1. The row is not met after three attempts and stands in signoff/pending with 0.19 to 1.66 uV for the design as it is, and 0.16 to 1.47 uV as the best figure measured. A further cut needs larger unit capacitors in the first integrator, which costs area and loads its OTA, or a second chopper around the biquad's first stage, which is an architecture change that needs its own review.
 
-## 6. Open points
+## 6. Output common-mode feedback
+
+Every OTA of the filter and post-amplifier sets its output common mode with a switched-capacitor CMFB. A capacitor Cc of 1 Cu from each output to the control node cmp carries the output common mode onto the gates of the output sources MPSP and MPSN. A pair of capacitors Cs of 1 Cu, with one plate each on the outputs and a shared plate csb, is charged between vocm and the replica level cmb in one phase and laid in parallel with Cc in the other. In steady state each Cc holds vocm minus cmb, so the output common mode sits at vocm as long as cmb is the gate level that balances an output branch. A differential swing does not move cmp, so the sensing range is the whole output range. The scheme replaces two NMOS sense pairs in weak inversion, which left their linear range at about 70 mV, so that at the top of the input range the whole swing landed on one output: at fast_1p32V_70C and 500 uV the post-amplifier's common mode stood 265 mV above vocm, and its read gain fell from 9.87 at 100 uV to 7.01 at 600 uV (section 6.3).
+
+cmb comes from a full-size copy of one output half at balance. MNTP (a copy of MNFP) sinks the fold current, MPTR (half of MPTAIL) feeds in the input device's share, MNCR and MPCR copy the cascodes, and MPCM, a copy of MPSP, is a diode through MPCR, so it runs at the drain voltage of MPSP. Scaled copies missed by 20 to 50 mV (section 6.4).
+
+### 6.1 Phases
+
+Cs sits on the outputs and cmp while its OTA samples its offset, at unity gain with its outputs near vocm, and is refreshed while the OTA works, so the charge sharing never disturbs a valid output. The ota cell's phase pins name its own sharing phase (phi1) and refresh phase (phi2), and spice/filter.spice connects the second integrator with the two phases swapped. The following table gives the phases.
+
+| OTA | Works | Cs on the outputs and cmp | Cs refreshed |
+|-----|-------|---------------------------|--------------|
+| first integrator | phi2 | phi1 | phi2 |
+| second integrator | phi1 | phi2 | phi1 |
+| post-amplifier | phi2 | phi1 | phi2 |
+
+While the sequencer holds run low (in power-down, and in a wake-up until run rises at the second clk edge), clkgen holds phi1 and phi2 low, so every CMFB switch is open and cmp is held by Cc alone. It drifts with leakage but cannot be lost: each period after run rises moves the voltage on Cc about half-way back to vocm minus cmb, whatever cmp held. The post-amplifier's outputs are tied to vocm by its hold switches while run is low, and rst holds the integrators for 14 clk periods after run rises (clkgen and sequencer design notes, section 1), so the common mode has settled before the biquad integrates.
+
+### 6.2 Ports and devices
+
+The ota cell has the following ports, in the order of its .subckt line.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| vdda, vss | supply | Analog supply and ground |
+| inp, inn | input | Differential input |
+| outp, outn | output | Differential output |
+| vocm | input | Output common-mode reference |
+| ib | input | 100 nA reference current, sunk by MNREF |
+| phi1, phi1_n | input | Sharing phase: Cs on the outputs and cmp |
+| phi2, phi2_n | input | Refresh phase: Cs on vocm and cmb |
+
+The CMFB consists of the following devices; the sense pairs MNSP, MNRP, MNSN, MNRN and their tail MNTN were removed.
+
+| Device | Size | Function |
+|--------|------|----------|
+| CCP, CCN | cap_cmim 12.857 x 12.857 um (1 Cu) | Cc, outputs to cmp |
+| CSP, CSN | cap_cmim 12.857 x 12.857 um (1 Cu) | Cs, equal to Cc, so close to half of an error goes each period |
+| MKPN, MKNN with MKPP, MKNP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | Cs onto the outputs in phi1, as the post-amplifier's switches |
+| MVPN, MVNN with MVPP, MVNP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | Cs onto vocm in phi2 |
+| MSC | PMOS 0.5/0.13 um | csb onto cmp in phi1, a PMOS alone since cmp lies near vdda |
+| MSR | PMOS 0.5/0.13 um | csb onto cmb in phi2 |
+| MPCM, MPCR | PMOS 2/2 um each | Copies of MPSP and MPCP, a cascoded diode at cmb |
+| MNCR, MNTP | NMOS 2/2 um, NMOS 2/4 um | Copies of MNCP and MNFP |
+| MPTR | PMOS 2/2 um | Half of MPTAIL, the input device's share |
+
+### 6.3 Results
+
+The post-amplifier was run as a block in a scratch deck made like the post-amplifier deck of the model bench: the poststage with its own bias cell, ideal phases with 50 ns of non-overlap, 2 pF per output, and its input held at the level that each macro input gives through a core gain of 130 (fast) or 114 (slow). The runs cover 16 clk periods, and the figures are read 1 us before the last rising clk edge; the reads of the two periods before agree within 0.5 mV. They were made with ngspice on 2026-12-25 between 06:08 and 06:38 UTC, on the kit's models at each corner, the rows marked sense pairs on the commit before the new CMFB. The following table gives the output common mode against vocm and the read gain (output over input, differential).
+
+| Corner | Level (uV) | 10 | 100 | 300 | 500 | 600 |
+|--------|------------|----|-----|-----|-----|-----|
+| fast_1p32V_70C | common mode (mV) | -3.2 | -3.2 | -3.2 | -3.2 | -3.0 |
+| fast_1p32V_70C | read gain | 9.8554 | 9.8550 | 9.8534 | 9.8480 | 9.8196 |
+| slow_1p08V_0C | common mode (mV) | +0.7 | +0.7 | +0.8 | +0.9 | +0.9 |
+| slow_1p08V_0C | read gain | 9.3151 | 9.3117 | 9.2883 | 9.2412 | 9.2078 |
+| slow_1p08V_70C | common mode (mV) | -1.7 | -1.7 | -1.6 | -1.6 | -1.4 |
+| slow_1p08V_70C | read gain | 9.6133 | 9.6125 | 9.6066 | 9.5936 | 9.5638 |
+| fast_1p32V_70C, sense pairs | common mode (mV) | +36.5 | +65.7 | +190.5 | +265.2 | +271.0 |
+| fast_1p32V_70C, sense pairs | read gain | 9.8617 | 9.8652 | 9.8604 | 8.2254 | 7.0099 |
+| slow_1p08V_0C, sense pairs | common mode (mV) | -56.6 | -83.8 | -183.3 | -241.4 | -240.8 |
+| slow_1p08V_0C, sense pairs | read gain | 9.4451 | 9.4352 | 9.3883 | 8.2661 | 7.4147 |
+
+With the new CMFB the gain at 600 uV lies 0.031, 0.098 and 0.044 dB below the gain at 100 uV at the three corners, and at 500 uV 0.006, 0.066 and 0.017 dB below it. With the sense pairs the gain fell by 3.0 dB (fast) and 2.1 dB (slow, 0 C) at 600 uV. The rest of the fall at slow, 0 C comes from the output stage's headroom (outp 0.856 V at 1.08 V), not from the common mode.
+
+A wake-up from the worst states was run in the same deck at fast_1p32V_70C and 500 uV, with cmp started at 0 V (outputs near vdda) and at vdda (outputs near vss). The common mode came within 30 mV of its final value after 6 periods and within 5 mV after 8 to 9, well inside the 14 periods before rst falls.
+
+The following table gives the figures of the project's benches with the new CMFB, each from `signoff sim signoff/honpile.toml BENCH --corner CORNER` on 2026-12-25.
+
+| Bench | Corner | Figure | Run (UTC) |
+|-------|--------|--------|-----------|
+| filter | typ_1p20V_27C | err_db 0.0905 dB (25, 50, 125, 250 Hz: -0.037, -0.042, +0.012, +0.090 dB), 985.9 CPU s | 06:11 |
+| power | typ_1p20V_27C | active_uw 4.947 uW, against 4.651 uW on the commit before | 06:11 and 06:16 |
+| stability | typ_1p20V_27C | filter 89.4, filter CMFB 72.6, post-amplifier 89.6, its CMFB 82.2 deg | 06:33 |
+| stability | slow_1p08V_0C | 88.9, 81.9, 88.7, 83.2 deg | 06:32 |
+| stability | slow_1p08V_70C | 89.6, 77.9, 89.5, 82.1 deg | 06:33 |
+| stability | fast_1p32V_70C | 88.9, 71.7, 89.6, 82.7 deg | 06:32 |
+
+In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more.
+
+### 6.4 Attempts and failures
+
+The replica level was first tried in scratch DC runs of the ota cell alone at unity gain, with cmp held by the bench at the level the switched capacitors settle to (2026-12-25, 06:00 to 06:20 UTC). The error is the balanced level of cmp minus cmb, which reaches the output common mode one to one. The following table gives each attempt.
+
+| Attempt | Replica | Error, fast 70 C | Error, slow 0 C | Cause | Result |
+|---------|---------|------------------|-----------------|-------|--------|
+| 1 | MPCM 0.5/2 um on MNTP 0.25/4 um, 12.5 nA meant | +52.5 mV | not run | The narrow MNTP carried 34 nA, and MPSP carries 30 nA, not 50 nA, since the tail gives 75 nA to each input device at fast. The post-amplifier block read +49.7 mV at every level (limit 30 mV), with a flat gain | replaced |
+| 2 | half-size copy (1 um devices) without cascodes | +25.2 mV | +2.8 mV | Narrow-width effect, and drain voltages unlike those of the output branch | rejected |
+| 3 | full-size copy without cascodes | +37.7 mV | +17.7 mV | MNTP at about 1 V of drain voltage against 0.1 V on MNFP | rejected |
+| 4 | full-size copy with cascodes | -9.6 mV | -2.1 mV | MPTR, at half the width of MPTAIL, gives about 9% more than half its current | kept |
+| 5 | as 4 at half current through double lengths | +12.5 mV | +27.8 mV | Length scaling is not exact in weak inversion | rejected |
+| 6 | as 4 at half size (1 um devices), with a copy of the input device | -29.7 mV | -20.2 mV | The 1 um PMOS at vbp gives 46 nA against 37.5 nA | rejected |
+| 7 | as 4, with a copy of the input device between MPTR and the fold node | -6.6 mV | -1.2 mV | MPTR's width, as in 4 | not taken, a gain of 3 mV for an 8 um device |
+
+Two failures of the stability bench were met. The control node is held by capacitors alone, so it has no DC level of its own; a 1 GH inductor from a bench source at the level the switched capacitors settle to (output common mode minus vocm plus cmb) now gives it one (section 3 records an earlier switched-capacitor CMFB that failed on this). The first runs with that fix printed postamp_pm_deg = -266.8 at slow_1p08V_0C, from a dip of the post-amplifier's differential loop gain near 130 Hz in phi2. The common-mode test current of 1 A into the capacitive cmp had driven the output common mode to gigavolts, and the slightest asymmetry carried that into the differential loop gain measured in the same run. The test currents are now 1 nA, and the figure is 91.9 deg in that case.
+
+## 7. Open points
 
 The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA inputs float on their offset capacitors, because the input pair then adds a second common-mode path.
