@@ -130,12 +130,14 @@ The following table gives the figures of the project's benches with the new CMFB
 |-------|--------|--------|-----------|
 | filter | typ_1p20V_27C | err_db 0.0905 dB (25, 50, 125, 250 Hz: -0.037, -0.042, +0.012, +0.090 dB), 985.9 CPU s | 06:11 |
 | power | typ_1p20V_27C | active_uw 4.947 uW, against 4.651 uW on the commit before | 06:11 and 06:16 |
+| powerdown | typ_1p20V_27C | iq_na 11.07 nA against 7.88 nA on the commit before, out_cm_err_mv 0.015 mV, 156.8 CPU s against 148.2 | 06:34 and 06:38 |
+| powerdown | fast_1p32V_70C | iq_na 169.0 nA, out_cm_err_mv 0.0004 mV | 06:42 |
 | stability | typ_1p20V_27C | filter 89.4, filter CMFB 72.6, post-amplifier 89.6, its CMFB 82.2 deg | 06:33 |
 | stability | slow_1p08V_0C | 88.9, 81.9, 88.7, 83.2 deg | 06:32 |
 | stability | slow_1p08V_70C | 89.6, 77.9, 89.5, 82.1 deg | 06:33 |
 | stability | fast_1p32V_70C | 88.9, 71.7, 89.6, 82.7 deg | 06:32 |
 
-In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more.
+In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more. In power-down the replica leaks about 1 nA for each OTA at typical.
 
 ### 6.4 Attempts and failures
 
