@@ -139,7 +139,7 @@ The following table gives the figures of the project's benches with the new CMFB
 | stability | slow_1p08V_70C | 89.6, 77.9, 89.5, 82.1 deg | 06:33 |
 | stability | fast_1p32V_70C | 88.9, 71.7, 89.6, 82.7 deg | 06:32 |
 
-In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more. In power-down the replica leaks about 1 nA for each OTA at typical.
+In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more. In power-down the replica leaks about 1 nA for each OTA at typical. The ten CMFB switches of each OTA raise the CPU time of the filter bench by 8% and of the powerdown bench by 6% at typical.
 
 ### 6.4 Attempts and failures
 
