@@ -122,8 +122,7 @@ OTA_DECK = """honpile model bench, OTA gain and sampled noise
 xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
 
 * open loop: DC feedback through 1 GH, test signal through 1 F
-xotag vdda 0 ginp ginn goutp goutn vocm ib1 ota
-lgp goutn ginp 1g
+{open_loop}lgp goutn ginp 1g
 lgn goutp ginn 1g
 cgp ginp ginjp 1
 cgn ginn ginjn 1
@@ -146,8 +145,7 @@ shell sh {root}/tools/ngspice_cpu.sh
 """
 
 UNITY = """\
-xota{n} vdda 0 o{n}n o{n}m o{n}p o{n}n vocm {ib} ota
-vsig{n} o{n}m o{n}p dc 0 ac 1
+{ota}vsig{n} o{n}m o{n}p dc 0 ac 1
 cl{n}p o{n}p vocm {cos}
 cl{n}n o{n}n vocm {cos}
 """
@@ -203,7 +201,7 @@ vp2en phi2e_n 0 pulse({{vdd}} 0 78.21u 5n 5n 77.98u 156.25u)
 vhold hold 0 0
 vholdn hold_n 0 {{vdd}}
 
-* the biquad output held at three levels, each stage with its own bias and
+* the biquad output held at {count} levels, each stage with its own bias and
 * the ADC load on its outputs
 {stages}
 .tran 0.1u 0.47m 0 0.2u
@@ -211,11 +209,12 @@ vholdn hold_n 0 {{vdd}}
 .control
 set num_threads=1
 run
-let diff1 = v(out1p) - v(out1n)
-let diff2 = v(out2p) - v(out2n)
-let diff3 = v(out3p) - v(out3n)
-linearize diff1 diff2 diff3
-wrdata post.dat diff1 diff2 diff3
+{differences}
+let common = (v(out{count}p) + v(out{count}n)) / 2
+let supply = v(vdda)
+linearize {names} common supply
+wrdata post.dat {names}
+wrdata post_cm.dat common supply
 shell sh {root}/tools/ngspice_cpu.sh
 .endc
 .end
@@ -235,7 +234,9 @@ cadc{n}n out{n}n 0 2p
 # post-amplifier inputs of the block run: the biquad output at these macro
 # inputs, through the preamplifier gain of the core run and the biquad's
 # capacitor ratio, so the chain's two levels are read without interpolation
-POST_LEVELS_UV = (100.0, 500.0, 600.0)
+POST_LEVELS_UV = (10.0, 100.0, 300.0, 500.0, 600.0)
+TAU_LEVEL_UV = 100.0
+LINEARITY_TABLE = "linearity.csv"
 
 CHAIN_DECK = """honpile model bench, short chain at 500 uV then 100 uV
 .include {header}
@@ -297,6 +298,21 @@ shell sh {root}/tools/ngspice_cpu.sh
 .endc
 .end
 """
+
+
+def ota_instance(name, inp, inn, outp, outn, bias):
+    """Every ota instance of the bench decks is written here."""
+    return f"xota{name} vdda 0 {inp} {inn} {outp} {outn} vocm {bias} ota\n"
+
+
+def post_deck(header, netlist, supplies, inputs_v):
+    """Post-amplifier stages held at the given inputs, one stage a level."""
+    stages = "".join(POST_STAGE.format(n=n, half=f"{v / 2:.6g}") for n, v in enumerate(inputs_v, 1))
+    numbers = range(1, len(inputs_v) + 1)
+    differences = "\n".join(f"let diff{n} = v(out{n}p) - v(out{n}n)" for n in numbers)
+    return POST_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
+                            stages=stages, count=len(inputs_v), differences=differences,
+                            names=" ".join(f"diff{n}" for n in numbers))
 
 
 def top_level():
@@ -384,10 +400,10 @@ def preamp_figures(folder):
     return gain, pole, noise_frequencies, output, inputs[0], output_source
 
 
-def post_curve(folder, inputs_v):
+def post_curve(folder, inputs_v, tau_column=0):
     """Output of each post-amplifier stage at the read instant of its third
-    phi2, and the rise time constant of the smallest (where it first reaches
-    1 - 1/e of its peak)."""
+    phi2, and the rise time constant of the stage in tau_column (where it
+    first reaches 1 - 1/e of its peak)."""
     instants, outputs = read_table(folder / "post.dat", len(inputs_v))
     start = 2 * PERIOD_S + 78.2e-6
     read_s = PERIOD_S - 78.2e-6 - 1e-6
@@ -405,12 +421,96 @@ def post_curve(folder, inputs_v):
         points.append((input_v, value))
     if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
         raise BenchError("the post-amplifier read does not grow with its input")
-    smallest = outputs[0]
-    peak = max(smallest[index] for index in window)
-    tau = next(instants[index] - start for index in window if smallest[index] >= (1 - math.exp(-1)) * peak)
+    rising = outputs[tau_column]
+    peak = max(rising[index] for index in window)
+    tau = next(instants[index] - start for index in window if rising[index] >= (1 - math.exp(-1)) * peak)
     if tau <= 0:
         raise BenchError("no rise in the post-amplifier's phi2")
     return tau, points
+
+
+def output_common_mode_mv(folder):
+    """Largest |(outp + outn)/2 - vdda/2| of the top stage at its read instants."""
+    instants, (common, supply) = read_table(folder / "post_cm.dat", 2)
+    worst = None
+    period = 1
+    while period * PERIOD_S - 1e-6 <= instants[-1]:
+        read_s = period * PERIOD_S - 1e-6
+        index = min(range(len(instants)), key=lambda i: abs(instants[i] - read_s))
+        if abs(instants[index] - read_s) > 0.2e-6:
+            raise BenchError(f"post_cm.dat has no point at {read_s * 1e6:.2f} us")
+        if not 0.5 < supply[index] < 2.0:
+            raise BenchError(f"vdda {supply[index]:g} V at {read_s * 1e6:.2f} us")
+        error = abs(common[index] - supply[index] / 2) * 1e3
+        worst = error if worst is None else max(worst, error)
+        period += 1
+    if worst is None:
+        raise BenchError("post_cm.dat ends before the first read")
+    return worst
+
+
+# ------------------------------------------------------------------ linearity
+
+def linearity_points(levels_uv, outputs_v):
+    """(input, output) pairs in increasing input, checked to rise."""
+    if len(levels_uv) != len(outputs_v) or len(levels_uv) < 2:
+        raise BenchError(f"{len(levels_uv)} levels and {len(outputs_v)} outputs")
+    if any(not math.isfinite(value) for value in list(levels_uv) + list(outputs_v)):
+        raise BenchError("a level or output is not finite")
+    points = sorted(zip(levels_uv, outputs_v))
+    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise BenchError("the outputs do not rise with distinct inputs")
+    if points[0][0] <= 0 or points[0][1] <= 0:
+        raise BenchError("a level or output is not positive")
+    return points
+
+
+def linearity_db(levels_uv, outputs_v, low=100.0, high=600.0, middle=500.0):
+    """|gain from the low and high levels - gain from the low and middle levels|, dB."""
+    output = dict(linearity_points(levels_uv, outputs_v))
+    missing = [level for level in (low, middle, high) if level not in output]
+    if missing:
+        raise BenchError(f"no output at {', '.join(f'{level:g}' for level in missing)} uV")
+    wide = (output[high] - output[low]) / (high - low)
+    narrow = (output[middle] - output[low]) / (middle - low)
+    return abs(20 * math.log10(wide / narrow))
+
+
+def inl_uv(levels_uv, outputs_v):
+    """Largest distance of the outputs from the line through the end points,
+    referred to the input by that line's slope, uV."""
+    points = linearity_points(levels_uv, outputs_v)
+    (first_uv, first_v), (last_uv, last_v) = points[0], points[-1]
+    slope = (last_v - first_v) / (last_uv - first_uv)
+    return max(abs(output - first_v - slope * (level - first_uv)) / slope for level, output in points)
+
+
+def write_linearity_table(path, levels_uv, inputs_v, outputs_v):
+    lines = ["input_uv,post_input_mv,output_mv"]
+    lines += [f"{level:g},{input_v * 1e3:.6f},{output_v * 1e3:.6f}"
+              for level, input_v, output_v in zip(levels_uv, inputs_v, outputs_v)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_linearity_table(path):
+    """Macro inputs (uV) and outputs (mV) of a linearity table."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].replace(" ", "") != "input_uv,post_input_mv,output_mv":
+        raise BenchError(f"{path}: not a linearity table")
+    levels, outputs = [], []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            level, _, output = (float(field) for field in fields)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: '{line}' is not three numbers") from None
+        levels.append(level)
+        outputs.append(output)
+    linearity_points(levels, outputs)
+    return levels, outputs
 
 
 def bias_delay_us(folder):
@@ -526,13 +626,15 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
     # block runs one after the other, beside the chain
     supplies = SUPPLIES
     loads = {1: ("ib1", caps["COS1_F"]), 2: ("ib2", caps["COS2_F"]), 3: ("ib3", caps["COS3_F"])}
-    unity = "".join(UNITY.format(n=n, ib=ib, cos=cos) for n, (ib, cos) in loads.items())
+    unity = "".join(UNITY.format(n=n, cos=cos, ota=ota_instance(n, f"o{n}n", f"o{n}m", f"o{n}p", f"o{n}n", ib))
+                    for n, (ib, cos) in loads.items())
     noises = "".join(UNITY_NOISE.format(n=n, spectrum=2 * n - 1, totals=2 * n) for n in loads)
     decks = {
         "core": CORE_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
                                  cin1=caps["CIN1_F"], points=NOISE_POINTS,
                                  stop=3200 + (NOISE_POINTS - 1) * SAMPLE_HZ),
         "ota": OTA_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
+                               open_loop=ota_instance("g", "ginp", "ginn", "goutp", "goutn", "ib1"),
                                unity=unity, noises=noises),
         "bias": BIAS_DECK.format(header=header, netlist=netlist, root=ROOT),
     }
@@ -545,9 +647,7 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
     preamp_gain, preamp_pole, frequencies, output, preamp_nv, output_source = preamp_figures(folder)
 
     post_inputs = [level * 1e-6 * preamp_gain * caps["CIN1_F"] / caps["CFB1_F"] for level in POST_LEVELS_UV]
-    deck = POST_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
-                            stages="".join(POST_STAGE.format(n=n, half=f"{v / 2:.6g}")
-                                           for n, v in enumerate(post_inputs, 1)))
+    deck = post_deck(header, netlist, supplies, post_inputs)
     _, seconds = finish_ngspice(folder, "post", *start_ngspice(folder, "post", deck))
     cpu += seconds
 
@@ -561,7 +661,10 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
         spectrum = read_table(folder / f"ota{n}_noise.dat", 1)
         ota_sampled[n] = noise.double_sampled_variance(spectrum[0], spectrum[1][0], PERIOD_S / 2)
     delay_us = bias_delay_us(folder)
-    post_tau, post_points = post_curve(folder, post_inputs)
+    post_tau, post_points = post_curve(folder, post_inputs, POST_LEVELS_UV.index(TAU_LEVEL_UV))
+    post_outputs = [output_v for _, output_v in post_points]
+    output_cm = output_common_mode_mv(folder)
+    write_linearity_table(folder / LINEARITY_TABLE, POST_LEVELS_UV, post_inputs, post_outputs)
     print(f"preamp_gain = {preamp_gain:.4f}")
     print(f"preamp_gain_db = {20 * math.log10(preamp_gain):.4f}")
     print(f"preamp_pole_khz = {preamp_pole / 1e3:.4f}")
@@ -573,6 +676,11 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
         print(f"post_gain_at_read_{level:.0f}uv = {output_v / input_v:.4f}")
     for n in loads:
         print(f"ota{n}_sampled_uvrms = {math.sqrt(ota_sampled[n]) * 1e6:.2f}")
+    print(f"linearity: the post-amplifier's outputs at the read instant, {LINEARITY_TABLE};"
+          " the preamplifier and biquad are linear in the model")
+    print(f"linearity_db = {linearity_db(POST_LEVELS_UV, post_outputs):.4f}")
+    print(f"inl_uv = {inl_uv(POST_LEVELS_UV, post_outputs):.3f}")
+    print(f"output_cm_mv = {output_cm:.3f}")
 
     values = dict(caps)
     values.update(BIAS_DELAY_US=delay_us, PREAMP_GAIN=preamp_gain, PREAMP_POLE_HZ=preamp_pole,
@@ -600,8 +708,9 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
     print(f"noise_preamp_uvrms = {preamp_rms * 1e6:.4f}")
     print(f"noise_ktc_uvrms = {ktc_rms * 1e6:.4f}")
     print(f"noise_ota_uvrms = {ota_rms * 1e6:.4f}")
-    print(f"noise_source_uvrms = {source_rms * 1e6:.4f}")
+    print(f"noise_thermopile_uvrms = {source_rms * 1e6:.4f}")
     print(f"noise_uvrms = {total_rms * 1e6:.4f}")
+    print(f"noise_source_uvrms = {noise.with_source(total_rms, source_rms) * 1e6:.4f}")
 
     # model runs
     binary = compile_model(folder)

@@ -10,12 +10,16 @@ module honpile_model #(
     parameter real PREAMP_POLE_HZ    = 20.14e3,     // preamplifier differential pole
     parameter real OTA_GAIN          = 943.2,       // filter and post-amplifier OTA, open loop
     parameter real POST_TAU_US       = 13.9,        // post-amplifier approach in phi2
-    parameter real POST_IN1_V        = 0.011374,    // post-amplifier input at 100 uV
-    parameter real POST_OUT1_V       = 0.11186,     // its output at the read instant
-    parameter real POST_IN2_V        = 0.056872,    // at 500 uV
-    parameter real POST_OUT2_V       = 0.54836,
-    parameter real POST_IN3_V        = 0.068246,    // at 600 uV
-    parameter real POST_OUT3_V       = 0.60282,
+    parameter real POST_IN1_V        = 0.0013155,   // post-amplifier input at 10 uV
+    parameter real POST_OUT1_V       = 0.012961,    // its output at the read instant
+    parameter real POST_IN2_V        = 0.013155,    // at 100 uV
+    parameter real POST_OUT2_V       = 0.12965,
+    parameter real POST_IN3_V        = 0.039465,    // at 300 uV
+    parameter real POST_OUT3_V       = 0.38943,
+    parameter real POST_IN4_V        = 0.065775,    // at 500 uV
+    parameter real POST_OUT4_V       = 0.59452,
+    parameter real POST_IN5_V        = 0.078930,    // at 600 uV
+    parameter real POST_OUT5_V       = 0.64344,
     parameter real CIN1_F            = 250.01e-15,  // first integrator input
     parameter real CDL1_F            = 125.01e-15,  // half-unit input step branch
     parameter real CFB1_F            = 250.01e-15,  // first integrator feedback
@@ -43,7 +47,9 @@ module honpile_model #(
     // file named with +honpile_params=FILE (lines of "NAME value").
 
     real bias_delay_us, preamp_gain, preamp_pole_hz, ota_gain, post_tau_us;
-    real post_in[1:3], post_out[1:3];
+    localparam int POST_LEVELS = 5;
+
+    real post_in[1:POST_LEVELS], post_out[1:POST_LEVELS];
     real cin1, cdl1, cfb1, cint1, cin2, cdm2, cint2, cin3, cfb3;
 
     initial begin
@@ -59,6 +65,10 @@ module honpile_model #(
         post_out[2]    = POST_OUT2_V;
         post_in[3]     = POST_IN3_V;
         post_out[3]    = POST_OUT3_V;
+        post_in[4]     = POST_IN4_V;
+        post_out[4]    = POST_OUT4_V;
+        post_in[5]     = POST_IN5_V;
+        post_out[5]    = POST_OUT5_V;
         cin1  = CIN1_F;
         cdl1  = CDL1_F;
         cfb1  = CFB1_F;
@@ -95,6 +105,10 @@ module honpile_model #(
             else if (name == "POST_OUT2_V")    post_out[2]    = value;
             else if (name == "POST_IN3_V")     post_in[3]     = value;
             else if (name == "POST_OUT3_V")    post_out[3]    = value;
+            else if (name == "POST_IN4_V")     post_in[4]     = value;
+            else if (name == "POST_OUT4_V")    post_out[4]    = value;
+            else if (name == "POST_IN5_V")     post_in[5]     = value;
+            else if (name == "POST_OUT5_V")    post_out[5]    = value;
             else if (name == "CIN1_F")         cin1           = value;
             else if (name == "CDL1_F")         cdl1           = value;
             else if (name == "CFB1_F")         cfb1           = value;
@@ -220,7 +234,7 @@ module honpile_model #(
     // Samples y2 in phi1 and amplifies in phi2 by its capacitor ratio, less
     // its OTA's finite gain. It does not settle fully in phi2, and near half a
     // volt it slews and reaches its swing limit, so its output at the read
-    // instant is taken from its block run at three input levels: the ratio of
+    // instant is taken from its block run at five input levels: the ratio of
     // that output to the ideal one is interpolated over the ideal output, and
     // held beyond the last level. In phi2 vout rises to the read value with
     // the block's time constant. In phi1 the OTA samples its own offset at
@@ -233,7 +247,7 @@ module honpile_model #(
     function automatic real read_efficiency(input real ideal);
         real level, low, high;
         level = (ideal < 0.0) ? -ideal : ideal;
-        for (int k = 1; k <= 3; k++) begin
+        for (int k = 1; k <= POST_LEVELS; k++) begin
             high = ideal_post(post_in[k]);
             if (level <= high) begin
                 if (k == 1) return post_out[1] / high;
@@ -242,7 +256,7 @@ module honpile_model #(
                        * (level - low) / (high - low);
             end
         end
-        return post_out[3] / ideal_post(post_in[3]);
+        return post_out[POST_LEVELS] / ideal_post(post_in[POST_LEVELS]);
     endfunction
 
     initial vout = 0.0;

@@ -43,6 +43,14 @@ def band_rms(density, low_hz, high_hz):
     return math.sqrt(density * (high_hz - low_hz))
 
 
+def with_source(macro_rms, source_rms):
+    """Macro noise with the source's own noise added, both rms over one band."""
+    for value in (macro_rms, source_rms):
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"noise of {value:g} Vrms")
+    return math.hypot(macro_rms, source_rms)
+
+
 def double_sampled_variance(frequencies, densities, delay_s):
     """Variance of v(t) - v(t - delay) for a noise of one-sided density
     `densities` (V/rtHz) at `frequencies` (Hz, increasing).

@@ -135,3 +135,144 @@ def test_chain_gain_on_the_model_reads(tmp_path):
     write_columns(tmp_path / "chain.dat", [(t, v) for t, v in zip(instants, outputs)])
     with pytest.raises(bench.BenchError):
         bench.chain_gain_db(tmp_path / "chain.dat", instants, count)
+
+
+def test_post_curve_takes_tau_from_its_column(tmp_path):
+    inputs = [0.0013, 0.013, 0.039, 0.066, 0.079]
+    finals = [0.013, 0.13, 0.39, 0.60, 0.64]
+    rows = post_rows(13e-6, finals)
+    start = 2 * PERIOD + 78.2e-6
+    for row in rows:
+        t = row[0]
+        if t >= start:
+            row[1] = finals[0] * (1 - math.exp(-(t - start) / 4e-6))
+    write_columns(tmp_path / "post.dat", rows)
+    assert bench.post_curve(tmp_path, inputs)[0] == pytest.approx(4e-6, abs=0.15e-6)
+    assert bench.post_curve(tmp_path, inputs, 1)[0] == pytest.approx(13e-6, abs=0.15e-6)
+
+
+# ------------------------------------------------------------------ common mode
+
+def common_rows(offsets, supply=1.2):
+    rows = []
+    for index in range(4701):
+        t = index * 0.1e-6
+        period = int(t / PERIOD)
+        rows.append((t, supply / 2 + offsets[min(period, len(offsets) - 1)], t, supply))
+    return rows
+
+
+def test_output_common_mode_from_the_reads(tmp_path):
+    write_columns(tmp_path / "post_cm.dat", common_rows([0.010, 0.025, 0.020]))
+    assert bench.output_common_mode_mv(tmp_path) == pytest.approx(25.0, abs=1e-6)
+    write_columns(tmp_path / "post_cm.dat", common_rows([-0.010, -0.025, 0.020], supply=1.32))
+    assert bench.output_common_mode_mv(tmp_path) == pytest.approx(25.0, abs=1e-6)
+
+
+def test_output_common_mode_garbled_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.output_common_mode_mv(tmp_path)
+    write_columns(tmp_path / "post_cm.dat", [row[:2] for row in common_rows([0.01])])
+    with pytest.raises(bench.BenchError):
+        bench.output_common_mode_mv(tmp_path)
+    write_columns(tmp_path / "post_cm.dat", common_rows([0.01])[:1000])
+    with pytest.raises(bench.BenchError):
+        bench.output_common_mode_mv(tmp_path)
+    write_columns(tmp_path / "post_cm.dat", common_rows([0.01], supply=0.0))
+    with pytest.raises(bench.BenchError):
+        bench.output_common_mode_mv(tmp_path)
+
+
+# ------------------------------------------------------------------ linearity
+
+LEVELS = [10.0, 100.0, 300.0, 500.0, 600.0]
+
+
+def test_linearity_of_a_straight_and_a_compressed_line():
+    straight = [level * 1e-3 for level in LEVELS]
+    assert bench.linearity_db(LEVELS, straight) == pytest.approx(0.0, abs=1e-12)
+    assert bench.inl_uv(LEVELS, straight) == pytest.approx(0.0, abs=1e-9)
+    # 600 uV reads 50 uV low: 450 over 500 against 400 over 400
+    compressed = straight[:-1] + [550e-3]
+    assert bench.linearity_db(LEVELS, compressed) == pytest.approx(-20 * math.log10(0.9), rel=1e-9)
+
+
+def test_inl_from_the_end_point_line():
+    # 1 mV/uV with 300 uV read 2 mV high: 2 uV off the line
+    outputs = [level * 1e-3 + 0.01 for level in LEVELS]
+    outputs[2] += 2e-3
+    assert bench.inl_uv(LEVELS, outputs) == pytest.approx(2.0, rel=1e-9)
+    # a bent top end: the line through 10 and 600 uV has slope 0.9 mV/uV
+    bent = [level * 1e-3 for level in LEVELS[:-1]] + [541e-3]
+    slope = (541e-3 - 10e-3) / 590
+    expected = max(abs(o - 10e-3 - slope * (l - 10)) / slope for l, o in zip(LEVELS, bent))
+    assert bench.inl_uv(LEVELS, bent) == pytest.approx(expected, rel=1e-12)
+    assert expected > 40
+
+
+def test_linearity_in_any_order():
+    outputs = [level * 1e-3 for level in LEVELS[:-1]] + [550e-3]
+    order = [4, 2, 0, 3, 1]
+    levels = [LEVELS[k] for k in order]
+    swapped = [outputs[k] for k in order]
+    assert bench.linearity_db(levels, swapped) == bench.linearity_db(LEVELS, outputs)
+    assert bench.inl_uv(levels, swapped) == bench.inl_uv(LEVELS, outputs)
+
+
+@pytest.mark.parametrize("outputs", [
+    [-level * 1e-3 for level in LEVELS],
+    [0.01, 0.1, 0.3, 0.6, 0.5],
+    [0.01, 0.1, 0.3, 0.5],
+    [0.01, 0.1, float("nan"), 0.5, 0.6],
+])
+def test_linearity_of_a_falling_or_garbled_curve_fails(outputs):
+    with pytest.raises(bench.BenchError):
+        bench.linearity_db(LEVELS, outputs)
+    with pytest.raises(bench.BenchError):
+        bench.inl_uv(LEVELS, outputs)
+
+
+def test_linearity_needs_its_three_levels():
+    with pytest.raises(bench.BenchError):
+        bench.linearity_db([10.0, 100.0, 300.0, 600.0], [0.01, 0.1, 0.3, 0.6])
+
+
+def test_linearity_table_round_trip(tmp_path):
+    path = tmp_path / "linearity.csv"
+    inputs = [level * 1.3e-4 for level in LEVELS]
+    outputs = [level * 1.1e-3 for level in LEVELS]
+    bench.write_linearity_table(path, LEVELS, inputs, outputs)
+    levels, read = bench.read_linearity_table(path)
+    assert levels == LEVELS
+    assert read == pytest.approx([output * 1e3 for output in outputs], rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "10,1,13\n100,13,130\n",
+    "input_uv,post_input_mv,output_mv\n10,1,13\n100,13\n",
+    "input_uv,post_input_mv,output_mv\n10,1,13\n100,13,x\n",
+    "input_uv,post_input_mv,output_mv\n10,1,130\n100,13,13\n",
+])
+def test_garbled_linearity_table_fails(tmp_path, text):
+    path = tmp_path / "linearity.csv"
+    with pytest.raises(bench.BenchError):
+        bench.read_linearity_table(path)
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_linearity_table(path)
+
+
+# ------------------------------------------------------------------ decks
+
+def test_post_deck_holds_one_stage_a_level():
+    deck = bench.post_deck("header.spice", "cells.spice", bench.SUPPLIES, [0.001, 0.01, 0.03, 0.05, 0.06])
+    assert deck.count(" poststage\n") == 5
+    assert "wrdata post.dat diff1 diff2 diff3 diff4 diff5\n" in deck
+    assert "let common = (v(out5p) + v(out5n)) / 2" in deck
+    assert "{vdd/2 + 0.03}" in deck and "{vdd/2 - 0.03}" in deck
+
+
+def test_ota_instance_ports():
+    line = bench.ota_instance("g", "ginp", "ginn", "goutp", "goutn", "ib1")
+    assert line == "xotag vdda 0 ginp ginn goutp goutn vocm ib1 ota\n"

@@ -84,3 +84,14 @@ def test_ktc_by_hand_in_a_narrow_low_band():
 def test_ota_noise_needs_every_node():
     with pytest.raises(noise.NoiseError):
         noise.sampled_noise(CAPS, FS, 100.0, 0.5, 50.0, 300.0, {1: 1e-8})
+
+
+def test_noise_with_its_source():
+    assert noise.with_source(3e-6, 4e-6) == pytest.approx(5e-6, rel=1e-12)
+    assert noise.with_source(1.5e-6, 0.0) == 1.5e-6
+
+
+@pytest.mark.parametrize("values", [(-1e-6, 1e-6), (1e-6, -1e-6), (float("nan"), 1e-6), (1e-6, float("inf"))])
+def test_noise_with_a_negative_or_garbled_part_fails(values):
+    with pytest.raises(noise.NoiseError):
+        noise.with_source(*values)
