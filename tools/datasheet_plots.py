@@ -21,6 +21,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.tonefit import gain_errors, reference  # noqa: E402
 from measure.wrdata import DataError, read_vectors  # noqa: E402
+from model.bench import LINEARITY_TABLE, BenchError, read_linearity_table  # noqa: E402
 
 CORNERS = {
     "typ_1p20V_27C":  "typical",
@@ -28,6 +29,7 @@ CORNERS = {
     "slow_1p08V_70C": "slow 70 C",
     "fast_1p32V_70C": "fast 70 C",
 }
+LINEARITY_CORNERS = ["typ_1p20V_27C", "slow_1p08V_0C"]
 TONES = [25.0, 50.0, 125.0, 250.0]
 PERIOD = 156.25e-6
 FILTER_READ = 77e-6
@@ -92,6 +94,25 @@ def noise_spectrum(spec, out):
     plt.close(figure)
 
 
+def linearity(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for marker, corner in zip("os", LINEARITY_CORNERS):
+        levels, outputs = read_linearity_table(spec / "model" / corner / LINEARITY_TABLE)
+        line, = axes.plot(levels, outputs, marker + "-", fillstyle="none", linewidth=0.8,
+                          label=f"post-amplifier block run, {CORNERS[corner]}")
+        axes.plot([levels[0], levels[-1]], [outputs[0], outputs[-1]], linestyle="--",
+                  linewidth=0.6, color=line.get_color())
+    axes.set_xlabel("Input (uV)")
+    axes.set_ylabel("outp - outn at the read instant (mV)")
+    axes.set_title("Model bench, preamplifier and biquad linear; dashed: line through the end points",
+                   fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "linearity.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spec", type=Path, help="build/signoff/honpile/spec of a finished run")
@@ -101,7 +122,8 @@ def main(argv=None):
         filter_response(args.spec, args.out)
         wake_up(args.spec, args.out)
         noise_spectrum(args.spec, args.out)
-    except (DataError, OSError) as error:
+        linearity(args.spec, args.out)
+    except (DataError, BenchError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
