@@ -5,11 +5,11 @@
 `timescale 1ns / 1ps
 
 module honpile_model #(
-    parameter real BIAS_DELAY_US     = 5.05,        // en high to bias_ok high
-    parameter real PREAMP_GAIN       = 113.74,      // preamplifier, one chopper state, V/V
-    parameter real PREAMP_POLE_HZ    = 20.14e3,     // preamplifier differential pole
-    parameter real OTA_GAIN          = 943.2,       // filter and post-amplifier OTA, open loop
-    parameter real POST_TAU_US       = 13.9,        // post-amplifier approach in phi2
+    parameter real BIAS_DELAY_US     = 4.65,        // en high to bias_ok high
+    parameter real PREAMP_GAIN       = 131.55,      // preamplifier, one chopper state, V/V
+    parameter real PREAMP_POLE_HZ    = 20.19e3,     // preamplifier differential pole
+    parameter real OTA_GAIN          = 964.3,       // filter and post-amplifier OTA, open loop
+    parameter real POST_TAU_US       = 12.2,        // post-amplifier approach in phi2
     parameter real POST_IN1_V        = 0.0013155,   // post-amplifier input at 10 uV
     parameter real POST_OUT1_V       = 0.012961,    // its output at the read instant
     parameter real POST_IN2_V        = 0.013155,    // at 100 uV

@@ -22,7 +22,7 @@ The blocks follow the chain in this order.
   - phi1: y2 [CINT2 (1 + 1/A) + CDM2 + (CIN2 + CDM2)/A] = CINT2 (1 + 1/A) y2[n-1] + CIN2 y1[n-1],
   - phi2: y1 [CINT1 (1 + 1/A) + (CIN1 + CDL1 + CFB1)/A] = CINT1 (1 + 1/A) y1[n-1] + CIN1 a[n] - CDL1 (b[n] - b[n-1]) - CFB1 y2[n].
   With CDL1 = CIN1/2 the input branch gives the zero (1 + 1/z)/2, and the DC gain is CIN1/CFB1. While rst_int is high both outputs are held at zero, and b is still taken every period.
-- Post-amplifier. It samples y2 in phi1, and in phi2 its ideal output is y3 = CIN3 y2 / (CFB3 + (CIN3 + CFB3)/A). It does not settle fully in phi2, and near 0.5 V it slews and meets its swing limit, so the output at the read instant is y3 times a read efficiency taken from its block run at three input levels (those of 100, 500 and 600 uV at the macro input). The efficiency is interpolated linearly over |y3| between the levels and held outside them. vout rises to that value as 1 - exp(-t/POST_TAU_US), scaled to reach it at the read instant, with t from the start of phi2, updated every 250 ns. It is held at the clk edge and returns to zero when phi1 starts, where the OTA samples its offset at unity gain. The chain reads it 1 us before the rising clk edge, about 77 us into phi2.
+- Post-amplifier. It samples y2 in phi1, and in phi2 its ideal output is y3 = CIN3 y2 / (CFB3 + (CIN3 + CFB3)/A). It does not settle fully in phi2, and near 0.5 V it slews and meets its swing limit, so the output at the read instant is y3 times a read efficiency taken from its block run at five input levels (those of 10, 100, 300, 500 and 600 uV at the macro input). The efficiency is interpolated linearly over |y3| between the levels and held outside them. vout rises to that value as 1 - exp(-t/POST_TAU_US), scaled to reach it at the read instant, with t from the start of phi2, updated every 250 ns. It is held at the clk edge and returns to zero when phi1 starts, where the OTA samples its offset at unity gain. The chain reads it 1 us before the rising clk edge, about 77 us into phi2.
 
 The parameters have typical defaults, so the model runs alone. A file of `NAME value` lines named with `+honpile_params=FILE` replaces them at time zero; an unknown name, a garbled line or a missing file stops the run with $fatal. model/honpile_model_tb.sv drives the chain decks' stimulus (clk rising at k * 156.25 us, en at 50 us, 500 uV then 100 uV) and writes the reads in the column pairs of ngspice's wrdata, so measure/chain.py reads them unchanged. `make model` compiles both and runs one wake-up at the defaults.
 
@@ -36,13 +36,23 @@ The model bench (model/bench.py, the command bench `model`) takes every paramete
 | PREAMP_GAIN    | .ac of the extracted core with the bias in one chopper state, each output loaded by CIN1, gain at 1 Hz |
 | PREAMP_POLE_HZ | The same run, where the gain has fallen by 3 dB |
 | OTA_GAIN       | .ac of the OTA with its bias, loop closed at DC through 1 GH and opened through 1 F, largest gain up to 10 Hz |
-| POST_IN1_V to POST_OUT3_V | Transient of three post-amplifier stages, each with its own bias, phases from bench sources and 2 pF of ADC load on each output, their inputs held at PREAMP_GAIN CIN1/CFB1 times 100, 500 and 600 uV: each output at the read instant of the third phi2 |
+| POST_IN1_V to POST_OUT5_V | Transient of five post-amplifier stages, each with its own bias, phases from bench sources and 2 pF of ADC load on each output, their inputs held at PREAMP_GAIN CIN1/CFB1 times 10, 100, 300, 500 and 600 uV: each output at the read instant of the third phi2 |
 | POST_TAU_US    | The same run at the 100 uV level: the time at which the third phi2 first reaches 1 - 1/e of its peak |
 | CIN1_F to CFB3_F | The cap_cmim instances of biquad and postamp read from $SIGNOFF_NETLIST (side p, checked against side n), with the area capacitance of the corner's cornerCAP.lib section and the kit's 40 aF/um of perimeter |
 
 A wrong capacitor in biquad or postamp therefore moves the model's filter, gain and noise. The bench prints two figures of the model's own filter for this: filter_peak_db, the largest gain from 1 to 250 Hz over the DC gain, from the difference equations, and model_overshoot_pct, the largest read before the step over the mean of the last 16. With the damping capacitor CDM2 at one unit in place of 2.09 units, filter_peak_db rises from 0 to 3.8 dB (Q of about 1.5), the overshoot from 2.7% to 21.5%, gain_db falls from 60.74 to 59.95 dB because the 500 uV output has not settled by 31 ms, and noise_uvrms falls from 1.48 to 1.42 uVrms (model runs on the typical parameters with CDM2 changed, outside the bench). gain_error_db does not move, since the transistor chain carries the same capacitor.
 
-The parameters at typical (`signoff sim signoff/honpile.toml model --corner typ_1p20V_27C`, 2026-12-24) are the model's defaults: BIAS_DELAY_US 5.05, PREAMP_GAIN 113.74 (41.12 dB), PREAMP_POLE_HZ 20.14 kHz, OTA_GAIN 943 (59.5 dB), POST_TAU_US 13.9, post-amplifier gain at the read instant 9.835, 9.642 and 8.833 at the 100, 500 and 600 uV levels (POST_IN and POST_OUT in the defaults), CIN1 250.0 fF, CDL1 125.0 fF, CFB1 250.0 fF, CINT1 6.900 pF, CIN2 500.0 fF, CDM2 522.5 fF, CINT2 7.250 pF, CIN3 2.500 pF, CFB3 250.0 fF. The preamplifier's input noise at 3.2 kHz in the same run is 57.8 nV/rtHz.
+The parameters at typical (`signoff sim signoff/honpile.toml model --corner typ_1p20V_27C --out /tmp/model/typ`, 2026-12-25, started at 06:12 UTC) are the model's defaults: BIAS_DELAY_US 4.65, PREAMP_GAIN 131.55 (42.38 dB), PREAMP_POLE_HZ 20.19 kHz, OTA_GAIN 964 (59.7 dB), POST_TAU_US 12.2, post-amplifier gain at the read instant 9.853, 9.855, 9.868, 9.039 and 8.152 at the 10, 100, 300, 500 and 600 uV levels (POST_IN and POST_OUT in the defaults), CIN1 250.0 fF, CDL1 125.0 fF, CFB1 250.0 fF, CINT1 6.900 pF, CIN2 500.0 fF, CDM2 522.5 fF, CINT2 7.250 pF, CIN3 2.500 pF, CFB3 250.0 fF. The preamplifier's input noise at 3.2 kHz in the same run is 54.8 nV/rtHz.
+
+The same post-amplifier run gives the linearity of the chain over its input range. The preamplifier and the biquad are linear in the model, so the post-amplifier's outputs at the read instant carry the whole of it, and the five levels are written to linearity.csv in the run folder (macro input in uV, post-amplifier input and output in mV) for the datasheet's curve. The bench prints the following figures.
+
+| Figure         | Definition |
+|----------------|------------|
+| linearity_db   | Gain from the 100 and 600 uV outputs minus the gain from the 100 and 500 uV outputs, magnitude in dB |
+| inl_uv         | Largest distance of the five outputs from the straight line through the 10 and 600 uV outputs, divided by that line's slope, in uV at the macro input |
+| output_cm_mv   | Largest magnitude of (outp + outn)/2 - vdda/2 of the 600 uV stage at the read instants of its three phi2, in mV |
+
+The output common mode is read against half of the deck's own vdda, not against vocm, so an error of the bench's vocm source would show in it.
 
 ## 3. Gain and its comparison with the transistors
 
@@ -52,14 +62,14 @@ A 56 ms transistor chain takes up to 34 CPU minutes, so the model bench runs a 3
 
 ## 4. Noise
 
-The noise is an estimate from .noise, since ngspice has no periodic noise analysis. It is referred to the input and integrated from 0.5 to 50 Hz. Every part is printed under its own name, and the thermopile's 75 kOhm is printed apart and left out of the total.
+The noise is an estimate from .noise, since ngspice has no periodic noise analysis. It is referred to the input and integrated from 0.5 to 50 Hz. Every part is printed under its own name. The thermopile's 75 kOhm is printed apart, left out of noise_uvrms, and added in noise_source_uvrms.
 
 - Preamplifier (noise_preamp_uvrms). .noise of the extracted core with the bias in one chopper state gives the output density at every odd multiple of 3.2 kHz up to 2 MHz. The demodulator alternates at every sample of the biquad, so the baseband of the samples holds twice the sum of those densities (both sidebands), with a one-pole tail beyond 2 MHz. It is referred to the input by PREAMP_GAIN and is flat over the band.
-- Thermopile (noise_source_uvrms). The same with the thermopile's 75 kOhm, 10 pF and 2 pF in front of a second copy of the core, minus the preamplifier's part.
+- Thermopile (noise_thermopile_uvrms). The same with the thermopile's 75 kOhm, 10 pF and 2 pF in front of a second copy of the core, minus the preamplifier's part.
 - kT/C (noise_ktc_uvrms). Every capacitor switched at a summing node (CIN1, CDL1, CFB1 of the first integrator, CIN2, CDM2 of the second, CIN3, CFB3 of the post-amplifier) puts 2 kT C of charge variance on it per period on each side, for its sampling and its transfer. The charge reaches the output through the model's difference equations and is referred to the input by the signal's own transfer at each frequency.
 - OTAs (noise_ota_uvrms). Each OTA's output density at unity gain on its own offset capacitor, as in its offset-sampling phase, is weighted by 4 sin^2(pi f T/2) for the difference between its sample and its noise half a period later (the mean of 2 above 1/(4 T/2)), and integrated. That voltage, times the capacitance that transfers at its summing node, is carried like the kT/C charges.
 
-The total is the root sum of the squares of the first, third and fourth parts.
+noise_uvrms is the root sum of the squares of the preamplifier, kT/C and OTA parts. noise_source_uvrms is the root sum of the squares of noise_uvrms and the thermopile's part, the noise that the macro reads from a 75 kOhm thermopile.
 
 ## 5. Results
 
