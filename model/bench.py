@@ -122,7 +122,8 @@ OTA_DECK = """honpile model bench, OTA gain and sampled noise
 xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
 
 * open loop: DC feedback through 1 GH, test signal through 1 F
-{open_loop}lgp goutn ginp 1g
+{open_loop}
+lgp goutn ginp 1g
 lgn goutp ginn 1g
 cgp ginp ginjp 1
 cgn ginn ginjn 1
@@ -145,7 +146,8 @@ shell sh {root}/tools/ngspice_cpu.sh
 """
 
 UNITY = """\
-{ota}vsig{n} o{n}m o{n}p dc 0 ac 1
+{ota}
+vsig{n} o{n}m o{n}p dc 0 ac 1
 cl{n}p o{n}p vocm {cos}
 cl{n}n o{n}n vocm {cos}
 """
@@ -233,7 +235,8 @@ cadc{n}n out{n}n 0 2p
 
 # post-amplifier inputs of the block run: the biquad output at these macro
 # inputs, through the preamplifier gain of the core run and the biquad's
-# capacitor ratio, so the chain's two levels are read without interpolation
+# capacitor ratio, so the chain's two levels are read without interpolation;
+# together they span the input range for the linearity figures
 POST_LEVELS_UV = (10.0, 100.0, 300.0, 500.0, 600.0)
 TAU_LEVEL_UV = 100.0
 LINEARITY_TABLE = "linearity.csv"
@@ -302,7 +305,7 @@ shell sh {root}/tools/ngspice_cpu.sh
 
 def ota_instance(name, inp, inn, outp, outn, bias):
     """Every ota instance of the bench decks is written here."""
-    return f"xota{name} vdda 0 {inp} {inn} {outp} {outn} vocm {bias} ota\n"
+    return f"xota{name} vdda 0 {inp} {inn} {outp} {outn} vocm {bias} ota"
 
 
 def post_deck(header, netlist, supplies, inputs_v):

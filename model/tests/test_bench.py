@@ -275,4 +275,4 @@ def test_post_deck_holds_one_stage_a_level():
 
 def test_ota_instance_ports():
     line = bench.ota_instance("g", "ginp", "ginn", "goutp", "goutn", "ib1")
-    assert line == "xotag vdda 0 ginp ginn goutp goutn vocm ib1 ota\n"
+    assert line == "xotag vdda 0 ginp ginn goutp goutn vocm ib1 ota"
