@@ -102,6 +102,23 @@ The runs above were made while the biquad carried the offset switches of the thi
 | slow_1p08V_70C | 59.211 | 59.464 | 59.455 | 0.010 | 1.711 | 1.275 | 0.543 | 1.004 | 0.730 | 900  |
 | fast_1p32V_70C | 60.050 | 60.205 | 60.287 | 0.082 | 1.676 | 1.284 | 0.588 | 0.902 | 0.988 | 1327 |
 
+The bench with five post-amplifier levels, the linearity figures and noise_source_uvrms was run with `signoff sim signoff/honpile.toml model --corner CORNER --out /tmp/model/NAME` on 2026-12-25, at typical from 06:12 UTC (commit fa1ae05) and at fast from 06:27 UTC (commit 6afab4b), whose decks and model equations are those of the present bench. The bench of three levels was run at typical from 05:57 UTC on commit 767b218 for comparison. All three carry the bias with RB at 184 um, so the preamplifier gain at typical is 42.38 dB against the 41.12 dB of the tables above. The figures are given in the following table, where thermopile is noise_thermopile_uvrms and with source is noise_source_uvrms.
+
+| Corner | Levels | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | thermopile | with source | linearity_db | inl_uv | output_cm_mv | CPU s |
+|--------|--------|---------|---------------------|---------------|---------------|-------------|------------|-------------|--------------|--------|--------------|-------|
+| typ_1p20V_27C  | 3 | 61.289 | 61.516 | 61.511 | 0.005 | 1.382 | 0.750 | | | | | 891 |
+| typ_1p20V_27C  | 5 | 61.295 | 61.514 | 61.511 | 0.003 | 1.382 | 0.750 | 1.572 | 1.069 | 62.3  | 243.9 | 764 |
+| fast_1p32V_70C | 5 | 60.154 | 60.260 | stopped | | 1.521 | 0.988 | 1.814 | 1.677 | 115.8 | 270.6 | |
+
+The post-amplifier's read gains at the five levels are given in the next table.
+
+| Corner | 10 uV | 100 uV | 300 uV | 500 uV | 600 uV | post_tau_us |
+|--------|-------|--------|--------|--------|--------|-------------|
+| typ_1p20V_27C  | 9.853 | 9.855 | 9.868 | 9.039 | 8.152 | 12.2 |
+| fast_1p32V_70C | 9.862 | 9.865 | 9.862 | 8.319 | 7.094 | 7.1  |
+
+The two new levels move the model's gain by 0.006 dB at typical, since the efficiency between 100 and 500 uV is now interpolated through the 300 uV level. The post deck took 15.6 CPU s with three stages and 21.7 CPU s with five at typical, and 20.9 CPU s with five at fast. Nearly all the rest of the bench is the 30 ms chain, whose deck did not change (864 and 730 CPU s in the two typical runs, which differ by the load of the machine). At fast the chain stopped with 'timestep too small' at 13.75 ms and its rerun with abstol 1e-10 at 14.69 ms, both 'trouble with node vocm', so that run gave no chain_gain_db (section 6).
+
 ## 6. Design failures
 
 The following table lists the failures met while building the model and its bench, in the order met. The runs named are `signoff sim signoff/honpile.toml model --corner CORNER` on 2026-12-24 between 16:30 and 17:20 UTC on earlier versions of the bench.
@@ -113,3 +130,4 @@ The following table lists the failures met while building the model and its benc
 | The post-amplifier's output at fast, 1.32 V, 70 C peaks 45 us into phi2 and falls by 1% by the read instant, so a time constant fitted to its tail failed | A decay in phi2 that the other corners do not show, not located | The read efficiency from the block run holds it |
 | The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA, which ran through 30 ms at fast |
 | signoff voided the fast run that recovered this way | The bench's note of the retry quoted ngspice's stop message, which signoff reads as a failed run | The note no longer quotes it |
+| The chain is not linear over its input range: linearity_db 1.07 dB, inl_uv 62.3 uV and output_cm_mv 244 mV at typical (model bench of 2026-12-25, 06:12 UTC, section 5) | The post-amplifier's output common mode follows its differential output. At typical its outputs sit 9.6 mV above vdda/2 in phi1, and at the read instant 9.7, 31.7, 156, 246 and 244 mV above it at the 10, 100, 300, 500 and 600 uV levels. At 600 uV outp reaches 1.166 V, 34 mV below vdda, while outn is at 0.522 V. The read gain stays within 0.2% of 9.86 up to 300 uV and falls to 9.04 at 500 uV and 8.15 at 600 uV as outp meets the supply (the bench's post deck with every output saved, run alone with ngspice at typical on 2026-12-25 at 06:00 UTC) | Open. The ota cell's CMFB has to hold the output common mode over the whole output swing. The bench prints the three figures and writes the curve, so a new CMFB is judged on them |
