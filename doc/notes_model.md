@@ -102,12 +102,14 @@ The runs above were made while the biquad carried the offset switches of the thi
 | slow_1p08V_70C | 59.211 | 59.464 | 59.455 | 0.010 | 1.711 | 1.275 | 0.543 | 1.004 | 0.730 | 900  |
 | fast_1p32V_70C | 60.050 | 60.205 | 60.287 | 0.082 | 1.676 | 1.284 | 0.588 | 0.902 | 0.988 | 1327 |
 
-The bench with five post-amplifier levels, the linearity figures and noise_source_uvrms was run with `signoff sim signoff/honpile.toml model --corner CORNER --out /tmp/model/NAME` on 2026-12-25, at typical from 06:12 UTC (commit fa1ae05) and at fast from 06:27 UTC (commit 6afab4b), whose decks and model equations are those of the present bench. The bench of three levels was run at typical from 05:57 UTC on commit 767b218 for comparison. All three carry the bias with RB at 184 um, so the preamplifier gain at typical is 42.38 dB against the 41.12 dB of the tables above. The figures are given in the following table, where thermopile is noise_thermopile_uvrms and with source is noise_source_uvrms.
+The bench with five post-amplifier levels, the linearity figures and noise_source_uvrms was run with `signoff sim signoff/honpile.toml model --corner CORNER --out /tmp/model/NAME` on 2026-12-25, at typical from 06:12 UTC (commit fa1ae05), at fast from 06:27 UTC, at slow 0 C from 06:38 UTC and at slow 70 C from 06:56 UTC (commit 6afab4b), whose decks and model equations are those of the present bench. The bench of three levels was run at typical from 05:57 UTC on commit 767b218 for comparison. Every one carries the bias with RB at 184 um, so the preamplifier gain at typical is 42.38 dB against the 41.12 dB of the tables above. The figures are given in the following table, where thermopile is noise_thermopile_uvrms and with source is noise_source_uvrms.
 
 | Corner | Levels | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | thermopile | with source | linearity_db | inl_uv | output_cm_mv | CPU s |
 |--------|--------|---------|---------------------|---------------|---------------|-------------|------------|-------------|--------------|--------|--------------|-------|
 | typ_1p20V_27C  | 3 | 61.289 | 61.516 | 61.511 | 0.005 | 1.382 | 0.750 | | | | | 891 |
 | typ_1p20V_27C  | 5 | 61.295 | 61.514 | 61.511 | 0.003 | 1.382 | 0.750 | 1.572 | 1.069 | 62.3  | 243.9 | 764 |
+| slow_1p08V_0C  | 5 | 59.396 | 59.571 | 59.563 | 0.009 | 1.446 | 0.603 | 1.566 | 1.080 | 104.8 | 236.2 | 825 |
+| slow_1p08V_70C | 5 | 59.594 | 59.834 | 59.789 | 0.046 | 1.573 | 0.729 | 1.733 | 0.759 | 85.2  | 196.0 | 833 |
 | fast_1p32V_70C | 5 | 60.154 | 60.260 | stopped | | 1.521 | 0.988 | 1.814 | 1.677 | 115.8 | 270.6 | |
 
 The post-amplifier's read gains at the five levels are given in the next table.
@@ -115,9 +117,13 @@ The post-amplifier's read gains at the five levels are given in the next table.
 | Corner | 10 uV | 100 uV | 300 uV | 500 uV | 600 uV | post_tau_us |
 |--------|-------|--------|--------|--------|--------|-------------|
 | typ_1p20V_27C  | 9.853 | 9.855 | 9.868 | 9.039 | 8.152 | 12.2 |
+| slow_1p08V_0C  | 9.446 | 9.434 | 9.365 | 7.700 | 6.920 | 21.7 |
+| slow_1p08V_70C | 9.670 | 9.665 | 9.567 | 8.029 | 7.429 | 16.8 |
 | fast_1p32V_70C | 9.862 | 9.865 | 9.862 | 8.319 | 7.094 | 7.1  |
 
-The two new levels move the model's gain by 0.006 dB at typical, since the efficiency between 100 and 500 uV is now interpolated through the 300 uV level. The post deck took 15.6 CPU s with three stages and 21.7 CPU s with five at typical, and 20.9 CPU s with five at fast. Nearly all the rest of the bench is the 30 ms chain, whose deck did not change (864 and 730 CPU s in the two typical runs, which differ by the load of the machine). At fast the chain stopped with 'timestep too small' at 13.75 ms and its rerun with abstol 1e-10 at 14.69 ms, both 'trouble with node vocm', so that run gave no chain_gain_db (section 6).
+The two new levels move the model's gain by 0.006 dB at typical, since the efficiency between 100 and 500 uV is now interpolated through the 300 uV level. The post deck took 15.6 CPU s with three stages and 21.7 CPU s with five at typical, and 20.3 to 21.0 CPU s with five at the other corners. Nearly all the rest of the bench is the 30 ms chain, whose deck did not change (864 and 730 CPU s in the two typical runs, which differ by the load of the machine, and 780 and 805 CPU s at the slow corners). At fast the chain stopped with 'timestep too small' at 13.75 ms and its rerun with abstol 1e-10 at 14.69 ms, both 'trouble with node vocm', so that run gave no chain_gain_db (section 6).
+
+With the thermopile the noise is 1.566 to 1.814 uVrms over the corners, under the 2 uVrms limit, and the largest at fast, where the thermopile's part is 0.988 uVrms. The read gain is flat within 1% up to 300 uV at every corner and falls by 14 to 28% at 600 uV, so linearity_db is 0.76 to 1.68 dB, inl_uv 62 to 116 uV and output_cm_mv 196 to 271 mV (section 6).
 
 ## 6. Design failures
 
