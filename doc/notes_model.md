@@ -123,7 +123,7 @@ The post-amplifier's read gains at the five levels are given in the next table.
 
 The two new levels move the model's gain by 0.006 dB at typical, since the efficiency between 100 and 500 uV is now interpolated through the 300 uV level. The post deck took 15.6 CPU s with three stages and 21.7 CPU s with five at typical, and 20.3 to 21.0 CPU s with five at the other corners. Nearly all the rest of the bench is the 30 ms chain, whose deck did not change (864 and 730 CPU s in the two typical runs, which differ by the load of the machine, and 780 and 805 CPU s at the slow corners). At fast the chain stopped with 'timestep too small' at 13.75 ms and its rerun with abstol 1e-10 at 14.69 ms, both 'trouble with node vocm', so that run gave no chain_gain_db (section 6).
 
-With the thermopile the noise is 1.566 to 1.814 uVrms over the corners, under the 2 uVrms limit, and the largest at fast, where the thermopile's part is 0.988 uVrms. The read gain is flat within 1% up to 300 uV at every corner and falls by 14 to 28% at 600 uV, so linearity_db is 0.76 to 1.68 dB, inl_uv 62 to 116 uV and output_cm_mv 196 to 271 mV (section 6).
+With the thermopile the noise is 1.566 to 1.814 uVrms over the corners, under the 2 uVrms limit, and the largest at fast, where the thermopile's part is 0.988 uVrms. The read gain at 300 uV is within 1.1% of that at 100 uV at every corner, and at 600 uV it is 17 to 28% lower, so linearity_db is 0.76 to 1.68 dB, inl_uv 62 to 116 uV and output_cm_mv 196 to 271 mV (section 6).
 
 ## 6. Design failures
 
