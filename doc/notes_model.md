@@ -73,7 +73,7 @@ noise_uvrms is the root sum of the squares of the preamplifier, kT/C and OTA par
 
 ## 5. Results
 
-The following table gives the figures of the model bench, from `signoff sim signoff/honpile.toml model --corner CORNER --out build/signoff/model_NAME` on 2026-12-24. The typical run started at 17:46 UTC and the slow runs at 17:23 UTC. The fast run of 17:22 UTC gave the same figures but was voided by signoff, because the bench's note of its retry quoted ngspice's stop message; the figures below are from the run started at 18:00 UTC with the note reworded. Gains are in dB, noise in uVrms (an estimate from .noise), and the CPU time is the sum of the bench's ngspice runs (tools/ngspice_cpu.sh); the Icarus runs take under a second.
+The following table gives the figures of the model bench, from `signoff sim signoff/honpile.toml model --corner CORNER --out build/signoff/model_NAME` on 2026-12-24. The typical run started at 17:46 UTC and the slow runs at 17:23 UTC. The fast run of 17:22 UTC gave the same figures but was voided by signoff, because the bench's note of its retry quoted ngspice's stop message; the figures below are from the run started at 18:00 UTC with the note reworded. Gains are in dB, noise in uVrms (an estimate from .noise), and the CPU time is the sum of the bench's ngspice runs (tools/ngspice_cpu.sh); the Icarus runs take under a second. The column source is the thermopile's part, printed as noise_thermopile_uvrms since.
 
 | Corner | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | preamp | ktc | ota | source | CPU s |
 |--------|---------|---------------------|---------------|---------------|-------------|--------|-----|-----|--------|-------|
