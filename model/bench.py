@@ -121,6 +121,12 @@ OTA_DECK = """honpile model bench, OTA gain and sampled noise
 {supplies}
 xbias vdda 0 en_a en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
 
+* CMFB capacitors on the outputs, as in the offset-sampling phase
+vshare    share     0 {{vdd}}
+vsharen   share_n   0 0
+vrefresh  refresh   0 0
+vrefreshn refresh_n 0 {{vdd}}
+
 * open loop: DC feedback through 1 GH, test signal through 1 F
 {open_loop}
 lgp goutn ginp 1g
@@ -305,7 +311,12 @@ shell sh {root}/tools/ngspice_cpu.sh
 
 def ota_instance(name, inp, inn, outp, outn, bias):
     """Every ota instance of the bench decks is written here."""
-    return f"xota{name} vdda 0 {inp} {inn} {outp} {outn} vocm {bias} ota"
+    # cmp is held by capacitors alone, so a 1 GH inductor from the level the
+    # switched capacitors settle to gives it its DC level, as in the stability
+    # bench
+    return (f"xota{name} vdda 0 {inp} {inn} {outp} {outn} vocm {bias} share share_n refresh refresh_n ota\n"
+            f"bcm{name} cmset{name} 0 v = (v({outp}) + v({outn})) / 2 - v(vocm) + v(xota{name}.cmb)\n"
+            f"lcm{name} cmset{name} xota{name}.cmp 1g")
 
 
 def post_deck(header, netlist, supplies, inputs_v):

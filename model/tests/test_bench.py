@@ -274,5 +274,7 @@ def test_post_deck_holds_one_stage_a_level():
 
 
 def test_ota_instance_ports():
-    line = bench.ota_instance("g", "ginp", "ginn", "goutp", "goutn", "ib1")
-    assert line == "xotag vdda 0 ginp ginn goutp goutn vocm ib1 ota"
+    lines = bench.ota_instance("g", "ginp", "ginn", "goutp", "goutn", "ib1").splitlines()
+    assert lines[0] == "xotag vdda 0 ginp ginn goutp goutn vocm ib1 share share_n refresh refresh_n ota"
+    assert lines[1].startswith("bcmg cmsetg 0 v = (v(goutp) + v(goutn)) / 2 - v(vocm)")
+    assert lines[2] == "lcmg cmsetg xotag.cmp 1g"
