@@ -212,7 +212,7 @@ vholdn hold_n 0 {{vdd}}
 * the biquad output held at {count} levels, each stage with its own bias and
 * the ADC load on its outputs
 {stages}
-.tran 0.1u 0.47m 0 0.2u
+.tran 0.1u {stop} 0 0.2u
 .options rshunt=1e12
 .control
 set num_threads=1
@@ -245,6 +245,12 @@ cadc{n}n out{n}n 0 2p
 # together they span the input range for the linearity figures
 POST_LEVELS_UV = (10.0, 100.0, 300.0, 500.0, 600.0)
 TAU_LEVEL_UV = 100.0
+
+# The CMFB's switched capacitors take up to nine periods to settle from the
+# operating point that the run starts on, so the stages run ten periods and
+# are read in the last; the common mode is taken over the last three reads.
+POST_PERIODS = 10
+SETTLED_READS = 3
 LINEARITY_TABLE = "linearity.csv"
 
 CHAIN_DECK = """honpile model bench, short chain at 500 uV then 100 uV
@@ -326,6 +332,7 @@ def post_deck(header, netlist, supplies, inputs_v):
     differences = "\n".join(f"let diff{n} = v(out{n}p) - v(out{n}n)" for n in numbers)
     return POST_DECK.format(header=header, netlist=netlist, root=ROOT, supplies=supplies,
                             stages=stages, count=len(inputs_v), differences=differences,
+                            stop=f"{POST_PERIODS * PERIOD_S + 1.25e-6:.6g}",
                             names=" ".join(f"diff{n}" for n in numbers))
 
 
@@ -415,15 +422,15 @@ def preamp_figures(folder):
 
 
 def post_curve(folder, inputs_v, tau_column=0):
-    """Output of each post-amplifier stage at the read instant of its third
+    """Output of each post-amplifier stage at the read instant of its last
     phi2, and the rise time constant of the stage in tau_column (where it
     first reaches 1 - 1/e of its peak)."""
     instants, outputs = read_table(folder / "post.dat", len(inputs_v))
-    start = 2 * PERIOD_S + 78.2e-6
+    start = (POST_PERIODS - 1) * PERIOD_S + 78.2e-6
     read_s = PERIOD_S - 78.2e-6 - 1e-6
     window = [index for index, t in enumerate(instants) if start <= t <= start + read_s + 0.2e-6]
     if len(window) < 100:
-        raise BenchError("post.dat does not cover the third phi2")
+        raise BenchError("post.dat does not cover the last phi2")
     read = min(window, key=lambda index: abs(instants[index] - start - read_s))
     if abs(instants[read] - start - read_s) > 0.2e-6:
         raise BenchError("post.dat has no point at the read instant")
@@ -444,11 +451,14 @@ def post_curve(folder, inputs_v, tau_column=0):
 
 
 def output_common_mode_mv(folder):
-    """Largest |(outp + outn)/2 - vdda/2| of the top stage at its read instants."""
+    """Largest |(outp + outn)/2 - vdda/2| of the top stage at the read
+    instants of its last SETTLED_READS periods."""
     instants, (common, supply) = read_table(folder / "post_cm.dat", 2)
     worst = None
-    period = 1
-    while period * PERIOD_S - 1e-6 <= instants[-1]:
+    period = POST_PERIODS - SETTLED_READS + 1
+    while period <= POST_PERIODS:
+        if period * PERIOD_S - 1e-6 > instants[-1]:
+            raise BenchError(f"post_cm.dat ends before the read of period {period}")
         read_s = period * PERIOD_S - 1e-6
         index = min(range(len(instants)), key=lambda i: abs(instants[i] - read_s))
         if abs(instants[index] - read_s) > 0.2e-6:

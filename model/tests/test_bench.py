@@ -47,8 +47,8 @@ def test_step_gain_needs_samples_on_both_sides():
 
 def post_rows(tau, finals):
     rows = []
-    start = 2 * PERIOD + 78.2e-6
-    for index in range(4701):
+    start = (bench.POST_PERIODS - 1) * PERIOD + 78.2e-6
+    for index in range(int(bench.POST_PERIODS * PERIOD / 0.1e-6) + 13):
         t = index * 0.1e-6
         values = [final * (1 - math.exp(-(t - start) / tau)) if t >= start else 0.0 for final in finals]
         rows.append(sum(([t, value] for value in values), []))
@@ -141,7 +141,7 @@ def test_post_curve_takes_tau_from_its_column(tmp_path):
     inputs = [0.0013, 0.013, 0.039, 0.066, 0.079]
     finals = [0.013, 0.13, 0.39, 0.60, 0.64]
     rows = post_rows(13e-6, finals)
-    start = 2 * PERIOD + 78.2e-6
+    start = (bench.POST_PERIODS - 1) * PERIOD + 78.2e-6
     for row in rows:
         t = row[0]
         if t >= start:
@@ -153,12 +153,16 @@ def test_post_curve_takes_tau_from_its_column(tmp_path):
 
 # ------------------------------------------------------------------ common mode
 
-def common_rows(offsets, supply=1.2):
+def common_rows(last, supply=1.2, early=0.2):
+    """Common mode at early before the last reads, then the values of last,
+    one a period."""
     rows = []
-    for index in range(4701):
+    first = bench.POST_PERIODS - len(last)
+    for index in range(int(bench.POST_PERIODS * PERIOD / 0.1e-6) + 13):
         t = index * 0.1e-6
         period = int(t / PERIOD)
-        rows.append((t, supply / 2 + offsets[min(period, len(offsets) - 1)], t, supply))
+        offset = early if period < first else last[min(period - first, len(last) - 1)]
+        rows.append((t, supply / 2 + offset, t, supply))
     return rows
 
 
@@ -167,6 +171,11 @@ def test_output_common_mode_from_the_reads(tmp_path):
     assert bench.output_common_mode_mv(tmp_path) == pytest.approx(25.0, abs=1e-6)
     write_columns(tmp_path / "post_cm.dat", common_rows([-0.010, -0.025, 0.020], supply=1.32))
     assert bench.output_common_mode_mv(tmp_path) == pytest.approx(25.0, abs=1e-6)
+
+
+def test_output_common_mode_skips_the_settling_reads(tmp_path):
+    write_columns(tmp_path / "post_cm.dat", common_rows([0.001, 0.002, 0.003], early=0.150))
+    assert bench.output_common_mode_mv(tmp_path) == pytest.approx(3.0, abs=1e-6)
 
 
 def test_output_common_mode_garbled_fails(tmp_path):
