@@ -131,6 +131,7 @@ The following table gives the figures of the project's benches with the new CMFB
 | filter | typ_1p20V_27C | err_db 0.0905 dB (25, 50, 125, 250 Hz: -0.037, -0.042, +0.012, +0.090 dB), 985.9 CPU s | 06:11 |
 | filter | typ_1p20V_27C, commit before | err_db 0.0859 dB, 916.5 CPU s | 06:46 |
 | filter | slow_1p08V_0C | err_db 0.0726 dB, 956.0 CPU s | 06:38 |
+| filter | fast_1p32V_70C | err_db 0.0667 dB, 1135.2 CPU s | 07:02 |
 | power | typ_1p20V_27C | active_uw 4.947 uW, against 4.651 uW on the commit before | 06:11 and 06:16 |
 | powerdown | typ_1p20V_27C | iq_na 11.07 nA against 7.88 nA on the commit before, out_cm_err_mv 0.015 mV, 156.8 CPU s against 148.2 | 06:34 and 06:38 |
 | powerdown | fast_1p32V_70C | iq_na 169.0 nA, out_cm_err_mv 0.0004 mV | 06:42 |
