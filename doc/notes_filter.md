@@ -105,10 +105,12 @@ The CMFB consists of the following devices; the sense pairs MNSP, MNRP, MNSN, MN
 
 ### 6.3 Results
 
-The post-amplifier was run as a block in a scratch deck made like the post-amplifier deck of the model bench: the poststage with its own bias cell, ideal phases with 50 ns of non-overlap, 2 pF per output, and its input held at the level that each macro input gives through a core gain of 130 (fast) or 114 (slow). The runs cover 16 clk periods, and the figures are read 1 us before the last rising clk edge; the reads of the two periods before agree within 0.5 mV. They were made with ngspice on 2026-12-25 between 06:08 and 06:38 UTC, on the kit's models at each corner, the rows marked sense pairs on the commit before the new CMFB. The following table gives the output common mode against vocm and the read gain (output over input, differential).
+The post-amplifier was run as a block in a scratch deck made like the post-amplifier deck of the model bench: the poststage with its own bias cell, ideal phases with 50 ns of non-overlap, 2 pF per output, and its input held at the level that each macro input gives through a core gain of 130 (fast), 122 (typical) or 114 (slow). The runs cover 16 clk periods, and the figures are read 1 us before the last rising clk edge; the reads of the two periods before agree within 0.5 mV. They were made with ngspice on 2026-12-25 between 06:08 and 07:25 UTC, on the kit's models at each corner, the rows marked sense pairs on the commit before the new CMFB. The following table gives the output common mode against vocm and the read gain (output over input, differential).
 
 | Corner | Level (uV) | 10 | 100 | 300 | 500 | 600 |
 |--------|------------|----|-----|-----|-----|-----|
+| typ_1p20V_27C | common mode (mV) | -3.6 | -3.6 | -3.6 | -3.5 | -3.5 |
+| typ_1p20V_27C | read gain | 9.8366 | 9.8363 | 9.8338 | 9.8293 | 9.8247 |
 | fast_1p32V_70C | common mode (mV) | -3.2 | -3.2 | -3.2 | -3.2 | -3.0 |
 | fast_1p32V_70C | read gain | 9.8554 | 9.8550 | 9.8534 | 9.8480 | 9.8196 |
 | slow_1p08V_0C | common mode (mV) | +0.7 | +0.7 | +0.8 | +0.9 | +0.9 |
@@ -120,7 +122,7 @@ The post-amplifier was run as a block in a scratch deck made like the post-ampli
 | slow_1p08V_0C, sense pairs | common mode (mV) | -56.6 | -83.8 | -183.3 | -241.4 | -240.8 |
 | slow_1p08V_0C, sense pairs | read gain | 9.4451 | 9.4352 | 9.3883 | 8.2661 | 7.4147 |
 
-With the new CMFB the gain at 600 uV lies 0.031, 0.098 and 0.044 dB below the gain at 100 uV at the three corners, and at 500 uV 0.006, 0.066 and 0.017 dB below it. With the sense pairs the gain fell by 3.0 dB (fast) and 2.1 dB (slow, 0 C) at 600 uV. The rest of the fall at slow, 0 C comes from the output stage's headroom (outp 0.856 V at 1.08 V), not from the common mode.
+With the new CMFB the gain at 600 uV lies 0.010, 0.031, 0.098 and 0.044 dB below the gain at 100 uV at the four corners in the order of the table, and at 500 uV 0.006, 0.006, 0.066 and 0.017 dB below it. With the sense pairs the gain fell by 3.0 dB (fast) and 2.1 dB (slow, 0 C) at 600 uV. The rest of the fall at slow, 0 C comes from the output stage's headroom (outp 0.856 V at 1.08 V), not from the common mode.
 
 A wake-up from the worst states was run in the same deck at fast_1p32V_70C and 500 uV, with cmp started at 0 V (outputs near vdda) and at vdda (outputs near vss). The common mode came within 30 mV of its final value after 6 periods and within 5 mV after 8 to 9, well inside the 14 periods before rst falls.
 
