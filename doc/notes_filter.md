@@ -134,6 +134,7 @@ The following table gives the figures of the project's benches with the new CMFB
 | filter | typ_1p20V_27C, commit before | err_db 0.0859 dB, 916.5 CPU s | 06:46 |
 | filter | slow_1p08V_0C | err_db 0.0726 dB, 956.0 CPU s | 06:38 |
 | filter | fast_1p32V_70C | err_db 0.0667 dB, 1135.2 CPU s | 07:02 |
+| chain | typ_1p20V_27C | dc_gain 62.22 dB (641.91 mV at 500 uV, 125.64 mV at 100 uV), wakeup 24.01 ms, ready_order 3.44 ms, 1519.6 CPU s | 07:02 |
 | power | typ_1p20V_27C | active_uw 4.947 uW, against 4.651 uW on the commit before | 06:11 and 06:16 |
 | powerdown | typ_1p20V_27C | iq_na 11.07 nA against 7.88 nA on the commit before, out_cm_err_mv 0.015 mV, 156.8 CPU s against 148.2 | 06:34 and 06:38 |
 | powerdown | fast_1p32V_70C | iq_na 169.0 nA, out_cm_err_mv 0.0004 mV | 06:42 |
@@ -141,6 +142,8 @@ The following table gives the figures of the project's benches with the new CMFB
 | stability | slow_1p08V_0C | 88.9, 81.9, 88.7, 83.2 deg | 06:32 |
 | stability | slow_1p08V_70C | 89.6, 77.9, 89.5, 82.1 deg | 06:33 |
 | stability | fast_1p32V_70C | 88.9, 71.7, 89.6, 82.7 deg | 06:32 |
+
+The chain's gain between 100 and 500 uV rose from 60.77 dB (CI run of 2026-12-24, 23:17 UTC) to 62.22 dB at typical, because the 500 uV level is no longer compressed (its output is 12% higher). The other corners' chains were not run; the fast corner, whose gain was the most compressed, should be checked against the 63 dB limit. The output settles 1.1 ms later than in that CI run, and ready still follows it by 3.4 ms.
 
 In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more. In power-down the replica leaks about 1 nA for each OTA at typical. The ten CMFB switches of each OTA raise the CPU time of the filter bench by 8% and of the powerdown bench by 6% at typical.
 
