@@ -143,7 +143,7 @@ The following table gives the figures of the project's benches with the new CMFB
 | stability | slow_1p08V_70C | 89.6, 77.9, 89.5, 82.1 deg | 06:33 |
 | stability | fast_1p32V_70C | 88.9, 71.7, 89.6, 82.7 deg | 06:32 |
 
-The chain's gain between 100 and 500 uV rose from 60.77 dB (CI run of 2026-12-24, 23:17 UTC) to 62.22 dB at typical, because the 500 uV level is no longer compressed (its output is 12% higher). The other corners' chains were not run; the fast corner, whose gain was the most compressed, should be checked against the 63 dB limit. The output settles 1.1 ms later than in that CI run, and ready still follows it by 3.4 ms.
+The chain's gain between 100 and 500 uV rose from 60.77 dB (CI run of 2026-12-24, 23:17 UTC) to 62.22 dB at typical, because the 500 uV level is no longer compressed. The other corners' chains were not run; the fast corner, whose gain was the most compressed, should be checked against the 63 dB limit. The output settles 24.01 ms after enable, against 21.20 to 22.92 ms over the corners in that CI run, and ready still follows it by 3.4 ms; the cause of the later settling was not looked into.
 
 In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more. In power-down the replica leaks about 1 nA for each OTA at typical. The ten CMFB switches of each OTA raise the CPU time of the filter bench by 8% and of the powerdown bench by 6% at typical.
 
