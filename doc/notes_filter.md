@@ -105,10 +105,12 @@ The CMFB consists of the following devices; the sense pairs MNSP, MNRP, MNSN, MN
 
 ### 6.3 Results
 
-The post-amplifier was run as a block in a scratch deck made like the post-amplifier deck of the model bench: the poststage with its own bias cell, ideal phases with 50 ns of non-overlap, 2 pF per output, and its input held at the level that each macro input gives through a core gain of 130 (fast) or 114 (slow). The runs cover 16 clk periods, and the figures are read 1 us before the last rising clk edge; the reads of the two periods before agree within 0.5 mV. They were made with ngspice on 2026-12-25 between 06:08 and 06:38 UTC, on the kit's models at each corner, the rows marked sense pairs on the commit before the new CMFB. The following table gives the output common mode against vocm and the read gain (output over input, differential).
+The post-amplifier was run as a block in a scratch deck made like the post-amplifier deck of the model bench: the poststage with its own bias cell, ideal phases with 50 ns of non-overlap, 2 pF per output, and its input held at the level that each macro input gives through a core gain of 130 (fast), 122 (typical) or 114 (slow). The runs cover 16 clk periods, and the figures are read 1 us before the last rising clk edge; the reads of the two periods before agree within 0.5 mV. They were made with ngspice on 2026-12-25 between 06:08 and 07:25 UTC, on the kit's models at each corner, the rows marked sense pairs on the commit before the new CMFB. The following table gives the output common mode against vocm and the read gain (output over input, differential).
 
 | Corner | Level (uV) | 10 | 100 | 300 | 500 | 600 |
 |--------|------------|----|-----|-----|-----|-----|
+| typ_1p20V_27C | common mode (mV) | -3.6 | -3.6 | -3.6 | -3.5 | -3.5 |
+| typ_1p20V_27C | read gain | 9.8366 | 9.8363 | 9.8338 | 9.8293 | 9.8247 |
 | fast_1p32V_70C | common mode (mV) | -3.2 | -3.2 | -3.2 | -3.2 | -3.0 |
 | fast_1p32V_70C | read gain | 9.8554 | 9.8550 | 9.8534 | 9.8480 | 9.8196 |
 | slow_1p08V_0C | common mode (mV) | +0.7 | +0.7 | +0.8 | +0.9 | +0.9 |
@@ -120,7 +122,7 @@ The post-amplifier was run as a block in a scratch deck made like the post-ampli
 | slow_1p08V_0C, sense pairs | common mode (mV) | -56.6 | -83.8 | -183.3 | -241.4 | -240.8 |
 | slow_1p08V_0C, sense pairs | read gain | 9.4451 | 9.4352 | 9.3883 | 8.2661 | 7.4147 |
 
-With the new CMFB the gain at 600 uV lies 0.031, 0.098 and 0.044 dB below the gain at 100 uV at the three corners, and at 500 uV 0.006, 0.066 and 0.017 dB below it. With the sense pairs the gain fell by 3.0 dB (fast) and 2.1 dB (slow, 0 C) at 600 uV. The rest of the fall at slow, 0 C comes from the output stage's headroom (outp 0.856 V at 1.08 V), not from the common mode.
+With the new CMFB the gain at 600 uV lies 0.010, 0.031, 0.098 and 0.044 dB below the gain at 100 uV at the four corners in the order of the table, and at 500 uV 0.006, 0.006, 0.066 and 0.017 dB below it. With the sense pairs the gain fell by 3.0 dB (fast) and 2.1 dB (slow, 0 C) at 600 uV. The rest of the fall at slow, 0 C comes from the output stage's headroom (outp 0.856 V at 1.08 V), not from the common mode.
 
 A wake-up from the worst states was run in the same deck at fast_1p32V_70C and 500 uV, with cmp started at 0 V (outputs near vdda) and at vdda (outputs near vss). The common mode came within 30 mV of its final value after 6 periods and within 5 mV after 8 to 9, well inside the 14 periods before rst falls.
 
@@ -131,6 +133,8 @@ The following table gives the figures of the project's benches with the new CMFB
 | filter | typ_1p20V_27C | err_db 0.0905 dB (25, 50, 125, 250 Hz: -0.037, -0.042, +0.012, +0.090 dB), 985.9 CPU s | 06:11 |
 | filter | typ_1p20V_27C, commit before | err_db 0.0859 dB, 916.5 CPU s | 06:46 |
 | filter | slow_1p08V_0C | err_db 0.0726 dB, 956.0 CPU s | 06:38 |
+| filter | fast_1p32V_70C | err_db 0.0667 dB, 1135.2 CPU s | 07:02 |
+| chain | typ_1p20V_27C | dc_gain 62.22 dB (641.91 mV at 500 uV, 125.64 mV at 100 uV), wakeup 24.01 ms, ready_order 3.44 ms, 1519.6 CPU s | 07:02 |
 | power | typ_1p20V_27C | active_uw 4.947 uW, against 4.651 uW on the commit before | 06:11 and 06:16 |
 | powerdown | typ_1p20V_27C | iq_na 11.07 nA against 7.88 nA on the commit before, out_cm_err_mv 0.015 mV, 156.8 CPU s against 148.2 | 06:34 and 06:38 |
 | powerdown | fast_1p32V_70C | iq_na 169.0 nA, out_cm_err_mv 0.0004 mV | 06:42 |
@@ -138,6 +142,8 @@ The following table gives the figures of the project's benches with the new CMFB
 | stability | slow_1p08V_0C | 88.9, 81.9, 88.7, 83.2 deg | 06:32 |
 | stability | slow_1p08V_70C | 89.6, 77.9, 89.5, 82.1 deg | 06:33 |
 | stability | fast_1p32V_70C | 88.9, 71.7, 89.6, 82.7 deg | 06:32 |
+
+The chain's gain between 100 and 500 uV rose from 60.77 dB (CI run of 2026-12-24, 23:17 UTC) to 62.22 dB at typical, because the 500 uV level is no longer compressed. The other corners' chains were not run; the fast corner, whose gain was the most compressed, should be checked against the 63 dB limit. The output settles 24.01 ms after enable, against 21.20 to 22.92 ms over the corners in that CI run, and ready still follows it by 3.4 ms; the cause of the later settling was not looked into.
 
 In DC runs of the ota cell alone at typical the replica draws 96 nA where the two sense pairs drew 34 nA, 0.22 uW more for the three OTAs; the power bench gives 0.30 uW more. In power-down the replica leaks about 1 nA for each OTA at typical. The ten CMFB switches of each OTA raise the CPU time of the filter bench by 8% and of the powerdown bench by 6% at typical.
 
