@@ -1,4 +1,4 @@
-honpile offset of the biquad and post-amplifier
+honpile offset and gain of the biquad and post-amplifier
 * ------------------------------------------------------------------------------
 * offset_post.sp  --  offset after the demodulator, at the macro output
 * ------------------------------------------------------------------------------
@@ -8,7 +8,9 @@ honpile offset of the biquad and post-amplifier
 .include $ROOT/benches/window.inc
 
 .param period = 156.25u
-.param stop = 11.5m
+.param tstep_in = {73 * period + 5u}
+.param step_in  = 10m
+.param stop     = {142 * period + 2u}
 
 * supplies ramp from zero and the run starts from rest
 vvdda vdda 0 pwl(0 0 20u {vdd})
@@ -27,10 +29,13 @@ xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
 xbias vdda 0 en_a en_a_n vtp bias_ok ib_ota1 ib_ota2 ib_post vbp vbpc vbnc vbn bias
 xwindow step_window
 
-* demodulated preamplifier output at rest: both sides on vocm through the
-* load resistors, with the output capacitance of the core
-rsp vocm inp 5.5meg
-rsn vocm inn 5.5meg
+* demodulated preamplifier output: both sides on vocm through the load
+* resistors, with the output capacitance of the core, then a differential
+* step of step_in just after clk edge 73
+vstp src_p vocm pwl(0 0 {tstep_in} 0 {tstep_in + 1u} {step_in / 2})
+vstn src_n vocm pwl(0 0 {tstep_in} 0 {tstep_in + 1u} {-step_in / 2})
+rsp src_p inp 5.5meg
+rsn src_n inn 5.5meg
 cip inp 0 1.5p
 cin inn 0 1.5p
 
@@ -44,47 +49,59 @@ xadc outp outn adc_load
 * settings of the filter bench, which runs from rest at every corner
 .options reltol=1e-3 chgtol=1e-13
 
-.save v(outp) v(outn) v(flt_p) v(flt_n)
+.save v(outp) v(outn) v(inp) v(inn)
 .tran 1u {stop} 0 10u uic
 
 .control
 set num_threads=1
 run
 let reached = vecmax(time)
-if reached < 11.45e-3
+if reached < 22.18e-3
   echo "offset_post: the run stopped early"
   quit 1
 end
 
-* Output read 1 us before the last 8 rising clk edges, 9.7 to 10.8 ms after
-* the release, where the filter's step response lies within 4% of its final
-* value, and referred to the input by the chain's 60 dB.
-let vdiff = v(outp) - v(outn)
+* Eight reads 62 to 69 clk periods after the release and eight as long after
+* the step, where the filter's step response lies within 4% of its final
+* value. The output is read 1 us before each rising clk edge, and the
+* biquad input 1 us before the falling edge half a period earlier, where the
+* biquad samples it.
+let count = 16
+let reads = vector(count)
+let outs = vector(count)
+let ins = vector(count)
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let k = 0
+while k < count
+  let edge = 66 + k + 61 * floor(k / 8)
+  let tread = edge * 156.25e-6 - 1e-6
+  let tin = tread - 78.125e-6
+  meas tran oread find vout at=$&tread
+  meas tran iread find vin at=$&tin
+  let reads[k] = tread
+  let outs[k] = oread
+  let ins[k] = iread
+  let k = k + 1
+end
+
+* a plot of their own, or wrdata pads them to the length of time
+set dataplot = $curplot
+setplot new
+let reads = {$dataplot}.reads
+let outs = {$dataplot}.outs
+let ins = {$dataplot}.ins
+wrdata offset_post.dat reads outs ins
+
+* the output offset alone, in the form the bench printed before the step
 let sum = 0
 let k = 0
 while k < 8
-  let tread = (73 - k) * 156.25e-6 - 1e-6
-  meas tran vread find vdiff at=$&tread
-  let sum = sum + vread
+  let sum = sum + outs[k]
   let k = k + 1
 end
 let out_mv = sum / 8 * 1e3
-
-* biquad output, read 1 us before the falling clk edges of the same periods
-let fdiff = v(flt_p) - v(flt_n)
-let fsum = 0
-let k = 0
-while k < 8
-  let tread = (72.5 - k) * 156.25e-6 - 1e-6
-  meas tran fread find fdiff at=$&tread
-  let fsum = fsum + fread
-  let k = k + 1
-end
-let biquad_mv = fsum / 8 * 1e3
-echo "biquad_mv = $&biquad_mv"
-let input_uv = abs(sum / 8 / 1000 * 1e6)
 echo "out_mv = $&out_mv"
-echo "input_uv = $&input_uv"
 * CPU time of this ngspice process, read by tools/cputime.py
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

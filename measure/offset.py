@@ -2,13 +2,19 @@
 # ------------------------------------------------------------------------------
 # offset.py  --  residual input offset of the offset bench
 # ------------------------------------------------------------------------------
-"""Measure the residual input offset from the biquad's input samples.
+"""Measure the residual input offset from the core and post-amplifier decks.
 
-The deck writes two vectors with wrdata: the read instants (1 us before each
-falling clk edge, where the biquad samples) and the demodulated preamplifier
-output, differential, at those instants. The thermopile emf is 0 until the
-step and step_uv after it. The core's gain comes from the same run, and
-every mean is taken over whole chopper periods (an even number of reads).
+The core deck writes the read instants (1 us before each falling clk edge,
+where the biquad samples) and the demodulated preamplifier output,
+differential, at those instants. The thermopile emf is 0 until the step and
+step_uv after it, so the core's gain comes from the same run, and every mean
+is taken over whole chopper periods (an even number of reads).
+
+The post deck writes the read instants of the macro output (1 us before each
+rising clk edge), the output and the biquad input half a period earlier,
+before and after a differential step at the biquad input. Its offset is
+referred to the biquad input by its own measured gain, and to the macro
+input by the core's.
 """
 import argparse
 import os
@@ -17,6 +23,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.wrdata import DataError, read_vectors, whole_period_mean  # noqa: E402
+
+POST_READS = 8
 
 
 def measure(instants, samples, step_s, step_uv, mean_periods=6):
@@ -46,24 +54,80 @@ def measure(instants, samples, step_s, step_uv, mean_periods=6):
     }
 
 
+def last_mean(values, count):
+    if len(values) < count:
+        raise DataError(f"{len(values)} samples, {count} needed for the mean")
+    return sum(values[-count:]) / count
+
+
+def measure_post(instants, outputs, inputs, step_s, count=POST_READS):
+    if not (len(instants) == len(outputs) == len(inputs)):
+        raise DataError("vectors of unequal length")
+    if any(later <= earlier for earlier, later in zip(instants, instants[1:])):
+        raise DataError("read instants do not increase")
+
+    before = [index for index, t in enumerate(instants) if t < step_s]
+    after = [index for index, t in enumerate(instants) if t > step_s]
+    zero_out = last_mean([outputs[index] for index in before], count)
+    zero_in = last_mean([inputs[index] for index in before], count)
+    step_out = last_mean([outputs[index] for index in after], count)
+    step_in = last_mean([inputs[index] for index in after], count)
+
+    if step_in - zero_in <= 0:
+        raise DataError(f"biquad input moved by {step_in - zero_in:.4g} V for a positive step")
+    gain = (step_out - zero_out) / (step_in - zero_in)
+    if gain <= 0:
+        raise DataError(f"output moved by {step_out - zero_out:.4g} V for an input step of "
+                        f"{step_in - zero_in:.4g} V")
+
+    # The input pins' own offset (the biquad's kickback into the load
+    # resistors) is taken out, since the core deck carries that kickback.
+    return {
+        "gain": gain,
+        "offset_v": zero_out / gain - zero_in,
+        "zero_out_mv": zero_out * 1e3,
+        "zero_in_uv": zero_in * 1e6,
+    }
+
+
+def combine(core, post):
+    post_uv = post["offset_v"] / core["gain"] * 1e6
+    total_uv = core["offset_uv"] + post_uv
+    return {
+        "residual_uv": abs(total_uv),
+        "offset_uv": total_uv,
+        "core_uv": core["offset_uv"],
+        "post_uv": post_uv,
+        "gain": core["gain"] * post["gain"],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("data", help="wrdata file, relative to $SIGNOFF_DIR")
-    parser.add_argument("--step-ms", type=float, required=True)
+    parser.add_argument("core", help="wrdata file of the core deck, relative to $SIGNOFF_DIR")
+    parser.add_argument("post", help="wrdata file of the post deck, relative to $SIGNOFF_DIR")
+    parser.add_argument("--step-ms", type=float, required=True, help="emf step of the core deck")
+    parser.add_argument("--post-step-ms", type=float, required=True, help="input step of the post deck")
     parser.add_argument("--step-uv", type=float, default=200.0)
-    parser.add_argument("--periods", type=int, default=6, help="clk periods in each mean")
+    parser.add_argument("--periods", type=int, default=6, help="clk periods in each mean of the core deck")
     args = parser.parse_args(argv)
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.data
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        _, (instants, samples) = read_vectors(path, 2)
-        figures = measure(instants, samples, args.step_ms * 1e-3, args.step_uv, args.periods)
+        _, (instants, samples) = read_vectors(folder / args.core, 2)
+        core = measure(instants, samples, args.step_ms * 1e-3, args.step_uv, args.periods)
+        _, (instants, outputs, inputs) = read_vectors(folder / args.post, 3)
+        post = measure_post(instants, outputs, inputs, args.post_step_ms * 1e-3)
     except DataError as error:
         sys.stderr.write(f"offset: {error}\n")
         return 1
-    print(f"biquad input at 0 uV: {figures['zero_mv']:.5f} mV, "
-          f"at {args.step_uv:g} uV: {figures['stepped_mv']:.5f} mV")
-    print(f"core gain {figures['gain']:.2f}, signed offset {figures['offset_uv']:.4f} uV")
-    print(f"residual_uv = {figures['residual_uv']:.4f}")
+    figures = combine(core, post)
+    print(f"biquad input at 0 uV: {core['zero_mv']:.5f} mV, "
+          f"at {args.step_uv:g} uV: {core['stepped_mv']:.5f} mV, core gain {core['gain']:.2f}")
+    print(f"post deck: output {post['zero_out_mv']:.5f} mV, biquad input {post['zero_in_uv']:.3f} uV, "
+          f"gain {post['gain']:.4f}")
+    print(f"signed offset {figures['offset_uv']:.4f} uV")
+    for name in ("core_uv", "post_uv", "gain", "residual_uv"):
+        print(f"{name} = {figures[name]:.4f}")
     return 0
 
 

@@ -73,23 +73,94 @@ def test_too_few_samples_fail():
         offset.measure(*record(count=16), STEP, 200.0)
 
 
-def test_main_prints_figure(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "offset.dat", *record(offset_uv=-1.5))
+POST_STEP = 73 * PERIOD + 5e-6
+
+
+def post_record(gain=10.0, offset_uv=80.0, pins_uv=3.0, step=10e-3, sign=1.0):
+    """Output and biquad input reads of the post deck, eight before the step and eight after."""
+    instants, outputs, inputs = [], [], []
+    for edge in list(range(66, 74)) + list(range(135, 143)):
+        t = edge * PERIOD - 1e-6
+        pins = pins_uv * 1e-6 + (step if t > POST_STEP else 0.0)
+        instants.append(t)
+        inputs.append(pins)
+        outputs.append(sign * gain * (pins + offset_uv * 1e-6))
+    return instants, outputs, inputs
+
+
+def test_post_known_offset_and_gain():
+    figures = offset.measure_post(*post_record(), POST_STEP)
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["offset_v"] == pytest.approx(80e-6, rel=1e-9)
+
+
+def test_post_pins_offset_is_taken_out():
+    figures = offset.measure_post(*post_record(pins_uv=-50.0), POST_STEP)
+    assert figures["offset_v"] == pytest.approx(80e-6, rel=1e-9)
+
+
+def test_post_swapped_sign_fails():
+    with pytest.raises(DataError):
+        offset.measure_post(*post_record(sign=-1.0), POST_STEP)
+
+
+def test_post_missing_step_fails():
+    with pytest.raises(DataError):
+        offset.measure_post(*post_record(step=0.0), POST_STEP)
+
+
+def test_post_too_few_reads_fail():
+    instants, outputs, inputs = post_record()
+    with pytest.raises(DataError):
+        offset.measure_post(instants[4:], outputs[4:], inputs[4:], POST_STEP)
+
+
+def test_combine_refers_post_by_core_gain():
+    core = offset.measure(*record(gain=100.0, offset_uv=2.0), STEP, 200.0)
+    post = offset.measure_post(*post_record(gain=10.0, offset_uv=-300.0), POST_STEP)
+    figures = offset.combine(core, post)
+    assert figures["core_uv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["post_uv"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["offset_uv"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["residual_uv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["gain"] == pytest.approx(1000.0, rel=1e-6)
+
+
+def write_post(path, instants, outputs, inputs):
+    with open(path, "w") as handle:
+        for t, out, pins in zip(instants, outputs, inputs):
+            handle.write(f" {t:.9e} {t:.9e} {t:.9e} {out:.9e} {t:.9e} {pins:.9e}\n")
+
+
+def run_main(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main(["offset.dat", "--step-ms", f"{STEP * 1e3:.6f}"]) == 0
+    return offset.main(["offset.dat", "offset_post.dat", "--step-ms", f"{STEP * 1e3:.6f}",
+                        "--post-step-ms", f"{POST_STEP * 1e3:.6f}"])
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "offset.dat", *record(offset_uv=-1.5))
+    write_post(tmp_path / "offset_post.dat", *post_record(gain=10.0, offset_uv=113.0 * 0.5))
+    assert run_main(tmp_path, monkeypatch) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
-    assert len(lines) == 1
-    name, value = lines[0].split(" = ")
-    assert name == "residual_uv"
-    assert float(value) == pytest.approx(1.5, abs=1e-3)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert sorted(figures) == ["core_uv", "gain", "post_uv", "residual_uv"]
+    assert figures["core_uv"] == pytest.approx(-1.5, abs=1e-3)
+    assert figures["post_uv"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["residual_uv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["gain"] == pytest.approx(1130.0, rel=1e-4)
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "offset.dat").write_text(" 7.8e-05 7.8e-05 7.8e-05 1e-3\n 2.3e-04 2.3e-04 2.3e-04 x\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main(["offset.dat", "--step-ms", "2.6"]) == 1
+    write_post(tmp_path / "offset_post.dat", *post_record())
+    assert run_main(tmp_path, monkeypatch) == 1
+
+
+def test_missing_post_file_fails(tmp_path, monkeypatch):
+    write(tmp_path / "offset.dat", *record())
+    assert run_main(tmp_path, monkeypatch) == 1
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main(["offset.dat", "--step-ms", "2.6"]) == 1
+    assert run_main(tmp_path, monkeypatch) == 1

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# test_offset_bench.py  --  tests of the offset bench's deck composition
+# ------------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+HEADER = """.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.option seed=3 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+"""
+
+
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core vdda vss inp inn outp outn\nr1 inp outp 1k\n.ends\n"
+                    ".subckt bias vdda vss\nr1 vdda vss 1meg\n.ends\n")
+    return path
+
+
+def test_core_deck_takes_cells_from_netlist(tmp_path):
+    text = bench.compose(bench.CORE_DECK, tmp_path / "header.spice", netlist(tmp_path))
+    lines = text.splitlines()
+    assert lines[0].startswith("honpile")
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert lines[2] == f".include {tmp_path / 'cells.spice'}"
+    assert not any(line.lower().startswith(".subckt core ") for line in lines)
+    assert any(line.lower().startswith(".subckt filter ") for line in lines)
+    assert any(line.lower().startswith(".subckt step_window") for line in lines)
+    assert "$ROOT" not in text
+    assert not any(line.lower().startswith(".include") and "spice/core.spice" in line for line in lines)
+
+
+def test_post_deck_keeps_its_measures(tmp_path):
+    text = bench.compose(bench.POST_DECK, tmp_path / "header.spice", netlist(tmp_path))
+    assert "wrdata offset_post.dat reads outs ins" in text
+    assert f"sh {bench.ROOT}/tools/ngspice_cpu.sh" in text
+
+
+def test_post_seed_is_moved():
+    text = bench.post_header(HEADER, "3")
+    assert ".option seed=5003 method=gear" in text
+    assert text.count("seed=") == 1
+
+
+def test_no_seed_leaves_header():
+    assert bench.post_header(HEADER, "") == HEADER
+
+
+def test_header_without_seed_fails():
+    with pytest.raises(bench.BenchError):
+        bench.post_header(".temp 27\n", "3")
+
+
+def test_missing_settings_fail(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
