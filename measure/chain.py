@@ -83,7 +83,6 @@ def measure(instants, outputs, ready, step_s, en_s, high_uv, low_uv, period_s,
         raise DataError(f"output moved by {swing:.4g} V for an input step of {delta:.4g} V")
     gain = swing / delta
     figures["gain_db"] = 20 * math.log10(gain)
-    figures["offset_uv"] = (final_low / gain - low_uv * 1e-6) * 1e6
     figures["final_low_mv"] = final_low * 1e3
     return figures
 
@@ -120,7 +119,7 @@ def main(argv=None):
     else:
         print(f"output at {args.high_uv:g} uV: {figures['final_high_mv']:.4f} mV, "
               f"at {args.low_uv:g} uV: {figures['final_low_mv']:.4f} mV")
-        names = ("gain_db", "settle_ms", "ready_ms", "ready_margin_ms", "offset_uv")
+        names = ("gain_db", "settle_ms", "ready_ms", "ready_margin_ms")
     for name in names:
         print(f"{name} = {figures[name]:.4f}")
     return 0

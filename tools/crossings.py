@@ -110,7 +110,7 @@ BENCHES = [
     Bench("offset", "core", ("residual_uv",), SPLIT, samples=True),
     Bench("filter", "biquad", ("err_db",), ("C2", "C6", "C8", "C3"), sources=(("C3", "C6"),),
           long=True),
-    Bench("chain", "chain", ("gain_db", "settle_ms", "ready_ms", "ready_margin_ms", "offset_uv"),
+    Bench("chain", "chain", ("gain_db", "settle_ms", "ready_ms", "ready_margin_ms"),
           ("C5", "C6"), long=True),
 ]
 

@@ -39,10 +39,16 @@ def run(instants, outputs, ready):
     return chain.measure(instants, outputs, ready, STEP, 0.0, 500.0, 100.0, PERIOD, ready_threshold=0.6)
 
 
-def test_known_gain_and_offset():
+def test_known_gain():
     figures = run(*record())
     assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
-    assert figures["offset_uv"] == pytest.approx(3.0, abs=0.05)
+    assert "offset_uv" not in figures
+
+
+def test_offset_leaves_gain():
+    # an offset shifts both levels alike, so the gain does not see it
+    figures = run(*record(offset_uv=-20.0))
+    assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
 
 
 def test_double_gain_reads_six_db_more():
