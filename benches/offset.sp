@@ -46,9 +46,10 @@ xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)
 * settings of the chain bench, which runs the same core and biquad through
-* at every corner; the floating plates of the switched capacitors need a
-* defined DC path
-.options reltol=1e-3 chgtol=1e-13 abstol=1e-11 rshunt=1e12
+* at every corner, with a truncation tolerance of 1: with ngspice's own, two
+* of eight mismatch samples at typical stop on node vocm at a chop edge. The
+* floating plates of the switched capacitors need a defined DC path.
+.options trtol=1 reltol=1e-3 chgtol=1e-13 abstol=1e-11 rshunt=1e12
 .tran 0.3125u 2.9m 0 2u uic
 
 .control

@@ -78,7 +78,7 @@ The tests in rtl/tests check the conversion: every combinational cell's primitiv
 
 ## 5. Results of the chain bench
 
-With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models and the settings of section 3, the chain bench runs its full 56 ms at the four corners. The figures below are from `signoff sim signoff/honpile.toml chain --corner CORNER` on 2026-12-24 (03:39 to 04:19 UTC, several runs sharing the cores); the offset column is the chain's own estimate at 100 uV with no mismatch, which includes the offsets after the demodulator that the offset bench leaves out.
+With the rebuilt clkgen, the step window, the sequencer on XSPICE digital models and the settings of section 3, the chain bench runs its full 56 ms at the four corners. The figures below are from `signoff sim signoff/honpile.toml chain --corner CORNER` on 2026-12-24 (03:39 to 04:19 UTC, several runs sharing the cores); the offset column is the chain's own estimate at 100 uV with no mismatch. That estimate took the two positive levels of 500 and 100 uV, so the post-amplifier's odd-order compression entered it as an offset, and the chain bench no longer prints it. The offset row reads the offset at the macro's pins, with the offsets after the demodulator (Offset bench notes, section 1).
 
 | Corner | Gain (dB) | Settling after enable (ms) | ready after enable (ms) | ready after settling (ms) | Offset estimate (uV) | Time points | Analysis time (s) |
 |--------|-----------|----------------------------|-------------------------|---------------------------|----------------------|-------------|---------|
@@ -96,3 +96,27 @@ In the CI run of 2026-12-24, 18:25 UTC, make check took 104 minutes, and the pro
 The offset deck ran 3.21 ms, though the first read after its step at 1.958 ms is already within 0.5 uV of the later ones at the output (CI run of 18:25 UTC, one sample at each of the four corners), so it now ends at 2.9 ms, after the six reads that its mean takes. At fast 70 C it gives the same 6.328 to 6.857 uV (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C`, started 2026-12-24, 22:46 UTC).
 
 In the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), make check took 4885 s (81 minutes) and 580 CPU minutes; chain_small took 825 CPU s at the most and the offset runs 482 s at the most (README, section 5). The aim of 30 minutes is not met (signoff/pending, chain_cpu_time).
+
+## 7. Power-down bench
+
+benches/powerdown.sp runs the whole macro with en high from 50 us to 3 ms and clk stopped low from 7.45 ms. The output figures are read at 9.9 ms against a bench source at vdda/2 that no node of the macro reaches, so a load of the macro on vocm shows in out_cm_err_mv. vocm_err_mv gives vocm itself against the same source, and the bench's vocm source has 10 kOhm, so 1 uV is 0.1 nA into the pin. The bias branches and the OTAs' bias inputs are read as the channel current (PSP's ids, without junction and gate leakage) of one device each, averaged over 8.5 to 10 ms with clk stopped. The core's own devices are not read, because its extracted netlist renumbers them.
+
+The following figures are from `signoff sim signoff/honpile.toml powerdown --corner typ_1p20V_27C,fast_1p32V_70C -j 1` (started 2026-12-25, 06:43 UTC, extracted core, other blocks from their schematics).
+
+| Figure | Device | typ_1p20V_27C | fast_1p32V_70C | Unit |
+|--------|--------|---------------|----------------|------|
+| iq_na (powerdown_current) | vdda | 7.88 | 172.65 | nA |
+| out_diff_mv (powerdown_output_diff) | | 0.000138 | 0.000293 | mV |
+| out_cm_err_mv (powerdown_output_cm) | | 0.00226 | 0.0823 | mV |
+| vocm_err_mv | | 0.00144 | 0.0693 | mV |
+| pd_vbp_na | XMB1, vbp diode | 0.0000025 | 0.00092 | nA |
+| pd_nref_na | XMB2, RB branch | 0.165 | 5.88 | nA |
+| pd_vtp_na | XMC1, vtp replica | 0.228 | 1.67 | nA |
+| pd_vbn_na | XMN1, vbnc and vbn | 0.0207 | 0.791 | nA |
+| pd_ok_na | XMQ1, bias_ok detector | 0.0104 | 0.395 | nA |
+| pd_start_na | XMK2, start-up node | 0.275 | 7.15 | nA |
+| pd_ib_ota1_na | XMNREF of the first biquad OTA | 0.0422 | 0.988 | nA |
+| pd_ib_ota2_na | XMNREF of the second biquad OTA | 0.0422 | 0.987 | nA |
+| pd_ib_post_na | XMNREF of the post-amplifier OTA | 0.0421 | 0.987 | nA |
+
+Against vdda/2 the output common-mode error is larger than against vocm, because the macro drives vocm itself by 0.14 nA at typical and 6.9 nA at fast 70 C in power-down. The difference of the two rows, 0.00081 and 0.0130 mV, is the error against vocm that the bench read before (0.000816 and 0.013 mV in the CI run of 2026-12-24, 23:17 UTC). Both stay far below the 10 mV limit. The branch currents add up to about 19 nA at fast 70 C, a ninth of the supply current, so most of the 173 nA flows elsewhere (junction and gate leakage, clkgen and the core), which this bench does not split up.

@@ -42,7 +42,7 @@ On transistors the filter bench gives 0.082 dB at typical with the pre-warped ra
 
 ## 5. Offset after the demodulator
 
-An offset after the demodulator is not chopped, so it reaches the input divided only by the core's gain of about 114. The bench benches/offset_post.sp runs clkgen, the bias, the biquad and the post-amplifier with their input held on vocm through the preamplifier's load resistance, releases the integrators at clk edge 4 and reads the output 9.7 to 10.8 ms later, where the filter's step response lies within 4% of its final value. It prints the biquad's output offset (biquad_mv) and the macro's output offset referred to the input by 60 dB (input_uv). Its row, offset_after_demodulator, holds the 0.5 uV that the plan gives these offsets, with 8 fixed-seed mismatch samples at every corner.
+An offset after the demodulator is not chopped, so it reaches the input divided only by the core's gain of about 114. The bench benches/offset_post.sp runs clkgen, the bias, the biquad and the post-amplifier with their input held on vocm through the preamplifier's load resistance, releases the integrators at clk edge 4 and reads the output 9.7 to 10.8 ms later, where the filter's step response lies within 4% of its final value. At the time of the attempts below it printed the biquad's output offset (biquad_mv) and the macro's output offset referred to the input by 60 dB (input_uv), and its own row, offset_after_demodulator, held the 0.5 uV that the plan gives these offsets. The deck is now the second part of the offset bench. It steps its input after the offset reads to measure its own gain, and the offset row reads the sum of both parts at the macro's pins, so the own row was removed (Offset bench notes, section 1).
 
 Without mismatch the first design gave below 0.001 uV at typical, slow 70 C and fast 70 C. With mismatch the first integrator dominates: the charge of its summing-node switch (MZ1) and of its offset-sampling switch (MA1) differs between the two sides, and the difference is integrated every period, so the biquad's output carries about 0.1 mV and the post-amplifier multiplies it by 10. The runs of the table below were made at typical with 8 samples (`signoff sim signoff/honpile.toml offset_post --corner typ_1p20V_27C`, 2026-12-24).
 
@@ -55,7 +55,7 @@ Without mismatch the first design gave below 0.001 uV at typical, slow 70 C and 
 
 Before attempt 3, two runs without mismatch measured the sensitivity of the figure to each offset switch, with one NMOS half made 10% wider (`signoff sim ... offset_post --samples 0`, typical). MZ1PN at 0.22u gave 0.58 uV and MA1PN at 0.22u gave 0.89 uV, against 0.0005 uV with both at 0.2u. Attempt 3 cut the charge of both switches by a quarter and raised COS1 by half, which predicted about half the spread, but the sigma fell only from 0.085 to 0.076 mV. The switches of attempts 1 and 3 are therefore no longer the main source. The integrating capacitor's own switches (MCS1, MCO1) leave their charge on CINT1 when they open, and it is integrated every period, so they are the next suspects (attempt 2 shrank MCS1 and the runs stopped).
 
-Attempt 3 was first kept. In the CI run of 2026-12-24 started at 18:25 UTC (commit ce2ca3b) the chain then stopped with 'timestep too small' at 11.72 ms at fast 70 C and at 32.5 ms at slow 0 C, and the powerdown run at 3.87 ms at fast 70 C, all three of which had run through with the switches of attempt 1 (CI run of 10:22 UTC). The model bench's own 30 ms chain stopped at 11.72 ms at fast 70 C as well. The smaller switches leave the first integrator's summing node on less conductance at the phase edges, as in attempt 2, so the biquad went back to the switches of attempt 1. The row is not met after three attempts and stands in signoff/pending with 0.19 to 1.66 uV for the design as it is, and 0.16 to 1.47 uV as the best figure measured. A further cut needs larger unit capacitors in the first integrator, which costs area and loads its OTA, or a second chopper around the biquad's first stage, which is an architecture change that needs its own review.
+Attempt 3 was first kept. In the CI run of 2026-12-24 started at 18:25 UTC (commit ce2ca3b) the chain then stopped with 'timestep too small' at 11.72 ms at fast 70 C and at 32.5 ms at slow 0 C, and the powerdown run at 3.87 ms at fast 70 C, all three of which had run through with the switches of attempt 1 (CI run of 10:22 UTC). The model bench's own 30 ms chain stopped at 11.72 ms at fast 70 C as well. The smaller switches leave the first integrator's summing node on less conductance at the phase edges, as in attempt 2, so the biquad went back to the switches of attempt 1. The own row was not met after three attempts, with 0.19 to 1.66 uV for the design as it is and 0.16 to 1.47 uV as the best figure measured. A further cut needs larger unit capacitors in the first integrator, which costs area and loads its OTA, or a second chopper around the biquad's first stage, which is an architecture change that needs its own review.
 
 ## 6. Open points
 
