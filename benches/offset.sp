@@ -45,11 +45,11 @@ cnl flt_n 0 2.5p
 xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)
-* settings of the chain bench, which runs the same core and biquad through
-* at every corner, with a truncation tolerance of 1: with ngspice's own, two
-* of eight mismatch samples at typical stop on node vocm at a chop edge. The
-* floating plates of the switched capacitors need a defined DC path.
-.options trtol=1 reltol=1e-3 chgtol=1e-13 abstol=1e-11 rshunt=1e12
+* the default truncation tolerance stops some mismatch samples at a clk edge,
+* and the floating plates of the switched capacitors need a defined DC path;
+* the chain bench's tolerances stop other samples (offset bench notes,
+* section 6)
+.options trtol=1 rshunt=1e12
 .tran 0.3125u 2.9m 0 2u uic
 
 .control

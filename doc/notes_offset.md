@@ -2,17 +2,30 @@
 
 ## 1. Bench
 
-benches/offset.sp simulates the core, the bias, clkgen and the biquad with its OTAs as the load, fed by the thermopile bench model and the vocm source. Both supplies ramp from zero over 20 us and the run starts with `uic`, because the operating point of this set does not converge. The sequencer is left out. clk, en, chop, run and rst_int come from bench sources at vddd levels, with chop toggling 20 ns after each rising clk edge and run and rst_int changing at clk edges 3 and 4.
+The offset row reads the residual offset at the macro's pins. Its bench, benches/offset.py, runs two decks of the same mismatch sample one after the other and combines them. Both decks take the corner's header and the cells from signoff, and the script fails if either deck stops, prints an error or leaves no data.
 
-The demodulated preamplifier output (dem_p - dem_n) is read 1 us before each falling clk edge, where the biquad samples at the end of phi1. The clk source is delayed by 1 us, so these reads fall at (k + 0.5) x 156.25 us and the linearized grid of 0.3125 us hits them exactly. measure/offset.py averages the last 6 reads (3 chopper periods) before the emf step from 0 to 200 uV and the last 6 reads of the run, and reports
+The core deck, benches/offset.sp, simulates the core, the bias, clkgen and the biquad with its OTAs as the load, fed by the thermopile bench model and the vocm source. Both supplies ramp from zero over 20 us and the run starts with `uic`, because the operating point of this set does not converge. The sequencer is left out. clk, en, chop, run and rst_int come from bench sources at vddd levels, with chop toggling 20 ns after each rising clk edge and run and rst_int changing at clk edges 3 and 4. The demodulated preamplifier output (dem_p - dem_n) is read 1 us before each falling clk edge, where the biquad samples at the end of phi1. The clk source is delayed by 1 us, so these reads fall at (k + 0.5) x 156.25 us and the linearized grid of 0.3125 us hits them exactly. The last 6 reads (3 chopper periods) before the emf step from 0 to 200 uV and the last 6 reads of the run give the core's gain and its offset at the biquad input.
 
-    residual_uv = | mean0 / ((mean200 - mean0) / 200 uV) |
+The post deck, benches/offset_post.sp, runs clkgen, the bias, the biquad and the post-amplifier with the ADC load, their input held on vocm through the preamplifier's load resistance. It releases the integrators at clk edge 4 and reads the output 1 us before clk edges 66 to 73, 9.7 to 10.8 ms after the release, where the filter's step response lies within 4% of its final value. A differential step of 10 mV then follows at the biquad input, and the same eight reads as long after the step give the gain of the biquad and the post-amplifier. The biquad input is read half a period before each output read, where the biquad samples it. Its own value at zero input (the biquad's kickback into the load resistance) is taken out of the post part, since the core deck carries that kickback through the core's own output.
 
-so the core's gain comes from the same run and sample. A gain of the wrong sign is an error.
+measure/offset.py combines the two parts with their signs, as below, and prints the figures of the table that follows.
+
+    core_uv     = mean0 / G_core,   G_core = (mean200 - mean0) / 200 uV
+    post_uv     = (out0 / G_post - in0) / G_core,   G_post = (out10 - out0) / (in10 - in0)
+    residual_uv = | core_uv + post_uv |
+
+| Figure      | Meaning                                                         | Row    |
+|-------------|-----------------------------------------------------------------|--------|
+| residual_uv | Magnitude of the input-referred offset of both parts             | offset |
+| core_uv     | Signed offset of the core deck at the input                       | none   |
+| post_uv     | Signed offset after the demodulator, referred to the input        | none   |
+| gain        | G_core x G_post, the gain from the input to the output            | none   |
+
+The post deck draws its mismatch from the sample's seed plus 5000. With the sample's own seed, ngspice would hand the post deck's devices the same sequence of draws as the core deck's, so the two parts would not be independent. signoff numbers the samples of a run from 1 within a block of 10000 seeds, so the shifted seed meets no other sample's seed. Both decks hold their own biquad, with draws of their own, and each part is read where it arises.
 
 ## 2. Results
 
-The following figures are from the schematic netlists with `signoff sim signoff/honpile.toml offset --corner CORNER`.
+The results of the combined bench, with its settings and CPU time, are given in section 6. The first runs of the core deck alone, on the schematic netlists with `signoff sim signoff/honpile.toml offset --corner CORNER`, are kept below.
 
 | Run                    | Core gain | residual_uv | CPU time |
 |------------------------|-----------|-------------|----------|
@@ -23,7 +36,7 @@ The following figures are from the schematic netlists with `signoff sim signoff/
 
 ## 3. Scope
 
-The figure includes the preamplifier's residual after chopping (charge injection and clock feedthrough of the modulator and demodulator, settling of the demodulated square wave) and the kickback of the biquad's input branch. Offsets after the demodulator, of the biquad and post-amplifier OTAs and their switches, are not in this figure. They are divided by the core's gain of about 114 on their way to the input. The thermopile's own offset and any thermal EMF are not modelled.
+The figure includes the preamplifier's residual after chopping (charge injection and clock feedthrough of the modulator and demodulator, settling of the demodulated square wave), the kickback of the biquad's input branch, and the offsets after the demodulator, of the biquad and post-amplifier OTAs and their switches, which reach the input divided by the core's gain. These offsets had a row of their own, offset_after_demodulator (0.5 uV, 8 samples at typical, not met at 0.19 to 1.66 uV, Filter design notes, section 5). That row and its entry in signoff/pending were removed once the offset row included them. The thermopile's own offset and any thermal EMF are not modelled.
 
 ## 4. Failures met
 
@@ -35,6 +48,9 @@ The following failures were met while the bench was written, each with its cause
 | The data file held one row for every time point, with garbage after the reads | wrdata writes vectors made with vector() against the current plot's time scale | The reads are copied into a new plot before wrdata |
 | Mismatch sample 2 stops with 'Timestep too small' at node vocm at 2.81 ms, a rising clk edge | Not found. A maximum step of 1 us moves the stop to 0.78 ms, also at a clk edge | trtol=1 let the run finish, tried on this sample alone and not yet in the deck. The deck writes no data when the run stops early, so the post script fails on the missing file |
 | A first run of 4.25 ms took 186 s of CPU time | clkgen costs about 3 s of CPU time per clk period | Means over 3 chopper periods and a run of 3.21 ms (135 s) |
+| With ngspice's own truncation tolerance the core deck stopped with 'timestep too small' on node vocm at 0.3135 ms in sample 1 at typical, 20 ns after clk edge 2, where chop toggles, with reltol 1e-4 and with the chain's tolerances alike, and at 1.876 ms, also at a chop edge, in sample 6 with the chain's. With trtol=1 and the chain's tolerances it stopped sample 8 at typical at 2.657 ms and samples 1 and 2 at fast 70 C at 0.116 and 0.179 ms | Not found; the step window covers the clk edges, and the fast stops fall just after its first 100 us | The deck keeps trtol=1 with signoff's reltol of 1e-4, which ran every sample at every corner (section 6) |
+| The post deck stopped with 'timestep too small' on node vocm at 0.109 and 0.114 ms in samples 1 and 2 at ss, 1.08 V, 0 C, and with trtol=1 at 0.107 ms in sample 1 | The stops fall just after the window's 100 us of short steps from the start; the cause is not found | The post deck keeps its steps within 100 ns up to 400 us with a fifth window source; sample 1 then ran through at that corner |
+| In sample 2 at ss, 1.08 V, 0 C the post deck's output sat at -4.68 mV before the step and settled to a gain of only 3.93 in the 10 ms after it, which gave residual_uv 10.53 uV | Not found; this corner had not been run with mismatch on the blocks after the demodulator before | Open (signoff/pending, offset) |
 
 ## 5. Input current at the fast corner
 
@@ -60,3 +76,46 @@ The PMOS of the modulator draw the current, and it changes little with temperatu
 The 2.5u switch with 1.25u dummies was taken: it keeps the current within 50 pA (3.7 uV) at every corner and at the fast, hot corner at 1.08 V, and leaves 1.2 nV/rtHz of noise margin. At 2u the noise would come within 0.4 nV/rtHz of its limit. The currents come from operating points of scratch decks (ngspice 45, 2026-12-24), and the noise from `signoff sim signoff/honpile.toml noise --corner CORNER` on the schematic. The residual that remains is the preamplifier's gate current of about -25 pA (-1.9 uV) at most corners, which scales with the input pair's area. That area sets the pair's flicker noise at 3.2 kHz, so it was left as it is.
 
 The offset bench at ff, 1.32 V, 70 C with no mismatch gave 3.51 uV after the change against 15 uV before it (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C --samples 0`, 2026-12-24, schematic core).
+
+## 6. Combined bench: settings, CPU time and results
+
+Before the combined bench the offset row read the core deck alone, with trtol=1 and signoff's reltol of 1e-4, in 32 runs of 2.9 ms (218 CPU minutes in the CI run of 2026-12-24, 23:17 UTC), and the post deck ran 8 runs of 11.5 ms at typical for its own row (19 CPU minutes). trtol=1 had been set when the default stopped a sample at a clk edge (section 4), before the step window existed. Three settings of the core deck were compared at typical on the same seeds, with the extracted core:
+
+- A, the deck as it was: trtol=1 and reltol 1e-4.
+- B, the chain bench's tolerances (reltol 1e-3, chgtol 1e-13, abstol 1e-11, 1 TOhm shunts) with ngspice's own trtol.
+- C, the chain bench's tolerances with trtol=1.
+
+The runs were made with `signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C -j 1`, A on commit 767b218 (started 2026-12-25, 06:01 UTC), B and C on the combined bench (started 06:14 and 06:58 UTC). C of samples 1, 6 and 8 was run by hand with ngspice and benches/offset.py on the decks that the bench writes, and the C run was stopped after sample 3. The table gives the core part's signed offset and the CPU time of the core deck alone.
+
+| Sample | A: core_uv | A: CPU s | B: core_uv | B: CPU s | C: core_uv | C: CPU s |
+|--------|------------|----------|------------|----------|------------|----------|
+| 1 | -1.6246 | 375.0 | stopped at 0.3135 ms | | -1.6243 | 118.3 |
+| 2 | -1.6730 | 338.3 | -1.6731 | 84.3 | -1.6727 | 149.3 |
+| 3 | -1.7771 | 326.6 | -1.7772 | 84.0 | -1.7777 | 141.8 |
+| 4 | -1.8130 | 287.6 | -1.8131 | 75.5 | not run | |
+| 5 | -1.7836 | 276.9 | -1.7841 | 83.0 | not run | |
+| 6 | -1.6968 | 282.9 | stopped at 1.876 ms | | -1.6977 | 119.2 |
+| 7 | -1.7256 | 295.1 | -1.7263 | 76.0 | not run | |
+| 8 | -1.7504 | 276.8 | -1.7500 | 77.2 | stopped at 2.657 ms | |
+
+Where B and C ran through, they moved core_uv by at most 0.0009 uV, against a tenth of the margin at typical of 0.82 uV (limit 10 uV, largest value 1.81 uV). But both stop samples with 'timestep too small' on node vocm (section 4): B two of eight at typical, C one of four at typical and both samples run at fast 70 C, at 0.116 and 0.179 ms (`--corner slow_1p08V_0C,fast_1p32V_70C --samples 2`, started 07:00 UTC). Only A has run every sample at every corner (the CI run above), so the core deck keeps A, and the CPU time of the core deck is not reduced.
+
+The post deck changed in two ways. The input step and the gain reads come after the offset reads, so they leave the offset reads as they were. The short steps up to 400 us were added after samples 1 and 2 stopped at slow 0 C (section 4). On the same seed at typical (sample 2, seed 5002) post_uv was 0.1878 uV without them and 0.1877 uV with them.
+
+The post parts at typical, from runs B (samples 2 to 8, without the short steps to 400 us) and C (sample 1), are given below, with the residual that they give with the core part of A of the same sample.
+
+| Sample | post_uv | G_post | CPU s, post deck | core_uv (A) | residual_uv |
+|--------|---------|--------|------------------|-------------|-------------|
+| 1 | 0.0201 | 9.686 | 311.5 | -1.6246 | 1.6045 |
+| 2 | 0.1878 | 9.653 | 228.6 | -1.6730 | 1.4852 |
+| 3 | 0.5221 | 9.654 | 242.1 | -1.7771 | 1.2550 |
+| 4 | 0.0349 | 9.659 | 268.3 | -1.8130 | 1.7781 |
+| 5 | -0.0206 | 9.660 | 252.9 | -1.7836 | 1.8042 |
+| 7 | -0.5532 | 9.693 | 203.1 | -1.7256 | 2.2788 |
+| 8 | -0.1159 | 9.629 | 230.7 | -1.7504 | 1.8663 |
+
+Sample 6 has no post part at typical, because its core deck stopped in run B and run C was stopped before it. At slow 0 C (core deck C, post deck with the short steps) sample 1 gave core_uv -1.6374, post_uv -1.2755 and residual_uv 2.913 uV. Sample 2 gave core_uv -1.6703 and post_uv -8.859, so residual_uv 10.53 uV, above the 10 uV limit. In that sample the post deck's output was -4.68 mV before the step and still rose by about 0.25 mV per clk period 10 ms after it, so its measured gain was 3.93 against 9.65 in the typical samples. The biquad or the post-amplifier of that sample settles far more slowly at this corner, which the old post deck never ran. The cause is not found (signoff/pending, offset).
+
+@@FAST@@
+
+The combined bench costs more than the two benches before it, not less. A run now holds the core deck of A (277 to 375 CPU s at typical, up to 482 s at fast 70 C in the CI run) and the post deck of 22.2 ms (203 to 338 s), which now runs at every corner in place of typical alone. That is about 480 to 800 s a run, 260 to 420 CPU minutes for the 32 runs, against 237 before. The CPU times above come from runs that shared the eight cores with up to seven other ngspice processes, so they vary by about a fifth. Two levers remain open. The core deck would cost about a third with B or C, if the stops on vocm at chop edges and in the start-up were removed. The post deck would cost about half if the gain were read from a twin of the biquad and post-amplifier with a constant input in the same deck, which settles together with the offset, in place of a step after it.
