@@ -125,4 +125,4 @@ The combined bench as committed (core deck A, post deck with the short steps to 
 
 The core part at fast 70 C is lower than the 6.33 to 6.86 uV of the CI run of 2026-12-24, 23:17 UTC, which was made before the bias resistor RB was changed. The post deck ran through at fast 70 C in both samples.
 
-The combined bench costs more than the two benches before it, not less. A run now holds the core deck of A (277 to 375 CPU s at typical, up to 482 s at fast 70 C in the CI run) and the post deck of 22.2 ms (203 to 338 s), which now runs at every corner in place of typical alone. That is about 480 to 800 s a run, 260 to 420 CPU minutes for the 32 runs, against 237 before. The CPU times above come from runs that shared the eight cores with up to seven other ngspice processes, so they vary by about a fifth. Two levers remain open. The core deck would cost about a third with B or C, if the stops on vocm at chop edges and in the start-up were removed. The post deck would cost about half if the gain were read from a twin of the biquad and post-amplifier with a constant input in the same deck, which settles together with the offset, in place of a step after it.
+The combined bench costs more than the two benches before it, not less. A run now holds the core deck of A (277 to 375 CPU s at typical, up to 482 s at fast 70 C in the CI run) and the post deck of 22.2 ms (203 to 338 s), which now runs at every corner in place of typical alone. That is about 480 to 800 s a run, 260 to 420 CPU minutes for the 32 runs, against 237 before. The CPU times above come from runs that shared the eight cores with up to seven other ngspice processes, so they vary by about a fifth. The core deck would cost about a third with B or C, if the stops on vocm at chop edges and in the start-up were removed, and that lever remains open. A post deck of 11.4 ms that reads the gain from a twin of the biquad, the post-amplifier and a second bias cell with a constant 20 mV input, settling together with the offset in place of a step after it, took 290 CPU s against 311.5 s for the step deck on the same seed at typical (ngspice by hand on a scratch deck, started 2026-12-25, 07:34 UTC), since the twin doubles the filter's devices. It is no lever, and was not taken.
