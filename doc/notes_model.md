@@ -36,8 +36,8 @@ The model bench (model/bench.py, the command bench `model`) takes every paramete
 | PREAMP_GAIN    | .ac of the extracted core with the bias in one chopper state, each output loaded by CIN1, gain at 1 Hz |
 | PREAMP_POLE_HZ | The same run, where the gain has fallen by 3 dB |
 | OTA_GAIN       | .ac of the OTA with its bias, loop closed at DC through 1 GH and opened through 1 F, largest gain up to 10 Hz |
-| POST_IN1_V to POST_OUT5_V | Transient of five post-amplifier stages, each with its own bias, phases from bench sources and 2 pF of ADC load on each output, their inputs held at PREAMP_GAIN CIN1/CFB1 times 10, 100, 300, 500 and 600 uV: each output at the read instant of the third phi2 |
-| POST_TAU_US    | The same run at the 100 uV level: the time at which the third phi2 first reaches 1 - 1/e of its peak |
+| POST_IN1_V to POST_OUT5_V | Transient of five post-amplifier stages, each with its own bias, phases from bench sources and 2 pF of ADC load on each output, their inputs held at PREAMP_GAIN CIN1/CFB1 times 10, 100, 300, 500 and 600 uV, over ten clk periods: each output at the read instant of the last phi2 |
+| POST_TAU_US    | The same run at the 100 uV level: the time at which the last phi2 first reaches 1 - 1/e of its peak |
 | CIN1_F to CFB3_F | The cap_cmim instances of biquad and postamp read from $SIGNOFF_NETLIST (side p, checked against side n), with the area capacitance of the corner's cornerCAP.lib section and the kit's 40 aF/um of perimeter |
 
 A wrong capacitor in biquad or postamp therefore moves the model's filter, gain and noise. The bench prints two figures of the model's own filter for this: filter_peak_db, the largest gain from 1 to 250 Hz over the DC gain, from the difference equations, and model_overshoot_pct, the largest read before the step over the mean of the last 16. With the damping capacitor CDM2 at one unit in place of 2.09 units, filter_peak_db rises from 0 to 3.8 dB (Q of about 1.5), the overshoot from 2.7% to 21.5%, gain_db falls from 60.74 to 59.95 dB because the 500 uV output has not settled by 31 ms, and noise_uvrms falls from 1.48 to 1.42 uVrms (model runs on the typical parameters with CDM2 changed, outside the bench). gain_error_db does not move, since the transistor chain carries the same capacitor.
@@ -50,7 +50,7 @@ The same post-amplifier run gives the linearity of the chain over its input rang
 |----------------|------------|
 | linearity_db   | Gain from the 100 and 600 uV outputs minus the gain from the 100 and 500 uV outputs, magnitude in dB |
 | inl_uv         | Largest distance of the five outputs from the straight line through the 10 and 600 uV outputs, divided by that line's slope, in uV at the macro input |
-| output_cm_mv   | Largest magnitude of (outp + outn)/2 - vdda/2 of the 600 uV stage at the read instants of its three phi2, in mV |
+| output_cm_mv   | Largest magnitude of (outp + outn)/2 - vdda/2 of the 600 uV stage at the read instants of its last three phi2, once the CMFB has settled from the run's operating point, in mV |
 
 The output common mode is read against half of the deck's own vdda, not against vocm, so an error of the bench's vocm source would show in it.
 
