@@ -116,14 +116,15 @@ The post parts at typical, from runs B (samples 2 to 8, without the short steps 
 
 Sample 6 has no post part at typical, because its core deck stopped in run B and run C was stopped before it. At slow 0 C (core deck C, post deck with the short steps) sample 1 gave core_uv -1.6374, post_uv -1.2755 and residual_uv 2.913 uV. Sample 2 gave core_uv -1.6703 and post_uv -8.859, so residual_uv 10.53 uV, above the 10 uV limit. In that sample the post deck's output was -4.68 mV before the step and still rose by about 0.25 mV per clk period 10 ms after it, so its measured gain was 3.93 against 9.65 in the typical samples. The biquad or the post-amplifier of that sample settles far more slowly at this corner, which the old post deck never ran. The cause is not found (signoff/pending, offset).
 
-The combined bench as committed (core deck A, post deck with the short steps to 400 us) ran at fast 70 C with two samples (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C --samples 2 -j 2`, started 2026-12-25, 07:21 UTC) and at slow 70 C with sample 1 (`--corner slow_1p08V_70C --samples 2 -j 1`, started 07:34 UTC), and gave the figures below.
+The combined bench as committed (core deck A, post deck with the short steps to 400 us) ran at fast 70 C with two samples (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C --samples 2 -j 2`, started 2026-12-25, 07:21 UTC) and at slow 70 C with two samples (`--corner slow_1p08V_70C --samples 2 -j 1`, started 07:34 UTC), and gave the figures below.
 
 | Corner | Sample | core_uv | post_uv | gain | residual_uv | CPU s, core deck | CPU s, post deck |
 |--------|--------|---------|---------|------|-------------|------------------|------------------|
 | fast_1p32V_70C | 1 | -5.2878 | -0.1947 | 1281.2 | 5.4825 | 330.5 | 315.6 |
 | fast_1p32V_70C | 2 | -5.4267 | -0.6734 | 1269.6 | 6.1001 | 350.1 | 312.1 |
 | slow_1p08V_70C | 1 | -0.6393 | 0.1521 | 1230.1 | 0.4872 | 302.1 | 292.5 |
+| slow_1p08V_70C | 2 | -0.6831 | -0.6653 | 1212.2 | 1.3484 | 294.7 | 293.8 |
 
-The core part at fast 70 C is lower than the 6.33 to 6.86 uV of the CI run of 2026-12-24, 23:17 UTC, which was made before the bias resistor RB was changed. The post deck ran through in all three runs.
+The core part at fast 70 C is lower than the 6.33 to 6.86 uV of the CI run of 2026-12-24, 23:17 UTC, which was made before the bias resistor RB was changed. The post deck ran through in all four runs.
 
 The combined bench costs more than the two benches before it, not less. A run now holds the core deck of A (277 to 375 CPU s at typical, up to 482 s at fast 70 C in the CI run) and the post deck of 22.2 ms (203 to 338 s), which now runs at every corner in place of typical alone. That is about 480 to 800 s a run, 260 to 420 CPU minutes for the 32 runs, against 237 before. The CPU times above come from runs that shared the eight cores with up to seven other ngspice processes, so they vary by about a fifth. The core deck would cost about a third with B or C, if the stops on vocm at chop edges and in the start-up were removed, and that lever remains open. A post deck of 11.4 ms that reads the gain from a twin of the biquad, the post-amplifier and a second bias cell with a constant 20 mV input, settling together with the offset in place of a step after it, took 290 CPU s against 311.5 s for the step deck on the same seed at typical (ngspice by hand on a scratch deck, started 2026-12-25, 07:34 UTC), since the twin doubles the filter's devices. It is no lever, and was not taken.
