@@ -50,7 +50,7 @@ The following failures were met while the bench was written, each with its cause
 | A first run of 4.25 ms took 186 s of CPU time | clkgen costs about 3 s of CPU time per clk period | Means over 3 chopper periods and a run of 3.21 ms (135 s) |
 | With ngspice's own truncation tolerance the core deck stopped with 'timestep too small' on node vocm at 0.3135 ms in sample 1 at typical, 20 ns after clk edge 2, where chop toggles, with reltol 1e-4 and with the chain's tolerances alike, and at 1.876 ms, also at a chop edge, in sample 6 with the chain's. With trtol=1 and the chain's tolerances it stopped sample 8 at typical at 2.657 ms and samples 1 and 2 at fast 70 C at 0.116 and 0.179 ms | Not found; the step window covers the clk edges, and the fast stops fall just after its first 100 us | The deck keeps trtol=1 with signoff's reltol of 1e-4, which ran every sample at every corner (section 6) |
 | The post deck stopped with 'timestep too small' on node vocm at 0.109 and 0.114 ms in samples 1 and 2 at ss, 1.08 V, 0 C, and with trtol=1 at 0.107 ms in sample 1 | The stops fall just after the window's 100 us of short steps from the start; the cause is not found | The post deck keeps its steps within 100 ns up to 400 us with a fifth window source; sample 1 then ran through at that corner |
-| In sample 2 at ss, 1.08 V, 0 C the post deck's output sat at -4.68 mV before the step and settled to a gain of only 3.93 in the 10 ms after it, which gave residual_uv 10.53 uV | Not found; this corner had not been run with mismatch on the blocks after the demodulator before | Open (signoff/pending, offset) |
+| In sample 2 at ss, 1.08 V, 0 C the post deck's output sat at -4.68 mV before the step and settled to a gain of only 3.93 in the 10 ms after it, which gave residual_uv 10.53 uV (ota cell with its continuous-time CMFB) | The sense pairs of the old CMFB, which leave their linear range near 70 mV, with the OTAs' mismatch at this corner | Fixed by the switched-capacitor CMFB (Filter design notes, section 6): the same sample gives post_uv -0.09 uV and residual_uv 1.76 uV (section 6) |
 
 ## 5. Input current at the fast corner
 
@@ -114,7 +114,12 @@ The post parts at typical, from runs B (samples 2 to 8, without the short steps 
 | 7 | -0.5532 | 9.693 | 203.1 | -1.7256 | 2.2788 |
 | 8 | -0.1159 | 9.629 | 230.7 | -1.7504 | 1.8663 |
 
-Sample 6 has no post part at typical, because its core deck stopped in run B and run C was stopped before it. At slow 0 C (core deck C, post deck with the short steps) sample 1 gave core_uv -1.6374, post_uv -1.2755 and residual_uv 2.913 uV. Sample 2 gave core_uv -1.6703 and post_uv -8.859, so residual_uv 10.53 uV, above the 10 uV limit. In that sample the post deck's output was -4.68 mV before the step and still rose by about 0.25 mV per clk period 10 ms after it, so its measured gain was 3.93 against 9.65 in the typical samples. The biquad or the post-amplifier of that sample settles far more slowly at this corner, which the old post deck never ran. The cause is not found (signoff/pending, offset).
+Sample 6 has no post part at typical, because its core deck stopped in run B and run C was stopped before it. At slow 0 C (core deck C, post deck with the short steps) sample 1 gave core_uv -1.6374, post_uv -1.2755 and residual_uv 2.913 uV. Sample 2 gave core_uv -1.6703 and post_uv -8.859, so residual_uv 10.53 uV, above the 10 uV limit. In that sample the post deck's output was -4.68 mV before the step and still rose by about 0.25 mV per clk period 10 ms after it, so its measured gain was 3.93 against 9.65 in the typical samples. The biquad or the post-amplifier of that sample settled far more slowly at this corner, which the old post deck never ran. These runs were made on the ota cell with its continuous-time CMFB. With the switched-capacitor CMFB (Filter design notes, section 6) the bench gave the figures below at slow_1p08V_0C for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner slow_1p08V_0C --samples 2 -j 2`, started 2026-12-25, 07:58 UTC, on the merged design with RB at 184 um). Samples 3 to 8 were not run at this corner before CI.
+
+| Sample | core_uv | post_uv | residual_uv | CPU s, core deck | CPU s, post deck |
+|--------|---------|---------|-------------|------------------|------------------|
+| 1 | -1.6304 | 0.5596 | 1.0708 | 336.1 | 335.4 |
+| 2 | -1.6755 | -0.0871 | 1.7625 | 353.0 | 317.2 |
 
 The combined bench as committed (core deck A, post deck with the short steps to 400 us) ran at fast 70 C with two samples (`signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C --samples 2 -j 2`, started 2026-12-25, 07:21 UTC) and at slow 70 C with two samples (`--corner slow_1p08V_70C --samples 2 -j 1`, started 07:34 UTC), and gave the figures below.
 
