@@ -114,7 +114,7 @@ The post parts at typical, from runs B (samples 2 to 8, without the short steps 
 | 7 | -0.5532 | 9.693 | 203.1 | -1.7256 | 2.2788 |
 | 8 | -0.1159 | 9.629 | 230.7 | -1.7504 | 1.8663 |
 
-Sample 6 has no post part at typical, because its core deck stopped in run B and run C was stopped before it. At slow 0 C (core deck C, post deck with the short steps) sample 1 gave core_uv -1.6374, post_uv -1.2755 and residual_uv 2.913 uV. Sample 2 gave core_uv -1.6703 and post_uv -8.859, so residual_uv 10.53 uV, above the 10 uV limit. In that sample the post deck's output was -4.68 mV before the step and still rose by about 0.25 mV per clk period 10 ms after it, so its measured gain was 3.93 against 9.65 in the typical samples. The biquad or the post-amplifier of that sample settled far more slowly at this corner, which the old post deck never ran. These runs were made on the ota cell with its continuous-time CMFB. With the switched-capacitor CMFB (Filter design notes, section 6) the bench gave the figures below at slow_1p08V_0C for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner slow_1p08V_0C --samples 2 -j 2`, started 2026-12-25, 07:58 UTC, on the merged design with RB at 184 um). Samples 3 to 8 were not run at this corner before CI.
+Sample 6 has no post part at typical, because its core deck stopped in run B and run C was stopped before it. At slow 0 C (core deck C, post deck with the short steps) sample 1 gave core_uv -1.6374, post_uv -1.2755 and residual_uv 2.913 uV. Sample 2 gave core_uv -1.6703 and post_uv -8.859, so residual_uv 10.53 uV, above the 10 uV limit. In that sample the post deck's output was -4.68 mV before the step and still rose by about 0.25 mV per clk period 10 ms after it, so its measured gain was 3.93 against 9.65 in the typical samples. The biquad or the post-amplifier of that sample settled far more slowly at this corner, which the old post deck never ran. These runs were made on the ota cell with its continuous-time CMFB. With the switched-capacitor CMFB (Filter design notes, section 6) the bench gave the figures below at slow_1p08V_0C for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner slow_1p08V_0C --samples 2 -j 2`, started 2026-12-25, 07:51 UTC, on the merged design with RB at 184 um). Samples 3 to 8 were not run at this corner before CI.
 
 | Sample | core_uv | post_uv | residual_uv | CPU s, core deck | CPU s, post deck |
 |--------|---------|---------|-------------|------------------|------------------|
