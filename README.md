@@ -64,6 +64,8 @@ The datasheet's row table and curves are written from a finished `signoff run` b
 
 `make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, compiles the real-number model and runs one wake-up on it, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
 
+The offset row is read at the macro's pins by the command bench `offset` (benches/offset.py). For each fixed-seed sample it runs the core deck (benches/offset.sp, the core with the biquad as its load, reading the core's gain from a 200 uV step) and the deck of the part after the demodulator (benches/offset_post.sp, the biquad and the post-amplifier with the ADC load, reading their gain from a 10 mV step), and adds the two offsets at the input with their signs. The second deck draws its mismatch from the sample's seed plus 5000, so its devices do not reuse the first deck's draws.
+
 Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, noise, offset, power, powerdown) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
 
 The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stop ngspice (doc/notes_chain.md, section 4). The XSPICE models draw no supply current, so the sequencer's own current is not in the power and powerdown figures (signoff/pending, sequencer_on_transistors). The benches clock, edges and supply have no row and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.

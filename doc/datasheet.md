@@ -22,7 +22,7 @@ The block diagram shows the signal path and the clocking.
 | bias        | PMOS beta multiplier (K = 8), start-up, power-down, vtp replica, bias_ok          | schematic                   |
 | biquad      | Offset-compensated LDI biquad, 6.4 kHz, H(s) = 98596 / (s^2 + 444 s + 98596)      | schematic                   |
 | postamp     | Offset-compensated capacitor-ratio gain stage, C1/C2 = 10                          | schematic                   |
-| ota         | Folded-cascode OTA with CMFB, two in the biquad and one in the post-amplifier     | schematic                   |
+| ota         | Folded-cascode OTA with switched-capacitor CMFB, two in the biquad, one in the post-amplifier | schematic          |
 | clkgen      | Level shifters, non-overlapping phases with early phases, chopper drive           | schematic                   |
 | sequencer   | Wake-up sequencer and chopper divider, SystemVerilog on sg13g2_stdcell            | synthesised and routed      |
 
