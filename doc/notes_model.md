@@ -136,5 +136,6 @@ The following table lists the failures met while building the model and its benc
 | The post-amplifier's output at fast, 1.32 V, 70 C peaks 45 us into phi2 and falls by 1% by the read instant, so a time constant fitted to its tail failed | A decay in phi2 that the other corners do not show, not located | The read efficiency from the block run holds it |
 | The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA, which ran through 30 ms at fast |
 | signoff voided the fast run that recovered this way | The bench's note of the retry quoted ngspice's stop message, which signoff reads as a failed run | The note no longer quotes it |
-| The chain is not linear over its input range: linearity_db 1.07 dB, inl_uv 62.3 uV and output_cm_mv 244 mV at typical (model bench of 2026-12-25, 06:12 UTC, section 5) | The post-amplifier's output common mode follows its differential output. At typical its outputs sit 9.6 mV above vdda/2 in phi1, and at the read instant 9.7, 31.7, 156, 246 and 244 mV above it at the 10, 100, 300, 500 and 600 uV levels. At 600 uV outp reaches 1.166 V, 34 mV below vdda, while outn is at 0.522 V. The read gain stays within 0.2% of 9.86 up to 300 uV and falls to 9.04 at 500 uV and 8.15 at 600 uV as outp meets the supply (the bench's post deck with every output saved, run alone with ngspice at typical on 2026-12-25 at 06:00 UTC) | Open. The ota cell's CMFB has to hold the output common mode over the whole output swing. The bench prints the three figures and writes the curve, so a new CMFB is judged on them |
-| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'timestep too small', 'trouble with node vocm', at 13.7541 ms with abstol 10 pA and at 14.6917 ms in the bench's rerun with 100 pA, 4.1 and 4.2 us after rising clk edges (model bench of 2026-12-25, 06:27 UTC, on the bias with RB at 184 um) | The chain's stops move with the tolerances and the design (doc/notes_chain.md, section 3), and the rerun no longer gets past them at fast. The rerun deck alone with ngspice stopped at 13.4416 ms without the 1 TOhm shunts and at 7.5025 ms with the trapezoidal method (2026-12-25, 06:46 and 06:58 UTC). The stops fall 4 us into phi1, while the post-amplifier's outputs return to vocm from a large swing, which may tie them to the common-mode error above, but this is not shown | Open. The bench fails at fast with no gain_error_db, as a check that cannot run must |
+| The chain is not linear over its input range: linearity_db 1.07 dB, inl_uv 62.3 uV and output_cm_mv 244 mV at typical (model bench of 2026-12-25, 06:12 UTC, section 5) | The post-amplifier's output common mode follows its differential output. At typical its outputs sit 9.6 mV above vdda/2 in phi1, and at the read instant 9.7, 31.7, 156, 246 and 244 mV above it at the 10, 100, 300, 500 and 600 uV levels. At 600 uV outp reaches 1.166 V, 34 mV below vdda, while outn is at 0.522 V. The read gain stays within 0.2% of 9.86 up to 300 uV and falls to 9.04 at 500 uV and 8.15 at 600 uV as outp meets the supply (the bench's post deck with every output saved, run alone with ngspice at typical on 2026-12-25 at 06:00 UTC) | Fixed by the switched-capacitor CMFB of the ota cell (Filter design notes, section 6). With it the model bench at fast_1p32V_70C gives linearity_db 0.020 and inl_uv 0.98 (started 2026-12-25, 07:19 UTC) |
+| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'timestep too small', 'trouble with node vocm', at 13.7541 ms with abstol 10 pA and at 14.6917 ms in the bench's rerun with 100 pA, 4.1 and 4.2 us after rising clk edges (model bench of 2026-12-25, 06:27 UTC, on the bias with RB at 184 um) | The chain's stops move with the tolerances and the design (doc/notes_chain.md, section 3), and the rerun no longer gets past them at fast. The rerun deck alone with ngspice stopped at 13.4416 ms without the 1 TOhm shunts and at 7.5025 ms with the trapezoidal method (2026-12-25, 06:46 and 06:58 UTC). The stops fall 4 us into phi1, while the post-amplifier's outputs return to vocm from a large swing, which may tie them to the common-mode error above, but this is not shown | With the switched-capacitor CMFB the 30 ms chain at fast ran through in 782.6 CPU s and gave gain_error_db 0.039 dB (started 2026-12-25, 07:19 UTC); the cause of the earlier stops was not located |
+| The first run with the switched-capacitor CMFB printed output_cm_mv 118.1 mV at fast_1p32V_70C (started 2026-12-25, 07:19 UTC), while the block runs of the filter notes read 3 mV | The three-period post deck started on an operating point where cmp was set by the 1 TOhm shunts, and the switched capacitors take up to nine periods to bring it to its level, so the reads of the first periods were still settling | The post deck runs ten periods, its gains are read in the last and the common mode over the last three (the wake-up holds the integrators for 14 periods after run rises). The deck alone then gave 2.78 mV and the same read gains within 0.01% (ngspice on the deck that the bench writes, 2026-12-25, 07:27 UTC, 71 CPU s against 29 s) |
