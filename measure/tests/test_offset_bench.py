@@ -63,3 +63,49 @@ def test_missing_settings_fail(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
+
+
+def test_stopped_post_deck_runs_again_with_abstol(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder, name, text):
+        decks.append((name, text))
+        if name == "post":
+            raise bench.StepError("post deck: stopped")
+        return 10.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench.offset, "main", lambda argv: 0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert bench.main() == 0
+    assert [name for name, _ in decks] == ["core", "post", "post_abstol"]
+    assert bench.POST_OPTIONS + " abstol=1e-10" in decks[2][1]
+    assert "abstol" not in decks[1][1]
+
+
+def test_post_deck_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    names = []
+
+    def simulate(folder, name, text):
+        names.append(name)
+        if name == "post":
+            raise bench.BenchError("post deck: exit code 1")
+        return 10.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert bench.main() == 1
+    assert names == ["core", "post"]
+
+
+def test_post_deck_carries_the_options_that_the_retry_extends(tmp_path):
+    text = bench.compose(bench.POST_DECK, tmp_path / "header.spice", netlist(tmp_path))
+    assert bench.POST_OPTIONS in text.splitlines()

@@ -8,29 +8,30 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run, of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b (`HOME= bash .ci/run` in a clean clone, empty HOME), gave SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/honpile.toml (everything that failed is on the pending list), and exited with 0. Every bench ran through at every corner. A second whole CI run, on commit 96f08dd (since 2f7eb4b only the documentation, the wording of signoff/pending and the reason of the row ready_order_small changed; started 2026-12-25, 00:45 UTC), gave the same verdicts and the same values of every row, with make check in 4648 s (77 minutes).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml. For signoff/honpile.toml it could only give a failure, because the own row inl missed its 3 uV at both slow corners and was not yet on the pending list, which was entered after the run (commit after b96b8d5). Every bench ran through at every corner.
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
-| dc_gain | 57 to 63 dB | 60.77 dB typical, 59.24 dB slow 0 C, 59.26 dB slow 70 C, 60.14 dB fast 70 C |
-| wakeup, ready_order | at most 30 ms, at least 0 ms | settled 21.20 to 22.92 ms after enable, ready 4.53 to 6.25 ms later |
-| filter_response | at most 0.5 dB | 0.061 to 0.088 dB |
-| preamp_noise | at most 70 nV/rtHz | 53.1 to 68.8 nV/rtHz |
-| offset (8 samples a corner, extracted core) | at most 10 uV | 0.90 to 6.86 uV, the 3 uV stretch row missed at fast 70 C |
-| noise_integrated (model bench) | at most 2 uVrms | 1.52 to 1.71 uVrms, the 1.4 uVrms stretch row missed |
-| model_agreement (model bench) | at most 0.5 dB | 0.010 to 0.082 dB |
-| active_power | at most 6 uW | 4.01 uW |
-| powerdown_current | at most 250 nA | 1.2 to 9.1 nA at typical and slow, 172.6 nA at fast 70 C |
-| phase margins | at least 45 deg | 70.0 deg at the least (preamplifier CMFB, fast 70 C) |
-| startup_current, startup_time | at least 20 nA, at most 1000 us | 74.8 to 189.5 nA, 0 to 102 us |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 |
-| ready_order_small (own row) | at least 0 ms | 3.44 to 3.91 ms at 10 uV, two mismatch samples |
-| offset_after_demodulator (own row) | at most 0.5 uV | 0.19 to 1.66 uV at typical, not met after three attempts; best figure 0.16 to 1.47 uV from attempt 3, taken back since it stopped the chain at two corners (signoff/pending) |
+| dc_gain | 57 to 63 dB | 62.22 dB typical, 61.41 dB slow 0 C, 61.54 dB slow 70 C, 61.99 dB fast 70 C |
+| wakeup, ready_order | at most 30 ms, at least 0 ms | settled 23.86 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
+| filter_response | at most 0.5 dB | 0.067 to 0.091 dB |
+| preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to FASTMAX uV, the 3 uV stretch row missed at fast 70 C |
+| noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
+| noise_with_source (own row, model bench) | at most 2 uVrms | 1.50 to 1.76 uVrms |
+| model_agreement (model bench) | at most 0.5 dB | AGREEMENT |
+| linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.012 to 0.074 dB; 0.58 to 3.61 uV, missed at both slow corners (signoff/pending); 2.1 to 4.3 mV |
+| active_power | at most 6 uW | 4.95 uW |
+| powerdown_current | at most 250 nA | 1.5 to 15.1 nA at typical and slow, POWERDOWNFAST at fast 70 C |
+| phase margins | at least 45 deg | 69.5 deg at the least (preamplifier CMFB, fast 70 C) |
+| startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us |
+| logic_bench, logic_reset | 0, 0 | LOGIC |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | FLOW |
+| ready_order_small (own row) | at least 0 ms | SMALL |
 
-The four planted faults were caught in that run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
+FAULTS Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 
 ## 2. Pins
 

@@ -50,6 +50,7 @@ The following failures were met while the bench was written, each with its cause
 | A first run of 4.25 ms took 186 s of CPU time | clkgen costs about 3 s of CPU time per clk period | Means over 3 chopper periods and a run of 3.21 ms (135 s) |
 | With ngspice's own truncation tolerance the core deck stopped with 'timestep too small' on node vocm at 0.3135 ms in sample 1 at typical, 20 ns after clk edge 2, where chop toggles, with reltol 1e-4 and with the chain's tolerances alike, and at 1.876 ms, also at a chop edge, in sample 6 with the chain's. With trtol=1 and the chain's tolerances it stopped sample 8 at typical at 2.657 ms and samples 1 and 2 at fast 70 C at 0.116 and 0.179 ms | Not found; the step window covers the clk edges, and the fast stops fall just after its first 100 us | The deck keeps trtol=1 with signoff's reltol of 1e-4, which ran every sample at every corner (section 6) |
 | The post deck stopped with 'timestep too small' on node vocm at 0.109 and 0.114 ms in samples 1 and 2 at ss, 1.08 V, 0 C, and with trtol=1 at 0.107 ms in sample 1 | The stops fall just after the window's 100 us of short steps from the start; the cause is not found | The post deck keeps its steps within 100 ns up to 400 us with a fifth window source; sample 1 then ran through at that corner |
+| In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the post deck of sample 1 at ff, 1.32 V, 70 C stopped with 'timestep too small' on node vocm at 78.16 us, just after the first falling clk edge, so the offset row had no figure for that sample; the other 31 runs went through | Not found; the deck alone stops at the same instant (ngspice on the deck of that run, 2026-12-25, 10:08 UTC), and passes it with reltol 1e-4, with abstol 1e-10, with trtol=1 or with 1 TOhm shunts | benches/offset.py runs a post deck that stopped on a time step once more with abstol 1e-10, as the model bench does with its chain |
 | In sample 2 at ss, 1.08 V, 0 C the post deck's output sat at -4.68 mV before the step and settled to a gain of only 3.93 in the 10 ms after it, which gave residual_uv 10.53 uV (ota cell with its continuous-time CMFB) | The sense pairs of the old CMFB, which leave their linear range near 70 mV, with the OTAs' mismatch at this corner | Fixed by the switched-capacitor CMFB (Filter design notes, section 6): the same sample gives post_uv -0.09 uV and residual_uv 1.76 uV (section 6) |
 
 ## 5. Input current at the fast corner
