@@ -26,6 +26,13 @@ POST_STEP_MS = 11.41125
 POST_SEED_OFFSET = 5000
 POST_OPTIONS = ".options reltol=1e-3 chgtol=1e-13"
 
+# The core deck runs first on the chain bench's tolerances, a quarter of the CPU
+# time of its own, which moved core_uv by at most 0.001 uV at typical but stop
+# some samples on a time step. A sample that stops runs again on the deck's own
+# trtol=1 with signoff's reltol, which has run every sample at every corner.
+CORE_OPTIONS = ".options trtol=1 rshunt=1e12"
+FAST_CORE_OPTIONS = ".options reltol=1e-3 chgtol=1e-13 abstol=1e-11 rshunt=1e12"
+
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
 CPU = re.compile(r"(?m)^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
@@ -113,7 +120,14 @@ def main():
 
     try:
         (folder / "header_post.spice").write_text(post_header(header.read_text(), seed))
-        core_s = simulate(folder, "core", compose(CORE_DECK, header, netlist))
+        core = compose(CORE_DECK, header, netlist)
+        if CORE_OPTIONS not in core.splitlines():
+            raise BenchError(f"the core deck holds no line '{CORE_OPTIONS}'")
+        try:
+            core_s = simulate(folder, "core_fast", core.replace(CORE_OPTIONS, FAST_CORE_OPTIONS))
+        except StepError:
+            print("core deck: stopped on a time step with the chain bench's tolerances, run again with trtol=1")
+            core_s = simulate(folder, "core", core)
         post = compose(POST_DECK, folder / "header_post.spice", netlist)
         try:
             post_s = simulate(folder, "post", post)

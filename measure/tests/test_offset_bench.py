@@ -82,7 +82,7 @@ def test_stopped_post_deck_runs_again_with_abstol(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert bench.main() == 0
-    assert [name for name, _ in decks] == ["core", "post", "post_abstol"]
+    assert [name for name, _ in decks] == ["core_fast", "post", "post_abstol"]
     assert bench.POST_OPTIONS + " abstol=1e-10" in decks[2][1]
     assert "abstol" not in decks[1][1]
 
@@ -103,9 +103,32 @@ def test_post_deck_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert bench.main() == 1
-    assert names == ["core", "post"]
+    assert names == ["core_fast", "post"]
 
 
 def test_post_deck_carries_the_options_that_the_retry_extends(tmp_path):
     text = bench.compose(bench.POST_DECK, tmp_path / "header.spice", netlist(tmp_path))
     assert bench.POST_OPTIONS in text.splitlines()
+
+
+def test_stopped_core_deck_runs_again_on_its_own_settings(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder, name, text):
+        decks.append((name, text))
+        if name == "core_fast":
+            raise bench.StepError("core deck: stopped")
+        return 10.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench.offset, "main", lambda argv: 0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert bench.main() == 0
+    assert [name for name, _ in decks] == ["core_fast", "core", "post"]
+    assert bench.FAST_CORE_OPTIONS in decks[0][1].splitlines()
+    assert bench.CORE_OPTIONS in decks[1][1].splitlines()
+    assert bench.FAST_CORE_OPTIONS not in decks[1][1]

@@ -18,17 +18,17 @@ The following table gives the main figures of that run. The core is its extracte
 | wakeup, ready_order | at most 30 ms, at least 0 ms | settled 23.86 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
 | filter_response | at most 0.5 dB | 0.067 to 0.091 dB |
 | preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
-| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to FASTMAX uV, the 3 uV stretch row missed at fast 70 C |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to 6.99 uV in 31 of the 32 runs; the post deck of sample 1 at fast 70 C stopped on a time step and gave no figure, and now runs once more with abstol 1e-10 (Offset design notes, section 4); the 3 uV stretch row missed at fast 70 C |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.50 to 1.76 uVrms |
 | model_agreement (model bench) | at most 0.5 dB | AGREEMENT |
 | linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.012 to 0.074 dB; 0.58 to 3.61 uV, missed at both slow corners (signoff/pending); 2.1 to 4.3 mV |
 | active_power | at most 6 uW | 4.95 uW |
-| powerdown_current | at most 250 nA | 1.5 to 15.1 nA at typical and slow, POWERDOWNFAST at fast 70 C |
+| powerdown_current | at most 250 nA | 1.5 to 15.1 nA at typical and slow, 169.0 nA at fast 70 C |
 | phase margins | at least 45 deg | 69.5 deg at the least (preamplifier CMFB, fast 70 C) |
 | startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us |
-| logic_bench, logic_reset | 0, 0 | LOGIC |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | FLOW |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 |
 | ready_order_small (own row) | at least 0 ms | SMALL |
 
 FAULTS Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.

@@ -134,3 +134,7 @@ The combined bench as committed (core deck A, post deck with the short steps to 
 The core part at fast 70 C is lower than the 6.33 to 6.86 uV of the CI run of 2026-12-24, 23:17 UTC, which was made before the bias resistor RB was changed. The post deck ran through in all four runs.
 
 The combined bench costs more than the two benches before it, not less. A run now holds the core deck of A (277 to 375 CPU s at typical, up to 482 s at fast 70 C in the CI run) and the post deck of 22.2 ms (203 to 338 s), which now runs at every corner in place of typical alone. That is about 480 to 800 s a run, 260 to 420 CPU minutes for the 32 runs, against 237 before. The CPU times above come from runs that shared the eight cores with up to seven other ngspice processes, so they vary by about a fifth. The core deck would cost about a third with B or C, if the stops on vocm at chop edges and in the start-up were removed, and that lever remains open. A post deck of 11.4 ms that reads the gain from a twin of the biquad, the post-amplifier and a second bias cell with a constant 20 mV input, settling together with the offset in place of a step after it, took 290 CPU s against 311.5 s for the step deck on the same seed at typical (ngspice by hand on a scratch deck, started 2026-12-25, 07:34 UTC), since the twin doubles the filter's devices. It is no lever, and was not taken.
+
+## 7. CI time of the combined bench
+
+In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 32 runs of the combined bench took from 08:42 to 09:54 UTC on the eight cores, about 14.5 minutes each, half in the core deck and half in the post deck, and make check came within minutes of CI's 120. The core deck therefore runs first on the chain bench's tolerances (setting B of section 6, 75 to 84 CPU s against 277 to 375 s at typical, core_uv within 0.001 uV of setting A where both ran), and a sample whose run stops on a time step runs again on setting A, which ran all 32 samples in that CI run. The post deck runs once more with abstol 1e-10 when it stops (section 4). The bench with both retries was run at typical for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2 -j 2`, started 2026-12-25, 10:19 UTC); setting B was not run at the other corners before the next CI run.
