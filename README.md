@@ -8,7 +8,7 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml. For signoff/honpile.toml it could only give a failure, because the own row inl missed its 3 uV at both slow corners and was not yet on the pending list, which was entered after the run (commit after b96b8d5). Every bench ran through at every corner.
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml, and make check took 7007 s (117 minutes) of wall time and 800 CPU minutes. Three things failed there. The post deck of the offset bench stopped on a time step in sample 1 at fast 70 C, the model bench's 30 ms transistor chain stopped at slow 0 C, so that corner gave none of the model's figures, and the own row inl missed its 3 uV at slow 70 C. The commits after b96b8d5 rerun a stopped post deck with abstol 1e-10 (it then ran through), run the offset bench's core deck first on the chain bench's tolerances to win back CI time, and list the model bench's rows and inl in signoff/pending. No whole CI run was made on them. Every other bench ran through at every corner.
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
@@ -21,7 +21,7 @@ The following table gives the main figures of that run. The core is its extracte
 | offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to 6.99 uV in 31 of the 32 runs; the post deck of sample 1 at fast 70 C stopped on a time step and gave no figure, and now runs once more with abstol 1e-10 (Offset design notes, section 4); the 3 uV stretch row missed at fast 70 C |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.50 to 1.76 uVrms |
-| model_agreement (model bench) | at most 0.5 dB | AGREEMENT |
+| model_agreement (model bench) | at most 0.5 dB | 0.0016 dB typical, 0.0038 dB slow 70 C, 0.036 dB fast 70 C; no figure at slow 0 C, where the bench's 30 ms transistor chain stopped on a time step (signoff/pending) |
 | linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.012 to 0.074 dB; 0.58 to 3.61 uV, missed at both slow corners (signoff/pending); 2.1 to 4.3 mV |
 | active_power | at most 6 uW | 4.95 uW |
 | powerdown_current | at most 250 nA | 1.5 to 15.1 nA at typical and slow, 169.0 nA at fast 70 C |
@@ -29,9 +29,9 @@ The following table gives the main figures of that run. The core is its extracte
 | startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 |
-| ready_order_small (own row) | at least 0 ms | SMALL |
+| ready_order_small (own row) | at least 0 ms | 2.66 to 3.75 ms at 10 uV, two mismatch samples |
 
-FAULTS Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
+The four planted faults were caught in that run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 
 ## 2. Pins
 
@@ -94,21 +94,20 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table. The table below is from the CI run of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b, on 8 cores.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-25 started at 08:25 UTC on commit b96b8d5, on 8 cores, in which other runs shared the machine for about 15 of its 117 minutes.
 
 | Bench       | Runs | CPU s, sum | CPU s, largest run | Note |
 |-------------|------|------------|--------------------|------|
-| core_noise  | 4    | 7.3        | 2.1                | signoff/core.toml |
-| chain       | 4    | 8191.2     | 2240.8             | 56 ms at each corner, extracted core |
-| chain_small | 2    | 1584.1     | 824.8              | 31.25 ms wake-up at 10 uV, two mismatch samples |
-| filter      | 4    | 5193.2     | 1420.3             | 112 ms, phases from clkgen |
-| offset      | 32   | 13074.0    | 481.7              | 2.9 ms, 8 mismatch samples at each corner |
-| offset_post | 8    | 1166.8     | 155.6              | 8 mismatch samples at typical |
-| power       | 1    | 272.0      | 272.0              | largest step 0.5 us |
-| powerdown   | 4    | 805.5      | 232.2              | 10 ms, clk running then stopped |
-| stability   | 4    | 85.0       | 23.9               | |
-| startup     | 8    | 7.1        | 1.0                | |
-| noise       | 4    | 7.8        | 2.1                | |
-| all         | 75   | 30394.0    |                    | 507 minutes |
+| core_noise  | 4    | 6.1        | 1.8                | signoff/core.toml |
+| chain       | 4    | 6943.0     | 1824.0             | 56 ms at each corner, extracted core |
+| chain_small | 2    | 2219.3     | 1114.3             | 31.25 ms wake-up at 10 uV, two mismatch samples |
+| filter      | 4    | 4640.6     | 1245.5             | 112 ms, phases from clkgen |
+| offset      | 31   | 26839.2    | 976.5              | core deck and post deck, 8 mismatch samples at each corner; one sample stopped |
+| power       | 1    | 328.9      | 328.9              | largest step 0.5 us |
+| powerdown   | 4    | 995.9      | 266.8              | 10 ms, clk running then stopped |
+| stability   | 4    | 150.3      | 41.4               | |
+| startup     | 8    | 10.0       | 1.6                | |
+| noise       | 4    | 7.1        | 2.2                | |
+| all         | 66   | 42140.4    |                    | 702 minutes |
 
-`make check` took 4885 s (81 minutes) of wall time, and the run used 580 minutes of user and 1.5 minutes of system CPU time (bash's `times`), which includes the model bench (its four 30 ms chains), the flow and the faults. That is within CI's 120 minutes but far above the 30 aimed at (signoff/pending, chain_cpu_time). signoff starts the benches in the order of their rows, so the two chain_small runs of the project's own row started 62 minutes into the run; they now end at the 10 uV wake-up (31.25 ms, about 13 minutes), where they ran the whole 56 ms before (30 minutes in the CI run of 18:25 UTC, which took 104 minutes). The offset deck ends after the six reads past its step, 2.9 ms in place of 3.21 ms, and the faults' three runs took the last 4.6 minutes.
+`make check` took 7007 s (117 minutes) of wall time and 800 minutes of user CPU time, against 81 minutes and 580 CPU minutes in the CI run of 2026-12-24, 23:17 UTC. The offset bench, which now runs the part after the demodulator at every corner, took 447 of those CPU minutes, against 237 for the offset and offset_post benches before, and its 32 runs filled the eight cores from 08:42 to 09:54 UTC. That is within a few minutes of CI's 120, so the core deck of the offset bench now runs first on the chain bench's tolerances, about a quarter of its CPU time, and falls back to its own settings where it stops (Offset design notes, section 7); this is not yet measured in a whole CI run (signoff/pending, chain_cpu_time).
