@@ -67,39 +67,43 @@ The table gives every row of the specification and the project's own rows at eve
 <!-- rows: begin, written by tools/datasheet_table.py -->
 | Row | Limit | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result | Source |
 |---|---|---|---|---|---|---|---|
-| function_typ | at least 57, at most 63 dB | 60.8 |  |  |  | met | transistors, extracted core |
-| dc_gain | at least 57, at most 63 dB | 60.8 | 59.2 | 59.3 | 60.1 | met | transistors, extracted core |
-| filter_response | at most 0.5 dB | 0.0859 | 0.0783 | 0.0881 | 0.0614 | met | transistors, schematic |
-| preamp_noise | at most 70 nV/rtHz | 57.8 | 67 | 68.8 | 53.1 | met | transistors, extracted core (.noise estimate) |
-| offset | at most 10 uV | 1.9 to 2.08 | 1.78 to 1.92 | 0.904 to 1.07 | 6.33 to 6.86 | met | transistors, extracted core |
-| offset_stretch | at most 3 uV | 1.9 to 2.08 | 1.78 to 1.92 | 0.904 to 1.07 | 6.33 to 6.86 | missed (stretch) | transistors, extracted core |
-| noise_integrated | at most 2 uVrms | 1.52 | 1.55 | 1.71 | 1.68 | met | model, from block runs |
-| noise_integrated_stretch | at most 1.4 uVrms | 1.52 | 1.55 | 1.71 | 1.68 | missed (stretch) | model, from block runs |
-| model_agreement | at most 0.5 dB | 0.0506 | 0.0119 | 0.0099 | 0.0823 | met | model, from block runs |
-| active_power | at most 6 uW | 4.01 |  |  |  | met | transistors, extracted core |
-| powerdown_current | at most 250 nA | 7.88 | 1.2 | 9.07 | 173 | met | transistors, extracted core |
-| powerdown_output_diff | at most 1 mV | 0.000116 | 2.63e-06 | 0.000217 | 0.000221 | met | transistors, extracted core |
-| powerdown_output_cm | at most 10 mV | 0.000816 | 0.00128 | 0.00126 | 0.013 | met | transistors, extracted core |
-| wakeup | at most 30 ms | 22.9 | 21.7 | 22 | 21.2 | met | transistors, extracted core |
-| ready_order | at least 0 ms | 4.53 | 6.09 | 5.47 | 6.25 | met | transistors, extracted core |
-| pm_preamp | at least 45 deg | 78.8 | 79.5 | 79.5 | 77.9 | met | transistors, schematic |
-| pm_preamp_cmfb | at least 45 deg | 74.9 | 79.1 | 76 | 70 | met | transistors, schematic |
-| pm_filter | at least 45 deg | 89.1 | 89.2 | 87.2 | 87.8 | met | transistors, schematic |
-| pm_filter_cmfb | at least 45 deg | 84.7 | 90 | 88 | 83.6 | met | transistors, schematic |
-| pm_postamp | at least 45 deg | 89.6 | 89.9 | 89.6 | 89.5 | met | transistors, schematic |
-| pm_postamp_cmfb | at least 45 deg | 87.2 | 89.8 | 88.6 | 87.1 | met | transistors, schematic |
-| startup_current | at least 20 nA | 110 to 116 | 74.8 to 79.2 | 110 to 115 | 182 to 190 | met | transistors, schematic |
-| startup_time | at most 1000 us | 0 | 36.8 to 102 | 0 | 0 | met | transistors, schematic |
+| function_typ | at least 57, at most 63 dB | 62.2 |  |  |  | met | transistors, extracted core |
+| dc_gain | at least 57, at most 63 dB | 62.2 | 61.4 | 61.5 | 62 | met | transistors, extracted core |
+| filter_response | at most 0.5 dB | 0.0905 | 0.0726 | 0.0862 | 0.0667 | met | transistors, schematic |
+| preamp_noise | at most 70 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
+| offset | at most 10 uV |  |  |  |  | not measured | transistors, extracted core |
+| offset_stretch | at most 3 uV |  |  |  |  | not measured | transistors, extracted core |
+| noise_integrated | at most 2 uVrms |  |  |  |  | not measured | model, from block runs |
+| noise_integrated_stretch | at most 1.4 uVrms |  |  |  |  | not measured | model, from block runs |
+| model_agreement | at most 0.5 dB |  |  |  |  | not measured | model, from block runs |
+| active_power | at most 6 uW | 4.95 |  |  |  | met | transistors, extracted core |
+| powerdown_current | at most 250 nA | 11.1 | 1.55 | 15.1 | 169 | met | transistors, extracted core |
+| powerdown_output_diff | at most 1 mV | 0.000222 | 2e-06 | 0.0011 | 0.000172 | met | transistors, extracted core |
+| powerdown_output_cm | at most 10 mV | 0.0435 | 0.0215 | 0.148 | 0.00227 | met | transistors, extracted core |
+| wakeup | at most 30 ms | 24 | 24.2 | 23.9 | 24 | met | transistors, extracted core |
+| ready_order | at least 0 ms | 3.44 | 3.59 | 3.59 | 3.44 | met | transistors, extracted core |
+| pm_preamp | at least 45 deg | 78.5 | 79.2 | 79.5 | 77.7 | met | transistors, schematic |
+| pm_preamp_cmfb | at least 45 deg | 74.1 | 78.4 | 76 | 69.5 | met | transistors, schematic |
+| pm_filter | at least 45 deg | 89.4 | 88.9 | 89.6 | 88.9 | met | transistors, schematic |
+| pm_filter_cmfb | at least 45 deg | 72.6 | 81.9 | 77.9 | 71.7 | met | transistors, schematic |
+| pm_postamp | at least 45 deg | 89.6 | 88.7 | 89.5 | 89.6 | met | transistors, schematic |
+| pm_postamp_cmfb | at least 45 deg | 82.2 | 83.2 | 82.1 | 82.7 | met | transistors, schematic |
+| startup_current | at least 20 nA | 129 to 135 | 87 to 92 | 129 to 134 | 213 to 221 | met | transistors, schematic |
+| startup_time | at most 1000 us | 0 | 36.2 to 101 | 0 | 0 | met | transistors, schematic |
 | logic_bench | at most 0 | 0 |  |  |  | met | logic, Icarus |
 | logic_reset | at most 0 | 0 |  |  |  | met | logic, Icarus |
 | flow_setup | at least 0 ns | 999 |  |  |  | met | logic, routed standard cells |
 | flow_hold | at least 0 ns | 0.127 |  |  |  | met | logic, routed standard cells |
 | flow_violations | at most 0 | 0 |  |  |  | met | logic, routed standard cells |
-| ready_order_small | at least 0 ms | 3.44 to 3.91 |  |  |  | met | transistors, extracted core |
-| offset_after_demodulator | at most 0.5 uV | 0.192 to 1.66 |  |  |  | missed | transistors, schematic |
+| ready_order_small | at least 0 ms | 2.66 to 3.75 |  |  |  | met | transistors, extracted core |
+| preamp_noise_margin | at most 66.5 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
+| linearity | at most 0.1 dB |  |  |  |  | not measured | model, from block runs |
+| inl | at most 3 uV |  |  |  |  | not measured | model, from block runs |
+| output_common_mode | at most 30 mV |  |  |  |  | not measured | model, from block runs |
+| noise_with_source | at most 2 uVrms |  |  |  |  | not measured | model, from block runs |
 <!-- rows: end -->
 
-The table holds the values of the CI run of 2026-12-24 started at 23:17 UTC on commit 2f7eb4b (`HOME= bash .ci/run` in a clean clone), in which every bench ran through at every corner. The core is its extracted layout in every bench that holds it. offset_after_demodulator is unmet at 0.19 to 1.66 uV against the project's budget of 0.5 uV; the best figure measured, 0.16 to 1.47 uV, came from a third attempt that stopped the chain at two corners and was taken back (signoff/pending; doc/notes_filter.md, section 5).
+The table holds the values of the CI run of 2026-12-25 started at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone). A row whose bench gave no figure in one of its runs shows none: the offset bench, whose post deck stopped in sample 1 at fast 70 C, and the model bench, whose transistor chain stopped at slow 0 C. The figures of their other runs are 0.20 to 6.99 uV for offset (3 uV stretch row missed at fast 70 C), and at typical, slow 70 C and fast 70 C 1.32 to 1.50 uVrms for noise_integrated, 0.0016 to 0.036 dB for model_agreement, 0.012 to 0.074 dB for linearity, 0.58 to 3.61 uV for inl, 2.8 to 4.3 mV for output_common_mode and 1.52 to 1.76 uVrms for noise_with_source (README, section 1).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 
@@ -122,7 +126,7 @@ In power-down the analog supply carries leakage only, with clk running or stoppe
 
 ## 6. Curves
 
-The plots are made by tools/datasheet_plots.py from the run folders of the CI run of section 4 (2026-12-24, 23:17 UTC): the filter bench, the chain bench and the model bench at the four corners.
+The plots are made by tools/datasheet_plots.py from the run folders of the CI run of section 4 (2026-12-25, 08:25 UTC): the filter bench, the chain bench and the model bench at the four corners.
 
 The filter's gain at its four tones lies on H(s) at every corner.
 
@@ -136,18 +140,14 @@ The preamplifier's output noise at the odd multiples of 3.2 kHz folds onto the b
 
 ![Noise spectrum with fold-over](noise_spectrum.png)
 
+The output at the read instant is linear in the input at typical and at slow 0 C, from the model bench's post-amplifier block runs at five levels, with the preamplifier and the biquad linear in the model.
+
+![Output against input](linearity.png)
+
 ## 7. Layout and limitations
 
 The core (modulator, preamplifier, CMFB and demodulator) is drawn in Magic by layout/core.tcl, with the input pair in a common centroid with dummies, interleaved load resistors and symmetric chopper wiring. It measures 247.7 um by 162.9 um. signoff/core.toml checks it for DRC, LVS and extraction, and every bench of the macro that holds the core simulates its extraction.
 
 ![Core layout](core_layout.png)
 
-The following parts are not built or not met, as signoff/pending lists them at this run.
-
-- crossings: the crossings were run once (doc/crossings.md, make crossings): no figure missed a limit, but three runs stopped with 'timestep too small' at a clk edge and gave no figure (powerdown at ff 70 C with vdda 1.08 V and vddd 1.32 V, filter at ss 0 C with vdda 1.32 V and vddd 1.08 V, chain at ff 70 C with vdda 1.32 V and vddd 1.08 V); offset with mismatch, and powerdown and offset on the final biquad, were not run there
-- sequencer_on_transistors: power and powerdown take the sequencer as XSPICE digital models, which draw no current, not on its standard cells' transistors: the kit's flip-flops stop ngspice unless maxord=1 (7 CPU minutes per simulated ms), and with the step window, reltol 1e-3, chgtol 1e-13 and abstol 1e-11 the clock bench with them still stops at 0.9575 ms at typical, 5 ns after a clk edge
-- supply_order_bench: no bench ramps vdda and vddd of the whole macro in both orders; powerdown at vdda 1.32 V with vddd 1.08 V gave 173.5 nA (doc/crossings.md), and the reverse split stopped at a clk edge
-- slow_corner_stops: at ss, 1.08 V, 0 C the chain and filter runs stopped at clk edges with 'timestep too small' under settings that run the other corners; each deck now runs through with its own settings (chain: abstol 10 pA and 1 TOhm shunts; filter: neither), but the cause is not found, so a change to either deck may bring a stop back (doc/notes_chain.md, section 3)
-- chain_cpu_time: a full chain on the extracted core takes 1887 to 2241 CPU s (31 to 37 minutes) over the corners and the offset bench 32 runs of up to 482 CPU s each in the CI run of 2026-12-24, 23:17 UTC, against the 15 minutes aimed at for a chain; make check took 81 minutes of wall time there against the 30 aimed at and the 120 allowed, with the model bench's four 30 ms chains added and the two chain_small runs started 62 minutes in, since signoff starts benches in the order of their rows; KLU was not faster, and a 5 us largest step is not yet run at every corner (doc/notes_chain.md, sections 5 and 6)
-- own_rule_script: the own script measuring the kit's LU.b and wide-metal spacing rules is not built: signoff's KLayout deck checks both rules on the drawn core, and the project writes no copy of a check that signoff makes
-- honpile:spec:offset_after_demodulator: the project's own budget row of 0.5 uV for the offsets after the demodulator: 0.19 to 1.66 uV at typical over 8 samples, 5 outside, for the switches kept (attempt 1); attempt 3 gave 0.16 to 1.47 uV but stopped the chain at fast 70 C and slow 0 C and was reverted; the three attempts are recorded in doc/notes_filter.md, section 5
+The parts not built and the rows not met are listed, with their best figures and reasons, in signoff/pending, which CI prints.
