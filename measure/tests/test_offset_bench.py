@@ -65,6 +65,14 @@ def test_missing_settings_fail(monkeypatch):
     assert bench.main() == 1
 
 
+def signoff_environment(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+
+
 def test_stopped_post_deck_runs_again_with_abstol(tmp_path, monkeypatch):
     decks = []
 
@@ -76,11 +84,7 @@ def test_stopped_post_deck_runs_again_with_abstol(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "simulate", simulate)
     monkeypatch.setattr(bench.offset, "main", lambda argv: 0)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    signoff_environment(tmp_path, monkeypatch)
     assert bench.main() == 0
     assert [name for name, _ in decks] == ["core_fast", "post", "post_abstol"]
     assert bench.POST_OPTIONS + " abstol=1e-10" in decks[2][1]
@@ -97,11 +101,7 @@ def test_post_deck_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
         return 10.0
 
     monkeypatch.setattr(bench, "simulate", simulate)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    signoff_environment(tmp_path, monkeypatch)
     assert bench.main() == 1
     assert names == ["core_fast", "post"]
 
@@ -122,11 +122,7 @@ def test_stopped_core_deck_runs_again_on_its_own_settings(tmp_path, monkeypatch)
 
     monkeypatch.setattr(bench, "simulate", simulate)
     monkeypatch.setattr(bench.offset, "main", lambda argv: 0)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    signoff_environment(tmp_path, monkeypatch)
     assert bench.main() == 0
     assert [name for name, _ in decks] == ["core_fast", "core", "post"]
     assert bench.FAST_CORE_OPTIONS in decks[0][1].splitlines()
