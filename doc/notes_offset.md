@@ -137,4 +137,4 @@ The combined bench costs more than the two benches before it, not less. A run no
 
 ## 7. CI time of the combined bench
 
-In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 32 runs of the combined bench took from 08:42 to 09:54 UTC on the eight cores, about 14.5 minutes each, half in the core deck and half in the post deck, and make check came within minutes of CI's 120. The core deck therefore runs first on the chain bench's tolerances (setting B of section 6, 75 to 84 CPU s against 277 to 375 s at typical, core_uv within 0.001 uV of setting A where both ran), and a sample whose run stops on a time step runs again on setting A, which ran all 32 samples in that CI run. The post deck runs once more with abstol 1e-10 when it stops (section 4). The bench with both retries was run at typical for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2 -j 2`, started 2026-12-25, 10:19 UTC); setting B was not run at the other corners before the next CI run.
+In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 32 runs of the combined bench took from 08:42 to 09:54 UTC on the eight cores, about 14.5 minutes each, half in the core deck and half in the post deck, and make check came within minutes of CI's 120. The core deck therefore runs first on the chain bench's tolerances (setting B of section 6, 75 to 84 CPU s against 277 to 375 s at typical, core_uv within 0.001 uV of setting A where both ran), and a sample whose run stops on a time step runs again on setting A, which ran all 32 samples in that CI run. The post deck runs once more with abstol 1e-10 when it stops (section 4). The bench with both retries was run at typical for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2 -j 2`, started 2026-12-25, 10:19 UTC); Sample 1 stopped on setting B and ran again on setting A, and sample 2 ran on setting B in 111 CPU s and gave residual_uv 1.8468 uV against 1.8467 uV on setting A in the CI run. Setting B was not run at the other corners before the next CI run.
