@@ -762,13 +762,14 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
     if stopped_on_a_step(folder, "chain_short"):
         # The chain's stops at switching edges move with the tolerances
         # (doc/notes_chain.md, section 3), so a run that stops is repeated
-        # once with an absolute current tolerance of 100 pA in place of 10 pA.
+        # once with an absolute current tolerance of 1 pA in place of 10 pA,
+        # which ran the chain at slow 0 C through where 100 pA stopped it.
         seconds = float(re.findall(r"ngspice CPU time \(seconds\) = ([0-9.eE+-]+)",
                                    (folder / "chain_short.log").read_text(errors="replace"))[-1])
         # signoff voids a run whose output names the stop, so it is not quoted
-        print(f"chain_short: stopped on a time step after {seconds:.1f} CPU s, run again with abstol 1e-10")
+        print(f"chain_short: stopped on a time step after {seconds:.1f} CPU s, run again with abstol 1e-12")
         cpu += seconds
-        deck = (folder / "chain_short.sp").read_text().replace(" abstol=1e-11", " abstol=1e-10")
+        deck = (folder / "chain_short.sp").read_text().replace(" abstol=1e-11", " abstol=1e-12")
         chain = running["chain"] = start_ngspice(folder, "chain_short_abstol", deck)
         name = "chain_short_abstol"
     else:

@@ -8,7 +8,7 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml, and make check took 7007 s (117 minutes) of wall time and 800 CPU minutes. Three things failed there. The post deck of the offset bench stopped on a time step in sample 1 at fast 70 C, the model bench's 30 ms transistor chain stopped at slow 0 C, so that corner gave none of the model's figures, and the own row inl missed its 3 uV at slow 70 C. The commits after b96b8d5 rerun a stopped post deck with abstol 1e-10 (it then ran through), run the offset bench's core deck first on the chain bench's tolerances to win back CI time, and list the model bench's rows and inl in signoff/pending. No whole CI run was made on them. Every other bench ran through at every corner.
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml, and make check took 7007 s (117 minutes) of wall time and 800 CPU minutes. Three things failed there. The post deck of the offset bench stopped on a time step in sample 1 at fast 70 C, the model bench's 30 ms transistor chain stopped at slow 0 C, so that corner gave none of the model's figures, and the own row inl missed its 3 uV at slow 70 C. The commits after b96b8d5 rerun a stopped post deck with abstol 1e-10 (it then ran through), run the offset bench's core deck first on the chain bench's tolerances to win back CI time, rerun a stopped model chain with abstol 1e-12, which ran the stopped slow 0 C deck through with a gain error of 0.023 dB, and list inl in signoff/pending. No whole CI run was made on them. Every other bench ran through at every corner.
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 

@@ -140,4 +140,4 @@ The following table lists the failures met while building the model and its benc
 | The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'timestep too small', 'trouble with node vocm', at 13.7541 ms with abstol 10 pA and at 14.6917 ms in the bench's rerun with 100 pA, 4.1 and 4.2 us after rising clk edges (model bench of 2026-12-25, 06:27 UTC, on the bias with RB at 184 um) | The chain's stops move with the tolerances and the design (doc/notes_chain.md, section 3), and the rerun no longer gets past them at fast. The rerun deck alone with ngspice stopped at 13.4416 ms without the 1 TOhm shunts and at 7.5025 ms with the trapezoidal method (2026-12-25, 06:46 and 06:58 UTC). The stops fall 4 us into phi1, while the post-amplifier's outputs return to vocm from a large swing, which may tie them to the common-mode error above, but this is not shown | With the switched-capacitor CMFB the 30 ms chain at fast ran through in 782.6 CPU s and gave gain_error_db 0.039 dB (started 2026-12-25, 07:19 UTC); the cause of the earlier stops was not located |
 | The first run with the switched-capacitor CMFB printed output_cm_mv 118.1 mV at fast_1p32V_70C (started 2026-12-25, 07:19 UTC), while the block runs of the filter notes read 3 mV | The three-period post deck started on an operating point where cmp was set by the 1 TOhm shunts, and the switched capacitors take up to nine periods to bring it to its level, so the reads of the first periods were still settling | The post deck runs ten periods, its gains are read in the last and the common mode over the last three (the wake-up holds the integrators for 14 periods after run rises). The deck alone then gave 2.78 mV and the same read gains within 0.01% (ngspice on the deck that the bench writes, 2026-12-25, 07:27 UTC, 71 CPU s against 29 s) |
 | inl_uv is 3.35 uV at slow_1p08V_0C and 3.61 uV at slow_1p08V_70C against the own row of 3 uV (model bench of the CI run of 2026-12-25 started at 08:25 UTC, commit b96b8d5); linearity_db is 0.046 and 0.074 dB there, and output_cm_mv 2.1 and 4.3 mV | With the common mode held, the read gain still falls from 9.311 at 100 uV to 9.177 at 600 uV at slow 0 C, and from 9.613 to 9.516 at slow 70 C, as each output swings 0.36 V from vocm at 1.08 V and meets the headroom of the OTA's cascoded output stage. The curvature puts the 300 uV point 3 to 4 uV above the line through the end points | Open (signoff/pending, inl). More headroom in the output stage of the ota cell (shorter cascodes or wider output sources) is the next step; none has been tried |
-| In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 30 ms transistor chain at slow_1p08V_0C stopped with 'timestep too small', 'trouble with node vocm', at 20.78 ms after 836.9 CPU s, and its rerun with abstol 1e-10 at 12.34 ms, so the bench exited with no figure at that corner | Not found. The stops fall after the step from 500 to 100 uV at 18 ms; the chain bench's 56 ms run at the same corner, with its step at 31 ms, ran through in the same CI run. Runs of the stopped deck with abstol 1e-12, with reltol 1e-4, with trtol=1 and with a largest step of 1 us were started on 2026-12-25 at 10:14 UTC and had not ended when this was written | Open (signoff/pending, the model bench's rows) |
+| In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 30 ms transistor chain at slow_1p08V_0C stopped with 'timestep too small', 'trouble with node vocm', at 20.78 ms after 836.9 CPU s, and its rerun with abstol 1e-10 at 12.34 ms, so the bench exited with no figure at that corner | Not found. The stops fall after the step from 500 to 100 uV at 18 ms; the chain bench's 56 ms run at the same corner, with its step at 31 ms, ran through in the same CI run. The stopped deck with abstol 1e-12 in place of 1e-11 ran through 30 ms in 1003.1 CPU s, and its reads give chain_gain_db 61.804 against the model's 61.780, an error of 0.023 dB (ngspice on the CI run's deck, started 2026-12-25, 10:14 UTC); runs with reltol 1e-4, with trtol=1 and with a largest step of 1 us had not ended 17 minutes later | The bench reruns a stopped chain with abstol 1e-12 in place of 1e-10. Not yet run through a whole CI run |
