@@ -48,8 +48,8 @@ cin inn mid 1.5p
 * device under test, loaded by the post-amplifier's input capacitors
 xdut vdda 0 inp inn outp outn vocm ib1 ib2 phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
 + rst rst_n filter
-cpl outp 0 2.5p
-cnl outn 0 2.5p
+cpl outp 0 2p
+cnl outn 0 2p
 
 * reltol 1e-3 and a charge tolerance of 0.1 pC take a third of the time
 * points of clkgen's edges; the step window keeps those steps short. The run

@@ -40,8 +40,8 @@ xload ib_post ib_post 0 0 sg13_lv_nmos w=1u l=1u
 xcore vdda 0 inp inn dem_p dem_n vocm ch ch_n chb chb_n vbp vbpc vbnc vbn core
 xfilter vdda 0 dem_p dem_n flt_p flt_n vocm ib_ota1 ib_ota2
 + phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n rst rst_n filter
-cpl flt_p 0 2.5p
-cnl flt_n 0 2.5p
+cpl flt_p 0 2p
+cnl flt_n 0 2p
 xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)

@@ -29,10 +29,10 @@ xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
 xbias vdda 0 en_a en_a_n vtp bias_ok ib_ota1 ib_ota2 ib_post vbp vbpc vbnc vbn bias
 xwindow step_window
 
-* At ss, 1.08 V, 0 C two mismatch samples stopped on node vocm near 110 us,
-* just after the window's 100 us of short steps, so these stay within 100 ns
-* up to 400 us.
-vwin5 win5 0 pulse(0 1 100u 100n 100n 100n 400n 750)
+* two samples at ss, 1.08 V, 0 C stopped on vocm near 110 us, after the
+* window's 100 us of short steps: breakpoints 100 ns apart in the first 300 ns
+* of every 1.6 us, up to 400 us
+vwin5 win5 0 pulse(0 1 100u 100n 100n 100n 1600n 187)
 rwin5 win5 0 1meg
 
 * demodulated preamplifier output: both sides on vocm through the load

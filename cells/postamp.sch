@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 -1900 -960 1400 -960 {}
-T {postamp.sch  --  switches and capacitors of the gain-of-10 stage} -1900 -950 0 0 0.3 0.3 {}
+T {postamp.sch  --  switches and capacitors of the gain-of-8 stage} -1900 -950 0 0 0.3 0.3 {}
 L 4 -1900 -920 1400 -920 {}
 T {side p} -1700 -860 0 0 0.3 0.3 {}
 T {side n} -1700 820 0 0 0.3 0.3 {}
@@ -98,9 +98,9 @@ C {opin.sym} 1300 300 0 0 {name=p14 lab=x3p}
 C {opin.sym} 1300 -300 0 0 {name=p15 lab=x3n}
 C {ipin.sym} 1300 -620 0 1 {name=p16 lab=y3p}
 C {ipin.sym} 1300 620 0 1 {name=p17 lab=y3n}
-C {sg13g2_pr/cap_cmim.sym} -500 -300 3 0 {name=CIN3P model=cap_cmim w=40.772u l=40.772u m=1 spiceprefix=X}
-T {10 Cu input,
-sets the gain of 10} -560 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -500 -300 3 0 {name=CIN3P model=cap_cmim w=36.462u l=36.462u m=1 spiceprefix=X}
+T {8 Cu input,
+gain of 8: the chain at 60 dB, 0.3 V a side at 600 uV} -560 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -410 0 0 {name=CFB3P model=cap_cmim w=12.857u l=12.857u m=1 spiceprefix=X}
 T {1 Cu feedback} 230 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 -300 3 0 {name=COS3P model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
@@ -137,9 +137,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -680 2 1 {name=MH3PN l=0.13u w=0.5u ng=1 m=1
 T {output to vocm} 1130 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -680 0 0 {name=MH3PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half, twice as wide} 1130 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 300 3 0 {name=CIN3N model=cap_cmim w=40.772u l=40.772u m=1 spiceprefix=X}
-T {10 Cu input,
-sets the gain of 10} -560 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -500 300 3 0 {name=CIN3N model=cap_cmim w=36.462u l=36.462u m=1 spiceprefix=X}
+T {8 Cu input,
+gain of 8: the chain at 60 dB, 0.3 V a side at 600 uV} -560 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 410 2 1 {name=CFB3N model=cap_cmim w=12.857u l=12.857u m=1 spiceprefix=X}
 T {1 Cu feedback} 230 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 300 3 0 {name=COS3N model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}

@@ -27,7 +27,7 @@ module honpile_model #(
     parameter real CIN2_F            = 499.99e-15,  // second integrator input
     parameter real CDM2_F            = 522.48e-15,  // damping
     parameter real CINT2_F           = 7.2500e-12,  // second integrating capacitor
-    parameter real CIN3_F            = 2.5001e-12,  // post-amplifier input
+    parameter real CIN3_F            = 2.0001e-12,  // post-amplifier input
     parameter real CFB3_F            = 250.01e-15,  // post-amplifier feedback
     parameter real NONOVERLAP_NS     = 30.0         // clk edge to the start of the next phase
 ) (

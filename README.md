@@ -1,8 +1,8 @@
 # honpile
 
-honpile is a chopper-stabilized thermopile read-out macro for the infrared sensor of an ear thermometer, in IHP SG13G2 with sg13_lv devices only. It amplifies a thermopile voltage of 10 to 600 uV in a 50 Hz band by 60 dB within 6 uW, from an analog supply of 1.08 to 1.32 V, with a power-down and a defined wake-up. The input is chopped at 3.2 kHz, amplified by 40 dB in a weak-inversion telescopic preamplifier whose gain is a resistor ratio times ln K, demodulated, band-limited by a switched-capacitor Butterworth biquad clocked at 6.4 kHz, and amplified by 20 dB in a switched-capacitor post-amplifier. A sequencer brings the chain up after enable and raises ready once the output has settled.
+honpile is a chopper-stabilized thermopile read-out macro for the infrared sensor of an ear thermometer, in IHP SG13G2 with sg13_lv devices only. It amplifies a thermopile voltage of 10 to 600 uV in a 50 Hz band by 60 dB within 6 uW, from an analog supply of 1.08 to 1.32 V, with a power-down and a defined wake-up. The input is chopped at 3.2 kHz, amplified by about 42 dB in a weak-inversion telescopic preamplifier whose gain is a resistor ratio times ln K, demodulated, band-limited by a switched-capacitor Butterworth biquad clocked at 6.4 kHz, and amplified by 18 dB (a capacitor ratio of 8) in a switched-capacitor post-amplifier. A sequencer brings the chain up after enable and raises ready once the output has settled.
 
-    thermopile -- inp/inn --> modulator --> preamp 40 dB --> demodulator --> biquad 0 dB --> post-amp 20 dB --> outp/outn
+    thermopile -- inp/inn --> modulator --> preamp 42 dB --> demodulator --> biquad 0 dB --> post-amp 18 dB --> outp/outn
                     vtp <-- bias --> currents, bias_ok              clkgen: ch, phi1, phi2 <-- sequencer <-- clk, en, bias_ok
                                                                     vocm (from the ADC) --> biquad, post-amp, outputs
 

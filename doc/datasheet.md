@@ -6,11 +6,11 @@ Chopper-stabilized thermopile read-out macro, IHP SG13G2, sg13_lv devices.
 
 honpile amplifies the voltage of an infrared thermopile by 60 dB for the ADC of an ear thermometer's sensor chip. It takes 10 to 600 uV in a 50 Hz band from a source of 75 kOhm and gives a differential output on the ADC's common mode, within 6 uW from a 1.2 V analog supply. A power-down turns every bias off, and a fixed wake-up sequence raises ready only once the output has settled.
 
-The input is chopped at 3.2 kHz by CMOS switches with half-size dummies, amplified by 40 dB in a fully differential telescopic preamplifier in weak inversion, and demodulated. The chopper moves the preamplifier's offset and flicker noise to 3.2 kHz, where a switched-capacitor Butterworth biquad clocked at 6.4 kHz removes them. A switched-capacitor stage adds 20 dB. The preamplifier's gain is its input pair's gm times a differential rhigh load, and gm comes from a beta multiplier with a resistor of the same type, so the gain is a resistor ratio times ln K. The biquad's DC gain and the post-amplifier's gain are capacitor ratios.
+The input is chopped at 3.2 kHz by CMOS switches with half-size dummies, amplified by about 42 dB in a fully differential telescopic preamplifier in weak inversion, and demodulated. The chopper moves the preamplifier's offset and flicker noise to 3.2 kHz, where a switched-capacitor Butterworth biquad clocked at 6.4 kHz removes them. A switched-capacitor stage adds 18 dB, a capacitor ratio of 8, which puts the chain at 60 dB and each output at most about 0.3 V from vocm at 600 uV. The preamplifier's gain is its input pair's gm times a differential rhigh load, and gm comes from a beta multiplier with a resistor of the same type, so the gain is a resistor ratio times ln K. The biquad's DC gain and the post-amplifier's gain are capacitor ratios.
 
 The block diagram shows the signal path and the clocking.
 
-    thermopile -- inp/inn --> modulator --> preamp 40 dB --> demodulator --> biquad 0 dB --> post-amp 20 dB --> outp/outn
+    thermopile -- inp/inn --> modulator --> preamp 42 dB --> demodulator --> biquad 0 dB --> post-amp 18 dB --> outp/outn
                     vtp <-- bias --> currents, bias_ok              clkgen: ch, phi1, phi2 <-- sequencer <-- clk, en, bias_ok
                                                                     vocm (from the ADC) --> biquad, post-amp, outputs
 
@@ -21,7 +21,7 @@ The block diagram shows the signal path and the clocking.
 | preamp_cmfb | Continuous-time CMFB on the load midpoint                                          | drawn core, extracted       |
 | bias        | PMOS beta multiplier (K = 8), start-up, power-down, vtp replica, bias_ok          | schematic                   |
 | biquad      | Offset-compensated LDI biquad, 6.4 kHz, H(s) = 98596 / (s^2 + 444 s + 98596)      | schematic                   |
-| postamp     | Offset-compensated capacitor-ratio gain stage, C1/C2 = 10                          | schematic                   |
+| postamp     | Offset-compensated capacitor-ratio gain stage, C1/C2 = 8                           | schematic                   |
 | ota         | Folded-cascode OTA with switched-capacitor CMFB, two in the biquad, one in the post-amplifier | schematic          |
 | clkgen      | Level shifters, non-overlapping phases with early phases, chopper drive           | schematic                   |
 | sequencer   | Wake-up sequencer and chopper divider, SystemVerilog on sg13g2_stdcell            | synthesised and routed      |

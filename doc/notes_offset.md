@@ -138,3 +138,8 @@ The combined bench costs more than the two benches before it, not less. A run no
 ## 7. CI time of the combined bench
 
 In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 32 runs of the combined bench took from 08:42 to 09:54 UTC on the eight cores, about 14.5 minutes each, half in the core deck and half in the post deck, and make check came within minutes of CI's 120. The core deck therefore runs first on the chain bench's tolerances (setting B of section 6, 75 to 84 CPU s against 277 to 375 s at typical, core_uv within 0.001 uV of setting A where both ran), and a sample whose run stops on a time step runs again on setting A, which ran all 32 samples in that CI run. The post deck runs once more with abstol 1e-10 when it stops (section 4). The bench with both retries was run at typical for samples 1 and 2 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2 -j 2`, started 2026-12-25, 10:19 UTC); Sample 1 stopped on setting B and ran again on setting A, and sample 2 ran on setting B in 111 CPU s and gave residual_uv 1.8468 uV against 1.8467 uV on setting A in the CI run. Setting B was not run at the other corners before the next CI run.
+
+Two cheaper post decks were tried on the post decks of the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5), run alone with ngspice on 2026-12-25 between 12:25 and 12:40 UTC.
+
+- Ideal phase sources in place of clkgen, with clkgen's non-overlap and inner-phase timing at typical: 138 to 143 CPU s a deck against 359 to 467 s, but out_mv moved from -0.223 to -0.009 mV at typical sample 2, from 3.500 to 3.008 mV at fast 70 C sample 3 and from -1.261 to +0.914 mV at slow 0 C sample 5, up to 1.9 uV at the input. The offset after the demodulator depends on the phases' edges as clkgen makes them, so the post deck keeps clkgen.
+- The startup window of the post deck thinned from breakpoints every 100 ns to breakpoints 100 ns apart in the first 300 ns of every 1.6 us between 100 and 400 us. The first 0.5 ms of the typical deck took 49.8 CPU s against 104.0 s. All eight samples at slow 0 C ran through, with out_mv within 0.0007 mV of the CI run's (0.0006 uV at the input); the whole decks took 340 to 374 CPU s against 430 to 516 s in the CI run, with other runs on the machine in both cases. This window is kept.
