@@ -5,8 +5,10 @@
 .include $ROOT/benches/window.inc
 
 .param period = 156.25u
+* 30 ms of settling, 6.7 time constants of the biquad's decay, then 40 ms
+* fitted: whole cycles of all four tones
 .param settle = 30m
-.param stop = 112m
+.param stop = 70m
 
 * supplies ramp from zero and the run starts from rest, because the
 * operating point with clkgen's latches fails at ss, 1.08 V, 0 C
