@@ -250,7 +250,7 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
      - The post-amplifier's output common mode follows the signal: +259 mV against vocm at fast, 70 C and 500 uV, and the read gain falls from 9.23 at 100 uV to 7.58 at 600 uV at slow, 0 C, because the ota cell's CMFB sense pairs leave their linear range near 70 mV.
      - serious
      - A switched-capacitor CMFB in the ota cell (every OTA of the filter and the post-amplifier), with a full-size replica of one output half for its reference level (Filter design notes, section 6). Own rows linearity (0.1 dB), inl (3 uV) and output_common_mode (30 mV) on the model bench's post-amplifier block run at five levels from 10 to 600 uV.
-     - closed at fast: model bench at fast_1p32V_70C (started 07:19 UTC) linearity_db 0.020, inl_uv 0.98, and output_cm_mv 2.8 mV on the ten-period block run (the same deck run alone with ngspice, 07:27 UTC); the block runs of the filter notes give a common mode within 4 mV of vocm at every level and corner; every corner in CI
+     - closed at fast: model bench at fast_1p32V_70C (started 07:19 UTC) linearity_db 0.020, inl_uv 0.98, and output_cm_mv 2.8 mV on the ten-period block run (the same deck run alone with ngspice, 07:27 UTC); the block runs of the filter notes give a common mode within 4 mV of vocm at every level and corner. The CI run started at 08:25 UTC gave inl_uv 3.35 and 3.61 uV at the two slow corners, where the outputs swung 0.36 V from vocm at 1.08 V; the post-amplifier's input capacitor is now 8 Cu, which puts the chain at the plan's 60 dB and brings inl_uv to 1.60 uV at slow 0 C and 0.45 uV at slow 70 C on that run's post decks (Model design notes, section 6) and 0.107 uV at typical (model bench at typ_1p20V_27C, started 12:22 UTC); every corner in the next CI run
    * - M2
      - The offset row reads the core's output, not the macro's pins, and the chain's own two-point offset estimate is mostly the compression of M1.
      - serious
