@@ -172,3 +172,6 @@ The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA 
 The filter bench ran 112 ms: 30 ms of settling from rest and 82 ms of the four tones fitted by least squares. The biquad's decay has a time constant of 4.5 ms (damping 444 /s), so 30 ms leaves 0.1% of the start, and 40 ms holds whole cycles of 25, 50, 125 and 250 Hz. The bench now stops at 70 ms. On the data of `signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C` (started 2026-12-25, 12:29 UTC, 1129 CPU s, on the post-amplifier of 8 Cu with its 2 pF load) the fit over 30 to 112 ms gives err_db 0.0911 and the fit over 30 to 70 ms gives 0.1032, the largest error being at 250 Hz in both; the difference of 0.012 dB is under a tenth of the margin of 0.41 dB to the row's 0.5 dB. The run costs about 37% less.
 
 The bench's load on the biquad outputs is the post-amplifier's input capacitor, 2 pF since the input capacitor became 8 Cu (Model design notes, section 6).
+
+In the CI run started on 2026-12-25 at 13:19 UTC (commit 00b6af0) the 70 ms filter run at fast_1p32V_70C stopped with 'timestep too small', 'trouble with node vocm', at 21.95 ms, where the 112 ms run on the post-amplifier of 10 Cu had run through, so filter_response had no figure there. The deck of that run, run alone with ngspice on 2026-12-25 between 14:31 and 14:50 UTC, stopped at the same instant with ngspice's default absolute current tolerance of 1 pA and at 54.30 ms with 100 pA, and ran through with 10 pA, with 1 nA and with 1 TOhm shunts. With 1 nA the decks of all four corners ran through, with err_db 0.1032 at typical, 0.0844 at slow 0 C, 0.0827 at slow 70 C and 0.0799 at fast 70 C against 0.1032, 0.0843 and 0.0828 at the first three in the CI run, so the bench now runs with an absolute current tolerance of 1 nA. 10 pA and the shunts had stopped the run at slow 0 C on an earlier design (Chain design notes, section 3). The cause of the stops on vocm is not found (signoff/pending, slow_corner_stops).
+
