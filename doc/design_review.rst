@@ -250,17 +250,17 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
      - The post-amplifier's output common mode follows the signal: +259 mV against vocm at fast, 70 C and 500 uV, and the read gain falls from 9.23 at 100 uV to 7.58 at 600 uV at slow, 0 C, because the ota cell's CMFB sense pairs leave their linear range near 70 mV.
      - serious
      - A switched-capacitor CMFB in the ota cell (every OTA of the filter and the post-amplifier), with a full-size replica of one output half for its reference level (Filter design notes, section 6). Own rows linearity (0.1 dB), inl (3 uV) and output_common_mode (30 mV) on the model bench's post-amplifier block run at five levels from 10 to 600 uV.
-     - closed at fast: model bench at fast_1p32V_70C (started 07:19 UTC) linearity_db 0.020, inl_uv 0.98, and output_cm_mv 2.8 mV on the ten-period block run (the same deck run alone with ngspice, 07:27 UTC); the block runs of the filter notes give a common mode within 4 mV of vocm at every level and corner. The CI run started at 08:25 UTC gave inl_uv 3.35 and 3.61 uV at the two slow corners, where the outputs swung 0.36 V from vocm at 1.08 V; the post-amplifier's input capacitor is now 8 Cu, which puts the chain at the plan's 60 dB and brings inl_uv to 1.60 uV at slow 0 C and 0.45 uV at slow 70 C on that run's post decks (Model design notes, section 6) and 0.107 uV at typical (model bench at typ_1p20V_27C, started 12:22 UTC); every corner in the next CI run
+     - closed at fast: model bench at fast_1p32V_70C (started 07:19 UTC) linearity_db 0.020, inl_uv 0.98, and output_cm_mv 2.8 mV on the ten-period block run (the same deck run alone with ngspice, 07:27 UTC); the block runs of the filter notes give a common mode within 4 mV of vocm at every level and corner. The CI run started at 08:25 UTC gave inl_uv 3.35 and 3.61 uV at the two slow corners, where the outputs swung 0.36 V from vocm at 1.08 V; the post-amplifier's input capacitor is now 8 Cu, which puts the chain at the plan's 60 dB and brings inl_uv to 1.60 uV at slow 0 C and 0.45 uV at slow 70 C on that run's post decks (Model design notes, section 6) and 0.107 uV at typical (model bench at typ_1p20V_27C, started 12:22 UTC). Closed in the CI run started at 14:50 UTC (commit 9530457): linearity_db 0.0012 to 0.022, inl_uv 0.11 to 1.60 and output_cm_mv 2.1 to 4.1 at the four corners
    * - M2
      - The offset row reads the core's output, not the macro's pins, and the chain's own two-point offset estimate is mostly the compression of M1.
      - serious
      - The offset bench runs the core deck and a deck of the part after the demodulator for each fixed-seed sample and adds them at the input by the measured gains (Offset design notes, sections 1 and 6); the row offset_after_demodulator became part of the offset row; chain.offset_uv was removed.
-     - closed where run: offset.residual_uv 1.07 and 1.76 uV at slow_1p08V_0C, samples 1 and 2 (started 07:51 UTC), 5.48 and 6.10 uV at fast_1p32V_70C and 0.49 and 1.35 uV at slow_1p08V_70C, samples 1 and 2, on the earlier CMFB (Offset design notes, section 6); the eight samples at every corner in CI
+     - closed where run: offset.residual_uv 1.07 and 1.76 uV at slow_1p08V_0C, samples 1 and 2 (started 07:51 UTC), 5.48 and 6.10 uV at fast_1p32V_70C and 0.49 and 1.35 uV at slow_1p08V_70C, samples 1 and 2, on the earlier CMFB (Offset design notes, section 6); closed in the CI run started at 14:50 UTC (commit 9530457): 0.20 to 7.00 uV over the eight samples at every corner
    * - M3
      - noise_integrated leaves out the thermopile's folded noise; with it the macro is 1.95 uVrms at fast, 70 C against 2 uVrms, and the preamplifier density at slow, 70 C has 1.7% margin.
      - minor
      - model.noise_source_uvrms with its own row noise_with_source (2 uVrms); RB shortened to 184 um, which raises the reference current and gm, for a density of 66.3 nV/rtHz at worst against an own row of 66.5 (Core and bias design notes, section 7). The new CMFB lowered the OTA share of the noise.
-     - closed at fast: model bench at fast_1p32V_70C (started 07:19 UTC) noise_uvrms 1.457, noise_source_uvrms 1.760 uVrms (1.946 before); preamp_nv 54.8, 66.1, 66.3 and 50.4 nV/rtHz at the four corners (noise bench, started 07:50 UTC); every corner in CI. The gain rises with gm, to 62.0 dB at fast and 62.2 dB at typical in the chain bench
+     - closed at fast: model bench at fast_1p32V_70C (started 07:19 UTC) noise_uvrms 1.457, noise_source_uvrms 1.760 uVrms (1.946 before); preamp_nv 54.8, 66.1, 66.3 and 50.4 nV/rtHz at the four corners (noise bench, started 07:50 UTC). The gain rose with gm, to 62.0 dB at fast and 62.2 dB at typical in the chain bench, and came back to 59.7 to 60.3 dB with the post-amplifier of 8 Cu (M1). Closed in the CI run started at 14:50 UTC (commit 9530457): noise_source_uvrms 1.51 to 1.76 uVrms and preamp_nv 50.4 to 66.3 nV/rtHz at the four corners
    * - M4
      - The post-amplifier's output droops by 3.6% in phi2, so an ADC that samples 1 us off sees about 0.1% error.
      - minor

@@ -8,21 +8,21 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 08:25 UTC on commit b96b8d5 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml, and make check took 7007 s (117 minutes) of wall time and 800 CPU minutes. Three things failed there. The post deck of the offset bench stopped on a time step in sample 1 at fast 70 C, the model bench's 30 ms transistor chain stopped at slow 0 C, so that corner gave none of the model's figures, and the own row inl missed its 3 uV at slow 70 C. The commits after b96b8d5 rerun a stopped post deck with abstol 1e-10 (it then ran through), run the offset bench's core deck first on the chain bench's tolerances to win back CI time, rerun a stopped model chain with abstol 1e-12, which ran the stopped slow 0 C deck through with a gain error of 0.023 dB, and list inl in signoff/pending. No whole CI run was made on them. Every other bench ran through at every corner.
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 14:50 UTC on commit 9530457 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and for signoff/honpile.toml, and make check took 4608 s (77 minutes) of wall time and 497 CPU minutes. Every bench ran through at every corner and sample; three stopped decks ran again as their benches provide (the offset core deck of typical sample 1 on the deck's own tolerances, the offset post decks of slow 0 C sample 1 and slow 70 C sample 2 with abstol 1e-10, and the model bench's 30 ms chain at slow 0 C with abstol 1e-12). The run before it (13:19 UTC, commit 00b6af0) failed on filter_response alone, whose 70 ms run at fast 70 C stopped on a time step; the filter bench now runs with an absolute current tolerance of 1 nA (Filter design notes, section 8).
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
-| dc_gain | 57 to 63 dB | 62.22 dB typical, 61.41 dB slow 0 C, 61.54 dB slow 70 C, 61.99 dB fast 70 C |
-| wakeup, ready_order | at most 30 ms, at least 0 ms | settled 23.86 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
-| filter_response | at most 0.5 dB | 0.067 to 0.091 dB |
+| dc_gain | 57 to 63 dB | 60.32 dB typical, 59.77 dB slow 0 C, 59.74 dB slow 70 C, 60.07 dB fast 70 C |
+| wakeup, ready_order | at most 30 ms, at least 0 ms | settled 24.01 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
+| filter_response | at most 0.5 dB | 0.080 to 0.103 dB |
 | preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
-| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to 6.99 uV in 31 of the 32 runs; the post deck of sample 1 at fast 70 C stopped on a time step and gave no figure, and now runs once more with abstol 1e-10 (Offset design notes, section 4); the 3 uV stretch row missed at fast 70 C |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to 7.00 uV over the 32 runs (1.21 to 2.25 typical, 0.75 to 2.85 slow 0 C, 0.20 to 1.39 slow 70 C, 2.92 to 7.00 fast 70 C); the 3 uV stretch row missed at fast 70 C |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
-| noise_with_source (own row, model bench) | at most 2 uVrms | 1.50 to 1.76 uVrms |
-| model_agreement (model bench) | at most 0.5 dB | 0.0016 dB typical, 0.0038 dB slow 70 C, 0.036 dB fast 70 C; no figure at slow 0 C, where the bench's 30 ms transistor chain stopped on a time step (signoff/pending) |
-| linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.012 to 0.074 dB; 0.58 to 3.61 uV, missed at both slow corners (signoff/pending); 2.1 to 4.3 mV |
+| noise_with_source (own row, model bench) | at most 2 uVrms | 1.51 to 1.76 uVrms |
+| model_agreement (model bench) | at most 0.5 dB | 0.0004 dB typical, 0.022 dB slow 0 C, 0.0027 dB slow 70 C, 0.039 dB fast 70 C |
+| linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.0012 to 0.022 dB; 0.11 to 1.60 uV; 2.1 to 4.1 mV |
 | active_power | at most 6 uW | 4.95 uW |
 | powerdown_current | at most 250 nA | 1.5 to 15.1 nA at typical and slow, 169.0 nA at fast 70 C |
 | phase margins | at least 45 deg | 69.5 deg at the least (preamplifier CMFB, fast 70 C) |
@@ -94,20 +94,20 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-25 started at 08:25 UTC on commit b96b8d5, on 8 cores, in which other runs shared the machine for about 15 of its 117 minutes.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-25 started at 14:50 UTC on commit 9530457, on 8 cores.
 
 | Bench       | Runs | CPU s, sum | CPU s, largest run | Note |
 |-------------|------|------------|--------------------|------|
-| core_noise  | 4    | 6.1        | 1.8                | signoff/core.toml |
-| chain       | 4    | 6943.0     | 1824.0             | 56 ms at each corner, extracted core |
-| chain_small | 2    | 2219.3     | 1114.3             | 31.25 ms wake-up at 10 uV, two mismatch samples |
-| filter      | 4    | 4640.6     | 1245.5             | 112 ms, phases from clkgen |
-| offset      | 31   | 26839.2    | 976.5              | core deck and post deck, 8 mismatch samples at each corner; one sample stopped |
-| power       | 1    | 328.9      | 328.9              | largest step 0.5 us |
-| powerdown   | 4    | 995.9      | 266.8              | 10 ms, clk running then stopped |
-| stability   | 4    | 150.3      | 41.4               | |
-| startup     | 8    | 10.0       | 1.6                | |
-| noise       | 4    | 7.1        | 2.2                | |
-| all         | 66   | 42140.4    |                    | 702 minutes |
+| core_noise  | 4    | 6.1        | 1.9                | signoff/core.toml |
+| chain       | 4    | 6336.7     | 1698.4             | 56 ms at each corner, extracted core |
+| chain_small | 2    | 1748.0     | 900.1              | 31.25 ms wake-up at 10 uV, two mismatch samples |
+| filter      | 4    | 2673.2     | 719.0              | 70 ms, phases from clkgen |
+| offset      | 32   | 13005.6    | 618.8              | core deck and post deck, 8 mismatch samples at each corner |
+| power       | 1    | 238.2      | 238.2              | largest step 0.5 us |
+| powerdown   | 4    | 700.1      | 182.4              | 10 ms, clk running then stopped |
+| stability   | 4    | 105.1      | 29.9               | |
+| startup     | 8    | 6.5        | 0.8                | |
+| noise       | 4    | 4.5        | 1.3                | |
+| all         | 67   | 24824.1    |                    | 414 minutes |
 
-`make check` took 7007 s (117 minutes) of wall time and 800 minutes of user CPU time, against 81 minutes and 580 CPU minutes in the CI run of 2026-12-24, 23:17 UTC. The offset bench, which now runs the part after the demodulator at every corner, took 447 of those CPU minutes, against 237 for the offset and offset_post benches before, and its 32 runs filled the eight cores from 08:42 to 09:54 UTC. That is within a few minutes of CI's 120, so the core deck of the offset bench now runs first on the chain bench's tolerances, about a quarter of its CPU time, and falls back to its own settings where it stops (Offset design notes, section 7); this is not yet measured in a whole CI run (signoff/pending, chain_cpu_time).
+The model bench printed 867.5, 1643.5, 916.9 and 849.5 CPU s at typical, slow 0 C, slow 70 C and fast 70 C (71 minutes in all); at slow 0 C its 30 ms chain stopped at 20.6 ms and ran again. `make check` took 4608 s (77 minutes) of wall time and 497 minutes of user CPU time, against 7007 s and 800 CPU minutes in the CI run of 2026-12-25, 08:25 UTC, and 81 minutes and 580 CPU minutes in the CI run of 2026-12-24, 23:17 UTC. The time was won in the offset bench (217 CPU minutes against 447: its core deck runs first on the chain bench's tolerances, and its post deck's startup window is thinner; Offset design notes, section 7) and in the filter bench (45 CPU minutes against 77: 70 ms in place of 112; Filter design notes, section 8). The spec group ended with the model bench at slow 0 C, 27 minutes after it started. The 30 minutes aimed at are not reached (signoff/pending, chain_cpu_time).
