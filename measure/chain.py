@@ -2,14 +2,6 @@
 # ------------------------------------------------------------------------------
 # chain.py  --  gain, settling and ready timing of the chain bench
 # ------------------------------------------------------------------------------
-"""Measure the chain bench from the output read once per clk period.
-
-The deck writes three vectors with wrdata: the read instants (1 us before
-each rising clk edge), outp - outn at those instants, and ready there. The
-input is high_uv from enable until the step, then low_uv. A run with
---no-step holds high_uv to its end and gives the wake-up figures alone. Every
-mean is taken over whole chopper periods (an even number of clk periods).
-"""
 import argparse
 import math
 import os
@@ -88,7 +80,7 @@ def measure(instants, outputs, ready, step_s, en_s, high_uv, low_uv, period_s,
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Measure the chain bench from the output read once per clk period")
     parser.add_argument("data", help="wrdata file, relative to $SIGNOFF_DIR")
     step = parser.add_mutually_exclusive_group(required=True)
     step.add_argument("--step-ms", type=float, help="instant of the input step")

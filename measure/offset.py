@@ -2,20 +2,6 @@
 # ------------------------------------------------------------------------------
 # offset.py  --  residual input offset of the offset bench
 # ------------------------------------------------------------------------------
-"""Measure the residual input offset from the core and post-amplifier decks.
-
-The core deck writes the read instants (1 us before each falling clk edge,
-where the biquad samples) and the demodulated preamplifier output,
-differential, at those instants. The thermopile emf is 0 until the step and
-step_uv after it, so the core's gain comes from the same run, and every mean
-is taken over whole chopper periods (an even number of reads).
-
-The post deck writes the read instants of the macro output (1 us before each
-rising clk edge), the output and the biquad input half a period earlier,
-before and after a differential step at the biquad input. Its offset is
-referred to the biquad input by its own measured gain, and to the macro
-input by the core's.
-"""
 import argparse
 import os
 import sys
@@ -103,7 +89,7 @@ def combine(core, post):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Measure the residual input offset from the core and post-amplifier decks")
     parser.add_argument("core", help="wrdata file of the core deck, relative to $SIGNOFF_DIR")
     parser.add_argument("post", help="wrdata file of the post deck, relative to $SIGNOFF_DIR")
     parser.add_argument("--step-ms", type=float, required=True, help="emf step of the core deck")

@@ -2,13 +2,6 @@
 # ------------------------------------------------------------------------------
 # tonefit.py  --  filter gain error against H(s) from a multi-tone run
 # ------------------------------------------------------------------------------
-"""Fit the tones of the filter bench and compare the gain with H(s).
-
-The deck writes the differential input and output, linearized on a uniform
-grid. Both are read at one instant in each clk period, where the output is
-valid, and a sine and cosine per tone plus a constant are fitted by least
-squares. The gain at each tone is |out| / |in| against |H(j 2 pi f)|.
-"""
 import argparse
 import math
 import os
@@ -70,7 +63,7 @@ def gain_errors(time, vin, vout, tones, period, offset, start):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Fit the tones of the filter bench and compare the gain with H(s)")
     parser.add_argument("data", help="wrdata file with v(in) and v(out), relative to $SIGNOFF_DIR")
     parser.add_argument("--tones", default="25,50,125,250")
     parser.add_argument("--period", type=float, default=156.25e-6)

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # wrdata.py  --  reader for ngspice wrdata text files
 # ------------------------------------------------------------------------------
-"""ngspice's wrdata writes a (scale, value) column pair for each vector."""
 import math
 from pathlib import Path
 

@@ -68,8 +68,7 @@ module macro_tb;
         unknown = ((^bits) === 1'bx) || (value != value);
     endfunction
 
-    // Every output of every instance must be known at each clk and en edge
-    // from the first nanosecond on, starting with the reset state at t = 0.
+    // outputs known from the first ns
     task automatic check_known(input string label);
         if (unknown({bias_ok, chop, run, rst_int, ready}, vout)) begin
             unknowns++;
@@ -126,9 +125,7 @@ module macro_tb;
         -> read_done;
     end
 
-    // Follows one wake-up from the rise of bias_ok: rst_int falls at edge 16,
-    // ready rises at edge 176 and stays, and every read from ready on lies
-    // within 1% of the settled output 35 ms later.
+    // one wake-up from the rise of bias_ok
     task automatic check_wake_up(input string label);
         real reads [HOLD_READS];
         int  count;

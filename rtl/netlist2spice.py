@@ -2,18 +2,11 @@
 # ------------------------------------------------------------------------------
 # netlist2spice.py  --  gate netlist to standard-cell SPICE subcircuit
 # ------------------------------------------------------------------------------
-"""Convert a flat Yosys gate netlist into a SPICE subcircuit of kit cells.
-
-usage: netlist2spice.py NETLIST.v CELLS.spice TOP OUT.spice
-
-Instance pins are matched by name against the .subckt lines of CELLS.spice.
-Cell supply pins go to vddd and vss, and constants are tied to those rails
-directly, because the kit's tie cells settle through leakage alone in SPICE.
-Each net gets an estimated wire load to vss.
-"""
 import re
 import sys
 from pathlib import Path
+
+USAGE = "usage: netlist2spice.py NETLIST.v CELLS.spice TOP OUT.spice"
 
 SUPPLY = "vddd"
 GROUND = "vss"
@@ -151,7 +144,7 @@ def write(top, ports, nets, instances, cells, library):
 
 def main(argv):
     if len(argv) != 5:
-        sys.stderr.write(__doc__.split("\n\n")[1] + "\n")
+        sys.stderr.write(USAGE + "\n")
         return 2
     netlist, library, top, out = argv[1:]
     try:

@@ -2,19 +2,13 @@
 # ------------------------------------------------------------------------------
 # netlist2xspice.py  --  gate netlist to XSPICE digital subcircuit
 # ------------------------------------------------------------------------------
-"""Convert a flat Yosys gate netlist into a subcircuit of XSPICE digital models.
-
-usage: netlist2xspice.py NETLIST.v TOP OUT.spice
-
-Each kit cell becomes one or more of ngspice's digital primitives, and the
-subcircuit, named TOP_logic, has the module's ports in order as digital nodes.
-Bridges to analog nodes belong to the bench.
-"""
 import re
 import sys
 from pathlib import Path
 
 from netlist2spice import GROUND, SUPPLY, NetlistError, Nets, net_name, strip_comments
+
+USAGE = "usage: netlist2xspice.py NETLIST.v TOP OUT.spice"
 
 # delay of every primitive, in s
 DELAY = 100e-12
@@ -264,7 +258,7 @@ def write(top, ports, directions, nets, instances):
 
 def main(argv):
     if len(argv) != 4:
-        sys.stderr.write(__doc__.split("\n\n")[1] + "\n")
+        sys.stderr.write(USAGE + "\n")
         return 2
     netlist, top, out = argv[1:]
     try:

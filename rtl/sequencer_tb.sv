@@ -50,8 +50,7 @@ module sequencer_tb;
         end
     endtask
 
-    // Checks each output against the edge count from release, one edge at a
-    // time, then for a while after the count has stopped.
+    // outputs against the edge count
     task automatic check_wake_up(input string label);
         logic last_chop;
         for (int edge_count = 1; edge_count <= READY_CYCLE + 20; edge_count++) begin

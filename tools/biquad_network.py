@@ -2,30 +2,12 @@
 # ------------------------------------------------------------------------------
 # biquad_network.py  --  ideal z-domain biquad against H(s)
 # ------------------------------------------------------------------------------
-"""Gain error of the ideal switched-capacitor biquad against H(s).
-
-usage: biquad_network.py BIQUAD.spice
-
-Reads the capacitor sizes of side p from the biquad's netlist and prints the
-error of the ideal network at the filter bench's tones. The network, with
-capacitors in units of the input capacitor and the first integrator working
-in phi2, the second in phi1:
-
-    a Y1 (1 - z^-1) = (1 + z^-1) / 2 * U - f Y2        (first integrator)
-    (c + d) Y2 z    = c Y2 + b Y1                      (second, damped)
-
-so that
-
-    Y2 / U = b z^-1 (1 + z^-1) / 2 / (a (1 - z^-1) (c + d - c z^-1) + b f z^-1)
-
-with a = CINT1, f = CFB1, b = CIN2, c = CINT2, d = CDM2. The half-unit
-capacitor CDL1 is what makes the input branch (1 + z^-1) / 2; it must be half
-of CIN1.
-"""
 import cmath
 import math
 import re
 import sys
+
+USAGE = "usage: biquad_network.py BIQUAD.spice"
 
 CLOCK_HZ = 6400.0
 TONES_HZ = (25.0, 50.0, 125.0, 250.0)
@@ -60,6 +42,9 @@ def read_capacitors(text):
     return found
 
 
+# a Y1 (1 - 1/z) = (1 + 1/z) / 2 U - f Y2      first integrator, phi2
+# (c + d) Y2 z    = c Y2 + b Y1                  second integrator, phi1, damped
+# a = CINT1, f = CFB1, b = CIN2, c = CINT2, d = CDM2, in units of CIN1
 def ideal(frequency_hz, a, f, b, c, d):
     z = cmath.exp(2j * math.pi * frequency_hz / CLOCK_HZ)
     inverse = 1 / z
@@ -83,7 +68,7 @@ def errors_db(capacitors):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        sys.stderr.write(__doc__.split("\n\n")[1] + "\n")
+        sys.stderr.write(USAGE + "\n")
         return 2
     try:
         with open(argv[0]) as handle:

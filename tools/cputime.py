@@ -2,21 +2,11 @@
 # ------------------------------------------------------------------------------
 # cputime.py  --  CPU time of each bench, read from ngspice's own statistics
 # ------------------------------------------------------------------------------
-"""Print the CPU time of every ngspice run of a signoff run folder.
-
-usage: cputime.py FOLDER
-
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which
-prints 'ngspice CPU time (seconds) = X', the user and system time of the
-ngspice process. (ngspice's own 'Total analysis time' comes from the wall
-clock in this build, so it is not used.) The script reads
-FOLDER/spec/BENCH/RUN/run.log and prints one row a bench: its runs, the sum and
-the largest of their CPU times. A log with no such line is listed by name as
-having no figure, and the exit status is then 1.
-"""
 import re
 import sys
 from pathlib import Path
+
+USAGE = "usage: cputime.py FOLDER"
 
 LINE = re.compile(r"^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
@@ -51,7 +41,7 @@ def table(benches):
 
 def main(argv):
     if len(argv) != 2:
-        sys.stderr.write(__doc__.split("\n\n")[1] + "\n")
+        sys.stderr.write(USAGE + "\n")
         return 2
     benches = read(argv[1])
     if not benches:

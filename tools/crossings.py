@@ -2,13 +2,6 @@
 # ------------------------------------------------------------------------------
 # crossings.py  --  benches at the crossings of the supply and temperature ranges
 # ------------------------------------------------------------------------------
-"""Run the shortest bench of each block at the crossings of the ranges.
-
-usage: crossings.py sweep [--cases C1,C2] [--benches startup,noise] [--jobs 3]
-       crossings.py derive SOURCE OUT --mos ss --res bcs --cap bcs --temp 0
-                           --vdd 1.08 --vddd 1.08 [--post CMD] [--expect a,b]
-       crossings.py table
-"""
 import argparse
 import concurrent.futures
 import datetime
@@ -437,7 +430,7 @@ def write_table():
 # ------------------------------------------------------------------ command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Run the shortest bench of each block at the crossings of the ranges")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("sweep")

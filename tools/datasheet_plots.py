@@ -2,11 +2,6 @@
 # ------------------------------------------------------------------------------
 # datasheet_plots.py  --  curves of the datasheet from a sign-off run
 # ------------------------------------------------------------------------------
-"""Draw the datasheet's curves from the run folders of `signoff run`.
-
-SPEC is build/signoff/honpile/spec of a finished run; the PNG files are
-written to OUT (doc/ for the datasheet).
-"""
 import argparse
 import math
 import sys
@@ -114,7 +109,7 @@ def linearity(spec, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves from the run folders of `signoff run`")
     parser.add_argument("spec", type=Path, help="build/signoff/honpile/spec of a finished run")
     parser.add_argument("out", type=Path)
     args = parser.parse_args(argv)

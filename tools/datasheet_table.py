@@ -2,12 +2,6 @@
 # ------------------------------------------------------------------------------
 # datasheet_table.py  --  row table of the datasheet from a sign-off run
 # ------------------------------------------------------------------------------
-"""Write the datasheet's table of every row at every corner.
-
-Reads the rows from the limits and configuration files and the figures from
-the values.csv that `signoff run` leaves in build/signoff/NAME/spec, and
-replaces the text between the two marker lines of the datasheet.
-"""
 import argparse
 import csv
 import sys
@@ -123,7 +117,7 @@ def replace_between(text, body):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write the datasheet's table of every row at every corner")
     parser.add_argument("values", type=Path, help="values.csv of a signoff run")
     parser.add_argument("datasheet", type=Path)
     parser.add_argument("--config", type=Path, action="append", required=True,

@@ -2,16 +2,10 @@
 # ------------------------------------------------------------------------------
 # wireload.py  --  estimated wire loads on a leaf cell netlist
 # ------------------------------------------------------------------------------
-"""Add an estimated wire load to vss on every signal net of a leaf cell.
-
-usage: wireload.py RAW.spice OUT.spice
-
-RAW.spice is the netlist xschem writes for one cell. Each net that reaches a
-device terminal gets 1 fF plus 0.5 fF per terminal, the same rule as the
-sequencer's rtl/netlist2spice.py. The supply and ground nets get none.
-"""
 import sys
 from pathlib import Path
+
+USAGE = "usage: wireload.py RAW.spice OUT.spice"
 
 GROUND = "vss"
 SUPPLIES = {"vdda", "vddd", GROUND}
@@ -133,7 +127,7 @@ def add_wire_loads(text):
 
 def main(argv):
     if len(argv) != 3:
-        sys.stderr.write(__doc__.split("\n\n")[1] + "\n")
+        sys.stderr.write(USAGE + "\n")
         return 2
     raw, out = argv[1:]
     try:
