@@ -16,9 +16,8 @@ xvocm vocm vocm_source
 vemf emf_p 0 pwl(0 {high} {tstep_in} {high} {tstep_in + 10u} {low})
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk rises at k * 156.25 us, en at 50 us
+* clk rises at k * 156.25 us; en comes from the deck
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
-ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 
 * device under test and its ADC load
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile

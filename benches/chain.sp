@@ -8,6 +8,9 @@ honpile wake-up at 500 uV, then 100 uV
 .param high = 500u
 .param low = 100u
 
+* en rises at 50 us
+ven en 0 pwl(0 0 50u 0 50.01u {vddd})
+
 .include $ROOT/benches/chain.inc
 
 .end

@@ -120,3 +120,18 @@ The following figures are from `signoff sim signoff/honpile.toml powerdown --cor
 | pd_ib_post_na | XMNREF of the post-amplifier OTA | 0.0421 | 0.987 | nA |
 
 Against vdda/2 the output common-mode error is larger than against vocm, because the macro drives vocm itself by 0.14 nA at typical and 6.9 nA at fast 70 C in power-down. The difference of the two rows, 0.00081 and 0.0130 mV, is the error against vocm that the bench read before (0.000816 and 0.013 mV in the CI run of 2026-12-24, 23:17 UTC). Both stay far below the 10 mV limit. The branch currents add up to about 19 nA at fast 70 C, a ninth of the supply current, so most of the 173 nA flows elsewhere (junction and gate leakage, clkgen and the core), which this bench does not split up.
+
+## 8. Restart after a loss of en
+
+The chain_small bench pulls en low for 20 us at 2.6 ms, just after the integrators are released at clk edge 16. Within 5 us of the fall bias_ok is low, the sequencer is cleared (run low, rst_int high) and the outputs return to vocm. When en comes back the bias starts again within 30 us and the count starts from zero, so ready rises 176 clk periods after the second enable. The measurement takes the wake-up figures from the return of en (`--en-ms 2.62`), and fails if ready rises more than once. The row en_pulse holds the same figure as ready_order_small at typical and at slow 1.08 V 0 C.
+
+A first trial on copies of the chain_small deck of typical, sample 1, cut to 0.8, 3.0 and 2.0 ms, put the pulse at 0.3 ms (before run rises), at 1.0 ms (chop running, integrators in reset) and at 2.6 ms. All three ran through on the chain's settings of section 3, in 80 to 140 CPU s. The whole 31.25 ms deck with the pulse at 2.6 ms then gave the following (`signoff sim signoff/honpile.toml chain_small --corner CORNER --samples 2 -j 1`, started 2026-12-25, 17:38 UTC, shared cores).
+
+| Corner, sample | Output at 10 uV (mV) | Settled after en returns (ms) | ready after en returns (ms) | ready margin (ms) | CPU s |
+|----------------|------|-------|-------|------|-----|
+| typ_1p20V_27C, 1  | 10.212 | 23.32 | 27.38 | 4.06 | 830 |
+| typ_1p20V_27C, 2  | 9.181  | 24.72 | 27.38 | 2.66 | 855 |
+| slow_1p08V_0C, 1  | 9.602  | 26.91 | 27.69 | 0.78 | 875 |
+| slow_1p08V_0C, 2  | 8.653  | 23.47 | 27.69 | 4.22 | 934 |
+
+At slow 0 C, sample 1, the output still fell by 0.24% of its value over the last 2.5 ms, so the final value taken from the last 16 periods was not settled. The run was 28.6 ms long after en returned, against 31.2 ms after enable before the pulse, so the deck now ends at 33.75 ms, 199 clk periods after en returns.
