@@ -86,6 +86,22 @@ def test_ready_that_never_rises_fails():
         run(*record(ready_cycle=10_000))
 
 
+def test_ready_rising_twice_fails():
+    instants, outputs, ready = record()
+    for k in range(40, 60):
+        ready[k] = 1.2
+    with pytest.raises(DataError):
+        run(instants, outputs, ready)
+
+
+def test_wakeup_read_from_the_return_of_en():
+    instants, outputs, ready = record(release_cycle=40, ready_cycle=180, end=STEP)
+    restart = 20 * PERIOD
+    figures = chain.measure_wakeup(instants, outputs, ready, restart, PERIOD, ready_threshold=0.6)
+    assert figures["ready_ms"] == pytest.approx((179 * PERIOD - restart) * 1e3)
+    assert figures["ready_margin_ms"] > 0
+
+
 def test_odd_mean_is_refused():
     with pytest.raises(DataError):
         chain.whole_period_mean([1.0, 2.0, 3.0], 3)
