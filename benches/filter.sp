@@ -1,3 +1,5 @@
+honpile biquad response at four tones
+* ------------------------------------------------------------------------------
 * filter.sp  --  biquad gain against H(s) at four tones
 * ------------------------------------------------------------------------------
 

@@ -38,7 +38,7 @@ cload2 outn 0 0.5p
 noise v(outp,outn) vsig dec 1 3.2k 3.2k
 let nv = inoise_spectrum * 1e9
 echo "preamp_nv = $&nv"
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -1,3 +1,5 @@
+honpile active power
+* ------------------------------------------------------------------------------
 * power.sp  --  honpile active power, running after wake-up
 * ------------------------------------------------------------------------------
 

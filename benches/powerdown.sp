@@ -1,3 +1,5 @@
+honpile power-down current and outputs
+* ------------------------------------------------------------------------------
 * powerdown.sp  --  honpile power-down with clk running, then stopped
 * ------------------------------------------------------------------------------
 

@@ -1,3 +1,5 @@
+honpile loop stability
+* ------------------------------------------------------------------------------
 * stability.sp  --  phase margins of every honpile feedback loop
 * ------------------------------------------------------------------------------
 

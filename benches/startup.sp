@@ -38,7 +38,7 @@ if time_us < 0
 end
 echo "iref_na = $&iref_na"
 echo "time_us = $&time_us"
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
