@@ -1,9 +1,6 @@
 * ------------------------------------------------------------------------------
 * sequencer_cosim.inc  --  synthesised sequencer through ngspice d_cosim
 * ------------------------------------------------------------------------------
-* Stands in for the standard cells' transistors, whose flip-flops stop ngspice
-* with 'timestep too small' unless maxord=1, at about 7 CPU minutes per
-* simulated ms.
 
 .subckt sequencer vddd vss clk en bias_ok chop run rst_int ready
 

@@ -1,11 +1,6 @@
 * ------------------------------------------------------------------------------
 * sequencer_xspice.inc  --  synthesised sequencer on XSPICE digital models
 * ------------------------------------------------------------------------------
-* The long benches take the gate netlist this way, mapped cell by cell by
-* rtl/netlist2xspice.py. d_cosim, the other form (sequencer_cosim.inc), cannot
-* take back a step that ngspice rejects after Icarus has moved on, and stopped
-* the chain at clk edges; the kit's flip-flops on transistors need maxord=1.
-* rtl/tests checks that both forms give the same outputs.
 
 .include $ROOT/build/rtl/sequencer_xspice.spice
 

@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------
 * core.inc  --  preamplifier loops for the stability bench
 * ------------------------------------------------------------------------------
-* The drawn core is extracted as one flat cell, so the loops are broken on the
-* preamplifier's own schematic, with its estimated wire loads.
+* loops broken on the preamplifier's schematic, since the extracted core is flat
 .include $ROOT/build/cells/preamp.spice
 .include $ROOT/build/cells/preamp_cmfb.spice
 
@@ -13,9 +12,7 @@ rc_cm  c_cm0 c_vocm 10k
 cc_cm  c_vocm 0 10p
 
 * ------------------------------------------------------------------ differential loop
-* The output returns to the input of a replica stage, whose gates see the output
-* through 1 F and the input common mode through 1 GH, so the loop is loaded as in
-* unity feedback while both stages keep their own bias.
+* outp into a replica stage through 1 F, its bias through 1 GH
 xc_bias1 c_vdda 0 c_vdda 0 c_vtp1 c_ok1 c_ib11 c_ib12 c_ib13 c_vbp1 c_vbpc1 c_vbnc1 c_vbn1 bias
 xc_ld11 c_ib11 c_ib11 0 0 sg13_lv_nmos w=1u l=1u
 xc_ld12 c_ib12 c_ib12 0 0 sg13_lv_nmos w=1u l=1u
@@ -35,8 +32,7 @@ xc_amp2 c_vdda 0 c_rgp c_rgn c_routp c_routn c_mid2 c_vbp1 c_vbpc1 c_vbnc1 c_vbn
 xc_cm2 c_vdda 0 c_mid2 c_vocm c_cmfb2 c_vbp1 preamp_cmfb
 
 * ------------------------------------------------------------------ common-mode loop
-* Broken at the CMFB sense gate: the midpoint reaches it through 1 GH, the test
-* signal through 1 F. The outputs carry no filter load, the lightest case.
+* broken at the CMFB sense gate, no filter load
 xc_bias2 c_vdda 0 c_vdda 0 c_vtp2 c_ok2 c_ib21 c_ib22 c_ib23 c_vbp2 c_vbpc2 c_vbnc2 c_vbn2 bias
 xc_ld21 c_ib21 c_ib21 0 0 sg13_lv_nmos w=1u l=1u
 xc_ld22 c_ib22 c_ib22 0 0 sg13_lv_nmos w=1u l=1u

@@ -1,29 +1,13 @@
 * ------------------------------------------------------------------------------
 * filter.inc  --  loop gains of the filter and post-amplifier OTAs
 * ------------------------------------------------------------------------------
-* Each OTA sits in its own feedback network with the switches held in one
-* phase. The differential loop is broken at the OTA inputs (DC through L, AC
-* through C). The common-mode loop is read at the CMFB output node (cmp inside
-* the OTA): a test current goes in there, and the loop gain is the node
-* impedance with the OTA outputs held by 1 F over the impedance with every loop
-* closed, minus one.
-*
-* cmp is held by capacitors alone. A 1 GH inductor from a bench source at the
-* level the switched capacitors settle to (output common mode minus vocm plus
-* the replica level cmb) gives it its DC level; it resonates with cmp near
-* 6 Hz, below the sweep.
-* Each OTA's two cases hold its CMFB capacitor Cs once on cmp and once on its
-* refresh levels, so both phases of the CMFB are measured. The test currents
-* are 1 nA, because cmp is a capacitive node: 1 A drove the output common mode
-* to gigavolts, and the smallest asymmetry carried that into the differential
-* loop gain of the same run.
-*
-* In its working phase an OTA's inputs float on the offset capacitors. A 1 GH
-* inductor from each output to the crossed input stands for the charge stored
-* in the previous phase, so the operating point is the one that phase leaves.
-* Plates that float in the held phase (integrating capacitors, the half-unit
-* input branch) get 100 GOhm to ground through rshunt, because without it
-* Newton stalls on them once several cases share one matrix.
+* The common-mode loop gain is the impedance at cmp with the OTA outputs held
+* by 1 F over the impedance with every loop closed, minus one. cmp gets its DC
+* level through 1 GH, which resonates near 6 Hz, below the sweep.
+* The test currents into cmp are 1 nA, because 1 A drove the output common
+* mode to gigavolts and leaked into the differential loop gain.
+* Floating plates need rshunt, or Newton stalls once several cases share one
+* matrix.
 .options rshunt=1e11
 
 vf_vdda vdda_f 0 {vdd}
@@ -396,6 +380,6 @@ echo "filter_pm_deg = $&f_filter_pm"
 echo "filter_cmfb_pm_deg = $&f_filter_cm"
 echo "postamp_pm_deg = $&f_post_pm"
 echo "postamp_cmfb_pm_deg = $&f_post_cm"
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
