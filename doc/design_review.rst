@@ -274,5 +274,5 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
    * - M6
      - A whole-chain run with en pulled low for 20 us during the wake-up stops with 'timestep too small' 23 us after en returns.
      - serious
-     - Not built yet.
-     - open: no en-pulse run on transistors exists (the sequencer bench covers the logic alone)
+     - The chain_small bench pulls en low for 20 us at 2.6 ms, just after the integrators are released, and reads the wake-up from the return of en; own row en_pulse at typical and slow 0 C, two mismatch samples each (Chain design notes, section 8).
+     - closed where run: chain_small at typ_1p20V_27C and slow_1p08V_0C, samples 1 and 2 (started 17:38 UTC, the chain's settings of that time, 31.25 ms): every run through, ready rising once, 0.78 to 4.22 ms after the output settled
