@@ -49,9 +49,11 @@ meas tran release_s when v(xdut.rst)=0.5 fall=1
 let from = 1.25m * ceil((release_s + 0.1m) / 1.25m)
 meas tran power_avg avg v(power) from=$&from to=6.25m
 
-* an aborted run keeps stale measures, so it prints no figure
+* The XSPICE sequencer draws no current, so benches/power.py adds the figure
+* of the sequencer's own deck on transistors. An aborted run keeps stale
+* measures, so it prints no figure.
 if $reached > 6.24e-3
-  echo "active_uw = $&power_avg"
+  echo "macro_uw = $&power_avg"
 end
 * CPU time of this ngspice process, read by tools/cputime.py
 shell sh $ROOT/tools/ngspice_cpu.sh

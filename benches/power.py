@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# power.py  --  active power bench: macro deck and sequencer deck
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import decks  # noqa: E402
+from measure import power  # noqa: E402
+
+MACRO_DECK = ROOT / "benches" / "power.sp"
+SEQUENCER_DECK = ROOT / "benches" / "sequencer_power.sp"
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        sys.stderr.write(f"power: {error.args[0]} is not set\n")
+        return 1
+
+    try:
+        macro_s = decks.simulate(folder, "macro", decks.compose(MACRO_DECK, header, netlist))
+        sequencer_s = decks.simulate(folder, "sequencer", decks.compose(SEQUENCER_DECK, header, netlist))
+        figures = power.active((folder / "macro.log").read_text(errors="replace"),
+                               (folder / "sequencer.log").read_text(errors="replace"))
+    except (decks.BenchError, power.FigureError) as error:
+        sys.stderr.write(f"power: {error}\n")
+        return 1
+
+    # tools/cputime.py reads the last CPU line of run.log
+    (folder / "run.log").write_text(f"macro deck {macro_s:.1f} s, sequencer deck {sequencer_s:.1f} s\n"
+                                    f"ngspice CPU time (seconds) = {macro_s + sequencer_s:.2f}\n")
+    print("the sequencer's standard cells on transistors, in a deck of their own")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# supply_order.py  --  supply-order bench: both orders, en high and en low
+# ------------------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import decks  # noqa: E402
+from measure import supply_order  # noqa: E402
+
+DECK = ROOT / "benches" / "supply_order.sp"
+RAMP = 20e-6
+CASE = re.compile(r"(?m)^\.param vdda_at = (\S+) vddd_at = (\S+) en_level = \S+ clk_stop = (\S+) tstop = (\S+)$")
+
+UNITS = {"u": 1e-6, "m": 1e-3}
+
+
+def seconds(word):
+    if word[-1] in UNITS:
+        return float(word[:-1]) * UNITS[word[-1]]
+    return float(word)
+
+
+def cases(text):
+    """Each order's two cases, the deck's case line for the first order swapped for the second."""
+    match = CASE.search(text)
+    if not match:
+        raise decks.BenchError("the deck holds no case line")
+    first, second, clk_stop, tstop = match.groups()
+    if seconds(first) >= seconds(second):
+        raise decks.BenchError("the deck's case line does not start vdda first")
+    later = seconds(second) + RAMP
+    for order, vdda_at, vddd_at in (("vdda_first", first, second), ("vddd_first", second, first)):
+        starts = f".param vdda_at = {vdda_at} vddd_at = {vddd_at}"
+        yield order, later, seconds(tstop), {
+            "on": text.replace(match[0], f"{starts} en_level = 1 clk_stop = 1 tstop = {tstop}"),
+            "off": text.replace(match[0], f"{starts} en_level = 0 clk_stop = {clk_stop} tstop = {tstop}"),
+        }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        sys.stderr.write(f"supply_order: {error.args[0]} is not set\n")
+        return 1
+    supply = float(re.search(r"(?m)^\.param vddd=(\S+)", header.read_text())[1])
+
+    figures, total, orders = {}, 0.0, []
+    try:
+        text = decks.compose(DECK, header, netlist)
+        for order, later, end, texts in cases(text):
+            results = {}
+            for state, names in (("on", supply_order.ENABLED), ("off", supply_order.DISABLED)):
+                name = f"{order}_{state}"
+                total += decks.simulate(folder, name, texts[state])
+                log = (folder / f"{name}.log").read_text(errors="replace")
+                results[state] = supply_order.read_figures(log, names)
+            figures.update(supply_order.order_figures(order, later, end, supply, results["on"], results["off"]))
+            orders.append(order)
+    except (decks.BenchError, supply_order.FigureError) as error:
+        sys.stderr.write(f"supply_order: {error}\n")
+        return 1
+
+    # tools/cputime.py reads the last CPU line of run.log
+    (folder / "run.log").write_text(f"ngspice CPU time (seconds) = {total:.2f}\n")
+    figures.update(supply_order.worst(figures, orders))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
