@@ -44,9 +44,11 @@ xadc outp outn adc_load
 xwindow step_window
 
 * The step window keeps the steps within 100 ns over the first 100 us only, so
-* this source does the same from the start of the second ramp; without it the
-* run stopped 4 us into the second ramp, 'trouble with node vocm'.
-vwin5 win5 0 pulse(0 1 {max(vdda_at, vddd_at)} 100n 100n 100n 400n 250)
+* this source does the same over 250 us from the start of the second ramp, as
+* long as the bias takes to start after a late vdda. With 100 us the run with
+* vddd first stopped at fast 70 C 20 us after the source's end, and with none
+* 4 us into the second ramp, each with 'trouble with node vocm'.
+vwin5 win5 0 pulse(0 1 {max(vdda_at, vddd_at)} 100n 100n 100n 400n 625)
 rwin5 win5 0 1meg
 
 * output common-mode reference at vdda/2, apart from vocm
@@ -72,7 +74,7 @@ let level = supply / 2
 let read_at = tstop - 0.1m
 let out_diff = v(outp) - v(outn)
 let out_cm_err = (v(outp) + v(outn)) / 2 - v(half)
-let enough = tstop - 1n
+let enough = tstop - 10u
 set enough = $&enough
 
 * outputs 0.1 ms before the end, ready over the whole run

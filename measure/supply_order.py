@@ -64,7 +64,7 @@ def order_figures(order, later, end, supply, enabled, disabled):
     """Figures of one order from its en-high and en-low cases."""
     return {
         f"iq_{order}_na": disabled["iq_na"],
-        f"iq_vddd_{order}_na": disabled["iq_vddd_na"],
+        f"vddd_current_{order}_na": disabled["iq_vddd_na"],
         f"out_cm_err_{order}_mv": disabled["out_cm_err_mv"],
         f"out_diff_{order}_mv": disabled["out_diff_mv"],
         f"out_cm_err_on_{order}_mv": enabled["out_cm_err_mv"],

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown and clock benches take the synthesised gate netlist as XSPICE digital models (benches/sequencer_xspice.inc, section 4). The d_cosim form (benches/sequencer_cosim.inc) and the transistor netlist of the standard cells (build/rtl/sequencer.spice) are built too; no bench uses the transistor netlist. The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
+The top (spice/honpile.spice) joins the sequencer, clkgen, the bias, the core, the biquad with its two OTAs and the post-amplifier with its OTA. The decks include the sequencer separately, so that a bench can choose its form. The chain, power, powerdown and clock benches take the synthesised gate netlist as XSPICE digital models (benches/sequencer_xspice.inc, section 4). The d_cosim form (benches/sequencer_cosim.inc) and the transistor netlist of the standard cells (build/rtl/sequencer.spice) are built too; only the power bench's sequencer deck uses the transistor netlist, with no other block (clkgen and sequencer design notes, section 5). The whole-macro benches ramp both supplies from zero over 20 us and start the transient from rest (`uic`), and en rises at 50 us.
 
 ## 2. Design failures met
 
@@ -72,7 +72,7 @@ The two other forms were kept out for the following reasons.
 | Form | Why it is not in the long benches |
 |------|----------------------------------|
 | d_cosim with the gate netlist in Icarus (benches/sequencer_cosim.inc) | Stops at clk edges with no cause recorded, and reports time reversal at the slow corner (section 3) |
-| The kit's standard cells on transistors (build/rtl/sequencer.spice) | The flip-flops stop ngspice unless maxord=1, at about 7 CPU minutes per simulated ms (doc/notes_clock.md, section 3); with XSPICE the sequencer's own supply current is not in the power and powerdown figures, which signoff/pending lists as sequencer_on_transistors |
+| The kit's standard cells on transistors (build/rtl/sequencer.spice) | The flip-flops stop ngspice unless maxord=1, at about 7 CPU minutes per simulated ms (doc/notes_clock.md, section 3); the power bench takes the sequencer's own supply current from a deck of its cells alone (clkgen and sequencer design notes, sections 5 and 6), and the rest is listed in signoff/pending as sequencer_on_transistors |
 
 The tests in rtl/tests check the conversion: every combinational cell's primitives against the function in the kit's Liberty file for every input pattern, the failures on an unknown cell, a missing or unknown pin, two drivers, an undriven output and a garbled file, and one ngspice run of the whole sequencer in both forms (XSPICE and d_cosim) side by side on the same clk, en and bias_ok sources over 300 clk periods with a mid-count bias_ok drop and an en low pulse, where all four outputs agree in every period.
 
@@ -120,3 +120,20 @@ The following figures are from `signoff sim signoff/honpile.toml powerdown --cor
 | pd_ib_post_na | XMNREF of the post-amplifier OTA | 0.0421 | 0.987 | nA |
 
 Against vdda/2 the output common-mode error is larger than against vocm, because the macro drives vocm itself by 0.14 nA at typical and 6.9 nA at fast 70 C in power-down. The difference of the two rows, 0.00081 and 0.0130 mV, is the error against vocm that the bench read before (0.000816 and 0.013 mV in the CI run of 2026-12-24, 23:17 UTC). Both stay far below the 10 mV limit. The branch currents add up to about 19 nA at fast 70 C, a ninth of the supply current, so most of the 173 nA flows elsewhere (junction and gate leakage, clkgen and the core), which this bench does not split up.
+
+## 8. Supply order
+
+The supply-order bench (benches/supply_order.py, deck benches/supply_order.sp) ramps vdda and vddd of the whole macro from zero over 20 us each, the second 200 us after the first, in both orders. Two regulators brought up by one power-on sequence start some tens to a few hundred microseconds apart, and 200 us exceeds the bias start-up (at most 101 us in the startup bench), so the first domain has settled when the second supply arrives. A host on its own supply drives clk and en from time zero, also while vddd is missing, and vocm follows vdda/2, since the ADC that drives it sits on vdda. Each order runs two decks of 3 ms, one with en held high and one with en held low.
+
+The en-low deck reads the vdda current averaged as the power-down bench does, with clk running (1.2 to 1.95 ms) and with clk stopped at 2 ms (2.25 to 3 ms), and takes the larger. It reads the outputs 0.1 ms before the end against a bench source at vdda/2. The en-high deck reads the highest level of ready over the run and the release of the integrators (rst_int falling at the 16th clk edge after the clear). ready rises 160 edges after the release (clkgen and sequencer design notes, section 1), so when ready stays low over the run, the rising clk edges from the later supply to the release plus 160 give the edge at which ready rises. A ready above vddd/2 in either deck counts as rising within the run. The row supply_order_ready asks for 176 edges, the sequencer's READY_CYCLE, after the later supply.
+
+The sequencer is on XSPICE digital models here, as in the other whole-macro benches. Their outputs ignore vddd and their clear holds from time zero, so the bench shows clkgen's level shifters, the bias and bias_ok against the supply order, not the power-up state of the standard cells (signoff/pending, sequencer_on_transistors).
+
+The following failures were met while the bench was brought up.
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| 'timestep too small' 4 us into the second ramp, 'trouble with node vocm' (vdda first, en high, typical) | The step window keeps the steps short over the first 100 us only, and the steps had grown to 2 us when the second supply started | A bench source puts a breakpoint every 400 ns from the start of the second ramp |
+| 'timestep too small' at 319.7 us, 'trouble with node vocm' (vddd first, en high, fast 70 C) | That source ran for 100 us, and the bias starts later than that after a late vdda at the fast corner | The source runs for 250 us |
+| No figure printed after a full run | The deck compared the end time with tstop - 1 ns, which ngspice's variable rounds away | The deck compares with tstop - 10 us, as the power-down bench does |
+| The composed deck could not find core.spice | The top includes its levels by bare name, and the offset bench's composition reads includes relative to the project's root | benches/decks.py reads each include relative to the file that holds it |

@@ -47,7 +47,7 @@ The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised
 
 ## 3. Design failures
 
-1. The sequencer on standard-cell transistors stops with "Timestep too small" at a clk edge, at every corner tried, in benches/clock.sp and in a deck of three sg13g2_dfrbpq_1 cells alone. The node named is a flop output or a floating stack node inside a flop (net12 between two off NMOS). It is not fixed. Wire loads on every net, rshunt, gmin, abstol, vntol, itl4, KLU, pivrel, trtol and method=trap each move the failure to another edge but do not remove it, and chgtol=1e-12 removes it at tt and ff but not at ss. Only maxord=1 (backward Euler) passed all three corners of the three-flop deck over 20 ms, at 2 to 6 times the CPU time. clkgen alone, with no standard cells, runs without this failure at every corner.
+1. The sequencer on standard-cell transistors stops with "Timestep too small" at a clk edge, at every corner tried, in benches/clock.sp and in a deck of three sg13g2_dfrbpq_1 cells alone. The node named is a flop output or a floating stack node inside a flop (net12 between two off NMOS). It is not fixed. Wire loads on every net, rshunt, gmin, abstol, vntol, itl4, KLU, pivrel, trtol and method=trap each move the failure to another edge but do not remove it, and chgtol=1e-12 removes it at tt and ff but not at ss. Only maxord=1 (backward Euler) passed all three corners of the three-flop deck over 20 ms, at 2 to 6 times the CPU time. The whole sequencer alone runs through with its inputs from kit buffers and the step window under gear (section 5). clkgen alone, with no standard cells, runs without this failure at every corner.
 2. Without a maximum step, ngspice uses the print step of 20 ns as its largest step, and 1.2 ms of the clock bench took 675 s of CPU time. The bench now sets a maximum step of 2 us.
 3. The RTL reset test first reported unknown outputs at power-up because en and bias_ok were initialised at time zero, before the asynchronous clear was sensitive. The testbench now drives them low after 1 ps.
 4. The kit's tie-high cell holds its output only through leakage in SPICE, so the converter ties constant inputs straight to vddd or vss instead of using tie cells.
@@ -61,3 +61,52 @@ The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised
 ready rises 160 clk periods (25 ms) after the integrators are released, while a Butterworth step from rest enters the 1% band 21.0 ms after release. A 4 mV starting error at a 10 uV input (10 mV output, 0.1 mV band) settles within that time when the error sits at the output. An error stored in the first integrator reaches the output through the second integrator and can take longer, and this has not been simulated. READY_CYCLE should therefore be set from a chain run at 10 uV with a fixed-seed mismatch sample. A count of 224 moves ready from about 28.0 ms to about 35.5 ms after enable in the clock bench. No row of the specification limits the rise of ready itself, because the 30 ms row bounds the settling of the output.
 
 In the chain bench at 500 uV with no mismatch, now that it runs its full length, ready rises 27.45 ms after enable (27.61 ms at slow, 0 C), and the output enters its 1% band 21.2 to 23.2 ms after enable, so ready follows the settled output by 4.2 to 6.3 ms over the four corners (`signoff sim signoff/honpile.toml chain --corner CORNER`, 2026-12-24). The 10 uV run with mismatch is still to be made (signoff/pending, ready_at_small_input).
+
+## 5. Sequencer on transistors
+
+The sequencer bench on transistors (benches/sequencer_power.sp) runs the synthesised sequencer as the kit's standard cells (build/rtl/sequencer.spice, `make rtl`) on their transistors, alone, for 1.25 ms. clk, en and bias_ok come from bench sources through sg13g2_buf_1 cells, en rises at 50 us and bias_ok at 100 us, so the count runs from the third clk edge on. Each of chop, run, rst_int and clk carries a copy of the input stage that clkgen puts on it (an inverter of 0.3 and 0.15 um and the 0.6 um NMOS of its level shifter, with 2.5 fF of wire), and ready carries 10 fF. The buffers and the load inverters sit on a supply of their own, so the figure holds the sequencer's cells alone. The vddd current is averaged over four clk periods (two chopper periods) from 0.625 ms, while the count runs. The deck takes the sign-off header's gear and reltol 1e-4 with the step window of the long benches.
+
+The runs below located the stops of section 3, item 1, one change at a time. Each was made with ngspice on a copy of the deck that `signoff sim signoff/honpile.toml sequencer_power --corner typ_1p20V_27C` wrote (2026-12-25, 17:33 to 17:44 UTC), with clk straight from a bench source with 10 ns ramps unless the row says otherwise.
+
+| Run | Result | CPU s |
+|-----|--------|-------|
+| gear, reltol 1e-4, largest step 2 us | stops at 2.40 us in the supply ramp, 'trouble with node rst_int', after the steps had grown to 1.1 us with vddd at 0.13 V | 7.7 |
+| The same with the power-down bench's reltol 1e-3, chgtol 1e-13, xtrtol 7 and 1 TOhm shunts | stops at 2.33 us, rst_int | 7.8 |
+| maxord=1 | stops at 781.253 us, 3 ns into a rising clk edge, node _13_ | 37.0 |
+| trap | stops at 468.753 us, 3 ns into a rising clk edge, rst_int | 19.5 |
+| largest step 50 ns | stops at 312.504 us, 4 ns into a rising clk edge, rst_int | 59.5 |
+| step window (benches/window.inc) | stops at 703.129 us, 4 ns into a falling clk edge, node _00_ | 68.0 |
+| step window and trap | stops at 234.378 us, 3 ns into a falling clk edge, rst_int | 50.2 |
+| step window and maxord=1 | runs through 1.25 ms, 15.68 nA | 102.3 |
+| clk through two sg13g2_inv_1 cells, gear | stops at 2.68 us in the supply ramp, node clk_n | 5.4 |
+| clk through two sg13g2_inv_1 cells, gear, step window | runs through 1.25 ms, 11.89 nA | 66.6 |
+
+Two causes remain once the rows are read together. Without the window's short steps over the first 100 us, the steps grow to a microsecond while vddd is still near 0.1 V, and the next step fails. With the window, every stop lies 3 to 4 ns into a clk ramp, where clk crosses the threshold of the clock inverters of all 13 flip-flops at once. In the nodes saved over the last steps of the window run, only those clock inverters had begun to move (by 62 mV at the most), and Newton then failed however short the step, as in the chain's stops (Chain integration notes, section 3). Backward Euler with the window passes that point, and so does gear when clk comes from a kit cell, probably because that edge crosses the threshold within a step or two of the window. The named nodes (rst_int, _00_, _13_) sit at a rail and are outputs of static cells, so they are probably not the cause. The bench therefore drives every input through a kit buffer, as a CMOS output would, and keeps the window.
+
+The same remedy does not yet carry the cells into the clock bench. A copy of benches/clock.sp with the cells on transistors, clk and en through sg13g2_buf_1 cells, gear and the step window (ngspice on that copy at typical, 2026-12-25, started 18:02 UTC) ran past the 0.9575 ms where the earlier attempt stopped, but stopped at 1.895 ms, exactly at the twelfth rising clk edge, 'trouble with node xdclk.net1' (inside the clk buffer), after 235 CPU s. The whole-macro benches therefore keep the XSPICE sequencer (signoff/pending, sequencer_on_transistors).
+
+The slow 10 ns ramp also holds the clock inverters in conduction. The maxord=1 run with the bench-source clk drew 15.68 nA against 11.89 nA with the buffered clk, so part of the difference is through-current that a CMOS clk driver does not cause.
+
+The figures below are from the committed deck, `signoff sim signoff/honpile.toml sequencer_power --corner CORNER` on 2026-12-25 (typical started 17:43 UTC, fast 70 C at 17:45 UTC).
+
+| Corner | vddd current (nA) | Power (uW) | CPU s |
+|--------|-------------------|------------|-------|
+| typ_1p20V_27C  | 11.77 | 0.0141 | 73.3 |
+| fast_1p32V_70C | 320.5 | 0.423  | 64.3 |
+
+The kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) gives 11.6 nW of leakage for the 52 cells, so at typical most of the 14.1 nW is leakage, and switching at 6.4 kHz adds about 2.5 nW. The power bench adds the typical figure to active_uw (section 6). At fast 70 C the cells leak 0.42 uW from vddd. No row reads it, because active_power is specified at typical and the power-down row reads vdda.
+
+## 6. Active power with the sequencer
+
+The power bench is a command bench (benches/power.py). It runs the macro deck (benches/power.sp, the sequencer on XSPICE digital models) and the sequencer deck of section 5 at the same corner, and adds the sequencer's vddd power to the macro's. It prints both parts beside active_uw.
+
+The following figures are from `signoff sim signoff/honpile.toml power --corner typ_1p20V_27C` (started 2026-12-25, 17:46 UTC, extracted core, other blocks from their schematics, two runs sharing the cores with two of another bench).
+
+| Figure | Value | Unit |
+|--------|-------|------|
+| macro_uw (sequencer on XSPICE) | 4.9473 | uW |
+| sequencer_uw (standard cells on transistors) | 0.0141 | uW |
+| active_uw (active_power) | 4.9614 | uW |
+| CPU time, macro deck and sequencer deck | 265.8 and 74.1 | s |
+
+The sequencer adds 0.3% to the active power at typical.
