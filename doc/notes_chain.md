@@ -129,6 +129,28 @@ The en-low deck reads the vdda current averaged as the power-down bench does, wi
 
 The sequencer is on XSPICE digital models here, as in the other whole-macro benches. Their outputs ignore vddd and their clear holds from time zero, so the bench shows clkgen's level shifters, the bias and bias_ok against the supply order, not the power-up state of the standard cells (signoff/pending, sequencer_on_transistors).
 
+The following figures are from `signoff sim signoff/honpile.toml supply_order --corner CORNER` on 2026-12-25, both corners started at 18:10 UTC and run side by side while four other ngspice runs shared the machine (extracted core, other blocks from their schematics). Each order's current is the larger of the clk-running and clk-stopped averages, which the table gives as well.
+
+| Figure | Order | typ_1p20V_27C | fast_1p32V_70C | Unit |
+|--------|-------|---------------|----------------|------|
+| vdda current with en low, clk running | vdda first | 11.21 | 223.33 | nA |
+| | vddd first | 11.21 | 224.36 | nA |
+| vdda current with en low, clk stopped | vdda first | 10.96 | 211.63 | nA |
+| | vddd first | 10.96 | 214.77 | nA |
+| iq_na (supply_order_powerdown) | worse order | 11.21 | 224.36 | nA |
+| vddd current with en low, clk stopped | either | 0.253 | 4.67 | nA |
+| Output common mode minus vdda/2, en low | vdda first | 0.0445 | 0.444 | mV |
+| | vddd first | 0.0445 | 0.494 | mV |
+| Output difference, en low | vdda first | 0.00004 | 0.00008 | mV |
+| | vddd first | 0.00008 | 0.00096 | mV |
+| Output common mode minus vdda/2, en high, before release | either | 3.36 | 5.20 | mV |
+| Release of the integrators | either | 2.6563 | 2.6563 | ms |
+| Highest level of ready over each run | every deck | 0 | 0 | mV |
+| ready_edges (supply_order_ready) | fewer of both | 176 | 176 | clk edges |
+| CPU time, four decks | | 687.6 | 698.6 | s |
+
+The currents of both orders agree within 1.5%. In either order, bias_ok reaches the sequencer before the first clk edge after the later supply, so the clear is released there and the integrators are released at the 16th edge after it, 2.6563 ms, which puts the rise of ready exactly at the 176th edge after the later supply. ready stayed at 0 V in every deck. The power-down current is read here 1 to 2.8 ms after the later supply, on a bias that never started, and is higher than in the power-down bench, which reads it 2.5 to 7 ms after en falls (7.88 nA at typical and 172.65 nA at fast 70 C, section 7). The part of the difference that is still settling has not been split from the rest. The slow corners, which leak less, were not run.
+
 The following failures were met while the bench was brought up.
 
 | Failure | Cause | Fix |

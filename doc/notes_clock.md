@@ -64,7 +64,7 @@ In the chain bench at 500 uV with no mismatch, now that it runs its full length,
 
 ## 5. Sequencer on transistors
 
-The sequencer bench on transistors (benches/sequencer_power.sp) runs the synthesised sequencer as the kit's standard cells (build/rtl/sequencer.spice, `make rtl`) on their transistors, alone, for 1.25 ms. clk, en and bias_ok come from bench sources through sg13g2_buf_1 cells, en rises at 50 us and bias_ok at 100 us, so the count runs from the third clk edge on. Each of chop, run, rst_int and clk carries a copy of the input stage that clkgen puts on it (an inverter of 0.3 and 0.15 um and the 0.6 um NMOS of its level shifter, with 2.5 fF of wire), and ready carries 10 fF. The buffers and the load inverters sit on a supply of their own, so the figure holds the sequencer's cells alone. The vddd current is averaged over four clk periods (two chopper periods) from 0.625 ms, while the count runs. The deck takes the sign-off header's gear and reltol 1e-4 with the step window of the long benches.
+The sequencer bench on transistors (benches/sequencer_power.sp) runs the synthesised sequencer as the kit's standard cells (build/rtl/sequencer.spice, `make rtl`) on their transistors, alone, for 1.25 ms. clk, en and bias_ok come from bench sources through sg13g2_buf_1 cells, en rises at 50 us and bias_ok at 100 us, so run rises at 0.3125 ms and the count runs from there. Each of chop, run, rst_int and clk carries a copy of the input stage that clkgen puts on it (an inverter of 0.3 and 0.15 um and the 0.6 um NMOS of its level shifter, with 2.5 fF of wire), and ready carries 10 fF. The buffers and the load inverters sit on a supply of their own, so the figure holds the sequencer's cells alone. The vddd current is averaged over four clk periods (two chopper periods) from 0.625 ms, while the count runs. The deck takes the sign-off header's gear and reltol 1e-4 with the step window of the long benches.
 
 The runs below located the stops of section 3, item 1, one change at a time. Each was made with ngspice on a copy of the deck that `signoff sim signoff/honpile.toml sequencer_power --corner typ_1p20V_27C` wrote (2026-12-25, 17:33 to 17:44 UTC), with clk straight from a bench source with 10 ns ramps unless the row says otherwise.
 
@@ -94,13 +94,13 @@ The figures below are from the committed deck, `signoff sim signoff/honpile.toml
 | typ_1p20V_27C  | 11.77 | 0.0141 | 73.3 |
 | fast_1p32V_70C | 320.5 | 0.423  | 64.3 |
 
-The kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) gives 11.6 nW of leakage for the 52 cells, so at typical most of the 14.1 nW is leakage, and switching at 6.4 kHz adds about 2.5 nW. The power bench adds the typical figure to active_uw (section 6). At fast 70 C the cells leak 0.42 uW from vddd. No row reads it, because active_power is specified at typical and the power-down row reads vdda.
+The kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) gives 11.6 nW of leakage for the 52 cells, so at typical most of the 14.1 nW is leakage, and switching at 6.4 kHz adds about 2.5 nW. The power bench adds the typical figure to active_uw (section 6). At fast 70 C the cells draw 0.42 uW from vddd, nearly all of it leakage. No row reads it, because active_power is specified at typical and the power-down row reads vdda.
 
 ## 6. Active power with the sequencer
 
 The power bench is a command bench (benches/power.py). It runs the macro deck (benches/power.sp, the sequencer on XSPICE digital models) and the sequencer deck of section 5 at the same corner, and adds the sequencer's vddd power to the macro's. It prints both parts beside active_uw.
 
-The following figures are from `signoff sim signoff/honpile.toml power --corner typ_1p20V_27C` (started 2026-12-25, 17:46 UTC, extracted core, other blocks from their schematics, two runs sharing the cores with two of another bench).
+The following figures are from `signoff sim signoff/honpile.toml power --corner typ_1p20V_27C` (started 2026-12-25, 17:46 UTC, extracted core, other blocks from their schematics, while three other ngspice runs shared the machine).
 
 | Figure | Value | Unit |
 |--------|-------|------|
