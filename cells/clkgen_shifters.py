@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # clkgen_shifters.py  --  the row of vddd-to-vdda level shifters in clkgen.sch
 # ------------------------------------------------------------------------------
-"""Type out the five identical level shifters of cells/clkgen.sch.
+"""Type out the five level shifters of cells/clkgen.sch.
 
 usage: clkgen_shifters.py > shifters.txt
 
@@ -11,14 +11,18 @@ and the bias_ok shifter, which are drawn by hand. Rails: vddd at y=-60, vdda
 at y=0, vss at y=400.
 """
 
-# letter, input, net prefix, output names, x, reason of the output inverter
+# letter, input, net prefix, output names, x, reason of the output inverter;
+# en and rst_int change once a wake-up, so their gates take the latch node
 SHIFTERS = [
     ("K", "clk",     "clk",  ("clk_a", "clk_an"),  0,    "logic size, long for leakage"),
-    ("E", "en",      "en",   ("en_s", None),       1200, "logic size"),
+    ("E", "en",      "en",   (None, None),         1200, None),
     ("C", "chop",    "chop", ("chop_a", None),     2200, "logic size"),
-    ("R", "run",     "run",  ("run_a", "run_an"),  3200, "logic size"),
-    ("I", "rst_int", "rsti", ("rsti_a", None),     4400, "logic size"),
+    ("R", "run",     "run",  ("run_a", None),      3200, "logic size"),
+    ("I", "rst_int", "rsti", (None, None),         4400, None),
 ]
+
+# the series NMOS on vddd_ok, shared by the five input NMOS
+SHARED = "I"
 
 SERIES = "two in series still beat\nthe latch PMOS at vddd\n1.08 V, vdda 1.32 V"
 PULL = "beats the latch PMOS at\nvddd 1.08 V, vdda 1.32 V"
@@ -52,7 +56,7 @@ def inverter_wires(x, tap):
 
 
 def shifter(letter, source, net, outputs, x, reason):
-    b, xn, xs, xp = (f"{net}_{suffix}" for suffix in ("b", "xn", "xs", "xp"))
+    b, xn, xp = (f"{net}_{suffix}" for suffix in ("b", "xn", "xp"))
     out_a, out_an = outputs
     m = f"M{letter}"
     lines = []
@@ -72,21 +76,27 @@ def shifter(letter, source, net, outputs, x, reason):
 
     # latch pull-downs
     lines += [
-        wire(x + 220, 110, x + 220, 190), wire(x + 220, 250, x + 220, 290), wire(x + 220, 350, x + 220, 400),
-        wire(x + 220, 220, x + 240, 220), wire(x + 240, 220, x + 240, 400), wire(x + 220, 320, x + 240, 320),
+        wire(x + 220, 110, x + 220, 190), wire(x + 220, 250, x + 220, 290),
+        wire(x + 220, 220, x + 240, 220), wire(x + 240, 220, x + 240, 400),
         wire(x + 420, 110, x + 420, 290), wire(x + 420, 350, x + 420, 400),
         wire(x + 420, 320, x + 440, 320), wire(x + 440, 320, x + 440, 400),
         wire(x + 580, 290, x + 580, 260), wire(x + 580, 260, x + 420, 260), wire(x + 580, 350, x + 580, 400),
         wire(x + 580, 320, x + 600, 320), wire(x + 600, 320, x + 600, 400),
         mos("nmos", f"{m}3", x + 200, 220, 0, "0.6u", "0.13u"), text(SERIES, x + 250, 180),
-        mos("nmos", f"{m}3S", x + 200, 320, 0, "0.6u", "0.13u"),
-        text("no input moves the latch\nwhile vddd is missing", x + 100, 410),
-        label("vddd_ok", x + 180, 320),
+        label("shift_src", x + 220, 290, 1),
         mos("nmos", f"{m}4", x + 400, 320, 0, "0.6u", "0.13u"), text(PULL, x + 300, 460),
         mos("nmos", f"{m}5", x + 560, 320, 0, "0.15u", "0.13u"),
         text("forces the low state\nwithout vddd", x + 520, 410),
         label("dlost", x + 540, 320),
     ]
+
+    if letter == SHARED:
+        lines += [
+            wire(x + 220, 350, x + 220, 400), wire(x + 220, 320, x + 240, 320),
+            mos("nmos", f"{m}3S", x + 200, 320, 0, "1.2u", "0.13u"),
+            text("shared by the five shifters,\nno input moves a latch\nwhile vddd is missing", x + 60, 410),
+            label("vddd_ok", x + 180, 320),
+        ]
 
     # cross-coupled loads
     lines += [
@@ -100,12 +110,13 @@ def shifter(letter, source, net, outputs, x, reason):
     ]
 
     # output inverters
-    lines += inverter_wires(x + 700, 170)
-    lines += [
-        wire(x + 220, 170, x + 680, 170), wire(x + 720, 200, x + 800, 200), label(out_a, x + 800, 200, 1),
-        mos("pmos", f"{m}8", x + 700, 80, 0, "0.3u", "0.2u"), text(reason, x + 745, 20),
-        mos("nmos", f"{m}9", x + 700, 320, 0, "0.15u", "0.2u"), text(reason, x + 745, 330),
-    ]
+    if out_a:
+        lines += inverter_wires(x + 700, 170)
+        lines += [
+            wire(x + 220, 170, x + 680, 170), wire(x + 720, 200, x + 800, 200), label(out_a, x + 800, 200, 1),
+            mos("pmos", f"{m}8", x + 700, 80, 0, "0.3u", "0.2u"), text(reason, x + 745, 20),
+            mos("nmos", f"{m}9", x + 700, 320, 0, "0.15u", "0.2u"), text(reason, x + 745, 330),
+        ]
     if out_an:
         lines += inverter_wires(x + 900, 240)
         lines += [
@@ -116,7 +127,7 @@ def shifter(letter, source, net, outputs, x, reason):
         ]
 
     # names of the inner nets
-    for name, (px, py) in ((b, (20, 150)), (xn, (220, 160)), (xs, (220, 260)), (xp, (420, 200))):
+    for name, (px, py) in ((b, (20, 150)), (xn, (220, 160)), (xp, (420, 200))):
         lines.append(f"C {{lab_wire.sym}} {x + px} {py} 0 0 {{name=l_{name} sig_type=std_logic lab={name}}}")
 
     lines.append(text(f"{source} shifter", x - 80, -120))

@@ -22,9 +22,9 @@ def test_sheet_holds_the_script_output_in_one_piece():
     assert sheet[start:start + len(typed)] == typed
 
 
-def test_row_holds_five_shifters_with_two_extra_inverters():
+def test_row_holds_five_shifters_with_one_series_device_and_four_inverters():
     devices = [line for line in shifter_lines() if line.startswith("C {sg13g2_pr/")]
-    assert len(devices) == 5 * 10 + 2 * 2
+    assert len(devices) == 5 * 7 + 1 + 4 * 2
     names = {line.split("name=")[1].split()[0] for line in devices}
-    assert {"MK3S", "ME3S", "MC3S", "MR3S", "MI3S", "MK11", "MR11"} <= names
-    assert "ME10" not in names
+    assert {"MI3S", "MK9", "MK11", "MC9", "MR9"} <= names
+    assert not {"MK3S", "ME3S", "MC3S", "MR3S", "ME9", "MI9", "MR11"} & names
