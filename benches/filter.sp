@@ -5,10 +5,10 @@
 .include $ROOT/benches/window.inc
 
 .param period = 156.25u
-* 30 ms of settling, 6.7 time constants of the biquad's decay, then 40 ms
-* fitted: whole cycles of all four tones
-.param settle = 30m
-.param stop = 70m
+* 10 ms from rest, whose remaining decay the fit takes out with the tones,
+* then 40 ms fitted: whole cycles of all four tones
+.param settle = 10m
+.param stop = 50m
 
 * supplies ramp from zero and the run starts from rest, because the
 * operating point with clkgen's latches fails at ss, 1.08 V, 0 C

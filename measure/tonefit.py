@@ -7,7 +7,8 @@
 The deck writes the differential input and output, linearized on a uniform
 grid. Both are read at one instant in each clk period, where the output is
 valid, and a sine and cosine per tone plus a constant are fitted by least
-squares. The gain at each tone is |out| / |in| against |H(j 2 pi f)|.
+squares, together with the decay of H(s)'s own poles, which the run starts
+from rest. The gain at each tone is |out| / |in| against |H(j 2 pi f)|.
 """
 import argparse
 import math
@@ -43,6 +44,15 @@ def fit_tones(instants, values, tones):
     for frequency in tones:
         columns.append(np.sin(2 * math.pi * frequency * instants))
         columns.append(np.cos(2 * math.pi * frequency * instants))
+
+    # The biquad's response from rest still holds its own decay 10 ms in
+    # (2.2 time constants), which would otherwise bias the 250 Hz tone by
+    # 0.46 dB at typical, so that decay at the poles of H(s) is fitted too.
+    sigma = DAMPING / 2
+    omega = math.sqrt(W0_SQUARED - sigma * sigma)
+    envelope = np.exp(-sigma * (instants - instants[0]))
+    columns.append(envelope * np.sin(omega * instants))
+    columns.append(envelope * np.cos(omega * instants))
     basis = np.column_stack(columns)
     if basis.shape[0] < 3 * basis.shape[1]:
         raise DataError(f"{basis.shape[0]} samples are too few to fit {len(tones)} tones")

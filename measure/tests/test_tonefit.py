@@ -28,6 +28,13 @@ def signals(scale=1.0, sign=1.0, length=0.09, step=1e-6, delay=0.0):
     return time, vin, vout
 
 
+def decay_from_rest(time, amplitude=0.01):
+    """The response of H(s) at its own poles, as a start from rest leaves it."""
+    sigma = tonefit.DAMPING / 2
+    omega = math.sqrt(tonefit.W0_SQUARED - sigma * sigma)
+    return amplitude * np.exp(-sigma * time) * np.cos(omega * time + 0.4)
+
+
 def write(path, time, *vectors):
     with open(path, "w") as handle:
         for row in range(len(time)):
@@ -38,6 +45,13 @@ def test_exact_response_has_no_error():
     time, vin, vout = signals()
     errors = tonefit.gain_errors(time, vin, vout, TONES, PERIOD, 155.25e-6, 0.0)
     assert max(abs(e) for e in errors) < 0.01
+
+
+def test_decay_from_rest_is_fitted_out():
+    time, vin, vout = signals(length=0.05)
+    vout = vout + decay_from_rest(time)
+    errors = tonefit.gain_errors(time, vin, vout, TONES, PERIOD, 155.25e-6, 0.01)
+    assert max(abs(error) for error in errors) < 1e-4
 
 
 def test_half_gain_reads_minus_six_db():
