@@ -215,7 +215,7 @@ The rebuilt clkgen was read against the specification by a reviewer with no part
      - With vddd missing and en driven high by the host, the input NMOS of each vddd-to-vdda shifter still pulls its latch against the pull-down of the supply-loss detector, so en_a and the phases can rise without vddd (reopens R4 and S4).
      - serious
      - A second NMOS in series with each shifter's input NMOS, gated by vddd_ok, the inverse of the detector output, so no input moves a latch while vddd is missing.
-     - fixed: supply bench at the four corners, vddd held at zero with clk, en, chop and run driven: every phase, ch, chb and en_a stay below 0.005 mV, rst and hold stay at vdda
+     - fixed: supply bench at the four corners, vddd held at zero with clk, en, chop and run driven: every phase, ch, chb and en_a stay below 0.005 mV, rst and hold stay at vdda; the five shifters now share one series NMOS, and the supply bench gives the same at the four corners (``signoff sim signoff/honpile.toml supply``, 2026-12-25, 17:55 UTC)
    * - C2
      - With vddd missing and clk running, vdda draws current through the shifters that fight their pull-downs.
      - minor

@@ -120,3 +120,14 @@ The following figures are from `signoff sim signoff/honpile.toml powerdown --cor
 | pd_ib_post_na | XMNREF of the post-amplifier OTA | 0.0421 | 0.987 | nA |
 
 Against vdda/2 the output common-mode error is larger than against vocm, because the macro drives vocm itself by 0.14 nA at typical and 6.9 nA at fast 70 C in power-down. The difference of the two rows, 0.00081 and 0.0130 mV, is the error against vocm that the bench read before (0.000816 and 0.013 mV in the CI run of 2026-12-24, 23:17 UTC). Both stay far below the 10 mV limit. The branch currents add up to about 19 nA at fast 70 C, a ninth of the supply current, so most of the 173 nA flows elsewhere (junction and gate leakage, clkgen and the core), which this bench does not split up.
+
+## 8. CPU time on the clkgen of 165 transistors
+
+The following table compares the chain bench at typical on the former clkgen of 195 transistors, in the CI run of 2026-12-25 started at 14:50 UTC, with the clkgen of 165 transistors (clkgen and sequencer design notes, section 1), run with `signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C` (started 2026-12-25, 18:29 UTC, with other runs on the machine).
+
+| clkgen | gain_db | settle_ms | ready_margin_ms | CPU (s) |
+|--------|---------|-----------|-----------------|---------|
+| 195 transistors | 60.3218 | 24.0115 | 3.4385 | 1534.6 |
+| 165 transistors | 60.3252 | 24.0120 | 3.4385 | 1387.5 |
+
+The gain moved by 0.003 dB, against a margin of 2.68 dB to the 63 dB limit, and the run took 10% less CPU time. A copy of the same deck with a largest step of 5 us in place of 2 us, started at the same time, stopped with 'timestep too small' at 0.3198 ms, 7.3 us after the third rising clk edge and outside the step window, in the supply and bias start-up. The chain keeps its largest step of 2 us; the stop was not chased further.

@@ -13,35 +13,37 @@ The following table gives the clk edges, counted from the release of the clear, 
 | rst_int | high    | 16, falls            |
 | ready   | low     | 176, rises           |
 
-clkgen (cells/clkgen.sch) is a transistor-only leaf cell, rebuilt for the whole-chain run so that its switching ends within about 100 ns of each clk edge in a few steps, with no slowly ramping node on a gate.
+clkgen (cells/clkgen.sch) is a transistor-only leaf cell of 165 transistors and 7 MIM capacitors, built for the whole-chain run so that its switching ends within about 100 ns of each clk edge in a few steps, with no slowly ramping node on a gate.
 
-- Level shifters. Every signal that crosses between vddd and vdda passes a cross-coupled level shifter. A detector of each shifter's source supply (a long PMOS and an NMOS inverter whose input is that supply) drives a pull-down on one latch node, so the output is low whenever its source supply is absent. In the vddd-to-vdda shifters the input NMOS has a second NMOS in series, gated by vddd_ok, the inverse of that detector, so no input driven high by a host can move the latch while vddd is missing (design review C1).
+- Level shifters. Every signal that crosses between vddd and vdda passes a cross-coupled level shifter. A detector of each shifter's source supply (a long PMOS and an NMOS inverter whose input is that supply) drives a pull-down on one latch node, so the output is low whenever its source supply is absent. In the five vddd-to-vdda shifters the input NMOS goes to vss through one series NMOS that they share, gated by vddd_ok, the inverse of that detector, so no input driven high by a host can move a latch while vddd is missing (design review C1). en and rst_int change once a wake-up, so the latch nodes of their shifters drive the en_a_n inverter and the rst gate directly.
 - Delays. Each delay is an inverter of short gate (L = 0.5 um) charging a MIM capacitor, followed by a restoring inverter. The capacitor sets the delay; the short gates keep the gate tunnelling of the on devices small, which long-gate inverter chains did not (section 3).
-- Phases. phi1 is requested by clk high and run, phi2 by clk low and a copy of run delayed by about 8 ns (C4). Each request is a NAND3 whose third input is an interlock that goes high only after the other phase has been low for two delay cells (660 fF each), which sets the non-overlap. phi1 and phi2 rise with their request and fall after the inner delay (300 fF); the inner phases phi1e and phi2e rise after the inner delay and fall with the request, so they lie inside the outer phases on both edges.
-- Chopper gates. chop passes a latch that is open only while phi2 is low, so ch and chb move in the gap after phi2e has fallen and never while the biquad takes its phi2e sample (C3). ch and chb each wait until the other has been low for a 300 fF delay (break before make).
+- Phases. phi1 is requested by clk high and run, phi2 by clk low and a copy of run delayed by about 8 ns (C4). Each request is a NAND3 whose third input is an interlock that goes high only after the other phase has been low for one delay cell of 1.44 pF, which sets the non-overlap. phi1 and phi2 rise with their request and fall after the inner delay (300 fF); the inner phases phi1e and phi2e rise after the inner delay and fall with the request, so they lie inside the outer phases on both edges. The NOR of request and delay is phi1_n (phi2_n) and the NAND is phi1e_n (phi2e_n); one inverter each gives phi1, phi2, phi1e and phi2e.
+- Chopper gates. chop passes a latch that is open only while phi2 is low, so ch and chb move in the gap after phi2e has fallen and never while the biquad takes its phi2e sample (C3). ch_n and chb_n are the outputs of their NAND3 gates, and each of ch and chb waits until the other has been low for a 300 fF delay (break before make).
 - rst and hold follow rst_int and run with no delay, and en_a follows en through its shifter.
 
 ## 2. Results
 
-The clock bench (benches/clock.sp) runs clkgen with the synthesised sequencer through wake-up, 100 fF on every phase output. The figures below are from `signoff sim signoff/honpile.toml clock --corner CORNER` on 2026-12-24 (03:07 UTC) on the rebuilt clkgen, read at vdda/2, each the smaller of both edges or both phases.
+The clock bench (benches/clock.sp) runs clkgen with the synthesised sequencer through wake-up, 100 fF on every phase output. The figures below are from `signoff sim signoff/honpile.toml clock --corner CORNER` on 2026-12-25 (started between 18:10 and 18:15 UTC) on the clkgen of 165 transistors, read at vdda/2, each the smaller of both edges or both phases.
 
-| Corner | Non-overlap (ns) | Inner phase early (ns) | Inner phase late (ns) | Break before make (ns) | ch/chb after phi2e falls (ns) | ch/chb made before phi1 rises (ns) | phi2 at the rise of run (mV) | Supply (nA) |
-|--------|------|----|----|----|----|----|--------|-----|
-| typ_1p20V_27C  | 31 | 10 | 7  | 9  | 11 | 20 | 0.002 | 41  |
-| slow_1p08V_0C  | 50 | 16 | 11 | 14 | 19 | 32 | 0.001 | 36  |
-| slow_1p08V_70C | 55 | 17 | 12 | 16 | 20 | 35 | 0.002 | 37  |
-| fast_1p32V_70C | 24 | 8  | 5  | 6  | 9  | 16 | 0.006 | 116 |
+| Corner | Non-overlap (ns) | Inner phase early (ns) | Inner phase late (ns) | Break before make (ns) | ch/chb after phi2e falls (ns) | ch/chb made before phi1 rises (ns) | phi2 at the rise of run (mV) | Supply (nA) | CPU (s) |
+|--------|------|----|----|----|----|----|--------|-----|------|
+| typ_1p20V_27C  | 31 | 11 | 7  | 8  | 12 | 21 | 0.001 | 43  | 89.3 |
+| slow_1p08V_0C  | 49 | 17 | 11 | 12 | 20 | 32 | 0.001 | 38  | 78.5 |
+| slow_1p08V_70C | 55 | 18 | 12 | 14 | 21 | 36 | 0.001 | 39  | 91.6 |
+| fast_1p32V_70C | 24 | 8  | 6  | 6  | 9  | 16 | 0.005 | 107 | 96.6 |
 
-The supply figure is the mean of the vdda and vddd currents over four chopper periods with the phases running, including the charge of the 100 fF loads; the sequencer is on XSPICE digital models and draws nothing. It is 16% over the plan's 0.1 uA budget for clkgen at the fast and hot corner, and active_power holds the whole macro (4.05 uW at typical, power bench). The first landed clkgen gave 186 to 404 ns of non-overlap; the specification needs only non-overlap, and 20 ns at the fast corner is enough at 6.4 kHz.
+The supply figure is the mean of the vdda and vddd currents over four chopper periods with the phases running, including the charge of the 100 fF loads; the sequencer is on XSPICE digital models and draws nothing. It is 7% over the plan's 0.1 uA budget for clkgen at the fast and hot corner, and active_power holds the whole macro. The first landed clkgen gave 186 to 404 ns of non-overlap; 20 ns at the fast corner is enough at 6.4 kHz.
 
-The supply bench (benches/supply.sp) runs two copies of clkgen for 1.5 ms: one with vdda up and vddd held at zero while clk, en, chop and run are driven high or toggle, one with vddd up and vdda held at zero. The figures below are from `signoff sim signoff/honpile.toml supply --corner CORNER` on 2026-12-24 (between 03:00 and 03:15 UTC), with the step window of the long benches.
+The clkgen of 195 transistors and 9 capacitors that this one replaced gave 31, 10, 7, 9, 11 and 20 ns, 0.002 mV and 41 nA at typical in 101.9 CPU s (same command, 2026-12-25, 17:33 UTC), and 24 ns of non-overlap and 116 nA at fast 70 C (2026-12-24, 03:07 UTC). The interlock capacitor was chosen for the same non-overlap at typical and at fast 70 C; 1.35 pF gave 29 and 23 ns. The break before make is 1 to 2 ns shorter, since ch_n and chb_n now come from their NAND3 gates one inverter earlier. At slow, 1.08 V, 0 C the last phase edge (phi1e or phi2e rising) crosses vdda/2 92 ns after the clk edge, against 91 ns before, within the step window's 110 ns, and the interlock output 137 to 145 ns after it, past the window as before, when it crossed 138 to 146 ns after the edge. These times come from clkgen alone with 200 fF on each phase and the step window (ngspice, 2026-12-25, 18:47 UTC).
+
+The supply bench (benches/supply.sp) runs two copies of clkgen for 1.5 ms: one with vdda up and vddd held at zero while clk, en, chop and run are driven high or toggle, one with vddd up and vdda held at zero. The figures below are from `signoff sim signoff/honpile.toml supply --corner CORNER` on 2026-12-25 (started between 18:54 and 18:56 UTC), with the step window of the long benches, on the clkgen of 165 transistors. With the interlock capacitors of 1.35 pF (17:55 UTC) they were the same.
 
 | Corner | vddd missing: highest phase, ch, chb or en_a (mV) | lowest rst or hold (V) | vdda current (nA) | vdda missing: bias_ok_d (mV) | vddd current (nA) |
 |--------|------|------|------|------|------|
-| typ_1p20V_27C  | 0.0001 | 1.20 | 2.2 | 0.00005 | 0.69 |
-| slow_1p08V_0C  | 0.00002 | 1.08 | 0.33 | 0.000004 | 0.13 |
-| slow_1p08V_70C | 0.00008 | 1.08 | 0.94 | 0.00004 | 0.26 |
-| fast_1p32V_70C | 0.004 | 1.32 | 62 | 0.001 | 10.6 |
+| typ_1p20V_27C  | 0.00009 | 1.20 | 2.2  | 0.00005  | 0.69 |
+| slow_1p08V_0C  | 0.00001 | 1.08 | 0.31 | 0.000004 | 0.13 |
+| slow_1p08V_70C | 0.00007 | 1.08 | 0.94 | 0.00004  | 0.26 |
+| fast_1p32V_70C | 0.004   | 1.32 | 58   | 0.001    | 10.6 |
 
 The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised gate netlist with the kit's cell models (`make -C rtl`), with no failures and no unknown outputs. The synthesised sequencer has 52 cells and 1040 um2 of cell area.
 
@@ -56,8 +58,26 @@ The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised
 7. The first rebuild made its delays from chains of long-gate inverters (L = 4 and 5 um). Alone at slow, 1.08 V, 70 C with gear and reltol 1e-4 it stopped 3 ns into the first falling clk edge with 'trouble with node dlost', where the clk shifter fought its dlost pull-down; and at fast, 70 C its static vdda current with en and run low was 97 nA, against 61 nA for the RC version, from gate tunnelling of about 5 nA/um2 through the large on gates. The delays now come from MIM capacitors behind inverters of L = 0.5 um (54 nA static at fast, 70 C, in a scratch deck of clkgen alone), and the chain decks carry the step window.
 8. The review of the rebuilt clkgen (doc/design_review.rst, C1 to C4) found that with vddd missing and en driven high the input NMOS of each vddd-to-vdda shifter still pulled its latch against the dlost pull-down, so en_a could rise without vddd; that the chop shifter could switch ch and chb while the biquad took its phi2e sample; and that at the rise of run the phi2 request could leave a runt on phi2. The fixes are the series NMOS on vddd_ok, the chop latch open only while phi2 is low, and the delayed run for the phi2 request; the supply and clock benches measure each (section 2).
 
+9. In the first edit of the sheet for the clkgen of 165 transistors, the new pin of phi1_n ended on the g1 wire, which shorted the NOR output to its own input, and the pins of the inverted phases moved to the end of the port list. xschem's netlister exited with code 10 and the build stopped, so nothing ran on it. The pins now keep their place in the sheet's order and end on their own nets.
+
 ## 4. Wake-up count
 
 ready rises 160 clk periods (25 ms) after the integrators are released, while a Butterworth step from rest enters the 1% band 21.0 ms after release. A 4 mV starting error at a 10 uV input (10 mV output, 0.1 mV band) settles within that time when the error sits at the output. An error stored in the first integrator reaches the output through the second integrator and can take longer, and this has not been simulated. READY_CYCLE should therefore be set from a chain run at 10 uV with a fixed-seed mismatch sample. A count of 224 moves ready from about 28.0 ms to about 35.5 ms after enable in the clock bench. No row of the specification limits the rise of ready itself, because the 30 ms row bounds the settling of the output.
 
 In the chain bench at 500 uV with no mismatch, now that it runs its full length, ready rises 27.45 ms after enable (27.61 ms at slow, 0 C), and the output enters its 1% band 21.2 to 23.2 ms after enable, so ready follows the settled output by 4.2 to 6.3 ms over the four corners (`signoff sim signoff/honpile.toml chain --corner CORNER`, 2026-12-24). The 10 uV run with mismatch is still to be made (signoff/pending, ready_at_small_input).
+
+## 5. CPU time
+
+clkgen is in every long bench, and each of its 195 transistors had been evaluated at every time point of the chain, offset, filter and model decks. The clkgen of 165 transistors keeps its functions and figures (section 2) with 30 transistors and two capacitors fewer, and fewer Newton iterations at each clk edge. The following table gives the CPU time of the former and the new clkgen in the same decks. The decks marked alone ran with ngspice on a shared machine on 2026-12-25 between 17:33 and 17:40 UTC, the new clkgen as a netlist of the same changes with interlock capacitors of 1.35 pF; the others are the runs named in the chain, offset and filter design notes.
+
+| Deck | Former clkgen (CPU s) | New clkgen (CPU s) | Change |
+|------|-----------------------|--------------------|--------|
+| clkgen alone, 3.1 ms at typical, 200 fF on each phase (alone) | 37.5 | 23.6 | -37% |
+| Post deck of the offset bench, typical sample 1, first 3.1 ms (alone) | 69.6 | 58.3 | -16% |
+| Offset bench at typical with no mismatch, core and post deck | 383.4 | 349.6 | -9% |
+| Filter deck, 70 ms at typical | 680.8 (CI) | 534.9 | -21% |
+| Chain, 56 ms at typical | 1534.6 (CI) | 1387.5 | -10% |
+| Clock bench at typical | 101.9 | 89.3 | -12% |
+
+The CI figures shared eight loaded cores, and the other runs shared the machine with other work, so each change is good to a few percent.
+

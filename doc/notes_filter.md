@@ -175,3 +175,18 @@ The bench's load on the biquad outputs is the post-amplifier's input capacitor, 
 
 In the CI run started on 2026-12-25 at 13:19 UTC (commit 00b6af0) the 70 ms filter run at fast_1p32V_70C stopped with 'timestep too small', 'trouble with node vocm', at 21.95 ms, where the 112 ms run on the post-amplifier of 10 Cu had run through, so filter_response had no figure there. The deck of that run, run alone with ngspice on 2026-12-25 between 14:31 and 14:50 UTC, stopped at the same instant with ngspice's default absolute current tolerance of 1 pA and at 54.30 ms with 100 pA, and ran through with 10 pA, with 1 nA and with 1 TOhm shunts. With 1 nA the decks of all four corners ran through, with err_db 0.1032 at typical, 0.0844 at slow 0 C, 0.0827 at slow 70 C and 0.0799 at fast 70 C against 0.1032, 0.0843 and 0.0828 at the first three in the CI run, so the bench now runs with an absolute current tolerance of 1 nA. 10 pA and the shunts had stopped the run at slow 0 C on an earlier design (Chain design notes, section 3). The cause of the stops on vocm is not found (signoff/pending, slow_corner_stops).
 
+
+## 9. Fit of the decay from rest
+
+The run starts from rest, so the biquad's output holds, besides the four tones, the decay of its own poles (damping 444 /s, 222 rad/s), which 30 ms of settling had reduced to 0.1% of its start but not removed. measure/tonefit.py now fits that decay at the poles of H(s), a damped sine and cosine, together with the tones, so the fit can start 10 ms after the start. The bench runs 50 ms: 10 ms from rest and 40 ms fitted, whole cycles of all four tones.
+
+The following table gives err_db of one 70 ms run from rest on the clkgen of 165 transistors, saved from 10 ms, fitted over several windows with and without the decay (ngspice on the filter deck of the CI run of 2026-12-25, 14:50 UTC at typical with that clkgen, 2026-12-25, 18:32 UTC, 534.9 CPU s).
+
+| Window (ms) | Tones alone (dB) | Tones and decay (dB) |
+|-------------|------------------|----------------------|
+| 30 to 70    | 0.1032           | 0.0858               |
+| 20 to 60    | 0.2519           | 0.0863               |
+| 15 to 55    | 0.2353           | 0.0865               |
+| 10 to 50    | 0.4557           | 0.0875               |
+
+With the decay fitted the figure holds within 0.002 dB from 10 ms on, while the tones alone drift by 0.35 dB. The fit over 30 to 70 ms without the decay gives 0.1032 dB, as the CI run did on the former clkgen (CI run of 2026-12-25, 14:50 UTC), so the clkgen of 165 transistors leaves the filter's figure where it was. The 0.017 dB between the two fits of that window is the decay the 30 ms left behind, 4% of the margin of 0.40 dB to the 0.5 dB limit. Refitted with the decay, the CI run's own data (30 to 70 ms) gives 0.0857, 0.0733, 0.0862 and 0.0644 dB at typical, slow 0 C, slow 70 C and fast 70 C, against 0.1032, 0.0844, 0.0827 and 0.0799 dB.

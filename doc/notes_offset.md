@@ -143,3 +143,16 @@ Two cheaper post decks were tried on the post decks of the CI run of 2026-12-25 
 
 - Ideal phase sources in place of clkgen, with clkgen's non-overlap and inner-phase timing at typical: 138 to 143 CPU s a deck against 359 to 467 s in the CI run (other runs shared the machine in both cases), but out_mv moved from -0.223 to -0.009 mV at typical sample 2, from 3.500 to 3.008 mV at fast 70 C sample 3 and from -1.261 to +0.914 mV at slow 0 C sample 5, up to 1.9 uV at the input. The offset after the demodulator depends on the phases' edges as clkgen makes them, so the post deck keeps clkgen.
 - The startup window of the post deck thinned from breakpoints every 100 ns to breakpoints 100 ns apart in the first 300 ns of every 1.6 us between 100 and 400 us. The first 0.5 ms of the typical deck took 49.8 CPU s against 104.0 s with the old window, the two runs made at different times with other runs on the machine. At slow 0 C samples 2 to 8 ran through with out_mv within 0.0007 mV of the CI run's (0.0006 uV at the input), in 340 to 374 CPU s against 430 to 516 s in the CI run, with other runs on the machine in both cases. Sample 1 stopped with 'timestep too small' on vocm at 7.1875 ms, a clk edge, where the CI run's deck had run through; its rerun with abstol 1e-10, as the bench makes it, ran through in 319 CPU s with out_mv 0.669 mV against 0.679 mV (0.01 uV at the input). The window is kept, with the rerun to catch such stops; the cause of the stops on vocm is not found (signoff/pending, slow_corner_stops).
+
+## 8. The bench on the clkgen of 165 transistors
+
+clkgen lost 30 of its 195 transistors and two of its nine capacitors (clkgen and sequencer design notes, section 1), and both decks hold it. The following table compares the bench with no mismatch at typical before and after, the two runs made at the same time on a shared machine (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 0`, started 2026-12-25, 18:17 UTC, on commit 63616f3 for the former clkgen and on the clkgen of 165 transistors).
+
+| clkgen | core_uv (uV) | post_uv (uV) | gain | residual_uv (uV) | Core deck (CPU s) | Post deck (CPU s) |
+|--------|--------------|--------------|------|------------------|-------------------|-------------------|
+| 195 transistors | -1.7409 | -0.0002 | 1020.3 | 1.7411 | 96.6 | 286.8 |
+| 165 transistors | -1.7513 | -0.0003 | 1020.4 | 1.7517 | 87.4 | 262.2 |
+
+The residual offset moved by 0.011 uV, under a tenth of its margin of 8.26 uV to the 10 uV limit, and the bench took 9% less CPU time.
+
+Both decks place xclk before the blocks under test, and ngspice draws the mismatch of each device in the order of the instances, so a change in clkgen's device count hands every later device other draws. Samples 1 and 2 at typical on the new clkgen gave residual_uv 2.1246 and 1.5976 uV against 1.6462 and 1.8539 uV in the CI run of 2026-12-25, 14:50 UTC, with core gains of 133.7 and 127.8 against 137.6 and 136.9 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2`, started 2026-12-25, 18:02 UTC, on interlock capacitors of 1.35 pF). These are other mismatch samples of the same design, not a change of it; the row is judged over the eight samples of each corner. Both core decks of that run ran through on setting B, in 93.9 and 92.0 CPU s, and the post decks took 293.7 and 274.5 CPU s against 303.0 and 262.7 s in the CI run.
