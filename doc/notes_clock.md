@@ -81,3 +81,5 @@ clkgen is in every long bench, and each of its 195 transistors had been evaluate
 
 The CI figures shared eight loaded cores, and the other runs shared the machine with other work, so each change is good to a few percent.
 
+In power-down the clkgen of 165 transistors leaks less: `signoff sim signoff/honpile.toml powerdown --corner CORNER` (started 2026-12-25, 18:53 UTC at typical and 18:56 UTC at fast 70 C) gave iq_na 10.99 and 164.93 nA against 11.07 and 168.98 nA in the CI run of 14:50 UTC, with the output figures unchanged to 0.0001 mV, in 167.2 and 167.1 CPU s against 170.6 and 178.2 s.
+
