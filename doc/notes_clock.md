@@ -83,3 +83,5 @@ The CI figures shared eight loaded cores, and the other runs shared the machine 
 
 In power-down the clkgen of 165 transistors leaks less: `signoff sim signoff/honpile.toml powerdown --corner CORNER` (started 2026-12-25, 18:53 UTC at typical and 18:56 UTC at fast 70 C) gave iq_na 10.99 and 164.93 nA against 11.07 and 168.98 nA in the CI run of 14:50 UTC, with the output figures unchanged to 0.0001 mV, in 167.2 and 167.1 CPU s against 170.6 and 178.2 s.
 
+The power bench at typical (`signoff sim signoff/honpile.toml power --corner typ_1p20V_27C`, started 2026-12-25, 19:03 UTC) gave active_uw 4.9486 against 4.9473 uW in that CI run, 0.0013 uW more, and took 280.5 CPU s against 238.2 s; this run shared the machine with more work than any other of this section, and its CPU time was not repeated.
+

@@ -169,7 +169,7 @@ The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA 
 
 ## 8. Length of the filter bench
 
-The filter bench ran 112 ms: 30 ms of settling from rest and 82 ms of the four tones fitted by least squares. The biquad's decay has a time constant of 4.5 ms (damping 444 /s), so 30 ms leaves 0.1% of the start, and 40 ms holds whole cycles of 25, 50, 125 and 250 Hz. The bench now stops at 70 ms. On the data of `signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C` (started 2026-12-25, 12:29 UTC, 1129 CPU s, on the post-amplifier of 8 Cu with its 2 pF load) the fit over 30 to 112 ms gives err_db 0.0911 and the fit over 30 to 70 ms gives 0.1032, the largest error being at 250 Hz in both; the difference of 0.012 dB is under a tenth of the margin of 0.41 dB to the row's 0.5 dB. The run costs about 37% less.
+The filter bench ran 112 ms: 30 ms of settling from rest and 82 ms of the four tones fitted by least squares. The biquad's decay has a time constant of 4.5 ms (damping 444 /s), so 30 ms leaves 0.1% of the start, and 40 ms holds whole cycles of 25, 50, 125 and 250 Hz. The bench then stopped at 70 ms; section 9 gives its present length of 50 ms. On the data of `signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C` (started 2026-12-25, 12:29 UTC, 1129 CPU s, on the post-amplifier of 8 Cu with its 2 pF load) the fit over 30 to 112 ms gives err_db 0.0911 and the fit over 30 to 70 ms gives 0.1032, the largest error being at 250 Hz in both; the difference of 0.012 dB is under a tenth of the margin of 0.41 dB to the row's 0.5 dB. The run costs about 37% less.
 
 The bench's load on the biquad outputs is the post-amplifier's input capacitor, 2 pF since the input capacitor became 8 Cu (Model design notes, section 6).
 
