@@ -190,3 +190,14 @@ The following table gives err_db of one 70 ms run from rest on the clkgen of 165
 | 10 to 50    | 0.4557           | 0.0875               |
 
 With the decay fitted the figure holds within 0.002 dB from 10 ms on, while the tones alone drift by 0.35 dB. The fit over 30 to 70 ms without the decay gives 0.1032 dB, as the CI run did on the former clkgen (CI run of 2026-12-25, 14:50 UTC), so the clkgen of 165 transistors leaves the filter's figure where it was. The 0.017 dB between the two fits of that window is the decay the 30 ms left behind, 4% of the margin of 0.40 dB to the 0.5 dB limit. Refitted with the decay, the CI run's own data (30 to 70 ms) gives 0.0857, 0.0733, 0.0862 and 0.0644 dB at typical, slow 0 C, slow 70 C and fast 70 C, against 0.1032, 0.0844, 0.0827 and 0.0799 dB.
+
+The following table gives the bench of 50 ms at the four corners on the clkgen of 165 transistors, from `signoff sim signoff/honpile.toml filter --corner CORNER` (started 2026-12-25, 18:45 UTC at typical, 19:10 UTC at slow 0 C and fast 70 C, 19:17 UTC at slow 70 C, with other runs on the machine), against the 70 ms bench on the former clkgen in the CI run of 2026-12-25 started at 14:50 UTC. The deck runs the same steps as the 70 ms deck up to 50 ms, since only the start of the saved record and the stop moved, and it ran through at every corner.
+
+| Corner | err_db, 50 ms (dB) | err_db, CI run (dB) | CPU, 50 ms (s) | CPU, CI run (s) |
+|--------|--------------------|---------------------|----------------|-----------------|
+| typ_1p20V_27C  | 0.0875 | 0.1032 | 398.3 | 680.8 |
+| slow_1p08V_0C  | 0.0735 | 0.0844 | 390.6 | 686.2 |
+| slow_1p08V_70C | 0.0807 | 0.0827 | 330.1 | 587.2 |
+| fast_1p32V_70C | 0.0653 | 0.0799 | 366.6 | 719.0 |
+
+The largest move, 0.016 dB at typical, is under a tenth of the margin of 0.40 dB to the 0.5 dB limit, and the four runs took 1486 CPU s against 2673 s.
