@@ -36,6 +36,15 @@ def fit_tones(instants, values, tones):
     for frequency in tones:
         columns.append(np.sin(2 * math.pi * frequency * instants))
         columns.append(np.cos(2 * math.pi * frequency * instants))
+
+    # The biquad's response from rest still holds its own decay 10 ms in
+    # (2.2 time constants), which would otherwise bias the 250 Hz tone by
+    # 0.46 dB at typical, so that decay at the poles of H(s) is fitted too.
+    sigma = DAMPING / 2
+    omega = math.sqrt(W0_SQUARED - sigma * sigma)
+    envelope = np.exp(-sigma * (instants - instants[0]))
+    columns.append(envelope * np.sin(omega * instants))
+    columns.append(envelope * np.cos(omega * instants))
     basis = np.column_stack(columns)
     if basis.shape[0] < 3 * basis.shape[1]:
         raise DataError(f"{basis.shape[0]} samples are too few to fit {len(tones)} tones")

@@ -174,3 +174,14 @@ A first trial on copies of the chain_small deck of typical, sample 1, cut to 0.8
 | slow_1p08V_0C, 2  | 8.653  | 23.47 | 27.69 | 4.22 | 934 |
 
 At slow 0 C, sample 1, the output still fell by 0.24% of its value over the last 2.5 ms, so the final value taken from the last 16 periods was not settled. The run was 28.6 ms long after en returned, against 31.2 ms after enable before the pulse, so the deck now ends at 33.75 ms, 199 clk periods after en returns.
+
+## 10. CPU time on the clkgen of 165 transistors
+
+The following table compares the chain bench at typical on the former clkgen of 195 transistors, in the CI run of 2026-12-25 started at 14:50 UTC, with the clkgen of 165 transistors (clkgen and sequencer design notes, section 1), run with `signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C` (started 2026-12-25, 18:29 UTC, with other runs on the machine).
+
+| clkgen | gain_db | settle_ms | ready_margin_ms | CPU (s) |
+|--------|---------|-----------|-----------------|---------|
+| 195 transistors | 60.3218 | 24.0115 | 3.4385 | 1534.6 |
+| 165 transistors | 60.3252 | 24.0120 | 3.4385 | 1387.5 |
+
+The gain moved by 0.003 dB, against a margin of 2.68 dB to the 63 dB limit, and the run took 10% less CPU time. A copy of the same deck with a largest step of 5 us in place of 2 us, started at the same time, stopped with 'timestep too small' at 0.3198 ms, 7.3 us after the third rising clk edge and outside the step window, in the supply and bias start-up. The chain keeps its largest step of 2 us; the stop was not chased further.

@@ -169,9 +169,35 @@ The CMFB phase margin taken as H / (1 - H) from vocm is not valid where the OTA 
 
 ## 8. Length of the filter bench
 
-The filter bench ran 112 ms: 30 ms of settling from rest and 82 ms of the four tones fitted by least squares. The biquad's decay has a time constant of 4.5 ms (damping 444 /s), so 30 ms leaves 0.1% of the start, and 40 ms holds whole cycles of 25, 50, 125 and 250 Hz. The bench now stops at 70 ms. On the data of `signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C` (started 2026-12-25, 12:29 UTC, 1129 CPU s, on the post-amplifier of 8 Cu with its 2 pF load) the fit over 30 to 112 ms gives err_db 0.0911 and the fit over 30 to 70 ms gives 0.1032, the largest error being at 250 Hz in both; the difference of 0.012 dB is under a tenth of the margin of 0.41 dB to the row's 0.5 dB. The run costs about 37% less.
+The filter bench ran 112 ms: 30 ms of settling from rest and 82 ms of the four tones fitted by least squares. The biquad's decay has a time constant of 4.5 ms (damping 444 /s), so 30 ms leaves 0.1% of the start, and 40 ms holds whole cycles of 25, 50, 125 and 250 Hz. The bench then stopped at 70 ms; section 9 gives its present length of 50 ms. On the data of `signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C` (started 2026-12-25, 12:29 UTC, 1129 CPU s, on the post-amplifier of 8 Cu with its 2 pF load) the fit over 30 to 112 ms gives err_db 0.0911 and the fit over 30 to 70 ms gives 0.1032, the largest error being at 250 Hz in both; the difference of 0.012 dB is under a tenth of the margin of 0.41 dB to the row's 0.5 dB. The run costs about 37% less.
 
 The bench's load on the biquad outputs is the post-amplifier's input capacitor, 2 pF since the input capacitor became 8 Cu (Model design notes, section 6).
 
 In the CI run started on 2026-12-25 at 13:19 UTC (commit 00b6af0) the 70 ms filter run at fast_1p32V_70C stopped with 'timestep too small', 'trouble with node vocm', at 21.95 ms, where the 112 ms run on the post-amplifier of 10 Cu had run through, so filter_response had no figure there. The deck of that run, run alone with ngspice on 2026-12-25 between 14:31 and 14:50 UTC, stopped at the same instant with ngspice's default absolute current tolerance of 1 pA and at 54.30 ms with 100 pA, and ran through with 10 pA, with 1 nA and with 1 TOhm shunts. With 1 nA the decks of all four corners ran through, with err_db 0.1032 at typical, 0.0844 at slow 0 C, 0.0827 at slow 70 C and 0.0799 at fast 70 C against 0.1032, 0.0843 and 0.0828 at the first three in the CI run, so the bench now runs with an absolute current tolerance of 1 nA. 10 pA and the shunts had stopped the run at slow 0 C on an earlier design (Chain design notes, section 3). The cause of the stops on vocm is not found (signoff/pending, slow_corner_stops).
 
+
+## 9. Fit of the decay from rest
+
+The run starts from rest, so the biquad's output holds, besides the four tones, the decay of its own poles (damping 444 /s, 222 rad/s), which 30 ms of settling had reduced to 0.1% of its start but not removed. measure/tonefit.py now fits that decay at the poles of H(s), a damped sine and cosine, together with the tones, so the fit can start 10 ms after the start. The bench runs 50 ms: 10 ms from rest and 40 ms fitted, whole cycles of all four tones.
+
+The following table gives err_db of one 70 ms run from rest on the clkgen of 165 transistors, saved from 10 ms, fitted over several windows with and without the decay (ngspice on the filter deck of the CI run of 2026-12-25, 14:50 UTC at typical with that clkgen, 2026-12-25, 18:32 UTC, 534.9 CPU s).
+
+| Window (ms) | Tones alone (dB) | Tones and decay (dB) |
+|-------------|------------------|----------------------|
+| 30 to 70    | 0.1032           | 0.0858               |
+| 20 to 60    | 0.2519           | 0.0863               |
+| 15 to 55    | 0.2353           | 0.0865               |
+| 10 to 50    | 0.4557           | 0.0875               |
+
+With the decay fitted the figure holds within 0.002 dB from 10 ms on, while the tones alone drift by 0.35 dB. The fit over 30 to 70 ms without the decay gives 0.1032 dB, as the CI run did on the former clkgen (CI run of 2026-12-25, 14:50 UTC), so the clkgen of 165 transistors leaves the filter's figure where it was. The 0.017 dB between the two fits of that window is the decay the 30 ms left behind, 4% of the margin of 0.40 dB to the 0.5 dB limit. Refitted with the decay, the CI run's own data (30 to 70 ms) gives 0.0857, 0.0733, 0.0862 and 0.0644 dB at typical, slow 0 C, slow 70 C and fast 70 C, against 0.1032, 0.0844, 0.0827 and 0.0799 dB.
+
+The following table gives the bench of 50 ms at the four corners on the clkgen of 165 transistors, from `signoff sim signoff/honpile.toml filter --corner CORNER` (started 2026-12-25, 18:45 UTC at typical, 19:10 UTC at slow 0 C and fast 70 C, 19:17 UTC at slow 70 C, with other runs on the machine), against the 70 ms bench on the former clkgen in the CI run of 2026-12-25 started at 14:50 UTC. The deck runs the same steps as the 70 ms deck up to 50 ms, since only the start of the saved record and the stop moved, and it ran through at every corner.
+
+| Corner | err_db, 50 ms (dB) | err_db, CI run (dB) | CPU, 50 ms (s) | CPU, CI run (s) |
+|--------|--------------------|---------------------|----------------|-----------------|
+| typ_1p20V_27C  | 0.0875 | 0.1032 | 398.3 | 680.8 |
+| slow_1p08V_0C  | 0.0735 | 0.0844 | 390.6 | 686.2 |
+| slow_1p08V_70C | 0.0807 | 0.0827 | 330.1 | 587.2 |
+| fast_1p32V_70C | 0.0653 | 0.0799 | 366.6 | 719.0 |
+
+The largest move, 0.016 dB at typical, is under a tenth of the margin of 0.40 dB to the 0.5 dB limit, and the four runs took 1486 CPU s against 2673 s.
