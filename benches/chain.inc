@@ -30,15 +30,9 @@ xwindow step_window
 .csparam tstop = {tstop}
 .tran 0.25u {tstop} 0 2u uic
 
-* The 1 TOhm shunts give the floating plates of the switched capacitors a
-* defined DC path. The run takes reltol 1e-3, a charge tolerance of 0.1 pC and
-* ngspice's own truncation tolerance of 7 in place of XSPICE's 1, which
-* together take a third of the time points; the step window keeps the steps
-* short where clkgen switches. Against reltol 1e-4 the reads move by 0.2 mV,
-* the same at every read, so the gain does not move. With an absolute current
-* tolerance of 1 pA, the default, the run at ss, 1.08 V, 0 C stopped at a clk
-* edge; with 10 pA it runs through (doc/notes_chain.md, section 3).
-.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12 abstol=1e-11
+* against reltol 1e-4 the reads move by 0.2 mV, the same at every read, so the
+* gain does not move
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1

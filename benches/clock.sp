@@ -40,10 +40,7 @@ Cena   en_a    0 20f
 Cenan  en_a_n  0 20f
 Cready ready   0 10f
 
-* the 1 TOhm shunts give the floating plates of the switched capacitors a
-* defined DC path; XSPICE keeps the truncation tolerance at 1, which the phase
-* edges need
-.options rshunt=1e12
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1

@@ -29,8 +29,7 @@ xwindow step_window
 
 .save v(outp) v(outn) v(vocm) v(xdut.xcore.pp) v(xdut.xcore.pn) v(xdut.ch) v(xdut.phi1)
 .tran 0.25u 2.5m 0 2u uic
-* the same solver settings as the chain bench
-.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12 abstol=1e-11
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1

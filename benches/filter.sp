@@ -53,10 +53,7 @@ xdut vdda 0 inp inn outp outn vocm ib1 ib2 phi1 phi1_n phi2 phi2_n phi1e phi1e_n
 cpl outp 0 2p
 cnl outn 0 2p
 
-* reltol 1e-3 and chgtol 0.1 pC: a third of the time points at clk edges.
-* Stops on vocm at clk edges: abstol 10 pA at ss 0 C, 1 pA and 100 pA at
-* ff 70 C; 1 nA runs all four corners (Filter design notes, section 8)
-.options reltol=1e-3 chgtol=1e-13 abstol=1e-9
+.include $ROOT/benches/solver.inc
 
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 1u {stop} {settle} 10u uic

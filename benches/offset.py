@@ -24,14 +24,8 @@ POST_STEP_MS = 11.41125
 # samples from 1 within a block of 10000 seeds, so the sample's seed plus 5000
 # meets no other sample's seed.
 POST_SEED_OFFSET = 5000
-POST_OPTIONS = ".options reltol=1e-3 chgtol=1e-13"
 
-# The core deck runs first on the chain bench's tolerances, a quarter of the CPU
-# time of its own, which moved core_uv by at most 0.001 uV at typical but stop
-# some samples on a time step. A sample that stops runs again on the deck's own
-# trtol=1 with signoff's reltol, which has run every sample at every corner.
-CORE_OPTIONS = ".options trtol=1 rshunt=1e12"
-FAST_CORE_OPTIONS = ".options reltol=1e-3 chgtol=1e-13 abstol=1e-11 rshunt=1e12"
+SOLVER = ROOT / "benches" / "solver.inc"
 
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
 CPU = re.compile(r"(?m)^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$")
@@ -39,10 +33,6 @@ CPU = re.compile(r"(?m)^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
 class BenchError(Exception):
     """A deck failed or gave no usable result."""
-
-
-class StepError(BenchError):
-    """A deck stopped on its time step."""
 
 
 # ------------------------------------------------------------------ decks
@@ -79,6 +69,14 @@ def compose(deck, header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
+def solver_settings():
+    """The .options lines that every transient bench takes."""
+    lines = [line for line in deck_lines(SOLVER) if line.lower().startswith(".options")]
+    if not lines:
+        raise BenchError(f"{SOLVER} holds no .options line")
+    return lines
+
+
 def post_header(text, seed):
     if not seed:
         return text
@@ -100,8 +98,7 @@ def simulate(folder, name, text):
     errors = [match.group(0).strip() for match in ERROR.finditer(output)]
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
-        stopped = StepError if re.search(r"(?i)timestep too small", output) else BenchError
-        raise stopped(f"{name} deck: {reason} (see {log})")
+        raise BenchError(f"{name} deck: {reason} (see {log})")
     seconds = CPU.findall(output)
     if not seconds:
         raise BenchError(f"{name} deck printed no CPU time (see {log})")
@@ -121,25 +118,13 @@ def main():
     try:
         (folder / "header_post.spice").write_text(post_header(header.read_text(), seed))
         core = compose(CORE_DECK, header, netlist)
-        if CORE_OPTIONS not in core.splitlines():
-            raise BenchError(f"the core deck holds no line '{CORE_OPTIONS}'")
-        try:
-            core_s = simulate(folder, "core_fast", core.replace(CORE_OPTIONS, FAST_CORE_OPTIONS))
-        except StepError:
-            print("core deck: stopped on a time step with the chain bench's tolerances, run again with trtol=1")
-            core_s = simulate(folder, "core", core)
         post = compose(POST_DECK, folder / "header_post.spice", netlist)
-        try:
-            post_s = simulate(folder, "post", post)
-        except StepError:
-            # The post deck stopped on a time step at its first phi2 edge in one
-            # fast sample (CI run of 2026-12-25, 08:25 UTC), so a stopped post
-            # deck runs once more with an absolute current tolerance of 100 pA.
-            # signoff voids a run whose output names the stop, so it is not quoted.
-            print("post deck: stopped on a time step, run again with abstol 1e-10")
-            if POST_OPTIONS not in post:
-                raise
-            post_s = simulate(folder, "post_abstol", post.replace(POST_OPTIONS, POST_OPTIONS + " abstol=1e-10"))
+        settings = solver_settings()
+        for name, text in (("core", core), ("post", post)):
+            if not set(settings) <= set(text.splitlines()):
+                raise BenchError(f"the {name} deck does not take the settings of {SOLVER}")
+        core_s = simulate(folder, "core", core)
+        post_s = simulate(folder, "post", post)
     except BenchError as error:
         sys.stderr.write(f"offset: {error}\n")
         return 1

@@ -45,11 +45,7 @@ cnl flt_n 0 2p
 xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)
-* the default truncation tolerance stops some mismatch samples at a clk edge,
-* and the floating plates of the switched capacitors need a defined DC path;
-* the chain bench's tolerances stop other samples (Offset bench notes,
-* section 6)
-.options trtol=1 rshunt=1e12
+.include $ROOT/benches/solver.inc
 .tran 0.3125u 2.9m 0 2u uic
 
 .control

@@ -52,8 +52,7 @@ xpost vdda 0 flt_p flt_n outp outn vocm ib_post
 + phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n hold hold_n poststage
 xadc outp outn adc_load
 
-* settings of the filter bench, which runs from rest at every corner
-.options reltol=1e-3 chgtol=1e-13
+.include $ROOT/benches/solver.inc
 
 .save v(outp) v(outn) v(inp) v(inn)
 .tran 1u {stop} 0 10u uic

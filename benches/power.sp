@@ -29,14 +29,10 @@ bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 .save v(power) v(xdut.rst)
 .tran 0.25u 6.25m 0 0.5u uic
 
-* The 1 TOhm shunts give the floating plates of the switched capacitors a
-* defined DC path. The run takes reltol 1e-3, a charge tolerance of 0.1 pC and
-* ngspice's own truncation tolerance of 7 in place of XSPICE's 1, which
-* together take a third of the time points; the step window keeps the steps
-* short where clkgen switches. The largest step is 0.5 us: with 2 us the run of
-* the planted fault bias_resistor_half, whose bias currents rise, stopped at
-* 0.32 ms with 'timestep too small' at vocm (doc/notes_faults.md).
-.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12
+* The largest step is 0.5 us: with 2 us the run of the planted fault
+* bias_resistor_half, whose bias currents rise, stopped at 0.32 ms with
+* 'timestep too small' at vocm (doc/notes_faults.md).
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1

@@ -37,12 +37,7 @@ vhalf half 0 {vdd / 2}
 .save @n.xdut.xpost.xota3.xmnref.nsg13_lv_nmos[ids]
 .tran 0.25u 10m 0 2u uic
 
-* The 1 TOhm shunts give the floating plates of the switched capacitors a
-* defined DC path. The run takes reltol 1e-3, a charge tolerance of 0.1 pC and
-* ngspice's own truncation tolerance of 7 in place of XSPICE's 1, which
-* together take a third of the time points; the step window keeps the steps
-* short where clkgen switches.
-.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1

@@ -47,7 +47,7 @@ Chold  hold1   0 100f
 Cena   en_a1   0 20f
 Cbok   bias_ok_d2 0 20f
 
-.options rshunt=1e12
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1

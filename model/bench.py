@@ -213,7 +213,7 @@ vholdn hold_n 0 {{vdd}}
 * the ADC load on its outputs
 {stages}
 .tran 0.1u {stop} 0 0.2u
-.options rshunt=1e12
+.include {root}/benches/solver.inc
 .control
 set num_threads=1
 run
@@ -280,8 +280,7 @@ xwindow step_window
 .save v(outp) v(outn) v(ready)
 .tran 0.25u {stop_ms}m 0 2u uic
 
-* the chain bench's own settings (benches/chain.inc)
-.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12 abstol=1e-11
+.include {root}/benches/solver.inc
 
 .control
 set num_threads=1
@@ -359,11 +358,6 @@ def start_ngspice(folder, name, deck):
     log = open(folder / f"{name}.log", "w")
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT), log
-
-
-def stopped_on_a_step(folder, name):
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    return "Timestep too small" in text
 
 
 def finish_ngspice(folder, name, process, log):
@@ -757,27 +751,9 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
 
     # transistor chain on the same stimulus and reads
     chain = running["chain"]
-    chain[0].wait()
-    chain[1].close()
-    if stopped_on_a_step(folder, "chain_short"):
-        # The chain's stops at switching edges move with the tolerances
-        # (doc/notes_chain.md, section 3), so a run that stops is repeated
-        # once with an absolute current tolerance of 1 pA in place of 10 pA,
-        # which ran the chain at slow 0 C through where 100 pA stopped it.
-        seconds = float(re.findall(r"ngspice CPU time \(seconds\) = ([0-9.eE+-]+)",
-                                   (folder / "chain_short.log").read_text(errors="replace"))[-1])
-        # signoff voids a run whose output names the stop, so it is not quoted
-        print(f"chain_short: stopped on a time step after {seconds:.1f} CPU s, run again with abstol 1e-12")
-        cpu += seconds
-        deck = (folder / "chain_short.sp").read_text().replace(" abstol=1e-11", " abstol=1e-12")
-        chain = running["chain"] = start_ngspice(folder, "chain_short_abstol", deck)
-        name = "chain_short_abstol"
-    else:
-        name = "chain_short"
-    _, seconds = finish_ngspice(folder, name, *chain)
+    _, seconds = finish_ngspice(folder, "chain_short", *chain)
     cpu += seconds
     chain_db = chain_gain_db(folder / "chain_short.dat", short[0], count)
-    print(f"chain run: {name}.sp")
     print(f"chain_gain_db = {chain_db:.4f}")
     print(f"gain_error_db = {abs(model_short_db - chain_db):.4f}")
     return cpu

@@ -73,58 +73,62 @@ def signoff_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
 
 
-def test_stopped_post_deck_runs_again_with_abstol(tmp_path, monkeypatch):
+def test_decks_run_once_each(tmp_path, monkeypatch):
     decks = []
 
     def simulate(folder, name, text):
         decks.append((name, text))
-        if name == "post":
-            raise bench.StepError("post deck: stopped")
         return 10.0
 
     monkeypatch.setattr(bench, "simulate", simulate)
     monkeypatch.setattr(bench.offset, "main", lambda argv: 0)
     signoff_environment(tmp_path, monkeypatch)
     assert bench.main() == 0
-    assert [name for name, _ in decks] == ["core_fast", "post", "post_abstol"]
-    assert bench.POST_OPTIONS + " abstol=1e-10" in decks[2][1]
-    assert "abstol" not in decks[1][1]
+    assert [name for name, _ in decks] == ["core", "post"]
+    assert "ngspice CPU time (seconds) = 20.00" in (tmp_path / "run.log").read_text()
 
 
-def test_post_deck_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+def test_both_decks_take_the_common_settings(tmp_path):
+    settings = bench.solver_settings()
+    assert settings and all(line.startswith(".options") for line in settings)
+    for deck in (bench.CORE_DECK, bench.POST_DECK):
+        lines = bench.compose(deck, tmp_path / "header.spice", netlist(tmp_path)).splitlines()
+        assert set(settings) <= set(lines)
+        assert [line for line in lines if line.lower().startswith(".options")] == settings
+
+
+def test_stopped_core_deck_fails(tmp_path, monkeypatch):
+    names = []
+
+    def simulate(folder, name, text):
+        names.append(name)
+        raise bench.BenchError("core deck: timestep too small")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    signoff_environment(tmp_path, monkeypatch)
+    assert bench.main() == 1
+    assert names == ["core"]
+
+
+def test_stopped_post_deck_fails(tmp_path, monkeypatch):
     names = []
 
     def simulate(folder, name, text):
         names.append(name)
         if name == "post":
-            raise bench.BenchError("post deck: exit code 1")
+            raise bench.BenchError("post deck: timestep too small")
         return 10.0
 
     monkeypatch.setattr(bench, "simulate", simulate)
     signoff_environment(tmp_path, monkeypatch)
     assert bench.main() == 1
-    assert names == ["core_fast", "post"]
+    assert names == ["core", "post"]
 
 
-def test_post_deck_carries_the_options_that_the_retry_extends(tmp_path):
-    text = bench.compose(bench.POST_DECK, tmp_path / "header.spice", netlist(tmp_path))
-    assert bench.POST_OPTIONS in text.splitlines()
-
-
-def test_stopped_core_deck_runs_again_on_its_own_settings(tmp_path, monkeypatch):
-    decks = []
-
-    def simulate(folder, name, text):
-        decks.append((name, text))
-        if name == "core_fast":
-            raise bench.StepError("core deck: stopped")
-        return 10.0
-
-    monkeypatch.setattr(bench, "simulate", simulate)
-    monkeypatch.setattr(bench.offset, "main", lambda argv: 0)
+def test_missing_solver_settings_fail(tmp_path, monkeypatch):
+    settings = tmp_path / "solver.inc"
+    settings.write_text("* no settings\n")
+    monkeypatch.setattr(bench, "SOLVER", settings)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: 10.0)
     signoff_environment(tmp_path, monkeypatch)
-    assert bench.main() == 0
-    assert [name for name, _ in decks] == ["core_fast", "core", "post"]
-    assert bench.FAST_CORE_OPTIONS in decks[0][1].splitlines()
-    assert bench.CORE_OPTIONS in decks[1][1].splitlines()
-    assert bench.FAST_CORE_OPTIONS not in decks[1][1]
+    assert bench.main() == 1
