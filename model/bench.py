@@ -213,7 +213,7 @@ vholdn hold_n 0 {{vdd}}
 * the ADC load on its outputs
 {stages}
 .tran 0.1u {stop} 0 0.2u
-.include {root}/benches/solver.inc
+.options rshunt=1e12
 .control
 set num_threads=1
 run

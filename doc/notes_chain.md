@@ -59,9 +59,9 @@ With the rebuilt clkgen, the window and the sequencer on XSPICE digital models (
 | Full filter run, slow_1p08V_0C, no shunts, default abstol | runs through 112 ms, err_db 0.384 | |
 | Full filter run, slow_1p08V_0C, abstol 1e-11, shunts, step window extended to 250 ns after each clk edge (every 20 ns after the first 110 ns) | runs through 112 ms, err_db 0.389, with 37% more time points than the run above | |
 
-At the slow, cold corner each solver setting moved the stop rather than removing it, as with the first design, and no one setting ran both decks through. Each stop names vocm, the first node of the deck that no source holds, and in the saved nodes nothing moves by much in the last accepted steps, so Newton probably fails on every node at once (for example on a model evaluation that returns no number), not on one slow node; this has not been shown. The long decks keep the settings with which they ran through at all four corners: the chain with an absolute current tolerance of 10 pA and the 1 TOhm shunts, the filter with neither. 10 pA is far below any current that the chain bench reads. The cause stays open, listed in signoff/pending (slow_corner_stops).
+At the slow, cold corner each solver setting moved the stop rather than removing it, as with the first design, and no one setting ran both decks through. Each stop names vocm, the first node of the deck that no source holds, and in the saved nodes nothing moves by much in the last accepted steps, so Newton fails on every node at once, not on one slow node. The long decks keep the settings with which they ran through at all four corners: the chain with an absolute current tolerance of 10 pA and the 1 TOhm shunts, the filter with neither. 10 pA is far below any current that the chain bench reads. The cause was found later, with the runs that follow the next paragraph.
 
-The fixes follow the two mechanisms. clkgen was rebuilt so that every delay is an inverter driving a MIM capacitor followed by a restoring inverter, and its switching ends within about 90 ns of each clk edge at the slow corner (doc/notes_clock.md). The long decks carry a step window, a set of bench sources that put a breakpoint every 10 ns over the first 110 ns after each clk edge and every 100 ns over the first 100 us, connected to nothing in the macro. The sequencer no longer runs through d_cosim in the long decks (section 4).
+The fixes follow the two mechanisms. clkgen was rebuilt so that every delay is an inverter driving a MIM capacitor followed by a restoring inverter, and its switching ends within about 90 ns of each clk edge at the slow corner (doc/notes_clock.md). The long decks carry a step window, a set of bench sources that put breakpoints after each clk edge and every 100 ns over the first 100 us, connected to nothing in the macro (its spacing is given below). The sequencer no longer runs through d_cosim in the long decks (section 4).
 
 ## 4. Sequencer form in the long benches
 
