@@ -63,6 +63,28 @@ At the slow, cold corner each solver setting moved the stop rather than removing
 
 The fixes follow the two mechanisms. clkgen was rebuilt so that every delay is an inverter driving a MIM capacitor followed by a restoring inverter, and its switching ends within about 90 ns of each clk edge at the slow corner (doc/notes_clock.md). The long decks carry a step window, a set of bench sources that put breakpoints after each clk edge and every 100 ns over the first 100 us, connected to nothing in the macro (its spacing is given below). The sequencer no longer runs through d_cosim in the long decks (section 4).
 
+The cause was found on decks that signoff wrote in the CI run of 2026-12-25, 14:50 UTC, copied and run with ngspice on 2026-12-25 between 17:33 and 18:32 UTC, with other runs sharing the cores. Each of them stops at the same instant every time. The Newton iterates were read through a wrapper of the kit's psp103.osdi, built outside the project for this diagnosis only. It passes every call on to the kit's library and prints the largest terminal voltage of any PSP device in each Newton iteration, and the first device whose matrix stamp holds a NaN.
+
+| Run | Result | Newton iterates |
+|-----|--------|-----------------|
+| Offset core deck of typ_1p20V_27C sample 1, the chain's tolerances and the 10 ns window | stops at 0.313524 ms, 4 ns into a chop edge, 'trouble with node vocm', 37 CPU s | |
+| The same with ngspice's debug output (`set ngdebug`) | the same stop, after 'non-convergence, node vocm is nan' in every try | |
+| The same, iterates traced | the same stop | the try from 0.31352448 to 0.3135296 ms, a 5.1 ns step in the 10 ns ramp of chop: the third iterate puts the nodes of clkgen's chop level shifter (XMC6, XMC7) at 6.1 kV, eight more stay near 10 kV, and the twelfth reaches 5.05 MV, where PSP 103 returns NaN in its Jacobian. Every later try, from 0.64 ns down to 2.5e-18 s, starts from NaN |
+| The same, iterates traced from the start | | beyond 2 V at every clk edge before the stop: up to 21 V at the clk shifter (XMK), 26 V at 59.8 us, 8 V at the chop latch (XMH) |
+| The same with a breakpoint every 1 ns over the first 40 ns after each clk edge | runs through 2.9 ms, 138 CPU s | at most 4.4 V in the first 20 ns and 18 V up to 40 ns; 235 V at the phi1 and phi2 gates (XMA8, XMB8) 40 to 50 ns after the edge |
+| The same with a breakpoint every 2 ns over the first 32 ns | runs through, 113 CPU s | at most 14 V in the first 30 ns, 146 V at XMA8 |
+| The chain's tolerances with the default charge tolerance of 0.01 pC, 10 ns window | runs through, 143 CPU s | 176 V at the chop latch (XMH18) at 0.31352672 ms, the edge where the deck stops with 0.1 pC |
+| The same with a charge tolerance of 0.001 pC | runs through, 192 CPU s | 318 V at the clk shifter's buffer (XMK11) |
+| Model bench's 30 ms chain at slow_1p08V_0C (stopped at 20.625 ms in CI), the common settings with the 2 ns window up to 32 ns | runs through 30 ms, 1029 CPU s; every read within 0.14 mV of the CI run's rerun with abstol 1 pA | up to 1.8 kV at the chb driver (XMH22), 10 ns after the rising clk edge at 18.90625 ms |
+| Filter bench at fast_1p32V_70C, the same settings (`signoff sim`, 18:13 UTC) | stops at 9.68754 ms, 37.5 ns after a rising clk edge, 'trouble with node vocm' | |
+| Its deck, iterates traced | the same stop, 118 CPU s | 22 V on phi1's gate g1 (XMA4 to XMA8) at 9.6875377 ms; in the next try the biquad's switch gates reach 40 kV, phi1's driver (XMA18) 2.6 MV and the OTA 1.8e11 V, then NaN |
+| The same deck with a breakpoint every 2 ns up to 112 ns | runs through 10 ms, 168 CPU s | at most 177 V, on a switch of the biquad (XMZ1) |
+| The same with every 2 ns up to 32 ns and every 4 ns up to 112 ns (benches/window.inc) | runs through 10 ms, 141 CPU s | at most 341 V, on the same switch, 42 ns after an edge |
+
+Every stop has one cause. PSP 103, compiled to an OSDI library, takes no limiting of the Newton update, where ngspice's built-in MOS models limit the change of each device's voltages in an iteration. A time step that spans the switching of a gate in clkgen therefore throws the iterate outside the supplies, by tens to hundreds of volts at almost every clk edge. The model stays finite there (one NMOS and one PMOS of the kit at up to 10 kV on drain and gate give finite currents), and Newton comes back. Where the step is long against the switching, above all across the flip of a level shifter, whose cross-coupled pair makes the Jacobian nearly singular, and across the phase gates with their stacked NMOS, the iterate ran to kilovolts and then to megavolts, where PSP 103 returns NaN. ngspice does not go back to the last accepted solution when it rejects a try. It cuts the step by 8 and starts the next try from the last iterate, which the OSDI models read as their terminal voltages, so every later try starts from NaN and fails, down to 2.5e-18 s. This is why the step is cut without recovery and why the saved nodes show nothing moving: the stop is decided inside one failed try. A NaN ends ngspice's convergence test before it names a node, so the message keeps the name from an earlier iteration, vocm being the first node of the matrix that no source holds (dlost and 'cause unrecorded' in other runs). The tolerances, the shunts, gmin and the integration method only move where the steps fall against the switching, which is why each of them moved the stop to another edge.
+
+The fix keeps the steps short where clkgen switches. clk and the sequencer's outputs ramp over 10 ns within about 20 ns of the clk edge, where the level shifters flip, and the phase gates follow up to about 90 ns later at the slow corner. The step window puts a breakpoint every 2 ns over the first 32 ns after each clk edge and every 4 ns up to 112 ns, and ngspice starts again after each breakpoint with a tenth of the spacing. Iterates of a few hundred volts remain, and once 1.8 kV, so the margin to NaN is not shown for every edge of every run; it would take Newton limiting in the model library, or steps much shorter than 1 ns at each gate of clkgen. One set of tolerances runs every transient bench (benches/solver.inc), and the offset and model benches no longer run a stopped deck again with other settings.
+
 ## 4. Sequencer form in the long benches
 
 The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.

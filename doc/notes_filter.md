@@ -175,3 +175,5 @@ The bench's load on the biquad outputs is the post-amplifier's input capacitor, 
 
 In the CI run started on 2026-12-25 at 13:19 UTC (commit 00b6af0) the 70 ms filter run at fast_1p32V_70C stopped with 'timestep too small', 'trouble with node vocm', at 21.95 ms, where the 112 ms run on the post-amplifier of 10 Cu had run through, so filter_response had no figure there. The deck of that run, run alone with ngspice on 2026-12-25 between 14:31 and 14:50 UTC, stopped at the same instant with ngspice's default absolute current tolerance of 1 pA and at 54.30 ms with 100 pA, and ran through with 10 pA, with 1 nA and with 1 TOhm shunts. With 1 nA the decks of all four corners ran through, with err_db 0.1032 at typical, 0.0844 at slow 0 C, 0.0827 at slow 70 C and 0.0799 at fast 70 C against 0.1032, 0.0843 and 0.0828 at the first three in the CI run, so the bench now runs with an absolute current tolerance of 1 nA. 10 pA and the shunts had stopped the run at slow 0 C on an earlier design (Chain design notes, section 3). The cause of the stops on vocm is not found (signoff/pending, slow_corner_stops).
 
+The cause was found later (Chain design notes, section 3): Newton iterates of the kit's MOS model, which takes no limiting, ran to NaN on a step that spanned the switching of clkgen's phase gates. The bench now takes the settings of every transient bench (benches/solver.inc), with an absolute current tolerance of 10 pA, and a step window with breakpoints every 2 ns over the first 32 ns and every 4 ns up to 112 ns after each clk edge. With them the deck at fast_1p32V_70C stopped at 9.68754 ms on the window of 10 ns spacing after 32 ns and runs through on the present one, with err_db 0.0731 against 0.0799 with 1 nA, in 916.6 CPU s against 719.0 s (`signoff sim signoff/honpile.toml filter --corner fast_1p32V_70C`, started 2026-12-25, 18:32 UTC, other runs on the machine).
+

@@ -141,3 +141,4 @@ The following table lists the failures met while building the model and its benc
 | The first run with the switched-capacitor CMFB printed output_cm_mv 118.1 mV at fast_1p32V_70C (started 2026-12-25, 07:19 UTC), while the block runs of the filter notes read 3 mV | The three-period post deck started on an operating point where cmp was set by the 1 TOhm shunts, and the switched capacitors take up to nine periods to bring it to its level, so the reads of the first periods were still settling | The post deck runs ten periods, its gains are read in the last and the common mode over the last three (the wake-up holds the integrators for 14 periods after run rises). The deck alone then gave 2.78 mV and the same read gains within 0.01% (ngspice on the deck that the bench writes, 2026-12-25, 07:27 UTC, 71 CPU s against 29 s) |
 | inl_uv is 3.35 uV at slow_1p08V_0C and 3.61 uV at slow_1p08V_70C against the own row of 3 uV (model bench of the CI run of 2026-12-25 started at 08:25 UTC, commit b96b8d5); linearity_db is 0.046 and 0.074 dB there, and output_cm_mv 2.1 and 4.3 mV | With the common mode held, the read gain still falls from 9.311 at 100 uV to 9.177 at 600 uV at slow 0 C, and from 9.613 to 9.516 at slow 70 C. The chain gain had risen to 61.4 to 62.2 dB when RB was shortened for noise (Core and bias design notes, section 7), so at 600 uV each output swung 0.36 V from vocm, against the plan's 0.3 V, and at 1.08 V it met the cascoded output stack of the ota cell: at slow 70 C the NMOS cascode on the low side kept 46 mV across it at the read, and at slow 0 C the stage had not settled by the read (its output still moved 6% of the step in the last 18 us of phi2), so the larger levels read lower | Three attempts on the CI run's post deck at both slow corners, run alone with ngspice on 2026-12-25 between 12:15 and 12:21 UTC. (1) A lower cascode bias, MNBN of the ota cell at L = 8 um in place of 20 um, so that the fold node sits lower: inl_uv 2.04 at slow 70 C but 4.16 at slow 0 C, where the fold devices left saturation and every read gain fell by 2.5%. (2) Twice the post-amplifier's bias current (XMO3 of the bias cell at W = 40 um): the stage settled, and the settled output then met the stack, inl_uv 9.84 at slow 70 C. (3) The post-amplifier's input capacitor at 8 Cu in place of 10 (CIN3P/N 36.462 um a side), which brings the chain back to the plan's 60 dB and each output to about 0.3 V from vocm at 600 uV: inl_uv 1.60 at slow 0 C, 0.45 at slow 70 C, 0.11 at typical and 0.13 at fast, linearity_db at most 0.022. The third is kept; the model bench at typ_1p20V_27C (started 12:22 UTC) gives gain_db 60.31, inl_uv 0.107 and noise_uvrms 1.323 against 1.321 in that CI run. The CI run started at 14:50 UTC (commit 9530457) gives inl_uv 0.107, 1.603, 0.449 and 0.126 uV and linearity_db 0.0012, 0.0217, 0.0090 and 0.0023 at typical, slow 0 C, slow 70 C and fast 70 C |
 | In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 30 ms transistor chain at slow_1p08V_0C stopped with 'timestep too small', 'trouble with node vocm', at 20.78 ms after 836.9 CPU s, and its rerun with abstol 1e-10 at 12.34 ms, so the bench exited with no figure at that corner | Not found. The stops fall after the step from 500 to 100 uV at 18 ms; the chain bench's 56 ms run at the same corner, with its step at 31 ms, ran through in the same CI run. The stopped deck with abstol 1e-12 in place of 1e-11 ran through 30 ms in 1003.1 CPU s, and its reads give chain_gain_db 61.804 against the model's 61.780, an error of 0.023 dB (ngspice on the CI run's deck, started 2026-12-25, 10:14 UTC); runs with reltol 1e-4, with trtol=1 and with a largest step of 1 us had not ended 17 minutes later | The bench reruns a stopped chain with abstol 1e-12 in place of 1e-10. Not yet run through a whole CI run |
+| In the CI run of 2026-12-25 started at 14:50 UTC the 30 ms transistor chain at slow_1p08V_0C stopped with 'timestep too small', 'trouble with node vocm', at 20.625 ms, and its rerun with abstol 1 pA ran through | Newton iterates of the kit's MOS model, which takes no limiting, ran to NaN on a step that spanned the switching of clkgen, and ngspice retries from that iterate (Chain design notes, section 3) | The chain deck takes the settings of every transient bench (benches/solver.inc) and the step window, and runs once. Its deck of that run with them ran through 30 ms in 1029 CPU s with the 2 ns breakpoints up to 32 ns, every read within 0.14 mV of the rerun's (ngspice, started 2026-12-25, 17:56 UTC) |
