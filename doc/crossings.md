@@ -125,11 +125,11 @@ The following table gives the powerdown bench (`signoff sim signoff/honpile.toml
 
 | Figure (unit)        | Limit       | C1      | C2     | C3      | C4     | C5     | C6      | C7      | C8      |
 |----------------------|-------------|---------|--------|---------|--------|--------|---------|---------|---------|
-| iq_na (nA)           | at most 250 | 2.0     | 150.0  | 1.2     | 172.5  | 173.5  | 1.2     | stopped | 2.1     |
-| out_diff_mv (mV)     | at most 1   | 0.000002 | 0.0004 | 0.000005 | 0.0001 | 0.00005 | 0.000005 | stopped | 0.000002 |
-| out_cm_err_mv (mV)   | at most 10  | 0.0002  | 0.024  | 0.001   | 0.013  | 0.013  | 0.001   | stopped | 0.0002  |
+| iq_na (nA)           | at most 250 | 2.0     | 150.0  | 1.2     | 172.5  | 173.5  | 1.2     | 148.7 (section 5) | 2.1     |
+| out_diff_mv (mV)     | at most 1   | 0.000002 | 0.0004 | 0.000005 | 0.0001 | 0.00005 | 0.000005 | 0.0045 (section 5) | 0.000002 |
+| out_cm_err_mv (mV)   | at most 10  | 0.0002  | 0.024  | 0.001   | 0.013  | 0.013  | 0.001   | 0.0020 (section 5) | 0.0002  |
 
-The highest vdda current is 173.5 nA at C5, the case the plan names for it, 29% below the limit. C5 is 1.0 nA above C4, which has the same vdda and vddd at 1.32 V. The C7 run stopped, and section 5 gives its figure from two diagnostic runs, 150 nA.
+The highest vdda current is 173.5 nA at C5, the case the plan names for it, 29% below the limit. C5 is 1.0 nA above C4, which has the same vdda and vddd at 1.32 V. The C7 run stopped, and section 5 gives its figure from two diagnostic runs, 150 nA, and from its run on the common solver settings, 148.7 nA. That run reads the output errors against a bench source at vdda/2, as the bench does now (Chain design notes, section 7), so its output figures are not those of the other columns.
 
 ### 4.7 Offset, no mismatch
 
@@ -147,7 +147,7 @@ The following table gives the filter bench (`signoff sim signoff/honpile.toml fi
 
 | Figure (unit)  | Limit       | C2     | C3     | C6     | C8      |
 |----------------|-------------|--------|--------|--------|---------|
-| err_db (dB)    | at most 0.5 | 0.074  | 0.087  | 0.077  | stopped |
+| err_db (dB)    | at most 0.5 | 0.074  | 0.087  | 0.077  | 0.0961 (section 5) |
 
 ### 4.9 Whole chain
 
@@ -155,11 +155,11 @@ The following table gives the chain bench (`signoff sim signoff/honpile.toml cha
 
 | Figure (unit)          | Limit       | C5      | C6    |
 |------------------------|-------------|---------|-------|
-| gain_db (dB)           | 57 to 63    | stopped | 59.24 |
-| settle_ms (ms)         | at most 30  | stopped | 21.67 |
-| ready_ms (ms)          |             | stopped | 27.76 |
-| ready_margin_ms (ms)   | at least 0  | stopped | 6.09  |
-| offset_uv (uV)         |             | stopped | 7.76  |
+| gain_db (dB)           | 57 to 63    | 60.07 (section 5) | 59.24 |
+| settle_ms (ms)         | at most 30  | 24.01 (section 5) | 21.67 |
+| ready_ms (ms)          |             | 27.45 (section 5) | 27.76 |
+| ready_margin_ms (ms)   | at least 0  | 3.44 (section 5)  | 6.09  |
+| offset_uv (uV)         |             | not printed since | 7.76  |
 
 ## 5. Failures
 
@@ -173,6 +173,16 @@ Three runs stopped with 'timestep too small', each at a clk edge. The cells are 
 
 All three decks carry reltol 1e-3 of their own (the filter with a charge tolerance of 0.1 pC, the chain and powerdown also with xtrtol 7), where signoff's global option is 1e-4. Whether the filter and chain stops go away with 1e-4 was not run, because a filter or chain run takes 15 to 25 minutes.
 
+The cause of the three stops was found later (Chain design notes, section 3). The kit's MOS model takes no limiting of the Newton update, so a step that spans the switching of clkgen's level shifters or phase gates can throw the iterate to kilovolts and then to NaN, and ngspice retries every shorter step from that NaN. It is the same cause as that of the slow-corner stops. Each stop above lies within 12 ns of a clk edge, where a level shifter flips. Every transient bench now takes one set of solver settings (benches/solver.inc) and a step window with a breakpoint every 2 ns over the first 32 ns after each clk edge and every 4 ns up to 112 ns. The three runs were made again with them, one at a time with `python3 tools/crossings.py sweep --cases CASE --benches BENCH --jobs 1`, on commits 017b8d6 to 2d3abd7 (which differ in documents and the model bench only), other runs sharing the cores. The following table gives them.
+
+| Run | Started (UTC) | Result | Figures | CPU time |
+|-----|---------------|--------|---------|----------|
+| chain at C5 | 2026-12-25, 18:32 | runs through 56 ms | gain_db 60.0743, settle_ms 24.0115, ready_ms 27.45, ready_margin_ms 3.4385 | 2024 s |
+| filter at C8 | 2026-12-25, 18:48 | runs through 70 ms | err_db 0.0961 | 932 s |
+| powerdown at C7 | 2026-12-25, 19:21 | runs through 10 ms | iq_na 148.707, out_diff_mv 0.00455, out_cm_err_mv 0.00197 | 249 s |
+
+A first run of the chain at C5 with the 2 ns breakpoints up to 32 ns and 10 ns spacing after them gave the same figures in 1918 CPU s (started 17:52 UTC). No figure misses its limit.
+
 The C4 offset of 8.64 uV without mismatch is not a miss, but it is the case with the least margin in this set, since the fast-corner offset is systematic (signoff/pending, offset).
 
 ## 6. Not run
@@ -181,7 +191,7 @@ The following was not run.
 
 - The offset bench with mismatch samples. Every offset figure above is one run without mismatch, so the row's eight samples are not judged at any crossing.
 - The chain at C1 to C4, C7 and C8, and the filter at C1, C4, C5 and C7, for their run time. Of the chain, only C6 gives figures.
-- A rerun of the stopped cases with the decks' reltol at 1e-4 for the filter at C8 and the chain at C5, and any cause of the three stops beyond section 5.
+- A rerun of the other cases on the common solver settings of section 5.
 - Powerdown and the offset at C1 to C5 on the biquad of b034686; they ran on that of 42120bf.
 - startup, noise and stability at C5 to C8, which do not read vddd (section 2).
 - power, edges, the offset after the demodulator (offset_post) and the core's own configuration (signoff/core.toml), and any bench with the sequencer on standard-cell transistors.
