@@ -12,7 +12,6 @@ offset_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(offset_bench)
 
 BenchError = offset_bench.BenchError
-StepError = offset_bench.StepError
 simulate = offset_bench.simulate
 without_subckts = offset_bench.without_subckts
 

@@ -61,8 +61,8 @@ bhalf half 0 v = v(vdda) / 2
 .csparam en_level = {en_level}
 .tran 0.25u {tstop} 0 2u uic
 
-* solver settings of the power-down bench
-.options reltol=1e-3 chgtol=1e-13 xtrtol=7 rshunt=1e12
+* solver settings of every transient bench
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1
