@@ -85,6 +85,19 @@ Every stop has one cause. PSP 103, compiled to an OSDI library, takes no limitin
 
 The fix keeps the steps short where clkgen switches. clk and the sequencer's outputs ramp over 10 ns within about 20 ns of the clk edge, where the level shifters flip, and the phase gates follow up to about 90 ns later at the slow corner. The step window puts a breakpoint every 2 ns over the first 32 ns after each clk edge and every 4 ns up to 112 ns, and ngspice starts again after each breakpoint with a tenth of the spacing. Iterates of a few hundred volts remain, and once 1.8 kV, so the margin to NaN is not shown for every edge of every run; it would take Newton limiting in the model library, or steps much shorter than 1 ns at each gate of clkgen. One set of tolerances runs every transient bench (benches/solver.inc), and the offset and model benches no longer run a stopped deck again with other settings.
 
+The runs below were made on the common settings and the present window (commits 017b8d6 to 1a28af3, which differ in documents and the model bench only), one bench at one corner at a time, on 2026-12-25 with other runs sharing the cores. The column before gives the same deck on its own settings in the CI run of 2026-12-25, 14:50 UTC, under the full load of CI, so its CPU times are not exactly comparable.
+
+| Run | Started (UTC) | Result | Figures | CPU s | Before |
+|-----|---------------|--------|---------|-------|--------|
+| `signoff sim signoff/honpile.toml filter --corner fast_1p32V_70C` | 18:32 | runs through 70 ms | err_db 0.0731 | 916.6 | 0.0799 with abstol 1 nA, 719.0 s (with abstol 10 pA and the 10 ns window it stops at 21.95 ms) |
+| `signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2 -j 1`, sample 1 | 19:03 | both decks run through | core_uv -1.6252, post_uv -0.6811, gain 1067.10, residual_uv 2.3063 | 114.9 and 383.3 | core deck stopped at 0.313524 ms and ran again with trtol 1: core_uv -1.6249, post_uv -0.0213, gain 1065.94, residual_uv 1.6462, 315.8 and 303.0 s |
+| The same, sample 2 | 19:03 | both decks run through | core_uv -1.6734, post_uv -0.4213, gain 1061.02, residual_uv 2.0947 | 136.7 and 405.6 | core_uv -1.6742, post_uv -0.1797, gain 1061.07, residual_uv 1.8539, 98.2 and 262.7 s |
+| `signoff sim signoff/honpile.toml power --corner typ_1p20V_27C` | 19:25 | runs through 6.25 ms | active_uw 4.94685 | 283.6 | active_uw 4.94725, 238.2 s |
+| `signoff sim signoff/honpile.toml chain --corner slow_1p08V_0C` | 19:07 | runs through 56 ms | gain_db 59.7751, settle_ms 24.1677, ready_margin_ms 3.5948 | 1788.3 | gain_db 59.7723, settle_ms 24.1677, ready_margin_ms 3.5948, 1698.4 s |
+| Chain at C5, filter at C8, powerdown at C7 (doc/crossings.md, section 5) | 18:32 to 19:21 | run through | gain_db 60.0743; err_db 0.0961; iq_na 148.7 | 2024, 932, 249 | stopped |
+
+The chain at slow 0 C moves by 0.003 dB against a margin of 2.8 dB, and its settling and ready times do not move. Against the old settings at typical, the core deck's offset moves by at most 0.0008 uV and the gain by 1.2 at most. The post deck's offset moves by 0.24 and 0.66 uV at the input (its output by 0.26 and 0.70 mV), within a tenth of the 8.4 uV margin of the offset row (at most 10 uV) but not of the 1.35 uV margin of the stretch row (at most 3 uV). The post deck took ngspice's default absolute current tolerance of 1 pA and no shunts before. The shunts are not the source: sample 1's post deck without them gives an output of -0.758 mV against -0.731 mV with them and -0.027 mV on the old settings (ngspice, started 19:30 UTC, 387.6 CPU s). The absolute current tolerance or the window is, and the two were not separated. err_db at fast 70 C moves by 0.007 dB against a margin of 0.42 dB. The model bench's 30 ms chain at slow 0 C reads within 0.14 mV of 500 mV, so its gain does not move. active_uw moves by 0.0004 uW against a margin of 1.05 uW. The window costs CPU time: the chain at slow 0 C took 5% more than in CI, power 19%, the filter at fast 70 C 27% and the offset decks 17 to 54%, against CI runs that shared eight cores, so CI's CPU time is likely to rise rather than fall with these settings, although no deck runs twice any more.
+
 ## 4. Sequencer form in the long benches
 
 The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.

@@ -143,3 +143,5 @@ Two cheaper post decks were tried on the post decks of the CI run of 2026-12-25 
 
 - Ideal phase sources in place of clkgen, with clkgen's non-overlap and inner-phase timing at typical: 138 to 143 CPU s a deck against 359 to 467 s in the CI run (other runs shared the machine in both cases), but out_mv moved from -0.223 to -0.009 mV at typical sample 2, from 3.500 to 3.008 mV at fast 70 C sample 3 and from -1.261 to +0.914 mV at slow 0 C sample 5, up to 1.9 uV at the input. The offset after the demodulator depends on the phases' edges as clkgen makes them, so the post deck keeps clkgen.
 - The startup window of the post deck thinned from breakpoints every 100 ns to breakpoints 100 ns apart in the first 300 ns of every 1.6 us between 100 and 400 us. The first 0.5 ms of the typical deck took 49.8 CPU s against 104.0 s with the old window, the two runs made at different times with other runs on the machine. At slow 0 C samples 2 to 8 ran through with out_mv within 0.0007 mV of the CI run's (0.0006 uV at the input), in 340 to 374 CPU s against 430 to 516 s in the CI run, with other runs on the machine in both cases. Sample 1 stopped with 'timestep too small' on vocm at 7.1875 ms, a clk edge, where the CI run's deck had run through; its rerun with abstol 1e-10, as the bench makes it, ran through in 319 CPU s with out_mv 0.669 mV against 0.679 mV (0.01 uV at the input). The window is kept, with the rerun to catch such stops; the cause of the stops on vocm is not found (signoff/pending, slow_corner_stops).
+
+The stops on vocm of both decks were found to come from Newton iterates of the kit's MOS model running to NaN on steps that span clkgen's switching (Chain design notes, section 3). Both decks now take the solver settings of every transient bench (benches/solver.inc) with the step window, and each runs once: the core deck no longer starts on the chain bench's tolerances and falls back to trtol=1, and the post deck no longer runs again with abstol 1e-10. At typical with two samples (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2 -j 1`, started 2026-12-25, 19:03 UTC) residual_uv is 2.3063 and 2.0947 uV against 1.6462 and 1.8539 uV in the CI run of 14:50 UTC, almost all of it from the post deck (Chain design notes, section 3), in 498 and 542 CPU s against 619 and 361 s.
