@@ -7,7 +7,7 @@
 .include $ROOT/benches/thermopile.inc
 .include $ROOT/benches/window.inc
 
-* supplies ramp from zero, so the run starts from rest
+* supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
@@ -16,21 +16,20 @@ xvocm vocm vocm_source
 vemf emf_p 0 pwl(0 {high} {tstep_in} {high} {tstep_in + 10u} {low})
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk rises at k * 156.25 us; en comes from the deck
+* clk; en comes from the deck
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
 
-* device under test and its ADC load
+* device under test
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
 
 .save v(outp) v(outn) v(ready)
-* tstop, set by the deck, is read by the control section too
+* stop time for the reads
 .csparam tstop = {tstop}
 .tran 0.25u {tstop} 0 2u uic
 
-* against reltol 1e-4 the reads move by 0.2 mV, the same at every read, so the
-* gain does not move
+* solver settings
 .include $ROOT/benches/solver.inc
 
 .control
@@ -40,8 +39,7 @@ let reached = vecmax(time)
 set reached = $&reached
 linearize v(outp) v(outn) v(ready)
 
-* reads 1 us before each rising clk edge (625 grid steps a period), one for
-* each whole period of the run but the last
+* reads 1 us before each rising clk edge
 let count = floor(tstop / 156.25u + 1e-6) - 1
 let reads = vector(count)
 let diffs = vector(count)
@@ -54,8 +52,8 @@ while k < count
   let readys[k] = v(ready)[index]
   let k = k + 1
 end
-* wrdata writes as many rows as the plot's scale, so the reads get a plot of
-* their own; an aborted run leaves zeros past its end, so it writes nothing
+* Copy the reads to a plot of their own, since wrdata pads them to the
+* length of time. A run that stopped early writes nothing.
 let enough = tstop - 0.1m
 set enough = $&enough
 if $reached > $enough
@@ -66,6 +64,6 @@ if $reached > $enough
   let readys = {$dataplot}.readys
   wrdata chain.dat reads diffs readys
 end
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

@@ -3,10 +3,8 @@ honpile wake-up at 10 uV through a loss of en
 * chain_small.sp  --  honpile wake-up at 10 uV through a loss of en
 * ------------------------------------------------------------------------------
 
-* en drops for 20 us at 2.6 ms, just after the integrators are released, so
-* the bias, the sequencer and every stage stop and start again. The run ends
-* 199 clk periods after en returns, about 24 periods after ready, with the
-* last 16 periods for the final value and no input step.
+* en drops for 20 us just after the integrators are released, so every
+* stage stops and starts again; the final value takes the last 16 periods.
 .param tstop    = 33.75m
 .param tstep_in = 1
 .param high     = 10u

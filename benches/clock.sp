@@ -9,7 +9,7 @@ honpile clock generator and sequencer testbench
 Vdda vdda 0 PWL(0 0 2u {vdd})
 Vddd vddd 0 PWL(0 0 2u {vddd})
 
-* 6.4 kHz clock, enable and bias_ok from the bench
+* clk, en and bias_ok
 Vclk clk 0 PULSE(0 {vddd} 20u 10n 10n 78.115u 156.25u)
 Ven  en 0 PWL(0 0 5u 0 5.01u {vddd})
 Vbok bias_ok 0 PWL(0 0 500u 0 500.01u {vdd})
@@ -50,7 +50,7 @@ tran 20n 3.75m 0 2u uic
 let amid = mean(v(vdda)) / 2
 let dmid = mean(v(vddd)) / 2
 
-* one phase cycle, late in the wake-up
+* phase timing
 meas tran p2fall  when v(phi2)=$&amid  fall=1 from=2m > /dev/null
 meas tran p1rise  when v(phi1)=$&amid  rise=1 from=2m > /dev/null
 meas tran p1fall  when v(phi1)=$&amid  fall=1 from=2m > /dev/null
@@ -66,8 +66,7 @@ meas tran chbrise when v(chb)=$&amid rise=1 from=2m > /dev/null
 meas tran chbfall when v(chb)=$&amid fall=1 from=2m > /dev/null
 meas tran chrise  when v(ch)=$&amid  rise=1 from=2m > /dev/null
 
-* the chopper edge against the phases around it: ch and chb may move only
-* after phi2e has fallen, and the make edge should end before phi1 rises
+* chopper edge against the phases
 let t0 = chfall - 1u
 meas tran p2eb0 when v(phi2e)=$&amid fall=1 from=$&t0 > /dev/null
 meas tran p1a0  when v(phi1)=$&amid  rise=1 from=$&chfall > /dev/null
@@ -78,13 +77,12 @@ meas tran p1a1  when v(phi1)=$&amid  rise=1 from=$&chbfall > /dev/null
 * wake-up
 meas tran trelease when v(rst)=$&amid fall=1 > /dev/null
 
-* phi2 stays low from the rise of run until the first phi1 has ended
+* phi2 runt at the rise of run
 meas tran runrise  when v(run)=$&dmid rise=1 > /dev/null
 meas tran p1first  when v(phi1)=$&amid fall=1 from=$&runrise > /dev/null
 meas tran p2runt   max v(phi2) from=$&runrise to=$&p1first > /dev/null
 
-* 4 chopper periods while running; the sequencer is on XSPICE digital models,
-* which draw no current, so this is clkgen alone
+* clkgen supply current
 let itotal = -i(vdda) - i(vddd)
 meas tran iavg avg itotal from=1.25m to=2.5m > /dev/null
 
@@ -131,7 +129,7 @@ echo "chop_before_phi1_ns = $&lead"
 echo "phi2_at_run_mv = $&runt"
 echo "release_ms = $&release"
 echo "supply_ua = $&supply"
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -2,12 +2,6 @@ honpile chain at a chopper edge and a phi1 edge
 * ------------------------------------------------------------------------------
 * edges.sp  --  the chain's waveforms around one clk edge at 500 uV
 * ------------------------------------------------------------------------------
-* The chain deck cut to 2.5 ms, with the inner nodes that the design review
-* asks to see at an edge: the preamplifier's output common mode when the
-* chopper switches (its CM loop, design review R1), and vocm and the
-* post-amplifier output when phi1 rises (the clear of the feedback capacitor
-* against the feedback switches, L4). The edge is the rising clk edge at
-* 2.03125 ms, where chop toggles and phi1 begins.
 
 .include $ROOT/spice/honpile.spice
 .include $ROOT/benches/sequencer_xspice.inc
@@ -40,8 +34,7 @@ let pre_diff = v(xdut.xcore.pp) - v(xdut.xcore.pn)
 let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn)) / 2 - v(vocm)
 
-* preamplifier CM: 0.1 us before the edge, its largest move after it, and
-* 10 us on
+* preamplifier common mode
 
 let t1 = tedge - 0.1u
 let t2 = tedge + 20u
@@ -52,7 +45,7 @@ meas tran cm_low min precm from=$&tedge to=$&t2 > /dev/null
 meas tran cm_later find precm at=$&t3 > /dev/null
 meas tran d_before find pre_diff at=$&t1 > /dev/null
 
-* vocm and the outputs around the rise of phi1
+* vocm and outputs at phi1
 meas tran p1rise when v(xdut.phi1)=0.6 rise=1 from=$&tedge > /dev/null
 let t4 = p1rise + 2u
 meas tran vocm_before find v(vocm) at=$&t1 > /dev/null
@@ -81,7 +74,7 @@ echo "pre_diff_mv = $&pre_diff_mv"
 echo "vocm_kick_mv = $&vocm_kick"
 echo "out_cm_err_mv = $&outcm_err"
 
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -12,8 +12,7 @@ honpile biquad response at four tones
 .param settle = 10m
 .param stop = 50m
 
-* supplies ramp from zero and the run starts from rest, because the
-* operating point with clkgen's latches fails at ss, 1.08 V, 0 C
+* supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vsrc vocm_src 0 {vdd/2}
 rsrc vocm_src vocm 10k
@@ -21,8 +20,7 @@ cflt vocm 0 10p
 ib1 vdda ib1 {100n + 0}
 ib2 vdda ib2 {100n + 0}
 
-* phases from clkgen, running from the first clk edge with the integrators
-* released; clk rises at k * period, phi1 while it is high
+* phases from clkgen
 vvddd vddd 0 pwl(0 0 20u {vddd})
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u {period})
 ven en 0 pwl(0 0 20u {vddd})
@@ -35,7 +33,7 @@ xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
 + rst rst_n hold hold_n clkgen
 xwindow step_window
 
-* four tones of 10 mV differential from the preamplifier's resistive output
+* four tones of 10 mV
 vt1 t1 0 sin(0 10m 25)
 vt2 t2 t1 sin(0 10m 50)
 vt3 t3 t2 sin(0 10m 125)
@@ -49,7 +47,7 @@ rmid vocm mid 1k
 cip inp mid 1.5p
 cin inn mid 1.5p
 
-* device under test, loaded by the post-amplifier's input capacitors
+* device under test
 xdut vdda 0 inp inn outp outn vocm ib1 ib2 phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
 + rst rst_n filter
 cpl outp 0 2p
@@ -65,7 +63,7 @@ set num_threads=1
 run
 linearize v(inp) v(inn) v(outp) v(outn)
 wrdata filter.dat v(inp)-v(inn) v(outp)-v(outn)
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

@@ -25,11 +25,11 @@ xload1 ib1 ib1 0 0 sg13_lv_nmos w=1u l=1u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=1u l=1u
 xload3 ib3 ib3 0 0 sg13_lv_nmos w=1u l=1u
 
-* noiseless source on the input common mode
+* input source
 vsig inp inn dc 0 ac 1
 vcold inn vtp 0
 
-* core, loaded by the filter input
+* device under test
 xcore vdda 0 inp inn outp outn vocm ch ch_n chb chb_n vbp vbpc vbnc vbn core
 cload1 outp 0 0.5p
 cload2 outn 0 0.5p

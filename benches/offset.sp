@@ -11,7 +11,7 @@ honpile residual input offset with the chopper running
 .param period = 156.25u
 .param tstep_in = {12.5 * period + 5u}
 
-* supplies ramp from zero, since the operating point of the whole set fails
+* supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
@@ -20,11 +20,11 @@ xvocm vocm vocm_source
 vemf emf_p 0 pwl(0 0 {tstep_in} 0 {tstep_in + 10u} 200u)
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk rises at 1 us + k * period, so phi1 ends near (k + 0.5) * period
+* clk, en
 vclk clk 0 pulse(0 {vddd} 1u 10n 10n 78.115u {period})
 ven en 0 pwl(0 0 30u 0 30.01u {vddd})
 
-* sequencer outputs: chop toggles 20 ns after each rising clk edge
+* sequencer outputs
 vchop chop 0 pulse(0 {vddd} 1.02u 10n 10n {period - 10n} {2 * period})
 vrun run 0 pwl(0 0 {3 * period + 1.02u} 0 {3 * period + 1.03u} {vddd})
 vrsti rst_int 0 pwl(0 {vddd} 30u {vddd} {4 * period + 1.02u} {vddd} {4 * period + 1.03u} 0)
@@ -36,7 +36,7 @@ xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
 xbias vdda 0 en_a en_a_n vtp bias_ok ib_ota1 ib_ota2 ib_post vbp vbpc vbnc vbn bias
 xload ib_post ib_post 0 0 sg13_lv_nmos w=1u l=1u
 
-* device under test, loaded by the biquad and the post-amplifier's input capacitors
+* device under test
 xcore vdda 0 inp inn dem_p dem_n vocm ch ch_n chb chb_n vbp vbpc vbnc vbn core
 xfilter vdda 0 dem_p dem_n flt_p flt_n vocm ib_ota1 ib_ota2
 + phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n rst rst_n filter
@@ -55,10 +55,7 @@ let reached = vecmax(time)
 set reached = $&reached
 linearize v(dem_p) v(dem_n)
 
-* reads 1 us before each falling clk edge (500 grid steps a period); the
-* first read after the step is settled within 0.5 uV at the output (one sample
-* at each corner in the CI run of 2026-12-24, 18:25 UTC), so the mean after
-* the step takes the six reads from it, and the run ends at the sixth
+* reads 1 us before each falling clk edge
 let count = 19
 let reads = vector(count)
 let diffs = vector(count)
@@ -70,8 +67,8 @@ while k < count
   let k = k + 1
 end
 
-* a plot of their own, or wrdata pads them to the length of time
-* an aborted run leaves zeros past its end, so it writes nothing
+* Copy the reads to a plot of their own, since wrdata pads them to the
+* length of time. A run that stopped early writes nothing.
 if $reached > 2.895e-3
   set dataplot = $curplot
   setplot new
@@ -79,7 +76,7 @@ if $reached > 2.895e-3
   let diffs = {$dataplot}.diffs
   wrdata offset.dat reads diffs
 end
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

@@ -12,12 +12,12 @@ honpile offset and gain of the biquad and post-amplifier
 .param step_in  = 10m
 .param stop     = {142 * period + 2u}
 
-* supplies ramp from zero and the run starts from rest
+* supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
 
-* phases from clkgen; the integrators are released at clk edge 4
+* phases from clkgen
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u {period})
 ven en 0 pwl(0 0 20u {vddd})
 vchop chop 0 0
@@ -35,9 +35,7 @@ xwindow step_window
 vwin5 win5 0 pulse(0 1 100u 100n 100n 100n 1600n 187)
 rwin5 win5 0 1meg
 
-* demodulated preamplifier output: both sides on vocm through the load
-* resistors, with the output capacitance of the core, then a differential
-* step of step_in just after clk edge 73
+* demodulated preamplifier output
 vstp src_p vocm pwl(0 0 {tstep_in} 0 {tstep_in + 1u} {step_in / 2})
 vstn src_n vocm pwl(0 0 {tstep_in} 0 {tstep_in + 1u} {-step_in / 2})
 rsp src_p inp 5.5meg
@@ -45,7 +43,7 @@ rsn src_n inn 5.5meg
 cip inp 0 1.5p
 cin inn 0 1.5p
 
-* device under test, loaded by the ADC
+* device under test
 xfilter vdda 0 inp inn flt_p flt_n vocm ib_ota1 ib_ota2
 + phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n rst rst_n filter
 xpost vdda 0 flt_p flt_n outp outn vocm ib_post
@@ -66,11 +64,8 @@ if reached < 22.18e-3
   quit 1
 end
 
-* Eight reads 62 to 69 clk periods after the release and eight as long after
-* the step, where the filter's step response lies within 4% of its final
-* value. The output is read 1 us before each rising clk edge, and the
-* biquad input 1 us before the falling edge half a period earlier, where the
-* biquad samples it.
+* Eight reads before the step and eight as long after it, where the
+* filter's step response lies within 4% of its final value.
 let count = 16
 let reads = vector(count)
 let outs = vector(count)
@@ -90,7 +85,7 @@ while k < count
   let k = k + 1
 end
 
-* a plot of their own, or wrdata pads them to the length of time
+* reads in a plot of their own
 set dataplot = $curplot
 setplot new
 let reads = {$dataplot}.reads
@@ -98,7 +93,7 @@ let outs = {$dataplot}.outs
 let ins = {$dataplot}.ins
 wrdata offset_post.dat reads outs ins
 
-* the output offset alone, in the form the bench printed before the step
+* output offset
 let sum = 0
 let k = 0
 while k < 8
@@ -107,7 +102,7 @@ while k < 8
 end
 let out_mv = sum / 8 * 1e3
 echo "out_mv = $&out_mv"
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

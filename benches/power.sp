@@ -8,7 +8,7 @@ honpile active power
 .include $ROOT/benches/thermopile.inc
 .include $ROOT/benches/window.inc
 
-* supplies ramp from zero, so the run starts from rest
+* supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
@@ -17,7 +17,7 @@ xvocm vocm vocm_source
 vemf emf_p 0 500u
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk rises at k * 156.25 us, en at 50 us
+* clk, en
 vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
 ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 
@@ -25,7 +25,7 @@ xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
 
-* power drawn from both supplies, in uW
+* supply power
 bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 
 .save v(power) v(xdut.rst)
@@ -42,18 +42,16 @@ run
 let reached = vecmax(time)
 set reached = $&reached
 
-* whole chopper periods after the integrators are released
+* whole chopper periods
 meas tran release_s when v(xdut.rst)=0.5 fall=1
 let from = 1.25m * ceil((release_s + 0.1m) / 1.25m)
 meas tran power_avg avg v(power) from=$&from to=6.25m
 
-* The XSPICE sequencer draws no current, so benches/power.py adds the figure
-* of the sequencer's own deck on transistors. An aborted run keeps stale
-* measures, so it prints no figure.
+* A run that stopped early keeps stale measures, so it prints nothing.
 if $reached > 6.24e-3
   echo "macro_uw = $&power_avg"
 end
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

@@ -8,7 +8,7 @@ honpile power-down current and outputs
 .include $ROOT/benches/thermopile.inc
 .include $ROOT/benches/window.inc
 
-* supplies ramp from zero, so the run starts from rest
+* supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vvddd vddd 0 pwl(0 0 20u {vddd})
 xvocm vocm vocm_source
@@ -17,7 +17,7 @@ xvocm vocm vocm_source
 vemf emf_p 0 500u
 xtp inp inn vtp emf_p 0 thermopile
 
-* clk stops low at 7.45 ms; en high from 50 us to 3 ms
+* clk, en
 vclkrun clkrun 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
 bclk clk 0 v = v(clkrun) * (time < 7.45e-3 ? 1 : 0)
 ven en 0 pwl(0 0 50u 0 50.01u {vddd} 3m {vddd} 3.00001m 0)
@@ -26,10 +26,10 @@ xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
 
-* output common-mode reference, apart from vocm, so that a load on vocm shows
+* reference apart from vocm
 vhalf half 0 {vdd / 2}
 
-* bias branches and the OTAs' bias inputs, by their channel current
+* bias branch currents
 .save i(vvdda) v(outp) v(outn) v(vocm) v(half)
 .save @n.xdut.xbias.xmb1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_pmos[ids]
 .save @n.xdut.xbias.xmc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn1.nsg13_lv_pmos[ids]
@@ -47,7 +47,7 @@ run
 let reached = vecmax(time)
 set reached = $&reached
 
-* quiescent current with clk running, then with clk stopped
+* quiescent current
 meas tran running avg i(vvdda) from=5.5m to=7.4m
 meas tran stopped avg i(vvdda) from=8.5m to=10m
 let out_diff = v(outp) - v(outn)
@@ -77,7 +77,7 @@ meas tran a_ota1 avg i_ota1 from=8.5m to=10m
 meas tran a_ota2 avg i_ota2 from=8.5m to=10m
 meas tran a_post avg i_post from=8.5m to=10m
 
-* an aborted run keeps stale measures, so it prints no figure
+* A run that stopped early keeps stale measures, so it prints nothing.
 if $reached > 9.99e-3
   let worse = max(abs(running), abs(stopped)) * 1e9
   let diff_mv = abs(outd) * 1e3
@@ -106,7 +106,7 @@ if $reached > 9.99e-3
   echo "pd_ib_ota2_na = $&pd_ib_ota2_na"
   echo "pd_ib_post_na = $&pd_ib_post_na"
 end
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

@@ -8,7 +8,7 @@ honpile sequencer on standard-cell transistors, supply current
 
 .param tr = 10n
 
-* supply ramps from zero, so the run starts from rest
+* supply ramps from zero
 vvddd vddd 0 pwl(0 0 20u {vddd})
 vload vload 0 pwl(0 0 20u {vddd})
 
@@ -54,7 +54,7 @@ run
 let reached = vecmax(time)
 set reached = $&reached
 
-* four clk periods, two chopper periods, with run high and the count running
+* two chopper periods
 meas tran iavg avg i(vvddd) from=0.625m to=1.25m
 
 if $reached > 1.249e-3
@@ -63,7 +63,7 @@ if $reached > 1.249e-3
   echo "sequencer_na = $&seq_na"
   echo "sequencer_uw = $&seq_uw"
 end
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

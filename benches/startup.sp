@@ -7,7 +7,7 @@ honpile bias start-up
 vdda vdda 0 pwl(0 0 10u 0 110u {vdd})
 venn en_a_n 0 0
 
-* bias with a diode load on each output
+* device under test
 xbias vdda 0 vdda en_a_n vtp bias_ok ib1 ib2 ib3 vbp vbpc vbnc vbn bias
 vsense ib1 ib1d 0
 xload1 ib1d ib1d 0 0 sg13_lv_nmos w=1u l=1u
@@ -29,7 +29,7 @@ while time[index] < 1.11m
 end
 let iref_na = iref[index] * 1e9
 
-* last time outside 10% of the value at 2 ms after the ramp end
+* settling time
 let outside = abs(iref - ifinal) gt 0.1 * abs(ifinal)
 let tlast = vecmax(outside * time)
 let time_us = (tlast - 110u) * 1e6

@@ -2,11 +2,6 @@ honpile clock generator with one supply missing
 * ------------------------------------------------------------------------------
 * supply.sp  --  clkgen with vddd missing, and with vdda missing
 * ------------------------------------------------------------------------------
-* Two copies of clkgen on supplies of their own. In the first, vdda is up and
-* vddd stays at zero while every vddd-level input is driven high or toggles,
-* as a host whose logic has its own supply could drive them: no phase, no
-* chopper gate and no enable may rise, rst and hold must stay high. In the
-* second, vddd is up and vdda stays at zero: bias_ok_d must stay low.
 
 .include $ROOT/benches/window.inc
 
@@ -26,7 +21,7 @@ X1 vdda1 vddd1 0 clk1 en1 chop1 run1 rsti1 vdda1 en_a1 en_a_n1 bias_ok_d1
 +    ch1 ch_n1 chb1 chb_n1 phi1_1 phi1_n1 phi2_1 phi2_n1 phi1e_1 phi1e_n1 phi2e_1 phi2e_n1
 +    rst1 rst_n1 hold1 hold_n1 clkgen
 
-* second copy: vdda missing; bias_ok comes from the bias on vdda, so it is low
+* second copy: vdda missing
 Vdda2 vdda2 0 0
 Vddd2 vddd2 0 PWL(0 0 20u {vddd})
 Vclk2 clk2 0 PULSE(0 {vddd} 20u 10n 10n 78.115u 156.25u)
@@ -35,7 +30,7 @@ X2 vdda2 vddd2 0 clk2 en2 clk2 en2 0 0 en_a2 en_a_n2 bias_ok_d2
 +    ch2 ch_n2 chb2 chb_n2 phi1_2 phi1_n2 phi2_2 phi2_n2 phi1e_2 phi1e_n2 phi2e_2 phi2e_n2
 +    rst2 rst_n2 hold2 hold_n2 clkgen
 
-* switch gate loads of the first copy
+* switch gate loads
 Cph1   phi1_1  0 100f
 Cph2   phi2_1  0 100f
 Cph1e  phi1e_1 0 100f
@@ -55,7 +50,7 @@ save v(vdda1) v(phi1_1) v(phi2_1) v(phi1e_1) v(phi2e_1) v(ch1) v(chb1) v(en_a1)
 + v(rst1) v(hold1) v(bias_ok_d2) i(vdda1) i(vddd2)
 tran 20n 1.5m 0 2u uic
 
-* the worst level of each output once the supplies are up
+* worst output levels
 meas tran m1 max v(phi1_1) from=100u to=1.5m > /dev/null
 meas tran m2 max v(phi2_1) from=100u to=1.5m > /dev/null
 meas tran m3 max v(phi1e_1) from=100u to=1.5m > /dev/null
@@ -89,7 +84,7 @@ echo "no_vddd_held_v = $&held_v"
 echo "no_vddd_vdda_na = $&ia_na"
 echo "no_vdda_bias_ok_mv = $&bok_mv"
 echo "no_vdda_vddd_na = $&id_na"
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -10,8 +10,7 @@ honpile supplies ramped in order, en held high or low
 
 * ------------------------------------------------------------------ case
 
-* benches/supply_order.py writes this line for each case: the start of each
-* supply's ramp, the level of en, the instant clk stops and the end of the run
+* case line, written by benches/supply_order.py
 .param vdda_at = 0 vddd_at = 200u en_level = 0 clk_stop = 2m tstop = 3m
 
 * ------------------------------------------------------------------ sources
@@ -24,7 +23,7 @@ honpile supplies ramped in order, en held high or low
 vvdda vdda 0 pulse(0 {vdd} {vdda_at} 20u 20u 1 2)
 vvddd vddd 0 pulse(0 {vddd} {vddd_at} 20u 20u 1 2)
 
-* vocm comes from the ADC, which sits on vdda, so it follows vdda
+* vocm follows vdda
 bvocm vocm_src 0 v = v(vdda) / 2
 rvocm vocm_src vocm 10k
 cvocm vocm 0 10p
@@ -51,7 +50,13 @@ xwindow step_window
 vwin5 win5 0 pulse(0 1 {max(vdda_at, vddd_at)} 100n 100n 100n 400n 625)
 rwin5 win5 0 1meg
 
-* output common-mode reference at vdda/2, apart from vocm
+* breakpoints 5 ns apart over the second ramp, where clkgen's supply detectors
+* and level shifters flip; with 400 ns the deck with vdda first and en low
+* stopped 4.5 us into the vddd ramp on the common solver settings
+vwin6 win6 0 pulse(0 1 {max(vdda_at, vddd_at)} 2n 2n 2n 20n 1100)
+rwin6 win6 0 1meg
+
+* reference apart from vocm
 bhalf half 0 v = v(vdda) / 2
 
 .save i(vvdda) i(vvddd) v(outp) v(outn) v(half) v(ready) v(xdut.rst_int)
@@ -61,7 +66,7 @@ bhalf half 0 v = v(vdda) / 2
 .csparam en_level = {en_level}
 .tran 0.25u {tstop} 0 2u uic
 
-* solver settings of every transient bench
+* solver settings
 .include $ROOT/benches/solver.inc
 
 .control
@@ -77,16 +82,16 @@ let out_cm_err = (v(outp) + v(outn)) / 2 - v(half)
 let enough = tstop - 10u
 set enough = $&enough
 
-* outputs 0.1 ms before the end, ready over the whole run
+* outputs and ready
 meas tran outd find out_diff at=$&read_at
 meas tran outcm find out_cm_err at=$&read_at
 meas tran ready_top max v(ready)
 
 if en_level > 0.5
-  * release of the integrators, which the count of ready follows
+  * release of the integrators
   meas tran release when v(xdut.rst_int)=$&level fall=1
 else
-  * vdda current with clk running, then with clk stopped, each over 0.75 ms
+  * vdda current
   let run_from = clk_stop - 0.8m
   let run_to = clk_stop - 0.05m
   let stop_from = tstop - 0.75m
@@ -95,7 +100,7 @@ else
   meas tran digital avg i(vvddd) from=$&stop_from to=$&tstop
 end
 
-* an aborted run keeps stale measures, so it prints no figure
+* A run that stopped early keeps stale measures, so it prints nothing.
 if $reached > $enough
   let diff_mv = abs(outd) * 1e3
   let cm_mv = abs(outcm) * 1e3
@@ -112,7 +117,7 @@ if $reached > $enough
     echo "iq_vddd_na = $&iq_vddd_na"
   end
 end
-* CPU time of this ngspice process, read by tools/cputime.py
+* CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 

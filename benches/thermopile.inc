@@ -2,7 +2,7 @@
 * thermopile.inc  --  thermopile and ADC bench models
 * ------------------------------------------------------------------------------
 
-* thermopile: emf in series with 75 kOhm, cold end on vtp
+* thermopile
 .subckt thermopile inp inn vtp emf_p emf_n
 bemf hot vtp v = v(emf_p, emf_n)
 rser hot inp 75k
@@ -12,14 +12,14 @@ cp inp 0 2p
 cn inn 0 2p
 .ends
 
-* vocm from the ADC: own source behind 10 kOhm and 10 pF
+* vocm from the ADC
 .subckt vocm_source vocm
 vsrc src 0 {vdd/2}
 rsrc src vocm 10k
 cflt vocm 0 10p
 .ends
 
-* largest ADC load on each output, sampling capacitor included
+* ADC load
 .subckt adc_load outp outn
 cp outp 0 2p
 cn outn 0 2p

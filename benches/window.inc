@@ -1,19 +1,11 @@
 * ------------------------------------------------------------------------------
 * window.inc  --  time-step window after every clk edge
 * ------------------------------------------------------------------------------
-* The kit's MOS model takes no limiting of the Newton update, so a step that
-* spans a switching gate of clkgen throws the iterate far outside the
-* supplies, and once it reaches NaN ngspice cannot recover (Chain design
-* notes, section 3). These sources put a breakpoint every 2 ns over the first
-* 32 ns after each rising and falling clk edge, where clk and the sequencer's
-* outputs ramp and the level shifters flip, and every 4 ns up to 112 ns, where
-* the phase gates follow (the last inner phase rises about 90 ns after the
-* edge at ss, 1.08 V, 70 C). After each breakpoint ngspice starts again with a
-* tenth of the spacing, so no step there is much longer than the spacing. The
-* sources drive only their own resistors and connect to no node of the macro.
-* The first clk edge is at first, and the edges follow every half clk period.
-* The last source keeps the steps within 100 ns over the first 100 us, where
-* the supplies ramp, en rises and the bias starts.
+* The kit's MOS model has no Newton limiting, so a step across a switching
+* gate of clkgen can throw the iterate to NaN, from which ngspice does not
+* recover. Keep steps short for 112 ns after each clk edge, where the level
+* shifters and phase gates switch, and over the first 100 us. A change of
+* clkgen's timing needs this window to follow it.
 
 .subckt step_window params: first=0 half=78.125u
 vfine1  fine1  0 pulse(0 1 {first}       2n 2n 2n {half})
