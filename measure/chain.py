@@ -106,8 +106,7 @@ def main(argv=None):
         sys.stderr.write(f"chain: {error}\n")
         return 1
     if args.no_step:
-        print(f"output at {args.high_uv:g} uV: {figures['final_high_mv']:.4f} mV")
-        names = ("settle_ms", "ready_ms", "ready_margin_ms")
+        names = ("settle_ms", "ready_ms", "ready_margin_ms", "final_high_mv")
     else:
         print(f"output at {args.high_uv:g} uV: {figures['final_high_mv']:.4f} mV, "
               f"at {args.low_uv:g} uV: {figures['final_low_mv']:.4f} mV")

@@ -149,4 +149,5 @@ def test_main_without_step_prints_wakeup_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main(["chain.dat", "--no-step", "--ready-threshold", "0.6"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert set(lines) == {"settle_ms", "ready_ms", "ready_margin_ms"}
+    assert set(lines) == {"settle_ms", "ready_ms", "ready_margin_ms", "final_high_mv"}
+    assert float(lines["final_high_mv"]) == pytest.approx(503.0, rel=0.01)
