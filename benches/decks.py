@@ -1,19 +1,24 @@
 # ------------------------------------------------------------------------------
 # decks.py  --  deck composition and runs of the command benches
 # ------------------------------------------------------------------------------
-import importlib.util
+import os
 import re
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SPEC = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
-offset_bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(offset_bench)
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
+CPU = re.compile(r"(?m)^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
-BenchError = offset_bench.BenchError
-simulate = offset_bench.simulate
-without_subckts = offset_bench.without_subckts
+
+class BenchError(Exception):
+    """A deck failed or gave no usable result."""
+
+
+def environment():
+    """The run folder, header and netlist that signoff names; KeyError if one is unset."""
+    return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
 
 
 def deck_lines(path):
@@ -38,3 +43,35 @@ def compose(deck, header, netlist):
     title, *body = deck_lines(deck)
     body = without_subckts(body, cells)
     return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def without_subckts(lines, names):
+    """Take out the definitions of the cells that the netlist brings."""
+    kept, skipping = [], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        elif not skipping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    return kept
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder; its CPU seconds, or BenchError on any error."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    errors = [match.group(0).strip() for match in ERROR.finditer(output)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {done.returncode}"
+        raise BenchError(f"{name} deck: {reason} (see {log})")
+    seconds = CPU.findall(output)
+    if not seconds:
+        raise BenchError(f"{name} deck printed no CPU time (see {log})")
+    return float(seconds[-1])

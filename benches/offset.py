@@ -4,13 +4,14 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import decks  # noqa: E402
 from measure import offset  # noqa: E402
 
 CORE_DECK = ROOT / "benches" / "offset.sp"
@@ -27,47 +28,13 @@ POST_SEED_OFFSET = 5000
 
 SOLVER = ROOT / "benches" / "solver.inc"
 
-ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
-CPU = re.compile(r"(?m)^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$")
-
-
-class BenchError(Exception):
-    """A deck failed or gave no usable result."""
+BenchError = decks.BenchError
+compose = decks.compose
+deck_lines = decks.deck_lines
+simulate = decks.simulate
 
 
 # ------------------------------------------------------------------ decks
-
-def deck_lines(path):
-    """The deck's lines with $ROOT filled in and the project's includes inlined."""
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text())
-    for line in text.splitlines():
-        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
-        if match and Path(match[1]).is_file() and Path(match[1]).is_relative_to(ROOT):
-            yield from deck_lines(match[1])
-        else:
-            yield line
-
-
-def without_subckts(lines, names):
-    """Take out the definitions of the cells that the netlist brings."""
-    kept, skipping = [], False
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = True
-        elif not skipping:
-            kept.append(line)
-        elif words and words[0].lower() == ".ends":
-            skipping = False
-    return kept
-
-
-def compose(deck, header, netlist):
-    cells = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
-    title, *body = deck_lines(deck)
-    body = without_subckts(body, cells)
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
-
 
 def solver_settings():
     """The .options lines that every transient bench takes."""
@@ -86,30 +53,9 @@ def post_header(text, seed):
     return lines
 
 
-# ------------------------------------------------------------------ runs
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    errors = [match.group(0).strip() for match in ERROR.finditer(output)]
-    if done.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {done.returncode}"
-        raise BenchError(f"{name} deck: {reason} (see {log})")
-    seconds = CPU.findall(output)
-    if not seconds:
-        raise BenchError(f"{name} deck printed no CPU time (see {log})")
-    return float(seconds[-1])
-
-
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = decks.environment()
         seed = os.environ.get("SIGNOFF_SEED", "")
     except KeyError as error:
         sys.stderr.write(f"offset: {error.args[0]} is not set\n")

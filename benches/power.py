@@ -19,9 +19,7 @@ SEQUENCER_DECK = ROOT / "benches" / "sequencer_power.sp"
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = decks.environment()
     except KeyError as error:
         sys.stderr.write(f"power: {error.args[0]} is not set\n")
         return 1

@@ -46,9 +46,7 @@ def cases(text):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = decks.environment()
     except KeyError as error:
         sys.stderr.write(f"supply_order: {error.args[0]} is not set\n")
         return 1
