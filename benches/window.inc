@@ -8,10 +8,14 @@
 * clkgen's timing needs this window to follow it.
 
 .subckt step_window params: first=0 half=78.125u
-vfine1  fine1  0 pulse(0 1 {first}       2n 2n 2n {half})
-vfine2  fine2  0 pulse(0 1 {first + 8n}  2n 2n 2n {half})
-vfine3  fine3  0 pulse(0 1 {first + 16n} 2n 2n 2n {half})
-vfine4  fine4  0 pulse(0 1 {first + 24n} 2n 2n 2n {half})
+vfine1  fine1  0 pulse(0 1 {first + 0n}   1n 1n 1n {half})
+vfine2  fine2  0 pulse(0 1 {first + 4n}   1n 1n 1n {half})
+vfine3  fine3  0 pulse(0 1 {first + 8n}   1n 1n 1n {half})
+vfine4  fine4  0 pulse(0 1 {first + 12n}  1n 1n 1n {half})
+vfine5  fine5  0 pulse(0 1 {first + 16n}  1n 1n 1n {half})
+vfine6  fine6  0 pulse(0 1 {first + 20n}  1n 1n 1n {half})
+vfine7  fine7  0 pulse(0 1 {first + 24n}  1n 1n 1n {half})
+vfine8  fine8  0 pulse(0 1 {first + 28n}  1n 1n 1n {half})
 vphase1 phase1 0 pulse(0 1 {first + 32n} 4n 4n 4n {half})
 vphase2 phase2 0 pulse(0 1 {first + 48n} 4n 4n 4n {half})
 vphase3 phase3 0 pulse(0 1 {first + 64n} 4n 4n 4n {half})
@@ -22,6 +26,10 @@ rfine1  fine1  0 1meg
 rfine2  fine2  0 1meg
 rfine3  fine3  0 1meg
 rfine4  fine4  0 1meg
+rfine5  fine5  0 1meg
+rfine6  fine6  0 1meg
+rfine7  fine7  0 1meg
+rfine8  fine8  0 1meg
 rphase1 phase1 0 1meg
 rphase2 phase2 0 1meg
 rphase3 phase3 0 1meg

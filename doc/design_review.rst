@@ -275,4 +275,4 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
      - A whole-chain run with en pulled low for 20 us during the wake-up stops with 'timestep too small' 23 us after en returns.
      - serious
      - The chain_small bench pulls en low for 20 us at 2.6 ms, just after the integrators are released, and reads the wake-up from the return of en; own row en_pulse at typical and slow 0 C, two mismatch samples each (Chain design notes, section 9).
-     - closed where run: chain_small at typ_1p20V_27C and slow_1p08V_0C, samples 1 and 2 (started 17:38 UTC, the chain's settings of that time, 31.25 ms): every run through, ready rising once, 0.78 to 4.22 ms after the output settled
+     - closed where run: chain_small at typ_1p20V_27C and slow_1p08V_0C, samples 1 and 2 (started 17:38 UTC, the chain's settings of that time, 31.25 ms): every run through, ready rising once, 0.78 to 4.22 ms after the output settled. Open in CI: in the CI run started at 20:15 UTC (commit f9058ab) chain_small at slow_1p08V_0C gave ready margins of 3.59 ms (samples 1 and 2) and typical sample 1 ran through, but typical sample 2 stopped on a time step at 4.6875 ms, a clk edge before the loss of en, on the step window of that time (Chain design notes, section 3)

@@ -8,7 +8,9 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 14:50 UTC on commit 9530457 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and for signoff/honpile.toml, and make check took 4608 s (77 minutes) of wall time and 497 CPU minutes. Every bench ran through at every corner and sample; three stopped decks ran again as their benches provide (the offset core deck of typical sample 1 on the deck's own tolerances, the offset post decks of slow 0 C sample 1 and slow 70 C sample 2 with abstol 1e-10, and the model bench's 30 ms chain at slow 0 C with abstol 1e-12). The run before it (13:19 UTC, commit 00b6af0) failed on filter_response alone, whose 70 ms run at fast 70 C stopped on a time step; the filter bench now runs with an absolute current tolerance of 1 nA (Filter design notes, section 8).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 20:15 UTC on commit f9058ab (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml: six runs stopped on 'timestep too small' within 50 ns of a clk edge (the chain at slow 0 C, the filter at typical, the model bench's chain at slow 0 C, chain_small typical sample 2 and two offset post decks), so dc_gain, wakeup, ready_order, filter_response, offset, model_agreement, noise_integrated, linearity, inl, output_common_mode, noise_with_source, ready_order_small and en_pulse had no figure at those runs. Every figure that run did give met its row, and the planted faults were caught. The step window has since been made finer (Chain integration notes, section 3), and no CI run has been made on it.
+
+The run before it that passed was started at 14:50 UTC on commit 9530457, on the clkgen of 195 transistors and the solver settings of each deck of that time. It gave SIGNOFF PASS for both configurations, and make check took 4608 s (77 minutes) of wall time and 497 CPU minutes.
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
@@ -96,20 +98,20 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-25 started at 14:50 UTC on commit 9530457, on 8 cores.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-25 started at 20:15 UTC on commit f9058ab, on 8 cores; a run that stopped is counted up to its stop, and the two offset samples whose post deck stopped are missing from it.
 
-| Bench       | Runs | CPU s, sum | CPU s, largest run | Note |
-|-------------|------|------------|--------------------|------|
-| core_noise  | 4    | 6.1        | 1.9                | signoff/core.toml |
-| chain       | 4    | 6336.7     | 1698.4             | 56 ms at each corner, extracted core |
-| chain_small | 2    | 1748.0     | 900.1              | 31.25 ms wake-up at 10 uV, two mismatch samples |
-| filter      | 4    | 2673.2     | 719.0              | 70 ms, phases from clkgen |
-| offset      | 32   | 13005.6    | 618.8              | core deck and post deck, 8 mismatch samples at each corner |
-| power       | 1    | 238.2      | 238.2              | largest step 0.5 us |
-| powerdown   | 4    | 700.1      | 182.4              | 10 ms, clk running then stopped |
-| stability   | 4    | 105.1      | 29.9               | |
-| startup     | 8    | 6.5        | 0.8                | |
-| noise       | 4    | 4.5        | 1.3                | |
-| all         | 67   | 24824.1    |                    | 414 minutes |
+| Bench        | Runs | CPU s, sum | CPU s, largest run | Note |
+|--------------|------|------------|--------------------|------|
+| core_noise   | 4    | 5.1        | 1.4                | signoff/core.toml |
+| chain        | 4    | 5726.6     | 1730.2             | 56 ms at each corner; slow 0 C stopped at 22.0 ms |
+| chain_small  | 4    | 2934.6     | 925.9              | 33.75 ms wake-up at 10 uV with en low for 20 us, two mismatch samples at typical and slow 0 C |
+| filter       | 4    | 2004.1     | 532.6              | 50 ms; typical stopped at 40 ms |
+| offset       | 30   | 12945.7    | 463.2              | core deck and post deck, 8 mismatch samples at each corner |
+| power        | 1    | 332.7      | 332.7              | macro deck and the sequencer's cells on transistors |
+| powerdown    | 4    | 935.9      | 238.5              | 10 ms, clk running then stopped |
+| supply_order | 2    | 2227.8     | 1114.3             | four 3 ms decks at typical and fast 70 C |
+| stability    | 4    | 93.2       | 26.6               | |
+| startup      | 8    | 6.3        | 0.8                | |
+| noise        | 4    | 4.3        | 1.2                | |
 
-The model bench printed 867.5, 1643.5, 916.9 and 849.5 CPU s at typical, slow 0 C, slow 70 C and fast 70 C (71 minutes in all); at slow 0 C its 30 ms chain stopped at 20.6 ms and ran again. `make check` took 4608 s (77 minutes) of wall time and 497 minutes of user CPU time, against 7007 s and 800 CPU minutes in the CI run of 2026-12-25, 08:25 UTC, and 81 minutes and 580 CPU minutes in the CI run of 2026-12-24, 23:17 UTC. The time was won in the offset bench (217 CPU minutes against 447: its core deck runs first on the chain bench's tolerances, and its post deck's startup window is thinner; Offset design notes, section 7) and in the filter bench (45 CPU minutes against 77: 70 ms in place of 112; Filter design notes, section 8). The spec group ended with the model bench at slow 0 C, 27 minutes after it started. The 30 minutes aimed at are not reached (signoff/pending, chain_cpu_time).
+`make check` took 4756 s (79 minutes) of wall time and 527 minutes of user CPU time, against 4608 s and 497 CPU minutes in the CI run of 14:50 UTC. The clkgen of 165 transistors took about 10% off each chain and the 50 ms filter bench 44% off the filter (clkgen and sequencer design notes, section 7; Filter design notes, section 9), but the step window that the common settings need costs 5 to 54% a deck, and the supply-order bench and the longer chain_small with its runs at slow 0 C add 37 and 20 CPU minutes. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time).

@@ -98,6 +98,19 @@ The runs below were made on the common settings and the present window (commits 
 
 The chain at slow 0 C moves by 0.003 dB against a margin of 2.8 dB, and its settling and ready times do not move. Against the old settings at typical, the core deck's offset moves by at most 0.0008 uV and the gain by 1.2 at most. The post deck's offset moves by 0.24 and 0.66 uV at the input (its output by 0.26 and 0.70 mV), within a tenth of the 8.4 uV margin of the offset row (at most 10 uV) but not of the 1.35 uV margin of the stretch row (at most 3 uV). The post deck took ngspice's default absolute current tolerance of 1 pA and no shunts before. The shunts are not the source: sample 1's post deck without them gives an output of -0.758 mV against -0.731 mV with them and -0.027 mV on the old settings (ngspice, started 19:30 UTC, 387.6 CPU s). The absolute current tolerance or the window is, and the two were not separated. err_db at fast 70 C moves by 0.007 dB against a margin of 0.42 dB. The model bench's 30 ms chain at slow 0 C reads within 0.14 mV of 500 mV, so its gain does not move. active_uw moves by 0.0004 uW against a margin of 1.05 uW. The window costs CPU time: the chain at slow 0 C took 5% more than in CI, power 19%, the filter at fast 70 C 27% and the offset decks 17 to 54%, against CI runs that shared eight cores, so CI's CPU time is likely to rise rather than fall with these settings, although no deck runs twice any more.
 
+The window was set on the clkgen of 195 transistors. With the clkgen of 165 transistors (section 10) the CI run of 2026-12-25 started at 20:15 UTC (commit f9058ab) stopped in six runs, each 'timestep too small' within 50 ns of a clk edge, and gave SIGNOFF FAIL for signoff/honpile.toml.
+
+| Run of that CI run | Stopped at (ms) | Edge |
+|--------------------|-----------------|------|
+| chain, slow_1p08V_0C | 22.0313 | rising, period 141 |
+| filter, typ_1p20V_27C | 40.0 | rising, period 256 |
+| model bench's 30 ms chain, slow_1p08V_0C | 15.4688 | rising, period 99 |
+| chain_small, typ_1p20V_27C sample 2 | 4.6875 | rising, period 30 |
+| offset post deck, typ_1p20V_27C sample 6 | 21.0938 | rising, period 135 |
+| offset post deck, fast_1p32V_70C sample 6 | 10.3907 | falling, period 66.5 |
+
+Copies of those decks were run with ngspice on 2026-12-25 from 21:19 UTC, with other runs on the machine. The model bench's chain stopped again at 15.4688 ms on the same window (452.9 CPU s), so the stop repeats. With breakpoints every 1 ns over the first 32 ns after each clk edge, and every 4 ns up to 112 ns as before, it ran through 30 ms in 982.7 CPU s, and the filter deck of typical ran through 50 ms in 627.4 CPU s. With every 2 ns up to 112 ns the filter deck also ran through, in 656.1 CPU s. The window now takes the 1 ns breakpoints. The remaining stopped decks were run again on it only up to just past their stops (table below), and no CI run has been made on it.
+
 ## 4. Sequencer form in the long benches
 
 The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.
@@ -220,3 +233,5 @@ The following table compares the chain bench at typical on the former clkgen of 
 | 165 transistors | 60.3252 | 24.0120 | 3.4385 | 1387.5 |
 
 The gain moved by 0.003 dB, against a margin of 2.68 dB to the 63 dB limit, and the run took 10% less CPU time. A copy of the same deck with a largest step of 5 us in place of 2 us, started at the same time, stopped with 'timestep too small' at 0.3198 ms, 7.3 us after the third rising clk edge and outside the step window, in the supply and bias start-up. The chain keeps its largest step of 2 us; the stop was not chased further.
+
+In the CI run of 2026-12-25 started at 20:15 UTC (commit f9058ab, 33.75 ms, clkgen of 165 transistors) the deck gave a ready margin of 3.59 ms at slow 0 C for samples 1 and 2 (settled 24.10 ms and ready 27.69 ms after en returned, outputs 11.76 and 8.68 mV) and 3.44 ms at typical sample 1, each with ready rising once. Typical sample 2 stopped on a time step at 4.6875 ms (section 3). The settling and ready instants fall on the read grid of one clk period, so both slow samples gave the same times, and the bench prints the settled output beside them.
