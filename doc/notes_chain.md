@@ -79,11 +79,11 @@ The cause was found on decks that signoff wrote in the CI run of 2026-12-25, 14:
 | Filter bench at fast_1p32V_70C, the same settings (`signoff sim`, 18:13 UTC) | stops at 9.68754 ms, 37.5 ns after a rising clk edge, 'trouble with node vocm' | |
 | Its deck, iterates traced | the same stop, 118 CPU s | 22 V on phi1's gate g1 (XMA4 to XMA8) at 9.6875377 ms; in the next try the biquad's switch gates reach 40 kV, phi1's driver (XMA18) 2.6 MV and the OTA 1.8e11 V, then NaN |
 | The same deck with a breakpoint every 2 ns up to 112 ns | runs through 10 ms, 168 CPU s | at most 177 V, on a switch of the biquad (XMZ1) |
-| The same with every 2 ns up to 32 ns and every 4 ns up to 112 ns (benches/window.inc) | runs through 10 ms, 141 CPU s | at most 341 V, on the same switch, 42 ns after an edge |
+| The same with every 2 ns up to 32 ns and every 4 ns up to 112 ns (the window until the CI run of 2026-12-25, 20:15 UTC) | runs through 10 ms, 141 CPU s | at most 341 V, on the same switch, 42 ns after an edge |
 
 Every stop has one cause. PSP 103, compiled to an OSDI library, takes no limiting of the Newton update, where ngspice's built-in MOS models limit the change of each device's voltages in an iteration. A time step that spans the switching of a gate in clkgen therefore throws the iterate outside the supplies, by tens to hundreds of volts at almost every clk edge. The model stays finite there (one NMOS and one PMOS of the kit at up to 10 kV on drain and gate give finite currents), and Newton comes back. Where the step is long against the switching, above all across the flip of a level shifter, whose cross-coupled pair makes the Jacobian nearly singular, and across the phase gates with their stacked NMOS, the iterate ran to kilovolts and then to megavolts, where PSP 103 returns NaN. ngspice does not go back to the last accepted solution when it rejects a try. It cuts the step by 8 and starts the next try from the last iterate, which the OSDI models read as their terminal voltages, so every later try starts from NaN and fails, down to 2.5e-18 s. This is why the step is cut without recovery and why the saved nodes show nothing moving: the stop is decided inside one failed try. A NaN ends ngspice's convergence test before it names a node, so the message keeps the name from an earlier iteration, vocm being the first node of the matrix that no source holds (dlost and 'cause unrecorded' in other runs). The tolerances, the shunts, gmin and the integration method only move where the steps fall against the switching, which is why each of them moved the stop to another edge.
 
-The fix keeps the steps short where clkgen switches. clk and the sequencer's outputs ramp over 10 ns within about 20 ns of the clk edge, where the level shifters flip, and the phase gates follow up to about 90 ns later at the slow corner. The step window puts a breakpoint every 2 ns over the first 32 ns after each clk edge and every 4 ns up to 112 ns, and ngspice starts again after each breakpoint with a tenth of the spacing. Iterates of a few hundred volts remain, and once 1.8 kV, so the margin to NaN is not shown for every edge of every run; it would take Newton limiting in the model library, or steps much shorter than 1 ns at each gate of clkgen. One set of tolerances runs every transient bench (benches/solver.inc), and the offset and model benches no longer run a stopped deck again with other settings.
+The fix keeps the steps short where clkgen switches. clk and the sequencer's outputs ramp over 10 ns within about 20 ns of the clk edge, where the level shifters flip, and the phase gates follow up to about 90 ns later at the slow corner. The step window first put a breakpoint every 2 ns over the first 32 ns after each clk edge (every 1 ns since the CI run of 2026-12-25, 20:15 UTC, below) and every 4 ns up to 112 ns, and ngspice starts again after each breakpoint with a tenth of the spacing. Iterates of a few hundred volts remain, and once 1.8 kV, so the margin to NaN is not shown for every edge of every run; it would take Newton limiting in the model library, or steps much shorter than 1 ns at each gate of clkgen. One set of tolerances runs every transient bench (benches/solver.inc), and the offset and model benches no longer run a stopped deck again with other settings.
 
 The runs below were made on the common settings and the present window (commits 017b8d6 to 1a28af3, which differ in documents and the model bench only), one bench at one corner at a time, on 2026-12-25 with other runs sharing the cores. The column before gives the same deck on its own settings in the CI run of 2026-12-25, 14:50 UTC, under the full load of CI, so its CPU times are not exactly comparable.
 
@@ -110,6 +110,13 @@ The window was set on the clkgen of 195 transistors. With the clkgen of 165 tran
 | offset post deck, fast_1p32V_70C sample 6 | 10.3907 | falling, period 66.5 |
 
 Copies of those decks were run with ngspice on 2026-12-25 from 21:19 UTC, with other runs on the machine. The model bench's chain stopped again at 15.4688 ms on the same window (452.9 CPU s), so the stop repeats. With breakpoints every 1 ns over the first 32 ns after each clk edge, and every 4 ns up to 112 ns as before, it ran through 30 ms in 982.7 CPU s, and the filter deck of typical ran through 50 ms in 627.4 CPU s. With every 2 ns up to 112 ns the filter deck also ran through, in 656.1 CPU s. The window now takes the 1 ns breakpoints. The remaining stopped decks were run again on it only up to just past their stops (table below), and no CI run has been made on it.
+
+| Deck of that CI run, on the 1 ns window | Run to (ms) | Result |
+|------------------------------------------|-------------|--------|
+| chain_small, typ_1p20V_27C sample 2 | 5.5 | past 4.6875 ms with no stop, 206.7 CPU s |
+| offset post deck, typ_1p20V_27C sample 6 | 21.6 | past 21.0938 ms with no stop |
+| offset post deck, fast_1p32V_70C sample 6 | 11.0 | past 10.3907 ms with no stop |
+| chain, slow_1p08V_0C | 23.0 | past 22.0313 ms with no stop, 748.6 CPU s |
 
 ## 4. Sequencer form in the long benches
 
