@@ -67,7 +67,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Pole near 20 kHz at typical; noise and settling budgeted at both ends.
      - model.noise_uvrms at every corner; chain gain at slow, 0 C
-     - closed: the preamplifier pole is 14.1 kHz at slow 0 C and 32.1 kHz at fast 70 C (20.1 kHz at typical), and model.noise_uvrms with fold-over is 1.48 to 1.67 uVrms over the four corners against 2 uVrms, highest at slow 70 C (``signoff sim signoff/honpile.toml model --corner CORNER``, 2026-12-24, doc/notes_model.md, section 5); the chain gain at slow, 0 C is 59.24 dB (CI run of 2026-12-24, 10:22 UTC, commit 170ac16); the 1.4 uVrms stretch row is missed at every corner, mostly through the OTA part (0.78 to 0.92 uVrms against the 0.2 planned)
+     - closed: the preamplifier pole is 14.1 kHz at slow 0 C and 32.1 kHz at fast 70 C (20.1 kHz at typical), and model.noise_uvrms with fold-over is 1.48 to 1.67 uVrms over the four corners against 2 uVrms, highest at slow 70 C (``signoff sim signoff/honpile.toml model --corner CORNER``, 2026-12-24, honpile model design notes, section 5); the chain gain at slow, 0 C is 59.24 dB (CI run of 2026-12-24, 10:22 UTC, commit 170ac16); the 1.4 uVrms stretch row is missed at every corner, mostly through the OTA part (0.78 to 0.92 uVrms against the 0.2 planned)
    * - R8
      - Integrators of 20 units and a damping capacitor of 1 or 2 units miss Q and f0.
      - minor
@@ -97,7 +97,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - minor
      - Every switched capacitor at a virtual ground is counted.
      - model.noise_uvrms with its parts
-     - closed: the model bench counts the kT/C of CIN1, CDL1, CFB1, CIN2, CDM2, CIN3 and CFB3 at their summing nodes and prints each part: kT/C 0.48 to 0.59, preamplifier 1.16 to 1.28, OTAs 0.78 to 0.92 uVrms, with the thermopile's 0.60 to 0.99 uVrms apart (``signoff sim signoff/honpile.toml model --corner CORNER``, 2026-12-24, doc/notes_model.md, sections 4 and 5)
+     - closed: the model bench counts the kT/C of CIN1, CDL1, CFB1, CIN2, CDM2, CIN3 and CFB3 at their summing nodes and prints each part: kT/C 0.48 to 0.59, preamplifier 1.16 to 1.28, OTAs 0.78 to 0.92 uVrms, with the thermopile's 0.60 to 0.99 uVrms apart (``signoff sim signoff/honpile.toml model --corner CORNER``, 2026-12-24, honpile model design notes, sections 4 and 5)
    * - R13
      - Stability was shown only in the amplifying phase; in the offset-sampling phase the OTAs run near unity feedback.
      - minor
@@ -121,11 +121,11 @@ A second reading of the plan raised the cases below. Each is entered here with i
    * - S1
      - The offset bench reads the biquad's input, so offsets of the filter and post-amplifier OTAs and the mismatch of the held half-size capacitors never reach residual_uv.
      - A second offset deck for the blocks after the demodulator, with mismatch on every block and a budget row of its own; smaller offset switches and a larger offset capacitor on the first integrator.
-     - fixed in part: a second deck (offset_post) runs the biquad and post-amplifier with mismatch on every block and its own row, offset_after_demodulator, at 0.5 uV; 0.19 to 1.66 uV at typical over 8 samples with the switches kept, and 0.16 to 1.47 uV with those of the third attempt, which stopped the chain at two corners and was reverted (signoff sim offset_post and the CI run of 2026-12-24, 18:25 UTC; doc/notes_filter.md, section 5), and 0.19 to 1.66 uV again with the switches kept in the CI run of 23:17 UTC, so the row is listed in signoff/pending; the specification's offset row still reads the core alone
+     - fixed in part: a second deck (offset_post) runs the biquad and post-amplifier with mismatch on every block and its own row, offset_after_demodulator, at 0.5 uV; 0.19 to 1.66 uV at typical over 8 samples with the switches kept, and 0.16 to 1.47 uV with those of the third attempt, which stopped the chain at two corners and was reverted (signoff sim offset_post and the CI run of 2026-12-24, 18:25 UTC; Filter design notes, section 5), and 0.19 to 1.66 uV again with the switches kept in the CI run of 23:17 UTC, so the row is listed in signoff/pending; the specification's offset row still reads the core alone
    * - S2
      - If the biquad's OTAs sample their offset while the post-amplifier samples the biquad, the post-amplifier takes the value plus the OTA offset.
      - The second integrator works in phi1 and samples its OTA offset in phi2, so the biquad output that the post-amplifier samples in phi1 is the offset-free value (doc/notes_filter.md).
-     - fixed in the biquad; the filter bench reads the biquad at the end of phi1, and the offset_post bench runs the biquad and the post-amplifier with mismatch on every block (8 samples at typical, biquad_mv sigma 0.076 mV, doc/notes_filter.md, section 5); no run separates the OTA offset that this case is about from the switches' charge
+     - fixed in the biquad; the filter bench reads the biquad at the end of phi1, and the offset_post bench runs the biquad and the post-amplifier with mismatch on every block (8 samples at typical, biquad_mv sigma 0.076 mV, Filter design notes, section 5); no run separates the OTA offset that this case is about from the switches' charge
    * - S3
      - At a 10 uV input an OTA offset left by the reset can keep the output outside the 1% band when ready rises at 176 cycles.
      - The ready count is one parameter of the sequencer (READY_CYCLE), checked by a 10 uV chain with mismatch (row ready_order_small).
@@ -133,7 +133,7 @@ A second reading of the plan raised the cases below. Each is entered here with i
    * - S4
      - With only one supply up, a cross-coupled level shifter with both inputs low can settle either way, so ready or the bias can come up wrongly.
      - Each level shifter in clkgen has a pull-down driven by a detector of its missing source supply, so its output is inactive (en_a low, phases stopped, rst and hold high, bias_ok_d low).
-     - fixed in clkgen: the supply bench holds each supply at zero with the other up, at the four corners, and clkgen's outputs stay inactive (doc/notes_clock.md, section 2); powerdown at vdda 1.32 V with vddd 1.08 V draws 173.5 nA (doc/crossings.md); no whole-macro bench ramps the two supplies in turn (signoff/pending, supply_order_bench)
+     - fixed in clkgen: the supply bench holds each supply at zero with the other up, at the four corners, and clkgen's outputs stay inactive (clkgen and sequencer design notes, section 2); powerdown at vdda 1.32 V with vddd 1.08 V draws 173.5 nA (doc/crossings.md); no whole-macro bench ramps the two supplies in turn (signoff/pending, supply_order_bench)
    * - S5
      - The ADC load on outp and outn was not defined; at 50 pF the post-amplifier would not settle in a phase.
      - The largest ADC load is 2 pF per side, sampling capacitor included (pin table of the datasheet). It is on the outputs in the chain, power and powerdown benches and in the post-amplifier's stability circuits.
@@ -157,19 +157,19 @@ The first landed design was read as netlists, benches and run logs, and the chai
    * - L1
      - The whole-chain transient stops with 'timestep too small' at a clk or phase edge at every corner, as one of clkgen's RC-fed delay inverters starts to switch; no gain, settling or ready figure exists, and the run costs about 1.4 CPU minutes per simulated ms.
      - serious
-     - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (doc/notes_chain.md, sections 3 to 5).
+     - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (Chain integration notes, sections 3 to 5).
      - chain bench through 56 ms at every corner, CPU time in the README
-     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (CI run of 2026-12-24, 05:48 UTC); 17.2 CPU minutes at typical in that run and 18.8 minutes run alone, against the 15 aimed at (doc/notes_chain.md, section 5; signoff/pending, chain_cpu_time); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
+     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (CI run of 2026-12-24, 05:48 UTC); 17.2 CPU minutes at typical in that run and 18.8 minutes run alone, against the 15 aimed at (Chain integration notes, section 5; signoff/pending, chain_cpu_time); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
    * - L2
      - The residual offset at fast, 1.32 V, 70 C is 14 to 16 uV in all eight samples and under 0.5 uV when cold, so it is systematic, and it grows with supply.
      - serious
      - Locate the current by diagnosis runs and remove it in the circuit.
      - offset.residual_uv at every corner, on the extracted core
-     - closed: the current was a gate current of the modulator's on PMOS into the 75 kOhm source (doc/notes_offset.md, section 5); the switches were cut to 2.5u with 1.25u dummies, and the residual at ff, 1.32 V, 70 C fell from 15.3 uV to 3.5 uV on the schematic and to 6.4 to 6.9 uV in eight samples on the extracted core (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24); the 3.1 uV that extraction adds is not from the wiring capacitance and is not located (doc/notes_layout.md)
+     - closed: the current was a gate current of the modulator's on PMOS into the 75 kOhm source (Offset bench notes, section 5); the switches were cut to 2.5u with 1.25u dummies, and the residual at ff, 1.32 V, 70 C fell from 15.3 uV to 3.5 uV on the schematic and to 6.4 to 6.9 uV in eight samples on the extracted core (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24); the 3.1 uV that extraction adds is not from the wiring capacitance and is not located (doc/notes_layout.md)
    * - L3
      - The schematic netlists carry junction areas but no estimated wire loads.
      - minor
-     - One stated rule where the netlists are built: 1 fF on every signal net plus 0.5 fF per device terminal on it, to vss (tools/wireload.py, doc/notes_core.md, section 4).
+     - One stated rule where the netlists are built: 1 fF on every signal net plus 0.5 fF per device terminal on it, to vss (tools/wireload.py, Core and bias design notes, section 4).
      - the netlists in build/cells; tools/tests
      - closed: every leaf netlist passes tools/wireload.py in ``make netlists``, and its tests pass in ``make test``; every bench since runs on the loaded netlists
    * - L4
@@ -183,7 +183,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - minor
      - Capacitor ratios pre-warped to H(s).
      - filter.err_db with the ideal network's figure beside it
-     - closed: the first integrator cut to 27.6 units and the damping raised to 2.09 units put the ideal network within 0.012 dB of H(s) (tools/biquad_network.py); on transistors 0.082 dB at typical and 0.078 dB at slow, 0 C (filter bench, 2026-12-24), and 0.061 to 0.088 dB at the four corners in the CI run of 2026-12-24, 10:22 UTC (doc/notes_filter.md, section 4)
+     - closed: the first integrator cut to 27.6 units and the damping raised to 2.09 units put the ideal network within 0.012 dB of H(s) (tools/biquad_network.py); on transistors 0.082 dB at typical and 0.078 dB at slow, 0 C (filter bench, 2026-12-24), and 0.061 to 0.088 dB at the four corners in the CI run of 2026-12-24, 10:22 UTC (Filter design notes, section 4)
    * - L6
      - The leaf schematics are typed out from device lists by a script, with net labels and no wire.
      - minor

@@ -71,9 +71,9 @@ The offset row is read at the macro's pins by the command bench `offset` (benche
 
 Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, noise, offset, power, powerdown) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
 
-Every transient bench of clkgen, the filter or the whole macro takes one set of solver settings, benches/solver.inc, and the step window of benches/window.inc, which puts breakpoints every 1 ns over the first 32 ns and every 4 ns up to 112 ns after each clk edge. The kit's MOS model, compiled for ngspice through OSDI, takes no limiting of the Newton update, so a step that spans clkgen's switching can throw the iterate to NaN, from which ngspice does not recover; that was the cause of every 'timestep too small' stop met (doc/notes_chain.md, section 3). A change of clkgen's timing needs the window to follow it.
+Every transient bench of clkgen, the filter or the whole macro takes one set of solver settings, benches/solver.inc, and the step window of benches/window.inc, which puts breakpoints every 1 ns over the first 32 ns and every 4 ns up to 112 ns after each clk edge, and every 0.5 ns from 4 to 20 ns after each rising edge, where the sequencer's outputs flip the chop path. The kit's MOS model, compiled for ngspice through OSDI, takes no limiting of the Newton update, so a step that spans clkgen's switching can throw the iterate to NaN, from which ngspice does not recover; that was the cause of every 'timestep too small' stop met (Chain integration notes, section 3). A change of clkgen's timing needs the window to follow it.
 
-The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stopped the whole-macro runs (doc/notes_chain.md, section 4). The XSPICE models draw no supply current, so the power bench (benches/power.py) also runs the sequencer's standard cells on transistors alone (benches/sequencer_power.sp) and adds their vddd power to active_power (clkgen and sequencer design notes, sections 5 and 6). The powerdown row reads vdda, which the sequencer does not draw from. The supply-order bench (benches/supply_order.py) ramps vdda and vddd of the whole macro in both orders, 200 us apart, once with en high and once with en low, and reads the power-down current, the output common mode and the clk edge at which ready can rise (Chain integration notes, section 8). The benches clock, edges, supply and sequencer_power have no row and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.
+The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stopped the whole-macro runs (Chain integration notes, section 4). The XSPICE models draw no supply current, so the power bench (benches/power.py) also runs the sequencer's standard cells on transistors alone (benches/sequencer_power.sp) and adds their vddd power to active_power (clkgen and sequencer design notes, sections 5 and 6). The powerdown row reads vdda, which the sequencer does not draw from. The supply-order bench (benches/supply_order.py) ramps vdda and vddd of the whole macro in both orders, 200 us apart, once with en high and once with en low, and reads the power-down current, the output common mode and the clk edge at which ready can rise (Chain integration notes, section 8). The benches clock, edges, supply and sequencer_power have no row and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.
 
 ## 4. Files
 

@@ -83,7 +83,7 @@ The cause was found on decks that signoff wrote in the CI run of 2026-12-25, 14:
 
 Every stop has one cause. PSP 103, compiled to an OSDI library, takes no limiting of the Newton update, where ngspice's built-in MOS models limit the change of each device's voltages in an iteration. A time step that spans the switching of a gate in clkgen therefore throws the iterate outside the supplies, by tens to hundreds of volts at almost every clk edge. The model stays finite there (one NMOS and one PMOS of the kit at up to 10 kV on drain and gate give finite currents), and Newton comes back. Where the step is long against the switching, above all across the flip of a level shifter, whose cross-coupled pair makes the Jacobian nearly singular, and across the phase gates with their stacked NMOS, the iterate ran to kilovolts and then to megavolts, where PSP 103 returns NaN. ngspice does not go back to the last accepted solution when it rejects a try. It cuts the step by 8 and starts the next try from the last iterate, which the OSDI models read as their terminal voltages, so every later try starts from NaN and fails, down to 2.5e-18 s. This is why the step is cut without recovery and why the saved nodes show nothing moving: the stop is decided inside one failed try. A NaN ends ngspice's convergence test before it names a node, so the message keeps the name from an earlier iteration, vocm being the first node of the matrix that no source holds (dlost and 'cause unrecorded' in other runs). The tolerances, the shunts, gmin and the integration method only move where the steps fall against the switching, which is why each of them moved the stop to another edge.
 
-The fix keeps the steps short where clkgen switches. clk and the sequencer's outputs ramp over 10 ns within about 20 ns of the clk edge, where the level shifters flip, and the phase gates follow up to about 90 ns later at the slow corner. The step window first put a breakpoint every 2 ns over the first 32 ns after each clk edge (every 1 ns since the CI run of 2026-12-25, 20:15 UTC, below) and every 4 ns up to 112 ns, and ngspice starts again after each breakpoint with a tenth of the spacing. Iterates of a few hundred volts remain, and once 1.8 kV, so the margin to NaN is not shown for every edge of every run; it would take Newton limiting in the model library, or steps much shorter than 1 ns at each gate of clkgen. One set of tolerances runs every transient bench (benches/solver.inc), and the offset and model benches no longer run a stopped deck again with other settings.
+The fix keeps the steps short where clkgen switches. clk and the sequencer's outputs ramp over 10 ns within about 20 ns of the clk edge, where the level shifters flip, and the phase gates follow up to about 90 ns later at the slow corner. The step window first put a breakpoint every 2 ns over the first 32 ns after each clk edge (every 1 ns since the CI run of 2026-12-25, 20:15 UTC, and every 0.5 ns from 4 to 20 ns after each rising edge since the CI run that followed, below) and every 4 ns up to 112 ns, and ngspice starts again after each breakpoint with a tenth of the spacing. Iterates of a few hundred volts remain, and once 1.8 kV, so the margin to NaN is not shown for every edge of every run; it would take Newton limiting in the model library, or steps much shorter than 1 ns at each gate of clkgen. One set of tolerances runs every transient bench (benches/solver.inc), and the offset and model benches no longer run a stopped deck again with other settings.
 
 The runs below were made on the common settings and the present window (commits 017b8d6 to 1a28af3, which differ in documents and the model bench only), one bench at one corner at a time, on 2026-12-25 with other runs sharing the cores. The column before gives the same deck on its own settings in the CI run of 2026-12-25, 14:50 UTC, under the full load of CI, so its CPU times are not exactly comparable.
 
@@ -109,7 +109,7 @@ The window was set on the clkgen of 195 transistors. With the clkgen of 165 tran
 | offset post deck, typ_1p20V_27C sample 6 | 21.0938 | rising, period 135 |
 | offset post deck, fast_1p32V_70C sample 6 | 10.3907 | falling, period 66.5 |
 
-Copies of those decks were run with ngspice on 2026-12-25 from 21:19 UTC, with other runs on the machine. The model bench's chain stopped again at 15.4688 ms on the same window (452.9 CPU s), so the stop repeats. With breakpoints every 1 ns over the first 32 ns after each clk edge, and every 4 ns up to 112 ns as before, it ran through 30 ms in 982.7 CPU s, and the filter deck of typical ran through 50 ms in 627.4 CPU s. With every 2 ns up to 112 ns the filter deck also ran through, in 656.1 CPU s. The window now takes the 1 ns breakpoints. The remaining stopped decks were run again on it only up to just past their stops (table below), and no CI run has been made on it.
+Copies of those decks were run with ngspice on 2026-12-25 from 21:19 UTC, with other runs on the machine. The model bench's chain stopped again at 15.4688 ms on the same window (452.9 CPU s), so the stop repeats. With breakpoints every 1 ns over the first 32 ns after each clk edge, and every 4 ns up to 112 ns as before, it ran through 30 ms in 982.7 CPU s, and the filter deck of typical ran through 50 ms in 627.4 CPU s. With every 2 ns up to 112 ns the filter deck also ran through, in 656.1 CPU s. The window then took the 1 ns breakpoints. The remaining stopped decks were run again on it only up to just past their stops (table below), before the CI run below.
 
 | Deck of that CI run, on the 1 ns window | Run to (ms) | Result |
 |------------------------------------------|-------------|--------|
@@ -117,6 +117,21 @@ Copies of those decks were run with ngspice on 2026-12-25 from 21:19 UTC, with o
 | offset post deck, typ_1p20V_27C sample 6 | 21.6 | past 21.0938 ms with no stop |
 | offset post deck, fast_1p32V_70C sample 6 | 11.0 | past 10.3907 ms with no stop |
 | chain, slow_1p08V_0C | 23.0 | past 22.0313 ms with no stop, 748.6 CPU s |
+
+The CI run of the following stop (commit dceb8db, on the 1 ns window) took 5867 s of wall time and 662 CPU minutes and gave SIGNOFF FAIL for signoff/honpile.toml. The part of its report that was read names one stopped run, the model bench's 30 ms chain at typ_1p20V_27C; the rest of the report was not available here, so other stops in it are not excluded. The runs below were made from 2026-12-25, 23:32 UTC, with up to seven runs sharing the eight cores, so their CPU times compare only roughly.
+
+| Run | Result | CPU s |
+|-----|--------|-------|
+| `signoff sim signoff/honpile.toml model --corner typ_1p20V_27C` | the 30 ms chain stops with 'timestep too small', 'cause unrecorded', printed as 21.875 ms | 769.4 |
+| Its deck, every node saved from 21.874 ms, `set ngdebug` | the same stop, after 'non-convergence, node vocm is nan' in every try. The last accepted point is 12.53 ns after the rising clk edge at 21.875 ms, after steps of 0.06 to 0.48 ns. In the last steps chop's level shifter flips (chop_xn from 0.03 to 0.71 V, chop_xp to 0 V) and chop_a falls from 1.2 to 0.64 V in one 0.3 ns step, while phi2 has fallen and the chop latch is open, so the try that fails spans chop_a, the latch, ch, chb and their drivers | 793.5 |
+| The deck with breakpoints every 0.5 ns over the first 32 ns after each clk edge | runs through 30 ms | 1510.2 |
+| The deck with 0.5 ns from 4 to 20 ns after each clk edge, 1 ns elsewhere up to 32 ns | runs through 30 ms | 1372.2 |
+| The deck with 0.5 ns from 4 to 20 ns after each rising clk edge only, the falling edges as before (the window now) | runs through 30 ms | 1313.9 |
+
+The sequencer's outputs change only at rising clk edges, and they start their 10 ns ramps about 5 ns after it, so chop's shifter, the chop latch and the ch and chb drivers flip from about 10 to 20 ns after a rising edge; at a falling edge only clk's shifter and the phase gates switch. Five of the six stops of the CI run of 20:15 UTC and this one were at rising edges. The window therefore adds breakpoints every 0.5 ns from 4 to 20 ns after each rising edge (benches/window.inc). After each breakpoint ngspice starts with a tenth of the spacing and doubles, so a step there is at most about 0.2 ns, against the 0.47 ns try that failed. The remaining stopped decks and others were run on it with `signoff sim` (table below).
+
+| Run on the window now | Result | Figures | CPU s |
+|-----------------------|--------|---------|-------|
 
 ## 4. Sequencer form in the long benches
 
@@ -127,7 +142,7 @@ The two other forms were kept out for the following reasons.
 | Form | Why it is not in the long benches |
 |------|----------------------------------|
 | d_cosim with the gate netlist in Icarus (benches/sequencer_cosim.inc) | Stops at clk edges with no cause recorded, and reports time reversal at the slow corner (section 3) |
-| The kit's standard cells on transistors (build/rtl/sequencer.spice) | The flip-flops stop ngspice unless maxord=1, at about 7 CPU minutes per simulated ms (doc/notes_clock.md, section 3); the power bench takes the sequencer's own supply current from a deck of its cells alone (clkgen and sequencer design notes, sections 5 and 6), and the rest is listed in signoff/pending as sequencer_on_transistors |
+| The kit's standard cells on transistors (build/rtl/sequencer.spice) | The flip-flops stop ngspice unless maxord=1, at about 7 CPU minutes per simulated ms (clkgen and sequencer design notes, section 3); the power bench takes the sequencer's own supply current from a deck of its cells alone (clkgen and sequencer design notes, sections 5 and 6), and the rest is listed in signoff/pending as sequencer_on_transistors |
 
 The tests in rtl/tests check the conversion: every combinational cell's primitives against the function in the kit's Liberty file for every input pattern, the failures on an unknown cell, a missing or unknown pin, two drivers, an undriven output and a garbled file, and one ngspice run of the whole sequencer in both forms (XSPICE and d_cosim) side by side on the same clk, en and bias_ok sources over 300 clk periods with a mid-count bias_ok drop and an en low pulse, where all four outputs agree in every period.
 

@@ -54,7 +54,7 @@ The RTL testbench (rtl/sequencer_tb.sv) passes on the RTL and on the synthesised
 3. The RTL reset test first reported unknown outputs at power-up because en and bias_ok were initialised at time zero, before the asynchronous clear was sensitive. The testbench now drives them low after 1 ps.
 4. The kit's tie-high cell holds its output only through leakage in SPICE, so the converter ties constant inputs straight to vddd or vss instead of using tie cells.
 5. The environment's PDK variable can name a different kit, so rtl/Makefile names the ihp-sg13g2 folder directly.
-6. The first clkgen's RC delays (rhigh into cap_cmim, then an inverter) fed inverter gates that ramped for hundreds of ns, and the whole-chain run stopped with 'timestep too small' at phase edges (doc/notes_chain.md, section 3). clkgen was rebuilt with delays made of inverters and MIM capacitors, whose switching ends within about 100 ns of each clk edge.
+6. The first clkgen's RC delays (rhigh into cap_cmim, then an inverter) fed inverter gates that ramped for hundreds of ns, and the whole-chain run stopped with 'timestep too small' at phase edges (Chain integration notes, section 3). clkgen was rebuilt with delays made of inverters and MIM capacitors, whose switching ends within about 100 ns of each clk edge.
 7. The first rebuild made its delays from chains of long-gate inverters (L = 4 and 5 um). Alone at slow, 1.08 V, 70 C with gear and reltol 1e-4 it stopped 3 ns into the first falling clk edge with 'trouble with node dlost', where the clk shifter fought its dlost pull-down; and at fast, 70 C its static vdda current with en and run low was 97 nA, against 61 nA for the RC version, from gate tunnelling of about 5 nA/um2 through the large on gates. The delays now come from MIM capacitors behind inverters of L = 0.5 um (54 nA static at fast, 70 C, in a scratch deck of clkgen alone), and the chain decks carry the step window.
 8. The review of the rebuilt clkgen (doc/design_review.rst, C1 to C4) found that with vddd missing and en driven high the input NMOS of each vddd-to-vdda shifter still pulled its latch against the dlost pull-down, so en_a could rise without vddd; that the chop shifter could switch ch and chb while the biquad took its phi2e sample; and that at the rise of run the phi2 request could leave a runt on phi2. The fixes are the series NMOS on vddd_ok, the chop latch open only while phi2 is low, and the delayed run for the phi2 request; the supply and clock benches measure each (section 2).
 

@@ -36,7 +36,7 @@ The following slips were tried as the second circuit fault and dropped. A fault 
 
 ## 4. The stop of bias_resistor_half in CI
 
-In the project's CI run on commit 93252cd (2026-12-24, make check 6468 s), the faults check failed: the power run of the copy with bias_resistor_half stopped at 0.32 ms with 'timestep too small' at node vocm, so spec:active_power gave no value and the fault counted as not caught. The same fault had been caught in the CI run of 18:25 UTC (7.665 uW), whose biquad still had the third offset attempt's switches (doc/notes_filter.md, section 5); with the reverted biquad the faulted run stops, and the run without the fault does not.
+In the project's CI run on commit 93252cd (2026-12-24, make check 6468 s), the faults check failed: the power run of the copy with bias_resistor_half stopped at 0.32 ms with 'timestep too small' at node vocm, so spec:active_power gave no value and the fault counted as not caught. The same fault had been caught in the CI run of 18:25 UTC (7.665 uW), whose biquad still had the third offset attempt's switches (Filter design notes, section 5); with the reverted biquad the faulted run stops, and the run without the fault does not.
 
 Cause: the power deck's settings together (largest step 2 us, reltol 1e-3, charge tolerance 0.1 pC, truncation tolerance 7) stop on the design with its bias currents raised; changing any one of four of them runs through to the same figure, so the stop comes from the bench's settings, not from the faulted circuit. The cause inside ngspice was not examined. Runs of the faulted copy at typical, each changing one setting (2026-12-24): without xtrtol 7.6651 uW (603 CPU s); reltol 1e-4 7.6652 uW (651 s); largest step 0.5 us 7.6653 uW (482 s); without chgtol 7.6646 uW (590 s). An absolute current tolerance of 10 pA alone did not help (stop at the same instant).
 

@@ -25,7 +25,7 @@ The input branch realizes (1 + z^-1)/2 with one unit capacitor sampled at the en
 | A switched-capacitor CMFB had no DC operating point in .op and .ac | Its control node is defined by capacitors alone | Continuous-time CMFB with two sense pairs (25 nA), so the OTA needs no phase pins |
 | Output common mode 0.2 V below vocm | CMFB diode and output sources of different lengths, so the mirror ratio was wrong | Every mirror off ib and off the CMFB diode uses L = 2 um |
 | Post-amplifier swing limited to about +0.19 V at 1.08 V | PMOS cascode bias diode too weak, output sources left 0.25 V | Cascode diode W/L = 0.5/10 gives 0.12 V across the output sources |
-| Operating point of the filter with clkgen fails, and a run started from zero stops at the clkgen node dlost near 3.1 ms | clkgen's RC delays and then its latches, whose state is undefined at DC (doc/notes_chain.md, section 3) | clkgen rebuilt; the filter bench takes its phases from clkgen and starts from rest with the supplies ramping from zero, with the step window and no shunts; it runs through 112 ms at the four corners, 0.353 to 0.394 dB (`signoff sim signoff/honpile.toml filter` at each corner, 2026-12-24, 04:13 to 04:30 UTC) |
+| Operating point of the filter with clkgen fails, and a run started from zero stops at the clkgen node dlost near 3.1 ms | clkgen's RC delays and then its latches, whose state is undefined at DC (Chain integration notes, section 3) | clkgen rebuilt; the filter bench takes its phases from clkgen and starts from rest with the supplies ramping from zero, with the step window and no shunts; it runs through 112 ms at the four corners, 0.353 to 0.394 dB (`signoff sim signoff/honpile.toml filter` at each corner, 2026-12-24, 04:13 to 04:30 UTC) |
 | Shared stability deck (preamplifier and filter loops) found no operating point | In its working phase an OTA's inputs float on the offset capacitors, and held integrating capacitors float on both plates, so the filter cases reached an operating point only through a transient start. The 1 F and 1 GH loop breaks of the preamplifier cases stall that transient. | A 1 GH inductor from each output to the crossed input of a working OTA stands for the charge left by the sampling phase, and rshunt of 100 GOhm defines the floating plates, so every case converges by gmin stepping |
 | CMFB margins of 27 and 39 degrees from H / (1 - H) at vocm | The low figures came from the transient operating point, in which the floating OTA inputs sat away from vocm | The CM loop gain is read at the CMFB output node as the impedance with the OTA outputs held over the impedance with all loops closed, minus one. It gives 80 to 88 degrees, and the OTA needed no change |
 

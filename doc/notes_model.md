@@ -93,7 +93,7 @@ The block figures behind them are given in the next table.
 
 The model agrees with the transistors within 0.09 dB at every corner against the 0.5 dB of the specification, and the noise meets its 2 uVrms limit at every corner. The 1.4 uVrms stretch row is missed at every corner. The OTA part is the main excess over the plan's budget (0.2 uVrms planned), because each OTA's white noise (about 630 nV/rtHz at 1 kHz) is sampled on its offset capacitor and again at the end of its working phase. The first short chain at fast stopped on a time step after 336 CPU s and ran through with abstol 1e-10 in 796 CPU s, 19 CPU minutes for the whole bench; the slow corners take 21 and 22 CPU minutes. model_settle_ms and model_ready_margin_ms (22.9 and 4.5 ms at typical) are printed for reference and have no row.
 
-The runs above were made while the biquad carried the offset switches of the third attempt on the offsets after the demodulator (doc/notes_filter.md, section 5), which was taken back. The model bench of the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), on the switches kept, gave the figures below, in the same columns. Only the OTA part of the noise moved (by 0.07 uVrms at typical); the gains are the same within 0.001 dB.
+The runs above were made while the biquad carried the offset switches of the third attempt on the offsets after the demodulator (Filter design notes, section 5), which was taken back. The model bench of the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), on the switches kept, gave the figures below, in the same columns. Only the OTA part of the noise moved (by 0.07 uVrms at typical); the gains are the same within 0.001 dB.
 
 | Corner | gain_db | model_short_gain_db | chain_gain_db | gain_error_db | noise_uvrms | preamp | ktc | ota | source | CPU s |
 |--------|---------|---------------------|---------------|---------------|-------------|--------|-----|-----|--------|-------|
@@ -134,10 +134,10 @@ The following table lists the failures met while building the model and its benc
 | The first run printed a model gain from the defaults, with VVP ERROR lines in the model's log and no stop | Icarus 13 compiles a case statement on a string but fails every comparison at run time, so no parameter of the file was taken | An if-else chain on the names, and the bench fails on any ERROR or FATAL in the model's log |
 | With a linear post-amplifier (capacitor ratio, finite gain and one time constant) the model read 0.36 dB above the transistors at typical and 1.51 dB above at slow, 1.08 V, 0 C | The post-amplifier does not settle in phi2 and slews into its 2 pF ADC load. Its block run reads a gain of 9.83 at the 100 uV level and 9.64 at 500 uV at typical, and 9.23 and 8.45 at slow, 1.08 V, 0 C, against 9.88 and 9.69 from its capacitor ratio and OTA gain. The post-amplifier's gain between the 100 and 500 uV levels is therefore 0.22 dB below its read gain at 100 uV at typical, and 0.97 dB below at slow, 0 C | The model takes the post-amplifier's output at the read instant from its block run at the chain's own levels. The compression itself is a property of the design, left as it is: every corner still meets the gain row |
 | The post-amplifier's output at fast, 1.32 V, 70 C peaks 45 us into phi2 and falls by 1% by the read instant, so a time constant fitted to its tail failed | A decay in phi2 that the other corners do not show, not located | The read efficiency from the block run holds it |
-| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (doc/notes_chain.md, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA, which ran through 30 ms at fast |
+| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'Timestep too small' at 11.72 ms, 4.4 us after a rising clk edge, with the chain bench's tolerances | The chain's stops move with the tolerances (Chain integration notes, section 3) | The bench runs a stopped chain once more with an absolute current tolerance of 100 pA in place of 10 pA, which ran through 30 ms at fast |
 | signoff voided the fast run that recovered this way | The bench's note of the retry quoted ngspice's stop message, which signoff reads as a failed run | The note no longer quotes it |
 | The chain is not linear over its input range: linearity_db 1.07 dB, inl_uv 62.3 uV and output_cm_mv 244 mV at typical (model bench of 2026-12-25, 06:12 UTC, section 5) | The post-amplifier's output common mode follows its differential output. At typical its outputs sit 9.6 mV above vdda/2 in phi1, and at the read instant 9.7, 31.7, 156, 246 and 244 mV above it at the 10, 100, 300, 500 and 600 uV levels. At 600 uV outp reaches 1.166 V, 34 mV below vdda, while outn is at 0.522 V. The read gain stays within 0.2% of 9.86 up to 300 uV and falls to 9.04 at 500 uV and 8.15 at 600 uV as outp meets the supply (the bench's post deck with every output saved, run alone with ngspice at typical on 2026-12-25 at 06:00 UTC) | Fixed by the switched-capacitor CMFB of the ota cell (Filter design notes, section 6). With it the model bench at fast_1p32V_70C gives linearity_db 0.020 and inl_uv 0.98 (started 2026-12-25, 07:19 UTC) |
-| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'timestep too small', 'trouble with node vocm', at 13.7541 ms with abstol 10 pA and at 14.6917 ms in the bench's rerun with 100 pA, 4.1 and 4.2 us after rising clk edges (model bench of 2026-12-25, 06:27 UTC, on the bias with RB at 184 um) | The chain's stops move with the tolerances and the design (doc/notes_chain.md, section 3), and the rerun no longer gets past them at fast. The rerun deck alone with ngspice stopped at 13.4416 ms without the 1 TOhm shunts and at 7.5025 ms with the trapezoidal method (2026-12-25, 06:46 and 06:58 UTC). The stops fall 4 us into phi1, while the post-amplifier's outputs return to vocm from a large swing, which may tie them to the common-mode error above, but this is not shown | With the switched-capacitor CMFB the 30 ms chain at fast ran through in 782.6 CPU s and gave gain_error_db 0.039 dB (started 2026-12-25, 07:19 UTC); the cause of the earlier stops was not located |
+| The 30 ms transistor chain at fast, 1.32 V, 70 C stopped with 'timestep too small', 'trouble with node vocm', at 13.7541 ms with abstol 10 pA and at 14.6917 ms in the bench's rerun with 100 pA, 4.1 and 4.2 us after rising clk edges (model bench of 2026-12-25, 06:27 UTC, on the bias with RB at 184 um) | The chain's stops move with the tolerances and the design (Chain integration notes, section 3), and the rerun no longer gets past them at fast. The rerun deck alone with ngspice stopped at 13.4416 ms without the 1 TOhm shunts and at 7.5025 ms with the trapezoidal method (2026-12-25, 06:46 and 06:58 UTC). The stops fall 4 us into phi1, while the post-amplifier's outputs return to vocm from a large swing, which may tie them to the common-mode error above, but this is not shown | With the switched-capacitor CMFB the 30 ms chain at fast ran through in 782.6 CPU s and gave gain_error_db 0.039 dB (started 2026-12-25, 07:19 UTC); the cause of the earlier stops was not located |
 | The first run with the switched-capacitor CMFB printed output_cm_mv 118.1 mV at fast_1p32V_70C (started 2026-12-25, 07:19 UTC), while the block runs of the filter notes read 3 mV | The three-period post deck started on an operating point where cmp was set by the 1 TOhm shunts, and the switched capacitors take up to nine periods to bring it to its level, so the reads of the first periods were still settling | The post deck runs ten periods, its gains are read in the last and the common mode over the last three (the wake-up holds the integrators for 14 periods after run rises). The deck alone then gave 2.78 mV and the same read gains within 0.01% (ngspice on the deck that the bench writes, 2026-12-25, 07:27 UTC, 71 CPU s against 29 s) |
 | inl_uv is 3.35 uV at slow_1p08V_0C and 3.61 uV at slow_1p08V_70C against the own row of 3 uV (model bench of the CI run of 2026-12-25 started at 08:25 UTC, commit b96b8d5); linearity_db is 0.046 and 0.074 dB there, and output_cm_mv 2.1 and 4.3 mV | With the common mode held, the read gain still falls from 9.311 at 100 uV to 9.177 at 600 uV at slow 0 C, and from 9.613 to 9.516 at slow 70 C. The chain gain had risen to 61.4 to 62.2 dB when RB was shortened for noise (Core and bias design notes, section 7), so at 600 uV each output swung 0.36 V from vocm, against the plan's 0.3 V, and at 1.08 V it met the cascoded output stack of the ota cell: at slow 70 C the NMOS cascode on the low side kept 46 mV across it at the read, and at slow 0 C the stage had not settled by the read (its output still moved 6% of the step in the last 18 us of phi2), so the larger levels read lower | Three attempts on the CI run's post deck at both slow corners, run alone with ngspice on 2026-12-25 between 12:15 and 12:21 UTC. (1) A lower cascode bias, MNBN of the ota cell at L = 8 um in place of 20 um, so that the fold node sits lower: inl_uv 2.04 at slow 70 C but 4.16 at slow 0 C, where the fold devices left saturation and every read gain fell by 2.5%. (2) Twice the post-amplifier's bias current (XMO3 of the bias cell at W = 40 um): the stage settled, and the settled output then met the stack, inl_uv 9.84 at slow 70 C. (3) The post-amplifier's input capacitor at 8 Cu in place of 10 (CIN3P/N 36.462 um a side), which brings the chain back to the plan's 60 dB and each output to about 0.3 V from vocm at 600 uV: inl_uv 1.60 at slow 0 C, 0.45 at slow 70 C, 0.11 at typical and 0.13 at fast, linearity_db at most 0.022. The third is kept; the model bench at typ_1p20V_27C (started 12:22 UTC) gives gain_db 60.31, inl_uv 0.107 and noise_uvrms 1.323 against 1.321 in that CI run. The CI run started at 14:50 UTC (commit 9530457) gives inl_uv 0.107, 1.603, 0.449 and 0.126 uV and linearity_db 0.0012, 0.0217, 0.0090 and 0.0023 at typical, slow 0 C, slow 70 C and fast 70 C |
 | In the CI run of 2026-12-25 started at 08:25 UTC (commit b96b8d5) the 30 ms transistor chain at slow_1p08V_0C stopped with 'timestep too small', 'trouble with node vocm', at 20.78 ms after 836.9 CPU s, and its rerun with abstol 1e-10 at 12.34 ms, so the bench exited with no figure at that corner | Not found. The stops fall after the step from 500 to 100 uV at 18 ms; the chain bench's 56 ms run at the same corner, with its step at 31 ms, ran through in the same CI run. The stopped deck with abstol 1e-12 in place of 1e-11 ran through 30 ms in 1003.1 CPU s, and its reads give chain_gain_db 61.804 against the model's 61.780, an error of 0.023 dB (ngspice on the CI run's deck, started 2026-12-25, 10:14 UTC); runs with reltol 1e-4, with trtol=1 and with a largest step of 1 us had not ended 17 minutes later | The bench reruns a stopped chain with abstol 1e-12 in place of 1e-10. Not yet run through a whole CI run |
