@@ -8,9 +8,9 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-25 at 20:15 UTC on commit f9058ab (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml: six runs stopped on 'timestep too small' within 50 ns of a clk edge (the chain at slow 0 C, the filter at typical, the model bench's chain at slow 0 C, chain_small typical sample 2 and two offset post decks), so dc_gain, wakeup, ready_order, filter_response, offset, model_agreement, noise_integrated, linearity, inl, output_common_mode, noise_with_source, ready_order_small and en_pulse had no figure at those runs. Every figure that run did give met its row, and the planted faults were caught. The step window has since been made finer (Chain integration notes, section 3), and no CI run has been made on it.
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was made for the previous stop on commit dceb8db (`HOME= bash .ci/run` in a clean clone, empty HOME), on the step window with breakpoints every 1 ns after each clk edge. It gave SIGNOFF FAIL for signoff/honpile.toml: the model bench's 30 ms chain at typical stopped on 'timestep too small' 12.5 ns after a rising clk edge, so the model bench's rows had no figure at typical; make check took 5867 s (98 minutes) of wall time and 662 CPU minutes. The CI run before it, started on 2026-12-25 at 20:15 UTC on commit f9058ab with breakpoints every 2 ns, gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml: six runs stopped within 50 ns of a clk edge (the chain at slow 0 C, the filter at typical, the model bench's chain at slow 0 C, chain_small typical sample 2 and two offset post decks). Every figure those runs gave met its row, and the planted faults were caught. The window now also breaks every 0.5 ns from 4 to 20 ns after each rising edge (Chain integration notes, section 3).
 
-The run before it that passed was started at 14:50 UTC on commit 9530457, on the clkgen of 195 transistors and the solver settings of each deck of that time. It gave SIGNOFF PASS for both configurations, and make check took 4608 s (77 minutes) of wall time and 497 CPU minutes.
+The last CI run that passed was started on 2026-12-25 at 14:50 UTC on commit 9530457, on the clkgen of 195 transistors and the solver settings of each deck of that time. It gave SIGNOFF PASS for both configurations, and make check took 4608 s (77 minutes) of wall time and 497 CPU minutes.
 
 The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 

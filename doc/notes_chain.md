@@ -132,6 +132,12 @@ The sequencer's outputs change only at rising clk edges, and they start their 10
 
 | Run on the window now | Result | Figures | CPU s |
 |-----------------------|--------|---------|-------|
+| `signoff sim signoff/honpile.toml model --corner typ_1p20V_27C` (00:56 UTC) | runs through, the 30 ms chain included | model_agreement 0.0312 dB, linearity 0.0012 dB, inl 0.107 uV, output_common_mode 3.649 mV | 1245.6 (the chain) |
+| `signoff sim signoff/honpile.toml model --corner slow_1p08V_0C` (00:32 UTC) | runs through | model_agreement 0.0262 dB, linearity 0.0217 dB, inl 1.603 uV, output_common_mode 2.061 mV | 1297.4 (the chain) |
+| `signoff sim signoff/honpile.toml chain --corner slow_1p08V_0C` (00:32 UTC) | runs through 56 ms | gain_db 59.776, settle_ms 24.168, ready_margin_ms 3.5948 | 2352.5 |
+| `signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C` (00:32 UTC) | runs through 50 ms | err_db 0.086 | 760.0 |
+| `signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C --samples 2` (00:32 UTC) | both samples run through 33.75 ms | ready_margin_ms 4.0635 and 2.3448, ready rising once | 1491.4 and 1502.0 |
+| `signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 6` (00:56 UTC) | twelve decks run through, sample 6's post deck included | residual_uv 0.0165 to 3.0526 (Offset bench notes, section 9) | 128.7 to 153.8 (core), 458.0 to 481.1 (post) |
 
 ## 4. Sequencer form in the long benches
 

@@ -158,3 +158,16 @@ clkgen lost 30 of its 195 transistors and two of its nine capacitors (clkgen and
 The residual offset moved by 0.011 uV, under a tenth of its margin of 8.26 uV to the 10 uV limit, and the bench took 9% less CPU time.
 
 Both decks place xclk before the blocks under test, and ngspice draws the mismatch of each device in the order of the instances, so a change in clkgen's device count hands every later device other draws. Samples 1 and 2 at typical on the new clkgen gave residual_uv 2.1246 and 1.5976 uV against 1.6462 and 1.8539 uV in the CI run of 2026-12-25, 14:50 UTC, with core gains of 133.7 and 127.8 against 137.6 and 136.9 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 2`, started 2026-12-25, 18:02 UTC, on interlock capacitors of 1.35 pF). These are other mismatch samples of the same design, not a change of it; the row is judged over the eight samples of each corner. Both core decks of that run ran through on setting B, in 93.9 and 92.0 CPU s, and the post decks took 293.7 and 274.5 CPU s against 303.0 and 262.7 s in the CI run.
+
+## 9. The post deck's offset against the step window
+
+The offset after the demodulator comes from the charge that the switches of the biquad and the post-amplifier inject at each phase edge, and the post deck resolves it only as finely as its steps at the clk edges, because the charge tolerance of the common settings (0.1 pC) is larger than the charges that make the offset. The figures below are the post deck of typ_1p20V_27C sample 1; the first is from the CI run of 2026-12-25, 20:15 UTC, the others from its deck as `signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 6` wrote it (started 2026-12-26, 00:56 UTC), run with ngspice on copies with the window or the tolerance changed, with other runs sharing the cores.
+
+| Step window, settings | Output (mV) | CPU s |
+|-----------------------|-------------|-------|
+| 2 ns over the first 32 ns after each clk edge (CI run of 20:15 UTC) | 0.7959 | 338.6 |
+| 1 ns over the first 32 ns | 0.0593 | 425.0 |
+| 1 ns, and 0.5 ns from 4 to 20 ns after each rising edge (the window now) | -0.0133 | 481.1 |
+| The window now with a charge tolerance of 0.01 pC | 0.0504 | 537.5 |
+
+Referred through the post deck's gain, the output of 0.80 mV was 0.77 uV at the input, and it is within 0.07 uV of zero on the finer windows and the tighter tolerance. The 2 ns window of that CI run therefore added up to about 1 uV to post_uv: on the window now, samples 1 to 6 at typical give post_uv -0.012, 1.803, -1.260, -0.081, 0.987 and 0.471 uV against 0.765, 1.398, -0.816, 0.488 and 1.976 uV (sample 6 stopped) in that run, and residual_uv 1.710, 0.017, 3.053, 1.887, 0.752 and 1.342 uV. The core decks, whose chop edges the bench puts 20 ns after the clk edge, move by at most 0.002 uV. From the 1 ns window to the window now, the output of sample 1 moves by 0.07 mV, 0.07 uV at the input, within a tenth of the offset row's margin. The stretch row (at most 3 uV) is missed at typical by sample 3 (3.053 uV) on the window now, as it was at fast 70 C before; the offset row (at most 10 uV) is met.
