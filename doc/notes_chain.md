@@ -139,6 +139,19 @@ The sequencer's outputs change only at rising clk edges, and they start their 10
 | `signoff sim signoff/honpile.toml chain_small --corner typ_1p20V_27C --samples 2` (00:32 UTC) | both samples run through 33.75 ms | ready_margin_ms 4.0635 and 2.3448, ready rising once | 1491.4 and 1502.0 |
 | `signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C --samples 6` (00:56 UTC) | twelve decks run through, sample 6's post deck included | residual_uv 0.0165 to 3.0526 (Offset bench notes, section 9) | 128.7 to 153.8 (core), 458.0 to 481.1 (post) |
 
+Against the same decks before, the chain at slow 0 C moves by 0.001 dB in gain, and its settling and ready times do not move; the model bench's agreement at typical is 0.031 dB against a limit of 0.5 dB (0.0004 dB in the CI run of 2026-12-25, 14:50 UTC, on that run's settings); the filter at typical reads 0.086 dB, beside the other corners' 0.068 to 0.085 dB in the CI run of 20:15 UTC, where typical stopped. The offset core deck of typical sample 1 gives core_uv -1.6977 uV on the window now, -1.6989 uV in the CI run of 20:15 UTC and -1.6986 uV with 0.5 ns breakpoints over the first 32 ns after every edge (ngspice on a copy, 147.8 CPU s), so the core's offset does not depend on the window. The post deck's offset did, by up to 1 uV on the 2 ns window (Offset bench notes, section 9).
+
+chain_small's figures do depend on the steps at the chop edges. Its deck of typical sample 1 (33.75 ms at 10 uV, en low for 20 us at 2.6 ms) was run on four windows; the first row is the CI run of 2026-12-25, 20:15 UTC, the others ngspice on copies of the deck of the run above.
+
+| Window | Output at the end (mV) | settle_ms | ready_margin_ms | CPU s |
+|--------|------------------------|-----------|-----------------|-------|
+| 2 ns over the first 32 ns after each edge | 14.5858 | 23.9415 | 3.4385 | (CI) |
+| 1 ns over the first 32 ns | 15.6178 | 23.6290 | 3.7510 | 1224.6 |
+| 1 ns, and 0.5 ns from 4 to 20 ns after each rising edge (the window now) | 16.4140 | 23.3165 | 4.0635 | 1491.4 |
+| 0.5 ns over the first 32 ns after each edge | 15.8063 | 24.8790 | 2.5010 | 1661.4 |
+
+The output at 10 uV scatters by about 1.8 mV, 1.8 uV at the input, without converging as the steps shrink: the chain's residual offset takes the charge that the chopper and the demodulator inject at each chop edge, which the charge tolerance of the common settings (0.1 pC) does not resolve, and the settling time at 10 uV, read against the settled output, follows it by up to 1.6 ms. The gain (read as the difference of two levels) and the rows of chain_small, a ready margin of at least 0 ms, are not moved by it: the margins stay between 2.3 and 4.1 ms. The offset row is read by the offset bench, whose core deck does not move (above). A tighter charge tolerance in every deck was not tried for CI time (chain_cpu_time).
+
 ## 4. Sequencer form in the long benches
 
 The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.
