@@ -159,7 +159,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - serious
      - clkgen rebuilt with inverter-and-MIM delays whose switching ends within about 100 ns of each clk edge; a step window of breakpoints after each clk edge in the long decks; the sequencer on XSPICE digital models in place of d_cosim; an absolute current tolerance of 10 pA in the chain and filter decks (Chain integration notes, sections 3 to 5).
      - chain bench through 56 ms at every corner, CPU time in the README
-     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (CI run of 2026-12-24, 05:48 UTC); 17.2 CPU minutes at typical in that run and 18.8 minutes run alone, against the 15 aimed at (Chain integration notes, section 5; signoff/pending, chain_cpu_time); the cause of the stops at the slow, cold corner is not found, and the decks run through there with settings of their own (signoff/pending, slow_corner_stops)
+     - closed on the schematic: the chain runs its 56 ms at the four corners, 59.3 to 60.7 dB, settling 21.2 to 23.2 ms, ready 4.2 to 6.3 ms after the settled output (CI run of 2026-12-24, 05:48 UTC); 17.2 CPU minutes at typical in that run and 18.8 minutes run alone, against the 15 aimed at (Chain integration notes, section 5; signoff/pending, chain_cpu_time); the cause of the stops was found later (the kit's MOS model takes no Newton limiting; Chain integration notes, section 3), every transient bench runs on one set of settings and the step window, and the CI run of 2026-12-26, 01:23 UTC (commit b71fc01) ran every run through, so slow_corner_stops left the pending list
    * - L2
      - The residual offset at fast, 1.32 V, 70 C is 14 to 16 uV in all eight samples and under 0.5 uV when cold, so it is systematic, and it grows with supply.
      - serious
@@ -274,5 +274,5 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
    * - M6
      - A whole-chain run with en pulled low for 20 us during the wake-up stops with 'timestep too small' 23 us after en returns.
      - serious
-     - The chain_small bench pulls en low for 20 us at 2.6 ms, just after the integrators are released, and reads the wake-up from the return of en; own row en_pulse at typical and slow 0 C, two mismatch samples each (Chain design notes, section 9).
-     - closed where run: chain_small at typ_1p20V_27C and slow_1p08V_0C, samples 1 and 2 (started 17:38 UTC, the chain's settings of that time, 31.25 ms): every run through, ready rising once, 0.78 to 4.22 ms after the output settled. Open in CI: in the CI run started at 20:15 UTC (commit f9058ab) chain_small at slow_1p08V_0C gave ready margins of 3.59 ms (samples 1 and 2) and typical sample 1 ran through, but typical sample 2 stopped on a time step at 4.6875 ms, a clk edge before the loss of en, on the step window of that time (Chain design notes, section 3)
+     - The chain_small bench pulls en low for 20 us at 2.6 ms, just after the integrators are released, and reads the wake-up from the return of en; own row en_pulse at typical and slow 0 C, two mismatch samples each (Chain integration notes, section 9).
+     - closed: in the CI run of 2026-12-26, 01:23 UTC (commit b71fc01) chain_small ran through at typ_1p20V_27C and slow_1p08V_0C, samples 1 and 2, on the common settings, with ready rising once, 2.34 and 4.06 ms (typical) and 3.59 and 4.38 ms (slow 0 C) after the output settled; the two CI runs before it stopped on time steps, typical sample 2 among them, on coarser step windows (Chain integration notes, section 3)

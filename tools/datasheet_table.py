@@ -22,6 +22,7 @@ SOURCES = {
     "offset":      "transistors, extracted core",
     "power":       "transistors, extracted core",
     "powerdown":   "transistors, extracted core",
+    "supply_order": "transistors, extracted core",
     "filter":      "transistors, schematic",
     "offset_post": "transistors, schematic",
     "stability":   "transistors, schematic",

@@ -8,30 +8,32 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was made for the previous stop on commit dceb8db (`HOME= bash .ci/run` in a clean clone, empty HOME), on the step window with breakpoints every 1 ns after each clk edge. It gave SIGNOFF FAIL for signoff/honpile.toml: the model bench's 30 ms chain at typical stopped on 'timestep too small' 12.5 ns after a rising clk edge, so the model bench's rows had no figure at typical; make check took 5867 s (98 minutes) of wall time and 662 CPU minutes. The CI run before it, started on 2026-12-25 at 20:15 UTC on commit f9058ab with breakpoints every 2 ns, gave SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/honpile.toml: six runs stopped within 50 ns of a clk edge (the chain at slow 0 C, the filter at typical, the model bench's chain at slow 0 C, chain_small typical sample 2 and two offset post decks). Every figure those runs gave met its row, and the planted faults were caught. The window now also breaks every 0.5 ns from 4 to 20 ns after each rising edge (Chain integration notes, section 3).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-26 at 01:23 UTC on commit b71fc01 (`HOME= bash .ci/run` in a clean clone, empty HOME), on the step window that breaks every 1 ns over the first 32 ns after each clk edge, every 0.5 ns from 4 to 20 ns after each rising edge and every 4 ns up to 112 ns (Chain integration notes, section 3). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 6863 s (114 minutes) of wall time and 789 CPU minutes.
 
-The last CI run that passed was started on 2026-12-25 at 14:50 UTC on commit 9530457, on the clkgen of 195 transistors and the solver settings of each deck of that time. It gave SIGNOFF PASS for both configurations, and make check took 4608 s (77 minutes) of wall time and 497 CPU minutes.
+The two CI runs before it failed on stopped runs alone: the run on commit dceb8db (1 ns window) at the model bench's chain at typical, and the run of 2026-12-25, 20:15 UTC (commit f9058ab, 2 ns window) at six runs within 50 ns of a clk edge. Every figure they gave met its row.
 
-The following table gives the main figures of that run. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
+The following table gives the main figures of the run of 01:23 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown, supply_order), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
-| dc_gain | 57 to 63 dB | 60.32 dB typical, 59.77 dB slow 0 C, 59.74 dB slow 70 C, 60.07 dB fast 70 C |
+| dc_gain | 57 to 63 dB | 60.35 dB typical, 59.78 dB slow 0 C, 59.76 dB slow 70 C, 60.11 dB fast 70 C |
 | wakeup, ready_order | at most 30 ms, at least 0 ms | settled 24.01 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
-| filter_response | at most 0.5 dB | 0.080 to 0.103 dB |
+| filter_response | at most 0.5 dB | 0.045 to 0.086 dB |
 | preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
-| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.20 to 7.00 uV over the 32 runs (1.21 to 2.25 typical, 0.75 to 2.85 slow 0 C, 0.20 to 1.39 slow 70 C, 2.92 to 7.00 fast 70 C); the 3 uV stretch row missed at fast 70 C |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.02 to 6.81 uV over the 32 runs (0.02 to 3.05 typical, 0.61 to 2.58 slow 0 C, 0.15 to 1.51 slow 70 C, 3.76 to 6.81 fast 70 C); the 3 uV stretch row missed at fast 70 C and by typical sample 3 |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.51 to 1.76 uVrms |
-| model_agreement (model bench) | at most 0.5 dB | 0.0004 dB typical, 0.022 dB slow 0 C, 0.0027 dB slow 70 C, 0.039 dB fast 70 C |
+| model_agreement (model bench) | at most 0.5 dB | 0.031 dB typical, 0.026 dB slow 0 C, 0.010 dB slow 70 C, 0.003 dB fast 70 C |
 | linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.0012 to 0.022 dB; 0.11 to 1.60 uV; 2.1 to 4.1 mV |
-| active_power | at most 6 uW | 4.95 uW |
-| powerdown_current | at most 250 nA | 1.5 to 15.1 nA at typical and slow, 169.0 nA at fast 70 C |
+| active_power | at most 6 uW | 4.96 uW, the sequencer's cells on transistors included |
+| powerdown_current | at most 250 nA | 1.6 to 15.1 nA at typical and slow, 165.1 nA at fast 70 C |
 | phase margins | at least 45 deg | 69.5 deg at the least (preamplifier CMFB, fast 70 C) |
 | startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 |
-| ready_order_small (own row) | at least 0 ms | 2.66 to 3.75 ms at 10 uV, two mismatch samples |
+| ready_order_small (own row) | at least 0 ms | 2.34 to 4.06 ms at 10 uV, two mismatch samples |
+| en_pulse (own row) | at least 0 ms | 2.34 to 4.06 ms typical, 3.59 to 4.38 ms slow 0 C, two mismatch samples each, ready rising once after en returns |
+| supply_order_powerdown, supply_order_ready (own rows) | at most 250 nA, at least 176 clk edges | 11.2 nA typical, 220.4 nA fast 70 C; 176 edges at both, in both supply orders |
 
 The four planted faults were caught in that run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 
@@ -98,20 +100,20 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-25 started at 20:15 UTC on commit f9058ab, on 8 cores; a run that stopped is counted up to its stop, and the two offset samples whose post deck stopped are missing from it.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-26 started at 01:23 UTC on commit b71fc01, on 8 cores, in which every run went through.
 
 | Bench        | Runs | CPU s, sum | CPU s, largest run | Note |
 |--------------|------|------------|--------------------|------|
-| core_noise   | 4    | 5.1        | 1.4                | signoff/core.toml |
-| chain        | 4    | 5726.6     | 1730.2             | 56 ms at each corner; slow 0 C stopped at 22.0 ms |
-| chain_small  | 4    | 2934.6     | 925.9              | 33.75 ms wake-up at 10 uV with en low for 20 us, two mismatch samples at typical and slow 0 C |
-| filter       | 4    | 2004.1     | 532.6              | 50 ms; typical stopped at 40 ms |
-| offset       | 30   | 12945.7    | 463.2              | core deck and post deck, 8 mismatch samples at each corner |
-| power        | 1    | 332.7      | 332.7              | macro deck and the sequencer's cells on transistors |
-| powerdown    | 4    | 935.9      | 238.5              | 10 ms, clk running then stopped |
-| supply_order | 2    | 2227.8     | 1114.3             | four 3 ms decks at typical and fast 70 C |
-| stability    | 4    | 93.2       | 26.6               | |
-| startup      | 8    | 6.3        | 0.8                | |
-| noise        | 4    | 4.3        | 1.2                | |
+| core_noise   | 4    | 4.1        | 1.1                | signoff/core.toml |
+| chain        | 4    | 9101.2     | 2336.0             | 56 ms at each corner |
+| chain_small  | 4    | 5355.5     | 1369.3             | 33.75 ms wake-up at 10 uV with en low for 20 us, two mismatch samples at typical and slow 0 C |
+| filter       | 4    | 2899.8     | 750.6              | 50 ms |
+| offset       | 32   | 19742.1    | 677.2              | core deck and post deck, 8 mismatch samples at each corner |
+| power        | 1    | 419.3      | 419.3              | macro deck and the sequencer's cells on transistors |
+| powerdown    | 4    | 1394.3     | 364.2              | 10 ms, clk running then stopped |
+| supply_order | 2    | 2561.3     | 1290.9             | four 3 ms decks at typical and fast 70 C |
+| stability    | 4    | 98.7       | 28.6               | |
+| startup      | 8    | 6.8        | 1.2                | |
+| noise        | 4    | 4.1        | 1.2                | |
 
-`make check` took 4756 s (79 minutes) of wall time and 527 minutes of user CPU time, against 4608 s and 497 CPU minutes in the CI run of 14:50 UTC. The clkgen of 165 transistors took about 10% off each chain and the 50 ms filter bench 44% off the filter (clkgen and sequencer design notes, section 7; Filter design notes, section 9), but the step window that the common settings need costs 5 to 54% a deck, and the supply-order bench and the longer chain_small with its runs at slow 0 C add 37 and 20 CPU minutes. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time).
+`make check` took 6863 s (114 minutes) of wall time and 789 minutes of user CPU time, against 5867 s and 662 CPU minutes in the CI run on commit dceb8db (1 ns window, model bench's chain at typical stopped) and 4756 s and 527 CPU minutes in the run of 2026-12-25, 20:15 UTC (2 ns window, six runs stopped). The finer step window that every deck needs to run through cost 25 to 32% on the chain, filter and offset benches from the 2 ns to the 1 ns window, and 12 to 22% on the chain, chain_small, filter and offset benches from the 1 ns window to the present one (Chain integration notes, section 3); the model bench's four 30 ms chains took 1219.8 to 1279.2 CPU s each. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time).

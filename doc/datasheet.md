@@ -68,18 +68,18 @@ The table gives every row of the specification and the project's own rows at eve
 | Row | Limit | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result | Source |
 |---|---|---|---|---|---|---|---|
 | function_typ | at least 57, at most 63 dB | 60.3 |  |  |  | met | transistors, extracted core |
-| dc_gain | at least 57, at most 63 dB | 60.3 | 59.8 | 59.7 | 60.1 | met | transistors, extracted core |
-| filter_response | at most 0.5 dB | 0.103 | 0.0844 | 0.0827 | 0.0799 | met | transistors, schematic |
+| dc_gain | at least 57, at most 63 dB | 60.3 | 59.8 | 59.8 | 60.1 | met | transistors, extracted core |
+| filter_response | at most 0.5 dB | 0.086 | 0.0712 | 0.0712 | 0.0451 | met | transistors, schematic |
 | preamp_noise | at most 70 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
-| offset | at most 10 uV | 1.21 to 2.25 | 0.754 to 2.85 | 0.202 to 1.39 | 2.92 to 7 | met | transistors, extracted core |
-| offset_stretch | at most 3 uV | 1.21 to 2.25 | 0.754 to 2.85 | 0.202 to 1.39 | 2.92 to 7 | missed (stretch) | transistors, extracted core |
+| offset | at most 10 uV | 0.0165 to 3.05 | 0.609 to 2.58 | 0.149 to 1.51 | 3.76 to 6.81 | met | transistors, extracted core |
+| offset_stretch | at most 3 uV | 0.0165 to 3.05 | 0.609 to 2.58 | 0.149 to 1.51 | 3.76 to 6.81 | missed (stretch) | transistors, extracted core |
 | noise_integrated | at most 2 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | met | model, from block runs |
 | noise_integrated_stretch | at most 1.4 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | missed (stretch) | model, from block runs |
-| model_agreement | at most 0.5 dB | 0.0004 | 0.022 | 0.0027 | 0.0393 | met | model, from block runs |
-| active_power | at most 6 uW | 4.95 |  |  |  | met | transistors, extracted core |
-| powerdown_current | at most 250 nA | 11.1 | 1.55 | 15.1 | 169 | met | transistors, extracted core |
-| powerdown_output_diff | at most 1 mV | 0.000221 | 2.02e-06 | 0.00109 | 0.000167 | met | transistors, extracted core |
-| powerdown_output_cm | at most 10 mV | 0.0435 | 0.0215 | 0.148 | 0.00227 | met | transistors, extracted core |
+| model_agreement | at most 0.5 dB | 0.0312 | 0.0262 | 0.0104 | 0.003 | met | model, from block runs |
+| active_power | at most 6 uW | 4.96 |  |  |  | met | transistors, extracted core |
+| powerdown_current | at most 250 nA | 11 | 1.55 | 15.1 | 165 | met | transistors, extracted core |
+| powerdown_output_diff | at most 1 mV | 0.000222 | 2.43e-06 | 0.00109 | 0.000169 | met | transistors, extracted core |
+| powerdown_output_cm | at most 10 mV | 0.0435 | 0.0215 | 0.148 | 0.00228 | met | transistors, extracted core |
 | wakeup | at most 30 ms | 24 | 24.2 | 24 | 24 | met | transistors, extracted core |
 | ready_order | at least 0 ms | 3.44 | 3.59 | 3.44 | 3.44 | met | transistors, extracted core |
 | pm_preamp | at least 45 deg | 78.5 | 79.2 | 79.5 | 77.7 | met | transistors, schematic |
@@ -95,15 +95,18 @@ The table gives every row of the specification and the project's own rows at eve
 | flow_setup | at least 0 ns | 999 |  |  |  | met | logic, routed standard cells |
 | flow_hold | at least 0 ns | 0.127 |  |  |  | met | logic, routed standard cells |
 | flow_violations | at most 0 | 0 |  |  |  | met | logic, routed standard cells |
-| ready_order_small | at least 0 ms | 2.66 to 3.75 |  |  |  | met | transistors, extracted core |
+| ready_order_small | at least 0 ms | 2.34 to 4.06 |  |  |  | met | transistors, extracted core |
+| en_pulse | at least 0 ms | 2.34 to 4.06 | 3.59 to 4.38 |  |  | met | transistors, extracted core |
 | preamp_noise_margin | at most 66.5 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
 | linearity | at most 0.1 dB | 0.0012 | 0.0217 | 0.009 | 0.0023 | met | model, from block runs |
 | inl | at most 3 uV | 0.107 | 1.6 | 0.449 | 0.126 | met | model, from block runs |
 | output_common_mode | at most 30 mV | 3.65 | 2.06 | 4.12 | 2.93 | met | model, from block runs |
 | noise_with_source | at most 2 uVrms | 1.52 | 1.51 | 1.67 | 1.76 | met | model, from block runs |
+| supply_order_powerdown | at most 250 nA | 11.2 |  |  | 220 | met | transistors, extracted core |
+| supply_order_ready | at least 176 clk edges | 176 |  |  | 176 | met | transistors, extracted core |
 <!-- rows: end -->
 
-The table holds the values of the CI run of 2026-12-25 started at 14:50 UTC on commit 9530457 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations. Every bench gave its figure at every corner and sample: offset 0.20 to 7.00 uV over the 32 runs (3 uV stretch row missed at fast 70 C, 2.92 to 7.00 uV there), noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The chain sits at 59.7 to 60.3 dB since the post-amplifier's input capacitor became 8 Cu (Model design notes, section 6).
+The table holds the values of the CI run started on 2026-12-26 at 01:23 UTC on commit b71fc01 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations. Every bench gave its figure at every corner and sample: offset 0.02 to 6.81 uV over the 32 runs (3 uV stretch row missed at fast 70 C, 3.76 to 6.81 uV there, and by 3.05 uV at typical sample 3), noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and the whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 
@@ -126,7 +129,7 @@ In power-down the analog supply carries leakage only, with clk running or stoppe
 
 ## 6. Curves
 
-The plots are made by tools/datasheet_plots.py from the run folders of the CI run of section 4 (2026-12-25, 14:50 UTC): the filter bench, the chain bench and the model bench at the four corners.
+The plots are made by tools/datasheet_plots.py from the run folders of the CI run of section 4 (2026-12-26, 01:23 UTC): the filter bench, the chain bench and the model bench at the four corners.
 
 The filter's gain at its four tones lies on H(s) at every corner.
 

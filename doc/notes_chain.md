@@ -152,6 +152,8 @@ chain_small's figures do depend on the steps at the chop edges. Its deck of typi
 
 The output at 10 uV scatters by about 1.8 mV, 1.8 uV at the input, without converging as the steps shrink: the chain's residual offset takes the charge that the chopper and the demodulator inject at each chop edge, which the charge tolerance of the common settings (0.1 pC) does not resolve, and the settling time at 10 uV, read against the settled output, follows it by up to 1.6 ms. The gain (read as the difference of two levels) and the rows of chain_small, a ready margin of at least 0 ms, are not moved by it: the margins stay between 2.3 and 4.1 ms. The offset row is read by the offset bench, whose core deck does not move (above). A tighter charge tolerance in every deck was not tried for CI time (chain_cpu_time).
 
+The CI run started on 2026-12-26 at 01:23 UTC on commit b71fc01, on this window, ran every run of both configurations through, with no 'timestep too small', and gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml; make check took 6863 s and 789 CPU minutes (README, section 5). Its chain_small runs gave the figures of the table above at typical (4.0635 and 2.3448 ms) and 4.3760 and 3.5948 ms at slow 0 C. This shows the window on the decks of one CI run only: the kit's MOS model still takes no Newton limiting, and a change of clkgen's timing, of a deck's clock or of the solver settings can bring a stop back, as each refinement of the window so far followed one.
+
 ## 4. Sequencer form in the long benches
 
 The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.
