@@ -23,6 +23,7 @@ vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u 156.25u)
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
+xchop chop_window
 
 .save v(outp) v(outn) v(ready)
 * stop time for the reads

@@ -4,9 +4,16 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import fingers  # noqa: E402
+
+# the cells that signoff hands over extracted from their layout
+EXTRACTED = {"core"}
 
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted")
 CPU = re.compile(r"(?m)^ngspice CPU time \(seconds\) = ([0-9.eE+-]+)\s*$")
@@ -19,6 +26,21 @@ class BenchError(Exception):
 def environment():
     """The run folder, header and netlist that signoff names; KeyError if one is unset."""
     return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
+
+def reduced(folder, netlist):
+    """The run's netlist with the parallel fingers of the extracted cells merged
+    (tools/fingers.py), written to the run folder; its path."""
+    try:
+        text = Path(netlist).read_text()
+        present = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+        text, report = fingers.reduce_netlist(text, EXTRACTED & present)
+    except (fingers.NetlistError, OSError) as error:
+        raise BenchError(f"the netlist's fingers: {error}") from error
+    path = Path(folder) / "cells_merged.spice"
+    path.write_text(f"* {Path(netlist).name}, parallel fingers merged by tools/fingers.py\n" + text)
+    (Path(folder) / "fingers.log").write_text("\n".join(report) + "\n")
+    return path
 
 
 def deck_lines(path):

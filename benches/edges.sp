@@ -20,6 +20,7 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
+xchop chop_window
 
 .save v(outp) v(outn) v(vocm) v(xdut.xcore.pp) v(xdut.xcore.pn) v(xdut.ch) v(xdut.phi1)
 .tran 0.25u 2.5m 0 2u uic

@@ -4,7 +4,7 @@ honpile biquad response at four tones
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/filter.spice
-.include $ROOT/benches/window.inc
+.include $ROOT/benches/phases.inc
 
 .param period = 156.25u
 * 10 ms from rest, whose remaining decay the fit takes out with the tones,
@@ -20,18 +20,12 @@ cflt vocm 0 10p
 ib1 vdda ib1 {100n + 0}
 ib2 vdda ib2 {100n + 0}
 
-* phases from clkgen
-vvddd vddd 0 pwl(0 0 20u {vddd})
-vclk clk 0 pulse(0 {vddd} 0 10n 10n 78.115u {period})
-ven en 0 pwl(0 0 20u {vddd})
-vchop chop 0 0
-vrun run 0 pwl(0 0 20u {vddd})
-vrsti rst_int 0 0
-vbok bias_ok 0 pwl(0 0 20u {vdd})
-xclk vdda vddd 0 clk en chop run rst_int bias_ok en_a en_a_n bias_ok_d
-+ ch ch_n chb chb_n phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n
-+ rst rst_n hold hold_n clkgen
-xwindow step_window
+* The phases from ideal sources with clkgen's edges (phases.inc): this bench
+* needs them only as the switched capacitors' clock, and clkgen on
+* transistors would need the step window. The integrators' reset is off.
+xphases vdda phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n ideal_phases
+vrst rst 0 0
+vrst_n rst_n 0 pwl(0 0 20u {vdd})
 
 * four tones of 10 mV
 vt1 t1 0 sin(0 10m 25)

@@ -63,6 +63,8 @@ def main():
 
     try:
         (folder / "header_post.spice").write_text(post_header(header.read_text(), seed))
+        # the extracted core's parallel fingers as one device each
+        netlist = decks.reduced(folder, netlist)
         core = compose(CORE_DECK, header, netlist)
         post = compose(POST_DECK, folder / "header_post.spice", netlist)
         settings = solver_settings()

@@ -42,6 +42,8 @@ xfilter vdda 0 dem_p dem_n flt_p flt_n vocm ib_ota1 ib_ota2
 + phi1 phi1_n phi2 phi2_n phi1e phi1e_n phi2e phi2e_n rst rst_n filter
 cpl flt_p 0 2p
 cnl flt_n 0 2p
+* chop follows clk by 20 ns here, past chop_window's 4 to 20 ns, so its flip
+* falls within the 1 ns breakpoints of step_window and chop_window is left out
 xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,8 +26,17 @@ def main():
         return 1
 
     try:
-        macro_s = decks.simulate(folder, "macro", decks.compose(MACRO_DECK, header, netlist))
-        sequencer_s = decks.simulate(folder, "sequencer", decks.compose(SEQUENCER_DECK, header, netlist))
+        # the extracted core's parallel fingers as one device each
+        netlist = decks.reduced(folder, netlist)
+        # The two decks run side by side: when signoff's faults check runs
+        # this bench alone at the end of CI, the sequencer deck then adds no
+        # wall time.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            macro = pool.submit(decks.simulate, folder, "macro", decks.compose(MACRO_DECK, header, netlist))
+            sequencer = pool.submit(decks.simulate, folder, "sequencer",
+                                    decks.compose(SEQUENCER_DECK, header, netlist))
+            macro_s = macro.result()
+            sequencer_s = sequencer.result()
         figures = power.active((folder / "macro.log").read_text(errors="replace"),
                                (folder / "sequencer.log").read_text(errors="replace"))
     except (decks.BenchError, power.FigureError) as error:

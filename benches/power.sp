@@ -24,12 +24,13 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd})
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
+xchop chop_window
 
 * supply power
 bpower power 0 v = -(v(vdda) * i(vvdda) + v(vddd) * i(vvddd)) * 1e6
 
 .save v(power) v(xdut.rst)
-.tran 0.25u 6.25m 0 0.5u uic
+.tran 0.25u 5m 0 0.5u uic
 
 * The largest step is 0.5 us: with 2 us the run of the planted fault
 * bias_resistor_half, whose bias currents rise, stopped at 0.32 ms with
@@ -45,10 +46,10 @@ set reached = $&reached
 * whole chopper periods
 meas tran release_s when v(xdut.rst)=0.5 fall=1
 let from = 1.25m * ceil((release_s + 0.1m) / 1.25m)
-meas tran power_avg avg v(power) from=$&from to=6.25m
+meas tran power_avg avg v(power) from=$&from to=5m
 
 * A run that stopped early keeps stale measures, so it prints nothing.
-if $reached > 6.24e-3
+if $reached > 4.99e-3
   echo "macro_uw = $&power_avg"
 end
 * CPU time

@@ -25,6 +25,7 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd} 3m {vddd} 3.00001m 0)
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
+xchop chop_window
 
 * reference apart from vocm
 vhalf half 0 {vdd / 2}

@@ -43,6 +43,7 @@ cready ready 0 10f
 * short steps after every clk edge and while the supply ramps, as in the
 * whole-macro benches; without them the run stops 2 to 3 us into the ramp
 xwindow step_window
+xchop chop_window
 
 .csparam supply = {vddd}
 .tran 0.25u 1.25m 0 2u uic

@@ -8,6 +8,7 @@ honpile clock generator with one supply missing
 * short steps after every clk edge and while the supply ramps, as in the long
 * benches; without them the slow corner stops 5 us into the ramp
 xwindow step_window first=20u
+xchop chop_window first=20u
 
 * first copy: vddd missing
 Vdda1 vdda1 0 PWL(0 0 20u {vdd})

@@ -5,6 +5,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,13 +55,22 @@ def main():
 
     figures, total, orders = {}, 0.0, []
     try:
-        text = decks.compose(DECK, header, netlist)
-        for order, later, end, texts in cases(text):
+        # the extracted core's parallel fingers as one device each
+        text = decks.compose(DECK, header, decks.reduced(folder, netlist))
+        runs = list(cases(text))
+
+        # The four decks run side by side: signoff starts this bench among
+        # the last of CI, when most cores have nothing left to run.
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            jobs = {(order, state): pool.submit(decks.simulate, folder, f"{order}_{state}", texts[state])
+                    for order, _, _, texts in runs for state in ("on", "off")}
+            for job in jobs.values():
+                total += job.result()
+
+        for order, later, end, _ in runs:
             results = {}
             for state, names in (("on", supply_order.ENABLED), ("off", supply_order.DISABLED)):
-                name = f"{order}_{state}"
-                total += decks.simulate(folder, name, texts[state])
-                log = (folder / f"{name}.log").read_text(errors="replace")
+                log = (folder / f"{order}_{state}.log").read_text(errors="replace")
                 results[state] = supply_order.read_figures(log, names)
             figures.update(supply_order.order_figures(order, later, end, supply, results["on"], results["off"]))
             orders.append(order)

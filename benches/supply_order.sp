@@ -17,9 +17,9 @@ honpile supplies ramped in order, en held high or low
 
 * Each supply ramps from zero over 20 us, the second 200 us after the first.
 * Two regulators started by one power-on sequence come up some tens to a few
-* hundred microseconds apart, and 200 us is longer than the bias start-up (at
-* most 101 us in the startup bench), so the first domain has settled before
-* the second supply arrives.
+* hundred microseconds apart. The startup bench's at most 101 us is the bias
+* without the core; with the core as its load the bias starts more slowly,
+* longest at slow 1.08 V, 0 C.
 vvdda vdda 0 pulse(0 {vdd} {vdda_at} 20u 20u 1 2)
 vvddd vddd 0 pulse(0 {vddd} {vddd_at} 20u 20u 1 2)
 
@@ -41,6 +41,7 @@ xtp inp inn vtp emf_p 0 thermopile
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
+xchop chop_window
 
 * The step window keeps the steps within 100 ns over the first 100 us only, so
 * this source does the same over 250 us from the start of the second ramp, as

@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: eight long runs are budgeted (four chains and the model bench's four 30 ms chains), each with its own minutes; in the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b) a chain took up to 2241 CPU s and make check 81 minutes of wall time, down from 104 minutes at 18:25 UTC once chain_small ended at its 10 uV wake-up, within CI's 120 but far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
+     - open: eight long runs are budgeted (four chains and the model bench's four 30 ms chains), each with its own minutes; make check took 81 minutes in the CI run of 2026-12-24, 23:17 UTC, 114 minutes on 2026-12-26, 01:23 UTC and 137 minutes at 18:12 UTC, and the landing runs on f7c47eb and ff0cf13 were stopped at CI's 120; with the core's fingers merged and the filter on ideal phases the CI run of 2026-12-27, 00:26 UTC (commit 8ae4e66) took 101 minutes and 694 CPU minutes, about 113 minutes on the machine of 18:12 UTC by estimate, far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor
@@ -165,7 +165,7 @@ The first landed design was read as netlists, benches and run logs, and the chai
      - serious
      - Locate the current by diagnosis runs and remove it in the circuit.
      - offset.residual_uv at every corner, on the extracted core
-     - closed: the current was a gate current of the modulator's on PMOS into the 75 kOhm source (Offset bench notes, section 5); the switches were cut to 2.5u with 1.25u dummies, and the residual at ff, 1.32 V, 70 C fell from 15.3 uV to 3.5 uV on the schematic and to 6.4 to 6.9 uV in eight samples on the extracted core (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24); the 3.1 uV that extraction adds is not from the wiring capacitance and is not located (doc/notes_layout.md)
+     - closed: the current was a gate current of the modulator's on PMOS into the 75 kOhm source (Offset bench notes, section 5); the switches were cut to 2.5u with 1.25u dummies, and the residual at ff, 1.32 V, 70 C fell from 15.3 uV to 3.5 uV on the schematic and to 6.4 to 6.9 uV in eight samples on the extracted core (``signoff sim signoff/honpile.toml offset --corner fast_1p32V_70C``, 2026-12-24); the 3.1 uV that extraction added is not from the wiring capacitance; it was located on 2026-12-27: the kit's MOS subcircuit put its schematic junction estimate in place of Magic's as = 0 on 28 devices, and with the extracted areas taken as they are the core part at fast 70 C is -2.48 and -2.62 uV in samples 1 and 3 against -5.54 and -5.81 uV (Chain integration notes, section 11)
    * - L3
      - The schematic netlists carry junction areas but no estimated wire loads.
      - minor
@@ -276,3 +276,13 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
      - serious
      - The chain_small bench pulls en low for 20 us at 2.6 ms, just after the integrators are released, and reads the wake-up from the return of en; own row en_pulse at typical and slow 0 C, two mismatch samples each (Chain integration notes, section 9).
      - closed: in the CI run of 2026-12-26, 01:23 UTC (commit b71fc01) chain_small ran through at typ_1p20V_27C and slow_1p08V_0C, samples 1 and 2, on the common settings, with ready rising once, 2.34 and 4.06 ms (typical) and 3.59 and 4.38 ms (slow 0 C) after the output settled; the two CI runs before it stopped on time steps, typical sample 2 among them, on coarser step windows (Chain integration notes, section 3)
+   * - M7
+     - Bias start-up times were read on the bias with diode loads, not the core.
+     - minor
+     - Datasheet, README and notes say so.
+     - closed in the documents; no run
+   * - M8
+     - The offset bench's post decks take one fixed draw for each sample; other draws of the same post deck at typical give post_uv of -6.07 and -6.64 uV in two samples of eight, against a core part of -2.5 to -2.6 uV at fast 70 C on the extracted junctions.
+     - serious
+     - None yet: the offset after the demodulator needs more samples in the bench or less offset in the first integrator and the post-amplifier.
+     - open (Offset bench notes, section 11; signoff/pending, offset_post_spread)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from measure.chain import measure as chain_measure  # noqa: E402
 from measure.wrdata import DataError, read_vectors, whole_period_mean  # noqa: E402
 from model import noise, params  # noqa: E402
+from tools import fingers  # noqa: E402
 
 PERIOD_S = 156.25e-6
 SAMPLE_HZ = 1 / PERIOD_S
@@ -276,6 +277,7 @@ ven en 0 pwl(0 0 50u 0 50.01u {{vddd}})
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
 xwindow step_window
+xchop chop_window
 
 .save v(outp) v(outn) v(ready)
 .tran 0.25u {stop_ms}m 0 2u uic
@@ -614,6 +616,16 @@ def main():
     temperature_k = float(settings["SIGNOFF_TEMP"]) + 273.15
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=pdk / "osdi"))
+
+    # the extracted core's parallel fingers as one device each, as in the
+    # other benches of the macro (tools/fingers.py)
+    try:
+        text, report = fingers.reduce_netlist(netlist.read_text(), {"core"})
+    except fingers.NetlistError as error:
+        raise BenchError(f"the netlist's fingers: {error}") from error
+    netlist = folder / "cells_merged.spice"
+    netlist.write_text(text)
+    print("\n".join(report))
 
     # capacitors at this corner, from the netlist
     area = params.cmim_area(header.read_text(), pdk / "models")

@@ -16,14 +16,14 @@ END = "<!-- rows: end -->"
 
 # what each bench simulates
 SOURCES = {
-    "chain":       "transistors, extracted core",
-    "chain_small": "transistors, extracted core",
+    "chain":       "transistors, extracted core, fingers merged",
+    "chain_small": "transistors, extracted core, fingers merged",
     "noise":       "transistors, extracted core (.noise estimate)",
-    "offset":      "transistors, extracted core",
-    "power":       "transistors, extracted core",
-    "powerdown":   "transistors, extracted core",
-    "supply_order": "transistors, extracted core",
-    "filter":      "transistors, schematic",
+    "offset":      "transistors, extracted core, fingers merged",
+    "power":       "transistors, extracted core, fingers merged",
+    "powerdown":   "transistors, extracted core, fingers merged",
+    "supply_order": "transistors, extracted core, fingers merged",
+    "filter":      "transistors, schematic, ideal phases",
     "offset_post": "transistors, schematic",
     "stability":   "transistors, schematic",
     "startup":     "transistors, schematic",

@@ -8,32 +8,32 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-26 at 01:23 UTC on commit b71fc01 (`HOME= bash .ci/run` in a clean clone, empty HOME), on the step window that breaks every 1 ns over the first 32 ns after each clk edge, every 0.5 ns from 4 to 20 ns after each rising edge and every 4 ns up to 112 ns (Chain integration notes, section 3). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 6863 s (114 minutes) of wall time and 789 CPU minutes.
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 00:26 UTC on commit 8ae4e66 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 6037 s (101 minutes) of wall time and 694 CPU minutes, against 8199 s and 970 CPU minutes in the run of 2026-12-26, 18:12 UTC (commit a6fe310); the offset bench's post decks, the same in both runs, took 12% less CPU time in the new run, so part of the cut is the machine's speed (section 5). The cut comes from the extracted core's parallel fingers merged into one device each in every bench that holds the core but the noise bench, and from the filter bench on ideal phases (section 3; Chain integration notes, section 11). The CI runs of the landings on commits f7c47eb and ff0cf13, with the benches of the two runs before, were stopped at CI's 7200 s (section 5).
 
-The two CI runs before it failed on stopped runs alone: the run on commit dceb8db (1 ns window) at the model bench's chain at typical, and the run of 2026-12-25, 20:15 UTC (commit f9058ab, 2 ns window) at six runs within 50 ns of a clk edge. Every figure they gave met its row.
+The two CI runs before the run of 01:23 UTC failed on stopped runs alone: the run on commit dceb8db (1 ns window) at the model bench's chain at typical, and the run of 2026-12-25, 20:15 UTC (commit f9058ab, 2 ns window) at six runs within 50 ns of a clk edge. Every figure they gave met its row.
 
-The following table gives the main figures of the run of 01:23 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, noise, offset, power, powerdown, supply_order), the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
+The following table gives the main figures of the run of 00:26 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
-| dc_gain | 57 to 63 dB | 60.35 dB typical, 59.78 dB slow 0 C, 59.76 dB slow 70 C, 60.11 dB fast 70 C |
+| dc_gain | 57 to 63 dB | 60.35 dB typical, 59.77 dB slow 0 C, 59.75 dB slow 70 C, 60.11 dB fast 70 C |
 | wakeup, ready_order | at most 30 ms, at least 0 ms | settled 24.01 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
-| filter_response | at most 0.5 dB | 0.045 to 0.086 dB |
+| filter_response | at most 0.5 dB | 0.047 to 0.083 dB, on ideal phases with clkgen's edges |
 | preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
-| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.02 to 6.81 uV over the 32 runs (0.02 to 3.05 typical, 0.61 to 2.58 slow 0 C, 0.15 to 1.51 slow 70 C, 3.76 to 6.81 fast 70 C); the 3 uV stretch row missed at fast 70 C and by typical sample 3 |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.17 to 3.86 uV over the 32 runs (0.49 to 2.92 typical, 0.17 to 1.48 slow 0 C, 0.62 to 2.47 slow 70 C, 0.56 to 3.86 fast 70 C); the 3 uV stretch row missed at fast 70 C by three samples; other draws of the post deck gave larger post parts (signoff/pending, offset_post_spread) |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.51 to 1.76 uVrms |
-| model_agreement (model bench) | at most 0.5 dB | 0.031 dB typical, 0.026 dB slow 0 C, 0.010 dB slow 70 C, 0.003 dB fast 70 C |
-| linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.0012 to 0.022 dB; 0.11 to 1.60 uV; 2.1 to 4.1 mV |
+| model_agreement (model bench) | at most 0.5 dB | 0.029 dB typical, 0.022 dB slow 0 C, 0.009 dB slow 70 C, 0.003 dB fast 70 C |
+| linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.0013 to 0.022 dB; 0.11 to 1.60 uV; 2.1 to 4.1 mV |
 | active_power | at most 6 uW | 4.96 uW, the sequencer's cells on transistors included |
-| powerdown_current | at most 250 nA | 1.6 to 15.1 nA at typical and slow, 165.1 nA at fast 70 C |
+| powerdown_current | at most 250 nA | 1.5 to 15.0 nA at typical and slow, 164.7 nA at fast 70 C |
 | phase margins | at least 45 deg | 69.5 deg at the least (preamplifier CMFB, fast 70 C) |
-| startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us |
+| startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us, read on the bias with diode loads and without the core, so the bias in the macro starts more slowly |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 999.0 ns, 0.127 ns, 0 |
-| ready_order_small (own row) | at least 0 ms | 2.34 to 4.06 ms at 10 uV, two mismatch samples |
-| en_pulse (own row) | at least 0 ms | 2.34 to 4.06 ms typical, 3.59 to 4.38 ms slow 0 C, two mismatch samples each, ready rising once after en returns |
-| supply_order_powerdown, supply_order_ready (own rows) | at most 250 nA, at least 176 clk edges | 11.2 nA typical, 220.4 nA fast 70 C; 176 edges at both, in both supply orders |
+| ready_order_small (own row) | at least 0 ms | 3.28 to 3.44 ms at 10 uV, two mismatch samples |
+| en_pulse (own row) | at least 0 ms | 3.28 to 3.44 ms typical, 3.28 to 3.75 ms slow 0 C, two mismatch samples each, ready rising once after en returns |
+| supply_order_powerdown, supply_order_ready (own rows) | at most 250 nA, at least 176 clk edges | 11.1 nA typical, 220.0 nA fast 70 C; 176 edges at both, in both supply orders |
 
 The four planted faults were caught in that run (faults: 1 of 1 in core.toml, 3 of 3 in honpile.toml; doc/notes_faults.md). Rows not met, and parts of the specification not built, are listed in signoff/pending, which CI prints.
 
@@ -71,9 +71,11 @@ The datasheet's row table and curves are written from a finished `signoff run` b
 
 The offset row is read at the macro's pins by the command bench `offset` (benches/offset.py). For each fixed-seed sample it runs the core deck (benches/offset.sp, the core with the biquad as its load, reading the core's gain from a 200 uV step) and the deck of the part after the demodulator (benches/offset_post.sp, the biquad and the post-amplifier with the ADC load, reading their gain from a 10 mV step), and adds the two offsets at the input with their signs. The second deck draws its mismatch from the sample's seed plus 5000, so its devices do not reuse the first deck's draws.
 
-Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, noise, offset, power, powerdown) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
+Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
 
-Every transient bench of clkgen, the filter or the whole macro takes one set of solver settings, benches/solver.inc, and the step window of benches/window.inc, which puts breakpoints every 1 ns over the first 32 ns and every 4 ns up to 112 ns after each clk edge, and every 0.5 ns from 4 to 20 ns after each rising edge, where the sequencer's outputs flip the chop path. The kit's MOS model, compiled for ngspice through OSDI, takes no limiting of the Newton update, so a step that spans clkgen's switching can throw the iterate to NaN, from which ngspice does not recover; that was the cause of every 'timestep too small' stop met (Chain integration notes, section 3). A change of clkgen's timing needs the window to follow it.
+Magic extracts each finger of the core's transistors as a device of its own, 256 in all against the 40 of the schematic. Every bench that holds the core but the noise bench runs as a signoff command (benches/deck.py for the chain, chain_small, powerdown and edges decks, and the offset, power, supply-order and model scripts) and merges the fingers that share their four nets, model and size into one device with m = their count and their mean junction areas (tools/fingers.py), 66 devices in all; the extracted wiring capacitances stay as they are. The macro decks then take about 38% less CPU time (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (benches/phases.inc), since it needs them only as the biquad's clock (Filter design notes, section 10).
+
+Every transient bench of clkgen, the filter or the whole macro takes one set of solver settings, benches/solver.inc, and every bench that holds clkgen on transistors takes the step window of benches/window.inc, which puts breakpoints every 1 ns over the first 32 ns and every 4 ns up to 112 ns after each clk edge, and every 0.5 ns from 4 to 20 ns after each rising edge, where the sequencer's outputs flip the chop path. The kit's MOS model, compiled for ngspice through OSDI, takes no limiting of the Newton update, so a step that spans clkgen's switching can throw the iterate to NaN, from which ngspice does not recover; that was the cause of every 'timestep too small' stop met (Chain integration notes, section 3). A change of clkgen's timing needs the window to follow it.
 
 The whole-macro benches (chain, power, powerdown, clock, edges) simulate the synthesised sequencer as ngspice's own XSPICE digital models, mapped cell by cell from the Yosys netlist by rtl/netlist2xspice.py (`make -C rtl xspice`), not on the standard cells' transistors, whose flip-flops stopped the whole-macro runs (Chain integration notes, section 4). The XSPICE models draw no supply current, so the power bench (benches/power.py) also runs the sequencer's standard cells on transistors alone (benches/sequencer_power.sp) and adds their vddd power to active_power (clkgen and sequencer design notes, sections 5 and 6). The powerdown row reads vdda, which the sequencer does not draw from. The supply-order bench (benches/supply_order.py) ramps vdda and vddd of the whole macro in both orders, 200 us apart, once with en high and once with en low, and reads the power-down current, the output common mode and the clk edge at which ready can rise (Chain integration notes, section 8). The benches clock, edges, supply and sequencer_power have no row and are run with `signoff sim signoff/honpile.toml BENCH --corner CORNER`.
 
@@ -88,10 +90,10 @@ The project is laid out as follows.
 | model/    | honpile_model.sv (real-number model of the chain), its testbench, bench.py (the model bench) and their tests |
 | rtl/      | sequencer.sv, its testbench, synthesis, the XSPICE and d_cosim builds and their tests |
 | flow/     | config.mk, sequencer.sdc and run.sh, the sequencer's ORFS flow and timing, with the track, routing and fill hooks and tests |
-| benches/  | ngspice decks and the thermopile, vocm and ADC bench models               |
+| benches/  | ngspice decks, the thermopile, vocm and ADC bench models, the ideal phases of the filter bench, and the scripts of the command benches (deck.py runs a macro deck on the merged core) |
 | measure/  | Python measurement scripts and their tests                                |
 | layout/   | core.tcl (the core in Magic Tcl), rhigh_layers.py (the layers Magic leaves out of rhigh), core_png.py (the layout picture) |
-| tools/    | wireload.py (estimated wire loads), cputime.py (CPU time of each bench), biquad_network.py (the ideal biquad against H(s)), crossings.py (the crossings sweep), datasheet_table.py and datasheet_plots.py (the datasheet's row table and curves from a sign-off run), with tests |
+| tools/    | wireload.py (estimated wire loads), fingers.py (the extracted core's parallel fingers as one device each), cputime.py (CPU time of each bench), biquad_network.py (the ideal biquad against H(s)), crossings.py (the crossings sweep), datasheet_table.py and datasheet_plots.py (the datasheet's row table and curves from a sign-off run), with tests |
 | tests/    | faults/: the four planted faults, patches applied to a copy (doc/notes_faults.md); cases/: inputs of the tools' tests |
 | signoff/  | honpile.limits.toml and core.limits.toml (copied from the lock), honpile.toml, core.toml, pending |
 | doc/      | datasheet.md with its plots, design_review.rst, crossings.md, the design notes of each block and the layout picture |
@@ -100,20 +102,20 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset bench writes the sum of its two decks. The table below is from the CI run of 2026-12-26 started at 01:23 UTC on commit b71fc01, on 8 cores, in which every run went through.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset, power and supply-order benches write the sum of their decks, and benches/deck.py writes the chain, chain_small and powerdown decks' own. The table below is from the CI run of 2026-12-27 started at 00:26 UTC on commit 8ae4e66, on 8 cores, beside the run of 2026-12-26, 18:12 UTC on commit a6fe310; every run went through in both. The offset bench's post decks are the same in both runs and took 434 to 552 CPU s (mean 471 s) in the new run against 454 to 604 s (mean 537 s), so the new run's machine was about 12% faster.
 
-| Bench        | Runs | CPU s, sum | CPU s, largest run | Note |
-|--------------|------|------------|--------------------|------|
-| core_noise   | 4    | 4.1        | 1.1                | signoff/core.toml |
-| chain        | 4    | 9101.2     | 2336.0             | 56 ms at each corner |
-| chain_small  | 4    | 5355.5     | 1369.3             | 33.75 ms wake-up at 10 uV with en low for 20 us, two mismatch samples at typical and slow 0 C |
-| filter       | 4    | 2899.8     | 750.6              | 50 ms |
-| offset       | 32   | 19742.1    | 677.2              | core deck and post deck, 8 mismatch samples at each corner |
-| power        | 1    | 419.3      | 419.3              | macro deck and the sequencer's cells on transistors |
-| powerdown    | 4    | 1394.3     | 364.2              | 10 ms, clk running then stopped |
-| supply_order | 2    | 2561.3     | 1290.9             | four 3 ms decks at typical and fast 70 C |
-| stability    | 4    | 98.7       | 28.6               | |
-| startup      | 8    | 6.8        | 1.2                | |
-| noise        | 4    | 4.1        | 1.2                | |
+| Bench        | Runs | CPU s, sum (00:26) | CPU s, largest run (00:26) | CPU s, sum (18:12) | Note |
+|--------------|------|--------------------|----------------------------|--------------------|------|
+| core_noise   | 4    | 4.7                | 1.4                        | 5.5                | signoff/core.toml |
+| chain        | 4    | 7011.9             | 1773.2                     | 11835.4            | 56 ms at each corner, fingers merged since 97efb4e |
+| chain_small  | 4    | 5692.3             | 1445.3                     | 7428.3             | 33.75 ms wake-up at 10 uV with en low for 20 us, two mismatch samples at typical and slow 0 C, fingers merged |
+| filter       | 4    | 478.7              | 123.6                      | 3103.5             | 50 ms, on ideal phases since 97efb4e, with no step window |
+| offset       | 32   | 18033.9            | 659.2                      | 22281.5            | core deck (fingers merged) and post deck (no core, unchanged), 8 mismatch samples at each corner |
+| power        | 1    | 428.7              | 428.7                      | 489.1              | macro deck and the sequencer's cells on transistors, side by side |
+| powerdown    | 4    | 1485.0             | 385.8                      | 1873.8             | 10 ms, clk running then stopped, fingers merged |
+| supply_order | 2    | 2930.4             | 1466.7                     | 3797.1             | four 3 ms decks at typical and fast 70 C, side by side, fingers merged |
+| stability    | 4    | 133.6              | 37.3                       | 115.5              | |
+| startup      | 8    | 7.0                | 0.9                        | 6.2                | |
+| noise        | 4    | 4.9                | 1.5                        | 4.5                | the core as extracted |
 
-`make check` took 6863 s (114 minutes) of wall time and 789 minutes of user CPU time, against 5867 s and 662 CPU minutes in the CI run on commit dceb8db (1 ns window, model bench's chain at typical stopped) and 4756 s and 527 CPU minutes in the run of 2026-12-25, 20:15 UTC (2 ns window, six runs stopped). The finer step window that every deck needs to run through cost 25 to 32% on the chain, filter and offset benches from the 2 ns to the 1 ns window, and 12 to 22% on the chain, chain_small, filter and offset benches from the 1 ns window to the present one (Chain integration notes, section 3); the model bench's four 30 ms chains took 1219.8 to 1279.2 CPU s each. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time).
+The model bench, not in the table, took 1209 to 1250 CPU s a corner in the run of 00:26 UTC, its 30 ms chain 1128 to 1168 s of it, against 1590 to 1656 s for that chain in the run of 18:12 UTC. `make check` took 6037 s (101 minutes) of wall time and 694 minutes of user CPU time in the run of 00:26 UTC, against 8199 s and 970 CPU minutes in the run of 18:12 UTC; the benches of signoff/honpile.toml took 5707 s against 7862 s, and the faults check, which runs the power bench alone after every other run, 309 s. The offset bench's post decks, which hold no core and keep clkgen on transistors (Offset bench notes, section 11), are now about three eighths of the benches' CPU time (about 15100 of 41100 s with the model bench). The CI runs of the landings on commits f7c47eb and ff0cf13, with the benches of b71fc01 (6863 s in the run of 2026-12-26, 01:23 UTC) and of a6fe310, were stopped at CI's 7200 s, so the machine of those landings was slower than the one of 01:23 UTC. On a machine as slow as the one of 18:12 UTC this run would take about 6800 s (6037 s times 1.12, an estimate and not a run), within CI's 7200 s by about 7 minutes only. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time; Chain integration notes, sections 6 and 11).

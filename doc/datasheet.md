@@ -67,21 +67,21 @@ The table gives every row of the specification and the project's own rows at eve
 <!-- rows: begin, written by tools/datasheet_table.py -->
 | Row | Limit | typical 1.2 V 27 C | slow 1.08 V 0 C | slow 1.08 V 70 C | fast 1.32 V 70 C | Result | Source |
 |---|---|---|---|---|---|---|---|
-| function_typ | at least 57, at most 63 dB | 60.3 |  |  |  | met | transistors, extracted core |
-| dc_gain | at least 57, at most 63 dB | 60.3 | 59.8 | 59.8 | 60.1 | met | transistors, extracted core |
-| filter_response | at most 0.5 dB | 0.086 | 0.0712 | 0.0712 | 0.0451 | met | transistors, schematic |
+| function_typ | at least 57, at most 63 dB | 60.3 |  |  |  | met | transistors, extracted core, fingers merged |
+| dc_gain | at least 57, at most 63 dB | 60.3 | 59.8 | 59.8 | 60.1 | met | transistors, extracted core, fingers merged |
+| filter_response | at most 0.5 dB | 0.0831 | 0.0773 | 0.0825 | 0.0473 | met | transistors, schematic, ideal phases |
 | preamp_noise | at most 70 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
-| offset | at most 10 uV | 0.0165 to 3.05 | 0.609 to 2.58 | 0.149 to 1.51 | 3.76 to 6.81 | met | transistors, extracted core |
-| offset_stretch | at most 3 uV | 0.0165 to 3.05 | 0.609 to 2.58 | 0.149 to 1.51 | 3.76 to 6.81 | missed (stretch) | transistors, extracted core |
+| offset | at most 10 uV | 0.493 to 2.92 | 0.165 to 1.48 | 0.616 to 2.47 | 0.559 to 3.86 | met | transistors, extracted core, fingers merged |
+| offset_stretch | at most 3 uV | 0.493 to 2.92 | 0.165 to 1.48 | 0.616 to 2.47 | 0.559 to 3.86 | missed (stretch) | transistors, extracted core, fingers merged |
 | noise_integrated | at most 2 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | met | model, from block runs |
 | noise_integrated_stretch | at most 1.4 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | missed (stretch) | model, from block runs |
-| model_agreement | at most 0.5 dB | 0.0312 | 0.0262 | 0.0104 | 0.003 | met | model, from block runs |
-| active_power | at most 6 uW | 4.96 |  |  |  | met | transistors, extracted core |
-| powerdown_current | at most 250 nA | 11 | 1.55 | 15.1 | 165 | met | transistors, extracted core |
-| powerdown_output_diff | at most 1 mV | 0.000222 | 2.43e-06 | 0.00109 | 0.000169 | met | transistors, extracted core |
-| powerdown_output_cm | at most 10 mV | 0.0435 | 0.0215 | 0.148 | 0.00228 | met | transistors, extracted core |
-| wakeup | at most 30 ms | 24 | 24.2 | 24 | 24 | met | transistors, extracted core |
-| ready_order | at least 0 ms | 3.44 | 3.59 | 3.44 | 3.44 | met | transistors, extracted core |
+| model_agreement | at most 0.5 dB | 0.0293 | 0.0219 | 0.0086 | 0.0031 | met | model, from block runs |
+| active_power | at most 6 uW | 4.96 |  |  |  | met | transistors, extracted core, fingers merged |
+| powerdown_current | at most 250 nA | 10.9 | 1.45 | 15 | 165 | met | transistors, extracted core, fingers merged |
+| powerdown_output_diff | at most 1 mV | 0.000222 | 1.75e-06 | 0.0011 | 0.000174 | met | transistors, extracted core, fingers merged |
+| powerdown_output_cm | at most 10 mV | 0.0435 | 0.0215 | 0.148 | 0.00228 | met | transistors, extracted core, fingers merged |
+| wakeup | at most 30 ms | 24 | 24.2 | 24 | 24 | met | transistors, extracted core, fingers merged |
+| ready_order | at least 0 ms | 3.44 | 3.59 | 3.44 | 3.44 | met | transistors, extracted core, fingers merged |
 | pm_preamp | at least 45 deg | 78.5 | 79.2 | 79.5 | 77.7 | met | transistors, schematic |
 | pm_preamp_cmfb | at least 45 deg | 74.1 | 78.4 | 76 | 69.5 | met | transistors, schematic |
 | pm_filter | at least 45 deg | 89.4 | 88.9 | 89.6 | 88.9 | met | transistors, schematic |
@@ -95,18 +95,18 @@ The table gives every row of the specification and the project's own rows at eve
 | flow_setup | at least 0 ns | 999 |  |  |  | met | logic, routed standard cells |
 | flow_hold | at least 0 ns | 0.127 |  |  |  | met | logic, routed standard cells |
 | flow_violations | at most 0 | 0 |  |  |  | met | logic, routed standard cells |
-| ready_order_small | at least 0 ms | 2.34 to 4.06 |  |  |  | met | transistors, extracted core |
-| en_pulse | at least 0 ms | 2.34 to 4.06 | 3.59 to 4.38 |  |  | met | transistors, extracted core |
+| ready_order_small | at least 0 ms | 3.28 to 3.44 |  |  |  | met | transistors, extracted core, fingers merged |
+| en_pulse | at least 0 ms | 3.28 to 3.44 | 3.28 to 3.75 |  |  | met | transistors, extracted core, fingers merged |
 | preamp_noise_margin | at most 66.5 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
-| linearity | at most 0.1 dB | 0.0012 | 0.0217 | 0.009 | 0.0023 | met | model, from block runs |
-| inl | at most 3 uV | 0.107 | 1.6 | 0.449 | 0.126 | met | model, from block runs |
-| output_common_mode | at most 30 mV | 3.65 | 2.06 | 4.12 | 2.93 | met | model, from block runs |
+| linearity | at most 0.1 dB | 0.0013 | 0.0218 | 0.0091 | 0.0023 | met | model, from block runs |
+| inl | at most 3 uV | 0.106 | 1.6 | 0.451 | 0.127 | met | model, from block runs |
+| output_common_mode | at most 30 mV | 3.65 | 2.06 | 4.12 | 2.96 | met | model, from block runs |
 | noise_with_source | at most 2 uVrms | 1.52 | 1.51 | 1.67 | 1.76 | met | model, from block runs |
-| supply_order_powerdown | at most 250 nA | 11.2 |  |  | 220 | met | transistors, extracted core |
-| supply_order_ready | at least 176 clk edges | 176 |  |  | 176 | met | transistors, extracted core |
+| supply_order_powerdown | at most 250 nA | 11.1 |  |  | 220 | met | transistors, extracted core, fingers merged |
+| supply_order_ready | at least 176 clk edges | 176 |  |  | 176 | met | transistors, extracted core, fingers merged |
 <!-- rows: end -->
 
-The table holds the values of the CI run started on 2026-12-26 at 01:23 UTC on commit b71fc01 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations. Every bench gave its figure at every corner and sample: offset 0.02 to 6.81 uV over the 32 runs (3 uV stretch row missed at fast 70 C, 3.76 to 6.81 uV there, and by 3.05 uV at typical sample 3), noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and the whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
+The table holds the values of the CI run started on 2026-12-27 at 00:26 UTC on commit 8ae4e66 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations, every bench giving its figure at every corner and sample. The startup_current and startup_time rows are read on the bias with diode loads on its outputs and without the core, so the bias in the macro starts more slowly. In that run every bench that holds the core but the noise bench merges the extracted core's parallel fingers into one device each and takes every extracted junction area as it is; the kit's MOS subcircuit had put its schematic estimate in place of the areas that Magic writes as zero, and the core's offset moved by +2 to +3 uV at every corner with that fix (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (Filter design notes, section 10). Offset is 0.17 to 3.86 uV over the 32 runs (3 uV stretch row missed at fast 70 C, by three samples up to 3.86 uV), and noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and other mismatch draws of the post deck gave post parts of -6.1 and -6.6 uV at typical in two of eight samples, so the offset row is not shown to hold for the macro's spread (Offset bench notes, section 11; signoff/pending, offset_post_spread). The whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 
@@ -118,7 +118,7 @@ The following table gives the wake-up sequence, counted in rising clk edges from
 
 | Step                               | clk edge | Time from en                                     |
 |------------------------------------|----------|--------------------------------------------------|
-| Bias started, bias_ok high         |          | 1 to 23 us (block run of the bias in the model bench) |
+| Bias started, bias_ok high         |          | set by the start-up of the bias with the core as its load, longest at slow 1.08 V, 0 C; no run of the macro records it |
 | Synchronised, phases start (run)   | 2        | bias_ok + 0.16 to 0.31 ms                        |
 | Chopper toggles                    | 3 on     | every later edge                                 |
 | Integrators released (rst_int low) | 16       | bias_ok + 2.3 to 2.5 ms                          |
@@ -129,7 +129,7 @@ In power-down the analog supply carries leakage only, with clk running or stoppe
 
 ## 6. Curves
 
-The plots are made by tools/datasheet_plots.py from the run folders of the CI run of section 4 (2026-12-26, 01:23 UTC): the filter bench, the chain bench and the model bench at the four corners.
+The plots are made by tools/datasheet_plots.py from the run folders of the CI run of 2026-12-26, 01:23 UTC: the filter bench, the chain bench and the model bench at the four corners. The plots were not drawn again from the run of section 4: its chain and model benches merge the core's fingers and take its extracted junction areas, which moved the chain's gain by at most 0.01 dB (59.75 to 60.35 dB against 59.76 to 60.35 dB) and model_agreement by at most 0.005 dB, and its filter bench on ideal phases gave err_db 0.047 to 0.083 dB against 0.045 to 0.086 dB in the run of the plots.
 
 The filter's gain at its four tones lies on H(s) at every corner.
 

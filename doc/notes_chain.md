@@ -154,6 +154,18 @@ The output at 10 uV scatters by about 1.8 mV, 1.8 uV at the input, without conve
 
 The CI run started on 2026-12-26 at 01:23 UTC on commit b71fc01, on this window, ran every run of both configurations through, with no 'timestep too small', and gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml; make check took 6863 s and 789 CPU minutes (README, section 5). Its chain_small runs gave the figures of the table above at typical (4.0635 and 2.3448 ms) and 4.3760 and 3.5948 ms at slow 0 C. This shows the window on the decks of one CI run only: the kit's MOS model still takes no Newton limiting, and a change of clkgen's timing, of a deck's clock or of the solver settings can bring a stop back, as each refinement of the window so far followed one.
 
+The 0.5 ns breakpoints serve the chop path alone, so they now form a subcircuit of their own in benches/window.inc, chop_window, which every deck whose sequencer flips chop carries beside step_window: the chain decks and the model bench's chain, power, powerdown, supply order, the sequencer's power deck and the edges and supply decks. Their breakpoints are those of the window before, and so are their results: 3 ms of the chain deck at typical gave the same 16983 time points and 46123 iterations and the same output to the last digit, and so did the offset core decks of typ_1p20V_27C samples 1 and 2 while they still carried chop_window. In the offset core deck chop comes from a bench source 20 ns after the clk edge, past the 0.5 ns breakpoints, and its flip has always fallen within the 1 ns ones; every core deck ran through in the CI run of 2026-12-25, 20:15 UTC, on the coarser 2 ns window, so the core deck now leaves chop_window out as well. The filter bench and the offset post deck hold chop at zero, so clkgen's chop path never flips there and at a rising clk edge only clk's shifter and the phase gates switch, as at a falling edge, where the 1 ns breakpoints alone have served every deck. These two decks carry step_window alone. On 3 ms of the post deck of typical sample 1 this takes the time points from 19401 to 17904 and the Newton iterations from 49647 to 46191 (ngspice on copies, 2026-12-26, 16:42 UTC); the figures move by as much as between the two windows in the Offset bench notes, section 9:
+
+| Run (`signoff sim`, started 2026-12-26 from 17:00 UTC, up to eight runs on the machine) | Figures | CPU s |
+|------------------------------------------------------------------------------------------|---------|-------|
+| filter, typ_1p20V_27C | err_db 0.0802 (0.086 in the CI run of 01:23 UTC) | 790.8 |
+| filter, fast_1p32V_70C | err_db 0.0684 (0.0451 in that run) | 767.9 |
+| offset, typ_1p20V_27C, samples 1 and 2 | post_uv 0.0572 and 1.7412 (-0.0122 and 1.8029 on the window before, same seeds), residual_uv 1.6404 and 0.0782 | 519.9 and 529.7 (post deck) |
+| offset, fast_1p32V_70C, samples 1 and 2 | residual_uv 5.0696 and 3.8691 | 530.6 and 548.2 (post deck) |
+| offset, slow_1p08V_0C, samples 1 and 2 | residual_uv 2.5393 and 1.5999 | 499.2 and 513.1 (post deck) |
+
+The CPU times compare only roughly with those of the window before (post decks of 546.2 and 529.3 s at typical with fewer runs on the machine, 2026-12-26, 16:33 UTC), because the load of the machine moves them by as much as the window does.
+
 ## 4. Sequencer form in the long benches
 
 The chain, power, powerdown and clock benches take the synthesised sequencer as ngspice's own XSPICE digital models (benches/sequencer_xspice.inc). rtl/netlist2xspice.py reads the Yosys gate netlist and writes each kit cell as one to five XSPICE primitives (d_and, d_nor, d_dff with an inverted reset, d_dlatch and so on), with 100 ps on every primitive; `make -C rtl xspice` builds build/rtl/sequencer_xspice.spice. The primitives are evaluated inside ngspice's event queue, so a step that ngspice rejects is taken back in the logic as well, which d_cosim could not do.
@@ -188,6 +200,12 @@ The offset deck ran 3.21 ms, though the first read after its step at 1.958 ms is
 
 In the CI run of 2026-12-24, 23:17 UTC (commit 2f7eb4b), make check took 4885 s (81 minutes) and 580 CPU minutes; chain_small took 825 CPU s at the most and the offset runs 482 s at the most (README, section 5). The aim of 30 minutes is not met (signoff/pending, chain_cpu_time).
 
+The CI run of the landing on commit f7c47eb, whose benches and settings were those of b71fc01 (6863 s of make check in the run of 2026-12-26, 01:23 UTC), was stopped at CI's limit of 7200 s while signoff/honpile.toml ran, after signoff/core.toml had passed; the part of its log that was read gives no figure of honpile's benches. make check is CPU-bound: the 789 CPU minutes of the run of 01:23 UTC fill the eight cores for 99 minutes, and the rest is the build, the faults check, which runs the power bench alone after every other run, and the end of the benches, when the last long runs hold a few cores. The project's own rows come after the specification's, so the four chain_small runs and the two supply-order runs, about 22 minutes each, start last. A list schedule of the per-run CPU times of the run of 01:23 UTC on eight cores ends the benches at about 108 minutes in that order, 103 with each supply-order run's four decks side by side, and 99 with every core busy to the end; these are estimates from those times, not runs. The supply-order bench therefore runs its four decks side by side, as the power bench runs its two. At typical (`signoff sim signoff/honpile.toml supply_order --corner typ_1p20V_27C`, started 2026-12-26, 18:03 UTC) it gave the figures of the CI run of 01:23 UTC (iq_na 11.18 nA, ready_edges 176) in 348 to 384 CPU s a deck and 1463 CPU s in all, within about 9 minutes of wall time. Own rows in a file of their own, included before the limits, did not start first: a run of `signoff run --only spec -j 1` on three short benches outside the project followed the order of the include list, but the first runs of a CI run on that configuration (2026-12-26, 17:49 UTC, stopped after 14 minutes for the change above) were the chain and filter runs of the limits, so the own rows stay in signoff/honpile.toml.
+
+The CI run of 2026-12-26, 18:12 UTC (commit a6fe310) gave SIGNOFF PASS for both configurations with every run through. make check took 8199 s and 970 CPU minutes, the benches 7862 s and the faults check 317 s. The chain decks, unchanged, took 2913 to 3002 CPU s against 2336 s at the most in the run of 01:23 UTC, so that machine was about 30% slower, and the supply-order runs started about 101 minutes in and ended about 11 minutes later. On the same 3 ms of the chain deck at typical (ngspice on copies, 2026-12-26, 17:35 UTC, four runs together), leaving out the phase breakpoints took 12% off the CPU time and spacing them 8 ns in place of 4 ns 4%, and a largest step of 4 us stopped at 0.3199 ms, as 5 us did before. These were measured for cost only; neither window was tried in a whole run (signoff/pending, chain_cpu_time).
+
+The landing run on commit ff0cf13, with the benches of a6fe310, was stopped at CI's 7200 s as well. The CI run of 2026-12-27, 00:26 UTC (commit 8ae4e66), with the core's fingers merged and the filter bench on ideal phases (section 11), gave SIGNOFF PASS for both configurations with every run through; make check took 6037 s and 694 CPU minutes, the benches 5707 s and the faults check 309 s. Its chain decks took 1739 to 1773 CPU s against 2913 to 3002 s at 18:12 UTC, and the model bench's 30 ms chains 1128 to 1168 s against 1590 to 1656 s. The offset bench's post decks, unchanged, took 12% less CPU time than at 18:12 UTC, so that run's machine was faster, and on the machine of 18:12 UTC make check would take about 6800 s (an estimate). chain_small and the supply-order runs again started last, about 70 minutes in, and ended about 22 minutes later (README, section 5).
+
 ## 7. Power-down bench
 
 benches/powerdown.sp runs the whole macro with en high from 50 us to 3 ms and clk stopped low from 7.45 ms. The output figures are read at 9.9 ms against a bench source at vdda/2 that no node of the macro reaches, so a load of the macro on vocm shows in out_cm_err_mv. vocm_err_mv gives vocm itself against the same source, and the bench's vocm source has 10 kOhm, so 1 uV is 0.1 nA into the pin. The bias branches and the OTAs' bias inputs are read as the channel current (PSP's ids, without junction and gate leakage) of one device each, averaged over 8.5 to 10 ms with clk stopped. The core's own devices are not read, because its extracted netlist renumbers them.
@@ -214,7 +232,7 @@ Against vdda/2 the output common-mode error is larger than against vocm, because
 
 ## 8. Supply order
 
-The supply-order bench (benches/supply_order.py, deck benches/supply_order.sp) ramps vdda and vddd of the whole macro from zero over 20 us each, the second 200 us after the first, in both orders. Two regulators brought up by one power-on sequence start some tens to a few hundred microseconds apart, and 200 us exceeds the bias start-up (at most 101 us in the startup bench), so the first domain has settled when the second supply arrives. A host on its own supply drives clk and en from time zero, also while vddd is missing, and vocm follows vdda/2, since the ADC that drives it sits on vdda. Each order runs two decks of 3 ms, one with en held high and one with en held low.
+The supply-order bench (benches/supply_order.py, deck benches/supply_order.sp) ramps vdda and vddd of the whole macro from zero over 20 us each, the second 200 us after the first, in both orders. Two regulators brought up by one power-on sequence start some tens to a few hundred microseconds apart. The startup bench's at most 101 us (CI run of 2026-12-26, 01:23 UTC) holds for the bias without the core; with the core as its load the bias starts more slowly, longest at slow 1.08 V, 0 C, which this bench does not run. A host on its own supply drives clk and en from time zero, also while vddd is missing, and vocm follows vdda/2, since the ADC that drives it sits on vdda. Each order runs two decks of 3 ms, one with en held high and one with en held low.
 
 The en-low deck reads the vdda current averaged as the power-down bench does, with clk running (1.2 to 1.95 ms) and with clk stopped at 2 ms (2.25 to 3 ms), and takes the larger. It reads the outputs 0.1 ms before the end against a bench source at vdda/2. The en-high deck reads the highest level of ready over the run and the release of the integrators (rst_int falling at the 16th clk edge after the clear). ready rises 160 edges after the release (clkgen and sequencer design notes, section 1), so when ready stays low over the run, the rising clk edges from the later supply to the release plus 160 give the edge at which ready rises. A ready above vddd/2 in either deck counts as rising within the run. The row supply_order_ready asks for 176 edges, the sequencer's READY_CYCLE, after the later supply.
 
@@ -278,3 +296,32 @@ The following table compares the chain bench at typical on the former clkgen of 
 The gain moved by 0.003 dB, against a margin of 2.68 dB to the 63 dB limit, and the run took 10% less CPU time. A copy of the same deck with a largest step of 5 us in place of 2 us, started at the same time, stopped with 'timestep too small' at 0.3198 ms, 7.3 us after the third rising clk edge and outside the step window, in the supply and bias start-up. The chain keeps its largest step of 2 us; the stop was not chased further.
 
 In the CI run of 2026-12-25 started at 20:15 UTC (commit f9058ab, 33.75 ms, clkgen of 165 transistors) the deck gave a ready margin of 3.59 ms at slow 0 C for samples 1 and 2 (settled 24.10 ms and ready 27.69 ms after en returned, outputs 11.76 and 8.68 mV) and 3.44 ms at typical sample 1, each with ready rising once. Typical sample 2 stopped on a time step at 4.6875 ms (section 3). The settling and ready instants fall on the read grid of one clk period, so both slow samples gave the same times, and the bench prints the settled output beside them.
+
+## 11. Where the time points go, and the core's fingers merged
+
+On 3 ms of the chain deck at typical (a copy of the deck as signoff wrote it, ngspice, 2026-12-26, 16:46 UTC), the time points after the first 0.5 ms fall as follows, per clk half period of 78.125 us: 126 in the first 20 ns after the edge, 64 from 20 to 40 ns, 80 from 40 to 112 ns, and 51 in the remaining 78 us, 321 in all. The step window therefore sets about four fifths of the points. ngspice starts each step after a breakpoint at a tenth of the distance to the next one and at most doubles it, so each gap between breakpoints takes about four points and the largest step in it is about 0.4 of the gap. No window of fewer points that still keeps clkgen's switching within short steps was found in this session; the cost of each point was cut instead, and the filter bench, which needs clkgen only as its clock, left clkgen and its window (Filter design notes, section 10).
+
+Magic extracts each finger of the core's transistors as a device of its own: the drawn core of 40 schematic devices comes out as 256, and the PSP model of each is evaluated at every time point, which is most of ngspice's CPU time. Every bench that holds the core, but the noise bench, now runs as a signoff command and merges the fingers that share their four nets, model, width, length and other parameters into one device with m = their count and the mean of their junction areas and perimeters, taken on the device's own drain and source nets (tools/fingers.py, called by benches/decks.py and model/bench.py). The core then holds 66 devices, and the extracted wiring capacitances are kept as they are. The chain, chain_small, powerdown and edges decks run through benches/deck.py, which prints the figures that the deck prints and then runs the measurement script that signoff ran as the deck's post script; the offset, power, supply-order and model scripts merge the fingers themselves. The kit draws each device's delvto and factuo with a sigma over sqrt(m w l), so a merged device has the mismatch of its fingers' mean, but its w and l draws are shared by its fingers, and every device after the core in a deck takes other draws than before.
+
+| Run at typ_1p20V_27C | As extracted | Fingers merged |
+|----------------------|--------------|----------------|
+| 3 ms of the chain deck, CPU s (ngspice on copies, 2026-12-26, 23:52 UTC, two runs with seven others) | 189.7 | 132.5 |
+| the same, circuit equations | 2400 | 1830 |
+| the same, v(outp) at 1, 2 and 2.9 ms (mV) | 614.518, 596.624, 597.121 | 614.519, 596.624, 597.126 |
+| model bench: chain_short CPU s | 1623.3 (CI run of 2026-12-26, 18:12 UTC) | 1041.8 |
+| model bench: chain_gain_db, gain_error_db | 60.7733, 0.0312 | 60.7714, 0.0293 |
+| model bench: preamp_gain, preamp_nv, noise_uvrms | 131.5493, 54.846, 1.3230 | 131.5493, 54.846, 1.3230 |
+| powerdown: iq_na, pd_vtp_na | 11.0406, 0.228466 (CI run of 18:12 UTC) | 10.8996, 0.194070 |
+
+The runs with merged fingers are `signoff sim signoff/honpile.toml BENCH --corner typ_1p20V_27C` on this change (model and powerdown started 2026-12-26, 23:37 UTC, with other runs on the machine). The merge leaves the core's small-signal figures as they were and moves the chain's gain by 0.002 dB; the power-down current moves by 0.14 nA, against 250 nA, most of it in the leakage of the vtp branch. The bench of 3 ms took 30% less CPU time, and the model bench's chain 36% less, which is the cost of the fingers' model evaluations.
+
+The first cut of the merge moved the offset bench's core part at typical from -1.70 to -1.82 uV (CI run of 2026-12-26, 18:12 UTC) to +0.74 to +0.84 uV (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C -j 5`, started 2026-12-26, 23:44 UTC), far more than a change of draws moves it (sigma 0.03 uV over the eight samples). The cause is in the kit's MOS subcircuit: it reads as = 0 as 'not given' and then puts its schematic estimate (w times 0.34 um for each area, with the matching perimeters) in place of all four junction values of the device. Magic writes as = 0 for 28 of the core's 256 devices, where a device's source and drain are one net (the modulator's half-width dummies on inp and inn, the chopper's dummies on the preamplifier's nodes) or where its source diffusion is counted on the next finger. Every run of the extracted core so far therefore took the kit's estimate on those devices: on the dummies, twice the drawn junction. In the first cut, fingers merged with others took the extracted areas and the lone devices with as = 0 kept the estimate. tools/fingers.py now writes every device of the core with as of at least 1e-24 m2, so the kit takes every extracted area as it is; per net, the merged core holds the same junction areas and perimeters as the extraction (checked on the netlist of typ_1p20V_27C sample 1 of that CI run, to six digits). The core decks of the offset bench with the extracted junctions give the figures below against that CI run (ngspice on the core decks as benches/offset.py composes them, with that CI run's headers and cells and its post decks' data, 2026-12-27, 00:08 UTC; measure/offset.py for the residual).
+
+| Corner, sample | core_uv, CI run | core_uv, extracted junctions | residual_uv, CI run | residual_uv, extracted junctions |
+|----------------|-----------------|------------------------------|---------------------|----------------------------------|
+| fast_1p32V_70C, 1 | -5.5447 | -2.4761 | 5.0689 | 1.9978 |
+| fast_1p32V_70C, 3 | -5.8094 | -2.6200 | 6.8790 | 3.6893 |
+| slow_1p08V_0C, 1 | -1.6894 | 0.4244 | 2.5387 | 0.4271 |
+| slow_1p08V_70C, 1 | -0.6967 | 1.4383 | 1.2228 | 0.9071 |
+
+The core part moves by +2.1 to +3.2 uV at every corner. At fast 70 C it lands near the 3.51 uV that the schematic core gave without mismatch, so this is the 3.1 uV that extraction had seemed to add there (Core layout notes, section 7; design review, L2). The chain bench at typical on the first cut gave gain_db 60.3456 dB, settle_ms 24.0115 and ready_margin_ms 3.4385 against 60.3498 dB, 24.0115 and 3.4385 in that CI run, in 1827.1 CPU s against 2989.7 s (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, started 2026-12-26, 23:37 UTC, with other runs on the machine). The noise bench and core_noise of signoff/core.toml still run the core as extracted, with the kit's estimate on those 28 devices.

@@ -115,6 +115,8 @@ The following figures are from `signoff sim signoff/honpile.toml power --corner 
 
 The sequencer adds 0.3% to the active power at typical.
 
+The macro deck averages the power over whole chopper periods from the first multiple of 1.25 ms that lies at least 0.1 ms after the integrators' release, and it ends at 5 ms, so at typical it averages 3.75 to 5 ms, four chopper periods (it ran to 6.25 ms and averaged eight before). The two decks run side by side, because signoff's faults check runs this bench alone after every other run of CI, for the planted fault bias_resistor_half, and then waits for the longer deck only. At typical (`signoff sim signoff/honpile.toml power --corner typ_1p20V_27C`, with up to eight other ngspice runs on the machine) the deck of 6.25 ms gave macro_uw 4.9480 and active_uw 4.9622 in 416.8 and 104.7 CPU s, one deck after the other (started 2026-12-26, 17:15 UTC), and the deck of 5 ms gave 4.9479 and 4.9622 in 382.8 and 113.7 CPU s side by side (started 17:25 UTC).
+
 ## 7. CPU time
 
 clkgen is in every long bench, and each of its 195 transistors had been evaluated at every time point of the chain, offset, filter and model decks. The clkgen of 165 transistors keeps its functions and figures (section 2) with 30 transistors and two capacitors fewer, and fewer Newton iterations at each clk edge. The following table gives the CPU time of the former and the new clkgen in the same decks. The decks marked alone ran with ngspice on a shared machine on 2026-12-25 between 17:33 and 17:40 UTC, the new clkgen as a netlist of the same changes with interlock capacitors of 1.35 pF; the others are the runs named in the chain, offset and filter design notes.

@@ -202,3 +202,16 @@ The following table gives the bench of 50 ms at the four corners on the clkgen o
 | fast_1p32V_70C | 0.0653 | 0.0799 | 366.6 | 719.0 |
 
 The largest move, 0.016 dB at typical, is under a tenth of the margin of 0.40 dB to the 0.5 dB limit, and the four runs took 1486 CPU s against 2673 s.
+
+## 10. Ideal phases in the filter bench
+
+The filter bench needs clkgen only as the biquad's clock, yet clkgen on transistors needs the step window after every clk edge (Chain integration notes, section 3), which set most of the bench's time points. The bench now takes the eight phases from ideal pulse sources (benches/phases.inc) whose 50% crossings and 10 to 90% times are clkgen's at typical, read in the offset bench's post deck at tt, 1.2 V, 27 C (ngspice, 2026-12-26, 22:41 UTC); the integrators' reset stays off, as clkgen held it with rst_int low, and the deck carries no step window. At typical the first form, with pulses at the full vdd from t = 0, gave err_db 0.0831 dB against 0.0802 dB in the CI run of 2026-12-26, 18:12 UTC, in 141.6 CPU s against 791.5 s (`signoff sim signoff/honpile.toml filter --corner typ_1p20V_27C`, started 2026-12-26, 22:56 UTC, with other runs on the machine). At slow 0 C the same deck stopped with 'timestep too small' on vocm 4.02 us into the supplies' ramp, where the phases stood above vdda. Each phase is now a unit pulse times v(vdda), as clkgen's phases follow the supply, with breakpoints 100 ns apart over the first 100 us, as the step window's start puts them. The table gives that deck at the four corners, run with ngspice on copies of the CI run's filter decks with the new phases (2026-12-26, 23:48 UTC, four runs together with seven others on the eight cores) and fitted with measure/tonefit.py, against the CI run of 18:12 UTC.
+
+| Corner | err_db, ideal phases (dB) | err_db, CI run (dB) | CPU s, ideal phases | CPU s, CI run |
+|--------|---------------------------|---------------------|---------------------|---------------|
+| typ_1p20V_27C  | 0.0831 | 0.0802 | 125.3 | 780.3 |
+| slow_1p08V_0C  | 0.0773 | 0.0718 | 122.9 | 757.1 |
+| slow_1p08V_70C | 0.0825 | 0.0733 | 120.6 | 774.5 |
+| fast_1p32V_70C | 0.0473 | 0.0684 | 124.1 | 791.5 |
+
+The figure moves by at most 0.021 dB (fast 70 C), under a twentieth of the margin to the 0.5 dB limit, and the four runs take about a sixth of the CPU time. The phases' later edges at the slow corners and their slower ramps are not followed. The same sources were tried in the offset bench's post deck and not taken there (Offset bench notes, section 11).

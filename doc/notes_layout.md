@@ -117,6 +117,8 @@ The residual input offset of the offset bench with no mismatch (`signoff sim sig
 
 The symmetric wiring leaves the offset where it was, so the clock coupling of the wiring is not what raised it. Scratch runs of the same deck at fast_1p32V_70C confirm this. With every wiring capacitor taken out of the extracted core the offset is 6.64 uV, and with the drain and source areas taken from the model's own formula instead of the extraction it is 6.61 uV (switches only) and 6.65 uV (all other devices only). The same deck with the schematic core in its place gives 3.51 uV. The rise therefore comes from the devices as extracted and not from the wiring, and its cause is still open. The load resistors drawn as 16 rhigh segments, the MIM capacitors, and the split and dummy devices have not yet been tried one at a time.
 
+The cause was found later (Chain integration notes, section 11): the kit's MOS subcircuit reads an extracted as = 0 as 'not given' and puts its schematic estimate in place of all four junction values, and Magic writes as = 0 on 28 of the core's devices, the dummies among them. The run above that took the areas from the model's formula therefore changed nothing on those devices. With every extracted area taken as it is, the core part at fast 70 C is -2.48 and -2.62 uV in samples 1 and 3, against -5.54 and -5.81 uV before.
+
 ## 8. Failures met
 
 The following failures were met while the core was drawn and revised, each with its cause and fix.

@@ -32,7 +32,7 @@ The model bench (model/bench.py, the command bench `model`) takes every paramete
 
 | Parameter      | Source |
 |----------------|--------|
-| BIAS_DELAY_US  | Transient of the bias block, en_a stepped at 10 us, bias_ok crossing vdda/2 |
+| BIAS_DELAY_US  | Transient of the bias block, en_a stepped at 10 us, bias_ok crossing vdda/2. The run has no core load, only diode loads, so the model's bias_ok comes earlier than the macro's |
 | PREAMP_GAIN    | .ac of the extracted core with the bias in one chopper state, each output loaded by CIN1, gain at 1 Hz |
 | PREAMP_POLE_HZ | The same run, where the gain has fallen by 3 dB |
 | OTA_GAIN       | .ac of the OTA with its bias, loop closed at DC through 1 GH and opened through 1 F, largest gain up to 10 Hz |

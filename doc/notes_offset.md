@@ -6,7 +6,7 @@ The offset row reads the residual offset at the macro's pins. Its bench, benches
 
 The core deck, benches/offset.sp, simulates the core, the bias, clkgen and the biquad with its OTAs as the load, fed by the thermopile bench model and the vocm source. Both supplies ramp from zero over 20 us and the run starts with `uic`, because the operating point of this set does not converge. The sequencer is left out. clk, en, chop, run and rst_int come from bench sources at vddd levels, with chop toggling 20 ns after each rising clk edge and run and rst_int changing at clk edges 3 and 4. The demodulated preamplifier output (dem_p - dem_n) is read 1 us before each falling clk edge, where the biquad samples at the end of phi1. The clk source is delayed by 1 us, so these reads fall at (k + 0.5) x 156.25 us and the linearized grid of 0.3125 us hits them exactly. The last 6 reads (3 chopper periods) before the emf step from 0 to 200 uV and the last 6 reads of the run give the core's gain and its offset at the biquad input.
 
-The post deck, benches/offset_post.sp, runs clkgen, the bias, the biquad and the post-amplifier with the ADC load, their input held on vocm through the preamplifier's load resistance. It releases the integrators at clk edge 4 and reads the output 1 us before clk edges 66 to 73, 9.7 to 10.8 ms after the release, where the filter's step response lies within 4% of its final value. A differential step of 10 mV then follows at the biquad input, and the same eight reads as long after the step give the gain of the biquad and the post-amplifier. The biquad input is read half a period before each output read, where the biquad samples it. Its own value at zero input (the biquad's kickback into the load resistance) is taken out of the post part, since the core deck carries that kickback through the core's own output.
+The post deck, benches/offset_post.sp, runs clkgen, the bias, the biquad and the post-amplifier with the ADC load, their input held on vocm through the preamplifier's load resistance. It releases the integrators at clk edge 4 and reads the output 1 us before clk edges 66 to 73, 9.7 to 10.8 ms after the release, where the step response of H(s) lies within 4% of its final value (the deck's own output after the step settles more slowly, section 10). A differential step of 10 mV then follows at the biquad input, and the same eight reads as long after the step give the gain of the biquad and the post-amplifier. The biquad input is read half a period before each output read, where the biquad samples it. Its own value at zero input (the biquad's kickback into the load resistance) is taken out of the post part, since the core deck carries that kickback through the core's own output.
 
 measure/offset.py combines the two parts with their signs, as below, and prints the figures of the table that follows.
 
@@ -171,3 +171,44 @@ The offset after the demodulator comes from the charge that the switches of the 
 | The window now with a charge tolerance of 0.01 pC | 0.0504 | 537.5 |
 
 Referred through the post deck's gain, the output of 0.80 mV was 0.77 uV at the input, and it is within 0.07 uV of zero on the finer windows and the tighter tolerance. The 2 ns window of that CI run therefore added up to about 1 uV to post_uv: on the window now, samples 1 to 6 at typical give post_uv -0.012, 1.803, -1.260, -0.081, 0.987 and 0.471 uV against 0.765, 1.398, -0.816, 0.488 and 1.976 uV (sample 6 stopped) in that run, and residual_uv 1.710, 0.017, 3.053, 1.887, 0.752 and 1.342 uV. The core decks, whose chop edges the bench puts 20 ns after the clk edge, move by at most 0.002 uV. From the 1 ns window to the window now, the output of sample 1 moves by 0.07 mV, 0.07 uV at the input, within a tenth of the offset row's margin. The stretch row (at most 3 uV) is missed at typical by sample 3 (3.053 uV) on the window now, as it was at fast 70 C before; the offset row (at most 10 uV) is met.
+
+## 10. Settling of the post deck's reads
+
+The post deck of typ_1p20V_27C samples 1 and 2, as signoff wrote it, was run with ngspice on copies that read the output and the biquad input at every clk period (2026-12-26, from 16:51 UTC, other runs on the machine). Over the eight offset reads at zero input the output of sample 2 stays within 0.01 mV, and that of sample 1 still rises from -0.047 to 0.018 mV, 0.06 uV at the input. The output after the 10 mV step has not settled: in sample 1 it rises from 76.3 to 79.6 mV over the eight gain reads, 62 to 69 periods after the step, still by about 0.4 mV a period, while the biquad input holds 10.001 mV from the first period on. The gain of the post part therefore reads low, by an amount that these runs do not give, and post_uv reads high in magnitude by the same factor, which errs on the side of the limit. The following table gives post_uv of the same runs with both windows of eight reads moved to an earlier delay after the release and after the step, which would shorten the deck.
+
+| Reads, periods after release and step | post_uv, sample 1 | post_uv, sample 2 |
+|---------------------------------------|-------------------|-------------------|
+| 62 to 69 (the bench)                  | -0.012            | 1.803             |
+| 54 to 61                              | -0.100            | 1.927             |
+| 46 to 53                              | -0.238            | 2.121             |
+| 38 to 45                              | -0.456            | 2.436             |
+
+Earlier reads move post_uv by 0.1 uV and more, so the deck keeps its length of 22.2 ms. These copies still carried the 0.5 ns breakpoints after rising clk edges, which the post deck has left out since commit f67b8fd; on the present deck the same two samples give post_uv 0.0572 and 1.7412 uV (Chain integration notes, section 3).
+
+
+## 11. Ideal phases in the post deck, and the spread of the post part
+
+The post deck holds clkgen on transistors only as the clock of the biquad and the post-amplifier, and clkgen needs the step window, so ideal phase sources were tried once more (benches/phases.inc, clkgen's edges at typical, Filter design notes, section 10). On copies of the post deck of typ_1p20V_27C sample 3 of the CI run of 2026-12-26, 18:12 UTC (ngspice, 2026-12-26, from 22:41 UTC, other runs on the machine) the output at zero input came out as follows. Where clkgen is left out, the devices after it take other mismatch draws (section 8), so the first comparison keeps clkgen in the deck with its phase outputs on dummy nodes, and the DUT on the ideal phases.
+
+| Post deck, typ_1p20V_27C sample 3 | Output (mV) | CPU s |
+|-----------------------------------|-------------|-------|
+| clkgen drives the phases (CI run of 18:12 UTC) | -1.2929 | 502.1 |
+| ideal phases, clkgen kept on dummy outputs, step window | -1.3801 | 857.9 |
+| ideal phases, clkgen left out, no step window (other draws) | -0.5411 | 77.1 |
+
+The last deck was then run as the offset bench at typical (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C`, started 2026-12-26, 22:56 UTC, eight samples sharing the cores), with post deck outputs of -1.170, -4.158, -0.541, 1.053, 1.204, 1.036, -5.354 and -1.338 mV in 139 to 155 CPU s a deck, post_uv from -5.14 to 1.14 uV and residual_uv up to 6.887 uV (sample 7). Copies of samples 2, 3 and 7 of that run with clkgen instanced after the blocks under test, so that these take the same draws as in the deck without clkgen, and with the step window, give the table below (ngspice, 2026-12-26, from 23:06 UTC, up to ten runs on the eight cores).
+
+| Phases and steps, same draws | Sample 2 (mV) | Sample 3 (mV) | Sample 7 (mV) |
+|------------------------------|---------------|---------------|---------------|
+| clkgen on transistors, step window | -6.0077 | not run | -6.9259 |
+| ideal, step window | not run | -0.4846 | -5.1953 |
+| ideal, 0.5 ns breakpoints around the phase edges only | not run | -0.5040 | -5.2352 |
+| ideal, no window, charge tolerance 1e-15 C | not run | -0.5147 | -5.2828 |
+| ideal, no window, charge tolerance 1e-14 C | not run | -0.5186 | -5.2913 |
+| ideal, no window | -4.1575 | -0.5411 | -5.3542 |
+
+On the ideal phases the steps move the output by at most 0.16 mV. The phases themselves move it by 0.09 mV in sample 3 of the CI run's draws, but by 1.73 mV in sample 7 and 1.85 mV in sample 2 of these draws, about 1.7 uV at the input, and the ideal phases give the smaller magnitude. The phases' edges as clkgen's small drivers make them (phi1 comes from an inverter of 0.6/0.13 um and 0.3/0.13 um) matter to the switches' charge, and the ideal sources do not reproduce them, so the post deck keeps clkgen on transistors, as it did after the first try (section 7).
+
+The same runs show that the post part spreads more than the bench's eight samples tell. With clkgen on transistors, samples 2 and 7 of these draws give post_uv -6.07 and -6.64 uV at typical, and with the core parts of the same samples (unchanged by the order of the post deck's instances) residual_uv 7.89 and 8.38 uV (measure/offset.py on the copies' data), against 0.08 and 0.34 uV for the same samples in the CI run. In that CI run the core part at fast 70 C lay between -5.5 and -5.9 uV in every sample, where a post part of -6 uV would have taken the residual over the 10 uV limit. With the extracted junction areas taken as they are (Chain integration notes, section 11) the core part there is -2.5 to -2.6 uV in the two samples run, and the same post part would give about 9 uV, within the limit by a tenth. The offset row is met on the draws that the bench takes; it is not shown to hold for the macro's spread (signoff/pending, offset_post_spread).
+
+With the core's fingers merged and its extracted junctions taken as they are, the bench at typical gives core_uv 0.747 to 0.838 uV, post_uv -1.298 to 2.096 uV (the post decks are unchanged, as they hold no core) and residual_uv 0.493 to 2.919 uV, largest in sample 7 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C -j 7`, started 2026-12-27, 00:07 UTC), against core_uv -1.82 to -1.70 uV and residual_uv 0.08 to 3.09 uV in the CI run of 2026-12-26, 18:12 UTC. The core decks took 82 to 101 CPU s against about 141 s in that CI run, with up to twelve runs on the eight cores in both.
