@@ -17,7 +17,28 @@ from measure import offset  # noqa: E402
 CORE_DECK = ROOT / "benches" / "offset.sp"
 POST_DECK = ROOT / "benches" / "offset_post.sp"
 CORE_STEP_MS = 1.958125
-POST_STEP_MS = 11.41125
+
+# Gain of the biquad and the post-amplifier from the biquad input to the
+# output, which refers the post deck's output offset to the biquad input.
+# The post deck once read it itself, from a 10 mV step after the offset
+# reads and as many reads as long after it, which doubled the deck's length.
+# Mismatch moves it by about 1% (Offset bench notes, section 12), and
+# post_uv moves by the same fraction, so each corner takes the mean of the
+# step reads of its runs:
+#   typ_1p20V_27C   seven samples, 7.742 to 7.812
+#   slow_1p08V_0C   two samples, 7.508 and 7.597
+#   slow_1p08V_70C  two samples, 7.644 and 7.699
+#   fast_1p32V_70C  two samples, 7.700 and 7.742
+# (ngspice on copies of the post deck with the step, seeds 5001 to 5007 at
+# typical with clkgen instanced after the blocks under test, seeds 5001 and
+# 5002 at the other corners, 2026-12-27, from 04:36 UTC). A change of the
+# biquad or the post-amplifier needs this table to follow it.
+POST_GAIN = {
+    "typ_1p20V_27C": 7.7785,
+    "slow_1p08V_0C": 7.5526,
+    "slow_1p08V_70C": 7.6712,
+    "fast_1p32V_70C": 7.7210,
+}
 
 # The post deck draws its mismatch from a seed of its own. With the sample's
 # seed, ngspice would hand its devices the same sequence of draws as the core
@@ -57,8 +78,13 @@ def main():
     try:
         folder, header, netlist = decks.environment()
         seed = os.environ.get("SIGNOFF_SEED", "")
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as error:
         sys.stderr.write(f"offset: {error.args[0]} is not set\n")
+        return 1
+
+    if corner not in POST_GAIN:
+        sys.stderr.write(f"offset: no post gain for corner {corner}\n")
         return 1
 
     try:
@@ -83,7 +109,7 @@ def main():
                                     f"ngspice CPU time (seconds) = {total:.2f}\n")
     print(f"CPU time: core deck {core_s:.1f} s, post deck {post_s:.1f} s")
     return offset.main(["offset.dat", "offset_post.dat", "--step-ms", str(CORE_STEP_MS),
-                        "--post-step-ms", str(POST_STEP_MS)])
+                        "--post-gain", str(POST_GAIN[corner])])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-honpile offset and gain of the biquad and post-amplifier
+honpile offset of the biquad and post-amplifier
 * ------------------------------------------------------------------------------
 * offset_post.sp  --  offset after the demodulator, at the macro output
 * ------------------------------------------------------------------------------
@@ -8,9 +8,7 @@ honpile offset and gain of the biquad and post-amplifier
 .include $ROOT/benches/window.inc
 
 .param period = 156.25u
-.param tstep_in = {73 * period + 5u}
-.param step_in  = 10m
-.param stop     = {142 * period + 2u}
+.param stop     = {73 * period + 2u}
 
 * supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
@@ -35,9 +33,12 @@ xwindow step_window
 vwin5 win5 0 pulse(0 1 100u 100n 100n 100n 1600n 187)
 rwin5 win5 0 1meg
 
-* demodulated preamplifier output
-vstp src_p vocm pwl(0 0 {tstep_in} 0 {tstep_in + 1u} {step_in / 2})
-vstn src_n vocm pwl(0 0 {tstep_in} 0 {tstep_in + 1u} {-step_in / 2})
+* demodulated preamplifier output, at zero. The gain of the biquad and the
+* post-amplifier that refers the output to the biquad input comes from a
+* table of the corners in benches/offset.py, as a step after these reads
+* took as long again to settle (Offset bench notes, section 12).
+vstp src_p vocm 0
+vstn src_n vocm 0
 rsp src_p inp 5.5meg
 rsn src_n inn 5.5meg
 cip inp 0 1.5p
@@ -59,14 +60,14 @@ xadc outp outn adc_load
 set num_threads=1
 run
 let reached = vecmax(time)
-if reached < 22.18e-3
+if reached < 11.40e-3
   echo "offset_post: the run stopped early"
   quit 1
 end
 
-* Eight reads before the step and eight as long after it, where the
+* Eight reads 62 to 69 periods after the integrators' release, where the
 * filter's step response lies within 4% of its final value.
-let count = 16
+let count = 8
 let reads = vector(count)
 let outs = vector(count)
 let ins = vector(count)
@@ -74,7 +75,7 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let k = 0
 while k < count
-  let edge = 66 + k + 61 * floor(k / 8)
+  let edge = 66 + k
   let tread = edge * 156.25e-6 - 1e-6
   let tin = tread - 78.125e-6
   meas tran oread find vout at=$&tread

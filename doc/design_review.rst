@@ -285,4 +285,4 @@ The macro as landed (four corners, drawn core, model, sequencer and flow) was re
      - The offset bench's post decks take one fixed draw for each sample; other draws of the same post deck at typical give post_uv of -6.07 and -6.64 uV in two samples of eight, against a core part of -2.5 to -2.6 uV at fast 70 C on the extracted junctions.
      - serious
      - None yet: the offset after the demodulator needs more samples in the bench or less offset in the first integrator and the post-amplifier.
-     - open (Offset bench notes, section 11; signoff/pending, offset_post_spread)
+     - open (Offset bench notes, sections 11 and 12; signoff/pending, offset_post_spread); the post part also moves by 0.2 to 2.1 mV at the output with clkgen's edges at the nanosecond level, so clkgen's own mismatch enters it

@@ -46,25 +46,19 @@ def last_mean(values, count):
     return sum(values[-count:]) / count
 
 
-def measure_post(instants, outputs, inputs, step_s, count=POST_READS):
+def measure_post(instants, outputs, inputs, gain, count=POST_READS):
+    """The offset at the biquad input from the post deck's reads at zero input,
+    referred through the gain of the biquad and the post-amplifier."""
     if not (len(instants) == len(outputs) == len(inputs)):
         raise DataError("vectors of unequal length")
     if any(later <= earlier for earlier, later in zip(instants, instants[1:])):
         raise DataError("read instants do not increase")
-
-    before = [index for index, t in enumerate(instants) if t < step_s]
-    after = [index for index, t in enumerate(instants) if t > step_s]
-    zero_out = last_mean([outputs[index] for index in before], count)
-    zero_in = last_mean([inputs[index] for index in before], count)
-    step_out = last_mean([outputs[index] for index in after], count)
-    step_in = last_mean([inputs[index] for index in after], count)
-
-    if step_in - zero_in <= 0:
-        raise DataError(f"biquad input moved by {step_in - zero_in:.4g} V for a positive step")
-    gain = (step_out - zero_out) / (step_in - zero_in)
+    if len(instants) != count:
+        raise DataError(f"{len(instants)} reads of the post deck, {count} expected")
     if gain <= 0:
-        raise DataError(f"output moved by {step_out - zero_out:.4g} V for an input step of "
-                        f"{step_in - zero_in:.4g} V")
+        raise DataError(f"post gain of {gain:g}")
+    zero_out = last_mean(outputs, count)
+    zero_in = last_mean(inputs, count)
 
     # The input pins' own offset (the biquad's kickback into the load
     # resistors) is taken out, since the core deck carries that kickback.
@@ -93,7 +87,8 @@ def main(argv=None):
     parser.add_argument("core", help="wrdata file of the core deck, relative to $SIGNOFF_DIR")
     parser.add_argument("post", help="wrdata file of the post deck, relative to $SIGNOFF_DIR")
     parser.add_argument("--step-ms", type=float, required=True, help="emf step of the core deck")
-    parser.add_argument("--post-step-ms", type=float, required=True, help="input step of the post deck")
+    parser.add_argument("--post-gain", type=float, required=True,
+                        help="gain of the biquad and the post-amplifier at the corner")
     parser.add_argument("--step-uv", type=float, default=200.0)
     parser.add_argument("--periods", type=int, default=6, help="clk periods in each mean of the core deck")
     args = parser.parse_args(argv)
@@ -102,7 +97,7 @@ def main(argv=None):
         _, (instants, samples) = read_vectors(folder / args.core, 2)
         core = measure(instants, samples, args.step_ms * 1e-3, args.step_uv, args.periods)
         _, (instants, outputs, inputs) = read_vectors(folder / args.post, 3)
-        post = measure_post(instants, outputs, inputs, args.post_step_ms * 1e-3)
+        post = measure_post(instants, outputs, inputs, args.post_gain)
     except DataError as error:
         sys.stderr.write(f"offset: {error}\n")
         return 1
@@ -110,7 +105,7 @@ def main(argv=None):
     print(f"biquad input at 0 uV: {core['zero_mv']:.5f} mV, "
           f"at {args.step_uv:g} uV: {core['stepped_mv']:.5f} mV, core gain {core['gain']:.2f}")
     print(f"post deck: output {post['zero_out_mv']:.5f} mV, biquad input {post['zero_in_uv']:.3f} uV, "
-          f"gain {post['gain']:.4f}")
+          f"gain {post['gain']:.4f} (the corner's)")
     print(f"signed offset {figures['offset_uv']:.4f} uV")
     for name in ("core_uv", "post_uv", "gain", "residual_uv"):
         print(f"{name} = {figures[name]:.4f}")

@@ -73,51 +73,54 @@ def test_too_few_samples_fail():
         offset.measure(*record(count=16), STEP, 200.0)
 
 
-POST_STEP = 73 * PERIOD + 5e-6
-
-
-def post_record(gain=10.0, offset_uv=80.0, pins_uv=3.0, step=10e-3, sign=1.0):
-    """Output and biquad input reads of the post deck, eight before the step and eight after."""
+def post_record(gain=10.0, offset_uv=80.0, pins_uv=3.0, sign=1.0):
+    """Output and biquad input reads of the post deck at zero input."""
     instants, outputs, inputs = [], [], []
-    for edge in list(range(66, 74)) + list(range(135, 143)):
-        t = edge * PERIOD - 1e-6
-        pins = pins_uv * 1e-6 + (step if t > POST_STEP else 0.0)
-        instants.append(t)
-        inputs.append(pins)
-        outputs.append(sign * gain * (pins + offset_uv * 1e-6))
+    for edge in range(66, 74):
+        instants.append(edge * PERIOD - 1e-6)
+        inputs.append(pins_uv * 1e-6)
+        outputs.append(sign * gain * (pins_uv + offset_uv) * 1e-6)
     return instants, outputs, inputs
 
 
-def test_post_known_offset_and_gain():
-    figures = offset.measure_post(*post_record(), POST_STEP)
-    assert figures["gain"] == pytest.approx(10.0, rel=1e-9)
+def test_post_known_offset():
+    figures = offset.measure_post(*post_record(), 10.0)
+    assert figures["gain"] == 10.0
     assert figures["offset_v"] == pytest.approx(80e-6, rel=1e-9)
 
 
 def test_post_pins_offset_is_taken_out():
-    figures = offset.measure_post(*post_record(pins_uv=-50.0), POST_STEP)
+    figures = offset.measure_post(*post_record(pins_uv=-50.0), 10.0)
     assert figures["offset_v"] == pytest.approx(80e-6, rel=1e-9)
 
 
-def test_post_swapped_sign_fails():
-    with pytest.raises(DataError):
-        offset.measure_post(*post_record(sign=-1.0), POST_STEP)
+def test_post_gain_scales_the_output_part_only():
+    # the output's part is divided by the gain, the pins' part is not
+    figures = offset.measure_post(*post_record(gain=10.0, offset_uv=80.0, pins_uv=3.0), 5.0)
+    assert figures["offset_v"] == pytest.approx((10.0 * 83e-6) / 5.0 - 3e-6, rel=1e-9)
 
 
-def test_post_missing_step_fails():
+def test_post_without_gain_fails():
     with pytest.raises(DataError):
-        offset.measure_post(*post_record(step=0.0), POST_STEP)
+        offset.measure_post(*post_record(), 0.0)
 
 
 def test_post_too_few_reads_fail():
     instants, outputs, inputs = post_record()
     with pytest.raises(DataError):
-        offset.measure_post(instants[4:], outputs[4:], inputs[4:], POST_STEP)
+        offset.measure_post(instants[4:], outputs[4:], inputs[4:], 10.0)
+
+
+def test_post_too_many_reads_fail():
+    instants, outputs, inputs = post_record()
+    later = [t + 8 * PERIOD for t in instants]
+    with pytest.raises(DataError):
+        offset.measure_post(instants + later, outputs * 2, inputs * 2, 10.0)
 
 
 def test_combine_refers_post_by_core_gain():
     core = offset.measure(*record(gain=100.0, offset_uv=2.0), STEP, 200.0)
-    post = offset.measure_post(*post_record(gain=10.0, offset_uv=-300.0), POST_STEP)
+    post = offset.measure_post(*post_record(gain=10.0, offset_uv=-300.0), 10.0)
     figures = offset.combine(core, post)
     assert figures["core_uv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["post_uv"] == pytest.approx(-3.0, abs=1e-6)
@@ -135,7 +138,7 @@ def write_post(path, instants, outputs, inputs):
 def run_main(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return offset.main(["offset.dat", "offset_post.dat", "--step-ms", f"{STEP * 1e3:.6f}",
-                        "--post-step-ms", f"{POST_STEP * 1e3:.6f}"])
+                        "--post-gain", "10.0"])
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):

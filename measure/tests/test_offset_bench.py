@@ -2,6 +2,7 @@
 # test_offset_bench.py  --  tests of the offset bench's deck composition
 # ------------------------------------------------------------------------------
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -60,7 +61,7 @@ def test_header_without_seed_fails():
 
 
 def test_missing_settings_fail(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
 
@@ -71,6 +72,7 @@ def signoff_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
     monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_27C")
 
 
 def test_decks_run_once_each(tmp_path, monkeypatch):
@@ -132,3 +134,24 @@ def test_missing_solver_settings_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "simulate", lambda folder, name, text: 10.0)
     signoff_environment(tmp_path, monkeypatch)
     assert bench.main() == 1
+
+
+def test_every_corner_of_the_limits_has_a_post_gain():
+    limits = (ROOT / "signoff" / "honpile.limits.toml").read_text()
+    corners = re.findall(r'(?m)^name\s*=\s*"(\w+)"\s*$', limits.split("[[spec]]")[0])
+    assert corners and set(corners) == set(bench.POST_GAIN)
+    assert all(5.0 < gain < 12.0 for gain in bench.POST_GAIN.values())
+
+
+def test_unknown_corner_fails(tmp_path, monkeypatch):
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "hot_1p50V_125C")
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: 10.0)
+    assert bench.main() == 1
+    assert not (tmp_path / "core.sp").exists()
+
+
+def test_post_deck_reads_zero_input_only():
+    text = bench.POST_DECK.read_text()
+    assert "let count = 8" in text and "let edge = 66 + k" in text
+    assert re.search(r"(?m)^vstp src_p vocm 0$", text) and re.search(r"(?m)^vstn src_n vocm 0$", text)

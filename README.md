@@ -69,7 +69,7 @@ The datasheet's row table and curves are written from a finished `signoff run` b
 
 `make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, compiles the real-number model and runs one wake-up on it, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
 
-The offset row is read at the macro's pins by the command bench `offset` (benches/offset.py). For each fixed-seed sample it runs the core deck (benches/offset.sp, the core with the biquad as its load, reading the core's gain from a 200 uV step) and the deck of the part after the demodulator (benches/offset_post.sp, the biquad and the post-amplifier with the ADC load, reading their gain from a 10 mV step), and adds the two offsets at the input with their signs. The second deck draws its mismatch from the sample's seed plus 5000, so its devices do not reuse the first deck's draws.
+The offset row is read at the macro's pins by the command bench `offset` (benches/offset.py). For each fixed-seed sample it runs the core deck (benches/offset.sp, the core with the biquad as its load, reading the core's gain from a 200 uV step) and the deck of the part after the demodulator (benches/offset_post.sp, the biquad and the post-amplifier with the ADC load and clkgen on transistors, whose output offset is referred to the biquad input through the corner's gain from a table in benches/offset.py, since mismatch moves that gain by about 1%), and adds the two offsets at the input with their signs. The second deck draws its mismatch from the sample's seed plus 5000, so its devices do not reuse the first deck's draws.
 
 Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
 

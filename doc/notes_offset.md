@@ -212,3 +212,26 @@ On the ideal phases the steps move the output by at most 0.16 mV. The phases the
 The same runs show that the post part spreads more than the bench's eight samples tell. With clkgen on transistors, samples 2 and 7 of these draws give post_uv -6.07 and -6.64 uV at typical, and with the core parts of the same samples (unchanged by the order of the post deck's instances) residual_uv 7.89 and 8.38 uV (measure/offset.py on the copies' data), against 0.08 and 0.34 uV for the same samples in the CI run. In that CI run the core part at fast 70 C lay between -5.5 and -5.9 uV in every sample, where a post part of -6 uV would have taken the residual over the 10 uV limit. With the extracted junction areas taken as they are (Chain integration notes, section 11) the core part there is -2.5 to -2.6 uV in the two samples run, and the same post part would give about 9 uV, within the limit by a tenth. The offset row is met on the draws that the bench takes; it is not shown to hold for the macro's spread (signoff/pending, offset_post_spread).
 
 With the core's fingers merged and its extracted junctions taken as they are, the bench at typical gives core_uv 0.747 to 0.838 uV, post_uv -1.298 to 2.096 uV (the post decks are unchanged, as they hold no core) and residual_uv 0.493 to 2.919 uV, largest in sample 7 (`signoff sim signoff/honpile.toml offset --corner typ_1p20V_27C -j 7`, started 2026-12-27, 00:07 UTC), against core_uv -1.82 to -1.70 uV and residual_uv 0.08 to 3.09 uV in the CI run of 2026-12-26, 18:12 UTC. The core decks took 82 to 101 CPU s against about 141 s in that CI run, with up to twelve runs on the eight cores in both.
+
+
+## 12. clkgen's output gates on ideal inputs, and the post deck without its step
+
+The post deck with clkgen on transistors took about 1000 CPU s a run on the machine of 2026-12-27 (Intel Xeon at 2.0 GHz, eight runs on eight cores), about 2.2 times the 471 s of the CI run of 00:26 UTC, whose machine was faster. Two ways to shorten it were tried.
+
+**clkgen's output gates on ideal inputs (tried, not taken).** The phases' edges as clkgen's gates drive them had moved the output away from ideal sources (section 11), so a copy of the post deck kept clkgen's output stages on transistors, as the cell draws them (the NOR and inverter of phi1 and phi1_n, the NAND and inverter of phi1e and phi1e_n, the same for phase 2, the interlock inverters with their capacitors and the chop latch's pass gates as loads, with their wire loads), and drove their inputs g1, t1, g2 and t2 from ideal ramps at vdda, timed as clkgen's at each corner in the same deck (50% crossings and 10 to 90% times read in the ninth clk period); en_a, rst and hold came from ideal sources as well, and the step window was left out. The reference was the same deck with clkgen on transistors instanced after the blocks under test, so that both take the same draws (checked on the delvto of three of their devices, equal to ten digits). At typical (ngspice on scratch copies, 2026-12-27, from 04:36 UTC):
+
+| Post deck, typ_1p20V_27C, seed | clkgen on transistors (mV) | output gates on ideal inputs (mV) | CPU s, clkgen / gates |
+|--------------------------------|----------------------------|-----------------------------------|-----------------------|
+| 5001 | -1.0647 | -0.7730 | 1049 / 289 |
+| 5002 | -6.0077 | -4.7779 | 1005 / 209 |
+| 5003 | -1.4105 | -0.1652 | 1019 / 208 |
+| 5004 |  2.4681 |  1.5724 | 1028 / 222 |
+| 5005 |  1.1952 |  0.5350 |  999 / 212 |
+| 5006 |  1.1731 |  0.9775 | 1018 / 214 |
+| 5007 | -6.9259 | -4.8061 |  989 / 210 |
+
+The gates on ideal inputs cut the deck's CPU time to a fifth, but the output moved by 0.20 to 2.12 mV, about 0.2 to 2 uV at the input, smaller in magnitude in all seven samples. It is not a start-up effect: with reads in every clk period, the difference in seed 5007 stays at 2.1 mV from the offset reads to the end of the run after the step. The phases of the two decks differ by up to 2.2 ns in their 50% crossings (phi1 rises 47.3 ns after the clk edge with clkgen in seed 5007, 49.5 ns with the gates on the timing of seed 5001) and by up to a factor of two in their 10 to 90% times (phi1 rises in 1.76 ns and 0.87 ns). The offset after the demodulator therefore depends on the phases' edges at the nanosecond level, and so on clkgen's own mismatch, which fixed timing leaves out. The post deck keeps clkgen on transistors.
+
+The same runs, continued to 262 clk periods at zero input for seeds 5002, 5005 and 5007 with the gates on ideal inputs, show how far the bench's reads 62 to 69 periods after the release lie from the settled output: -4.778 against -5.005 mV, 0.535 against 0.600 mV and -4.806 against -4.629 mV, under 0.23 uV at the input. A second-order recursion fitted by least squares to windows of 22 to 42 early reads did not predict the settled value: it missed it by up to 1.4 mV, and far more where its poles came out at 1, so the reads stay where they are.
+
+**The step taken out of the post deck (taken).** The post deck read the gain of the biquad and the post-amplifier from a 10 mV step after its offset reads and eight reads as long after it, which took the second half of its 22.2 ms. That gain only refers the output offset to the biquad input, and mismatch moves it by about 1%: 7.742 to 7.812 over seven samples at typical with clkgen on transistors (7.749 to 7.801 for the same draws with the gates on ideal inputs), and 7.508 and 7.597 at slow 0 C, 7.644 and 7.699 at slow 70 C and 7.700 and 7.742 at fast 70 C for seeds 5001 and 5002 on the post deck with the step, as the bench ran it (ngspice on copies, 2026-12-27, from 05:15 UTC, 921 to 1000 CPU s a deck). post_uv moves by the same fraction, about 0.1 uV on the largest post part seen (-6.64 uV). The deck now ends after its offset reads, at 11.4 ms, and benches/offset.py gives measure/offset.py the gain of the corner from the table in it, the mean of the step reads at that corner; the runs of the table are named beside it. Up to its last read the deck is the one before, with the same draws and sources: at slow 0 C and fast 70 C for seed 5001 the deck without the step gives out_mv -0.843175 and 0.474555 mV and biquad inputs of 0.0115 and -0.4183 uV, the same to the last digit as the deck with the step, in 501 and 546 CPU s against 942 and 1000 s (ngspice on copies, 2026-12-27, from 05:23 UTC, with other runs on the machine).
