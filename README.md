@@ -8,11 +8,11 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 00:26 UTC on commit 8ae4e66 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 6037 s (101 minutes) of wall time and 694 CPU minutes, against 8199 s and 970 CPU minutes in the run of 2026-12-26, 18:12 UTC (commit a6fe310); the offset bench's post decks, the same in both runs, took 12% less CPU time in the new run, so part of the cut is the machine's speed (section 5). The cut comes from the extracted core's parallel fingers merged into one device each in every bench that holds the core but the noise bench, and from the filter bench on ideal phases (section 3; Chain integration notes, section 11). The CI runs of the landings on commits f7c47eb and ff0cf13, with the benches of the two runs before, were stopped at CI's 7200 s (section 5).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 05:36 UTC on commit c30f0b0 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 10752 s (179 minutes) of wall time and 1226 CPU minutes, on a machine (Intel Xeon at 2.0 GHz, 8 cores) that ran the same decks 1.6 to 2.5 times slower than the one of the run of 00:26 UTC (commit 8ae4e66: 6037 s and 694 CPU minutes). Against that run only the offset row's ranges moved, by at most 0.02 uV: the offset bench's post deck now ends after its offset reads and takes the gain of its corner from a table, which halves it (Offset bench notes, section 12). The CI runs of the landings on commits f7c47eb, ff0cf13 and e48dc5a were stopped at CI's 7200 s, and on a machine as slow as this one make check takes far longer still (section 5).
 
 The two CI runs before the run of 01:23 UTC failed on stopped runs alone: the run on commit dceb8db (1 ns window) at the model bench's chain at typical, and the run of 2026-12-25, 20:15 UTC (commit f9058ab, 2 ns window) at six runs within 50 ns of a clk edge. Every figure they gave met its row.
 
-The following table gives the main figures of the run of 00:26 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
+The following table gives the main figures of the run of 05:36 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
@@ -20,7 +20,7 @@ The following table gives the main figures of the run of 00:26 UTC. The core is 
 | wakeup, ready_order | at most 30 ms, at least 0 ms | settled 24.01 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
 | filter_response | at most 0.5 dB | 0.047 to 0.083 dB, on ideal phases with clkgen's edges |
 | preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
-| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.17 to 3.86 uV over the 32 runs (0.49 to 2.92 typical, 0.17 to 1.48 slow 0 C, 0.62 to 2.47 slow 70 C, 0.56 to 3.86 fast 70 C); the 3 uV stretch row missed at fast 70 C by three samples; other draws of the post deck gave larger post parts (signoff/pending, offset_post_spread) |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.16 to 3.86 uV over the 32 runs (0.49 to 2.93 typical, 0.16 to 1.49 slow 0 C, 0.62 to 2.47 slow 70 C, 0.54 to 3.86 fast 70 C); the 3 uV stretch row missed at fast 70 C by three samples; other draws of the post deck gave larger post parts (signoff/pending, offset_post_spread) |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.51 to 1.76 uVrms |
 | model_agreement (model bench) | at most 0.5 dB | 0.029 dB typical, 0.022 dB slow 0 C, 0.009 dB slow 70 C, 0.003 dB fast 70 C |
@@ -119,3 +119,21 @@ Every bench deck ends its control section with tools/ngspice_cpu.sh, which print
 | noise        | 4    | 4.9                | 1.5                        | 4.5                | the core as extracted |
 
 The model bench, not in the table, took 1209 to 1250 CPU s a corner in the run of 00:26 UTC, its 30 ms chain 1128 to 1168 s of it, against 1590 to 1656 s for that chain in the run of 18:12 UTC. `make check` took 6037 s (101 minutes) of wall time and 694 minutes of user CPU time in the run of 00:26 UTC, against 8199 s and 970 CPU minutes in the run of 18:12 UTC; the benches of signoff/honpile.toml took 5707 s against 7862 s, and the faults check, which runs the power bench alone after every other run, 309 s. The offset bench's post decks, which hold no core and keep clkgen on transistors (Offset bench notes, section 11), are now about three eighths of the benches' CPU time (about 15100 of 41100 s with the model bench). The CI runs of the landings on commits f7c47eb and ff0cf13, with the benches of b71fc01 (6863 s in the run of 2026-12-26, 01:23 UTC) and of a6fe310, were stopped at CI's 7200 s, so the machine of those landings was slower than the one of 01:23 UTC. On a machine as slow as the one of 18:12 UTC this run would take about 6800 s (6037 s times 1.12, an estimate and not a run), within CI's 7200 s by about 7 minutes only. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time; Chain integration notes, sections 6 and 11).
+
+The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) ran on a slower machine (Intel Xeon at 2.0 GHz, 8 cores), with the offset bench's post deck cut to its offset reads (Offset bench notes, section 12) the macro benches' time-outs raised, and nothing else changed in the decks. make check took 10752 s (179 minutes) of wall time and 1226 CPU minutes; the benches of signoff/honpile.toml took 10229 s and its faults check 488 s. The same decks took 1.6 to 2.5 times the CPU time of the run of 00:26 UTC: the chain decks 4299 to 4384 s against 1739 to 1773 s, the model bench 2174 to 2262 s against 1209 to 1250 s. The offset bench's post decks took 619 to 685 s (mean 660 s) for 11.4 ms, against 434 to 552 s for 22.2 ms on the faster machine, and its core decks 185 to 237 s. chain_small started about 120 minutes in and ran about 50 minutes, the supply-order runs about 135 minutes in for about 20.
+
+| Bench        | Runs | CPU s, sum (05:36) | CPU s, largest run (05:36) | Note |
+|--------------|------|--------------------|----------------------------|------|
+| core_noise   | 4    | 10.1               | 2.9                        | signoff/core.toml |
+| chain        | 4    | 17413.1            | 4384.1                     | |
+| chain_small  | 4    | 9159.1             | 2328.2                     | |
+| filter       | 4    | 1049.7             | 274.4                      | |
+| offset       | 32   | 27902.4            | 908.1                      | post deck ends after its offset reads |
+| power        | 1    | 672.2              | 672.2                      | |
+| powerdown    | 4    | 2441.9             | 652.1                      | |
+| supply_order | 2    | 4957.3             | 2480.5                     | |
+| stability    | 4    | 224.8              | 64.9                       | |
+| startup      | 8    | 12.8               | 2.0                        | |
+| noise        | 4    | 10.0               | 3.0                        | |
+
+On a machine like this one the benches need about 180 minutes of wall time on 8 cores, against CI's 120, so the landing fits only on a machine about as fast as the one of 00:26 UTC; the CPU time would have to fall to about half to fit on this one with a margin (signoff/pending, chain_cpu_time).
