@@ -232,7 +232,7 @@ The post deck with clkgen on transistors took about 1000 CPU s a run on the mach
 
 The gates on ideal inputs cut the deck's CPU time to a fifth, but the output moved by 0.20 to 2.12 mV, about 0.2 to 2 uV at the input, smaller in magnitude in all seven samples. It is not a start-up effect: with reads in every clk period, the difference in seed 5007 stays at 2.1 mV from the offset reads to the end of the run after the step. The phases of the two decks differ by up to 2.2 ns in their 50% crossings (phi1 rises 47.3 ns after the clk edge with clkgen in seed 5007, 49.5 ns with the gates on the timing of seed 5001) and by up to a factor of two in their 10 to 90% times (phi1 rises in 1.76 ns and 0.87 ns). The offset after the demodulator therefore depends on the phases' edges at the nanosecond level, and so on clkgen's own mismatch, which fixed timing leaves out. The post deck keeps clkgen on transistors.
 
-The same runs, continued to 262 clk periods at zero input for seeds 5002, 5005 and 5007 with the gates on ideal inputs, show how far the bench's reads 62 to 69 periods after the release lie from the settled output: -4.778 against -5.005 mV, 0.535 against 0.600 mV and -4.806 against -4.629 mV, under 0.23 uV at the input. A second-order recursion fitted by least squares to windows of 22 to 42 early reads did not predict the settled value: it missed it by up to 1.4 mV, and far more where its poles came out at 1, so the reads stay where they are.
+Copies of the same decks with the gates on ideal inputs, run to 262 clk periods at zero input for seeds 5002, 5005 and 5007, show how far the bench's reads 62 to 69 periods after the release lie from the settled output: -4.778 against -5.005 mV, 0.535 against 0.600 mV and -4.806 against -4.629 mV, under 0.23 uV at the input. A second-order recursion fitted by least squares to windows of 22 to 42 early reads did not predict the settled value: it missed it by up to 1.4 mV, and far more where its poles came out at 1, so the reads stay where they are.
 
 **The step taken out of the post deck (taken).** The post deck read the gain of the biquad and the post-amplifier from a 10 mV step after its offset reads and eight reads as long after it, which took the second half of its 22.2 ms. That gain only refers the output offset to the biquad input, and mismatch moves it by about 1%: 7.742 to 7.812 over seven samples at typical with clkgen on transistors (7.749 to 7.801 for the same draws with the gates on ideal inputs), and 7.508 and 7.597 at slow 0 C, 7.644 and 7.699 at slow 70 C and 7.700 and 7.742 at fast 70 C for seeds 5001 and 5002 on the post deck with the step, as the bench ran it (ngspice on copies, 2026-12-27, from 05:15 UTC, 921 to 1000 CPU s a deck). post_uv moves by the same fraction, about 0.1 uV on the largest post part seen (-6.64 uV). The deck now ends after its offset reads, at 11.4 ms, and benches/offset.py gives measure/offset.py the gain of the corner from the table in it, the mean of the step reads at that corner; the runs of the table are named beside it. Up to its last read the deck is the one before, with the same draws and sources: at slow 0 C and fast 70 C for seed 5001 the deck without the step gives out_mv -0.843175 and 0.474555 mV and biquad inputs of 0.0115 and -0.4183 uV, the same to the last digit as the deck with the step, in 501 and 546 CPU s against 942 and 1000 s (ngspice on copies, 2026-12-27, from 05:23 UTC, with other runs on the machine).
 
