@@ -24,8 +24,11 @@ ven en 0 pwl(0 0 50u 0 50.01u {vddd} 3m {vddd} 3.00001m 0)
 
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
-xwindow step_window
-xchop chop_window
+* clk's last edge falls at 7.421875 ms, the 96th from zero, and chop stops
+* flipping once en falls at 3 ms and clears the sequencer, after the 20th
+* rising edge; the windows end there, as nothing of clkgen switches later
+xwindow step_window count=96
+xchop chop_window count=20
 
 * reference apart from vocm
 vhalf half 0 {vdd / 2}

@@ -40,8 +40,10 @@ xtp inp inn vtp emf_p 0 thermopile
 
 xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
 xadc outp outn adc_load
-xwindow step_window
-xchop chop_window
+* With en low the sequencer stays cleared, so chop never flips, and once clk
+* stops at clk_stop nothing of clkgen switches; the windows end there
+xwindow step_window count={clk_stop < tstop ? floor(clk_stop / 78.125u) + 1 : 0}
+xchop chop_window count={en_level > 0.5 ? 0 : 1}
 
 * The step window keeps the steps within 100 ns over the first 100 us only, so
 * this source does the same over 250 us from the start of the second ramp, as

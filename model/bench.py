@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# bench.py  --  model bench: block runs, model, short chain
+# bench.py  --  model bench: block runs, model, and its comparison with the
+#               transistor chain of the chain bench
 # ------------------------------------------------------------------------------
 import math
 import os
@@ -8,6 +9,7 @@ import re
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,25 +18,30 @@ sys.path.insert(0, str(ROOT))
 from measure.chain import measure as chain_measure  # noqa: E402
 from measure.wrdata import DataError, read_vectors, whole_period_mean  # noqa: E402
 from model import noise, params  # noqa: E402
-from tools import fingers  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import decks  # noqa: E402
 
 PERIOD_S = 156.25e-6
 SAMPLE_HZ = 1 / PERIOD_S
 BAND_HZ = (0.5, 50.0)
 
-# Gain comparison. A 56 ms transistor chain takes up to 34 CPU minutes, so
-# the bench runs a 30 ms chain (500 uV from enable, 100 uV from 18 ms) and the
-# model on exactly the same stimulus, read at exactly the same instants (1 us
-# before each rising clk edge). Each gives 20 log10((V500 - V100) / 400 uV)
-# from the means over the 16 reads (whole chopper periods) before the step
-# and before the end. Neither window has settled to 1%, but the model carries
-# the same biquad from the same capacitors, so the unsettled part is common
-# to both and cancels in gain_error_db. gain_db is the model's gain from the
-# settled outputs of its own 56 ms run, read as the chain bench reads.
-SHORT_STEP_MS = 18.0
-SHORT_STOP_MS = 30.0
+# Gain comparison. The model runs the chain bench's stimulus (500 uV from
+# enable, 100 uV from 31 ms, 56 ms in all) and is read at the chain bench's
+# instants (1 us before each rising clk edge); each gives
+# 20 log10((V500 - V100) / 400 uV) from the means over the 16 reads (whole
+# chopper periods) before the step and before the end, and gain_error_db is
+# their difference. The transistor side is the chain bench's own run of this
+# corner when its deck, header and netlist are this bench's (the chain rows
+# come first in the sign-off, so that run has started or ended when this
+# bench starts); otherwise, as when this bench runs alone, the bench runs
+# that deck itself, beside its block runs.
+STEP_MS = 31.0
+STOP_MS = 56.0
 MEAN_PERIODS = 16
 EN_MS = 0.05
+CHAIN_BENCH_DECK = ROOT / "benches" / "chain.sp"
+PEER_POLL_S = 20
+PEER_GRACE_POLLS = 3
 
 NOISE_POINTS = 313  # odd multiples of 3.2 kHz up to 2 MHz
 
@@ -254,68 +261,6 @@ POST_PERIODS = 10
 SETTLED_READS = 3
 LINEARITY_TABLE = "linearity.csv"
 
-CHAIN_DECK = """honpile model bench, short chain at 500 uV then 100 uV
-.include {header}
-.include {netlist}
-.include {root}/spice/filter.spice
-{top}
-{sequencer}
-.include {root}/benches/thermopile.inc
-.include {root}/benches/window.inc
-
-.param tstep_in = {step_ms}m
-.param high = 500u
-.param low = 100u
-
-vvdda vdda 0 pwl(0 0 20u {{vdd}})
-vvddd vddd 0 pwl(0 0 20u {{vddd}})
-xvocm vocm vocm_source
-vemf emf_p 0 pwl(0 {{high}} {{tstep_in}} {{high}} {{tstep_in + 10u}} {{low}})
-xtp inp inn vtp emf_p 0 thermopile
-vclk clk 0 pulse(0 {{vddd}} 0 10n 10n 78.115u 156.25u)
-ven en 0 pwl(0 0 50u 0 50.01u {{vddd}})
-xdut vdda vddd 0 inp inn vtp vocm clk en outp outn ready honpile
-xadc outp outn adc_load
-xwindow step_window
-xchop chop_window
-
-.save v(outp) v(outn) v(ready)
-.tran 0.25u {stop_ms}m 0 2u uic
-
-.include {root}/benches/solver.inc
-
-.control
-set num_threads=1
-run
-let reached = vecmax(time)
-set reached = $&reached
-linearize v(outp) v(outn) v(ready)
-let count = {count}
-let reads = vector(count)
-let diffs = vector(count)
-let readys = vector(count)
-let k = 0
-while k < count
-  let index = (k + 1) * 625 - 4
-  let reads[k] = time[index]
-  let diffs[k] = v(outp)[index] - v(outn)[index]
-  let readys[k] = v(ready)[index]
-  let k = k + 1
-end
-if $reached > {reach}
-  set dataplot = $curplot
-  setplot new
-  let reads = {{$dataplot}}.reads
-  let diffs = {{$dataplot}}.diffs
-  let readys = {{$dataplot}}.readys
-  wrdata chain_short.dat reads diffs readys
-end
-shell sh {root}/tools/ngspice_cpu.sh
-.endc
-.end
-"""
-
-
 def ota_instance(name, inp, inn, outp, outn, bias):
     """Every ota instance of the bench decks is written here."""
     # cmp is held by capacitors alone, so a 1 GH inductor from the level the
@@ -335,21 +280,6 @@ def post_deck(header, netlist, supplies, inputs_v):
                             stages=stages, count=len(inputs_v), differences=differences,
                             stop=f"{POST_PERIODS * PERIOD_S + 1.25e-6:.6g}",
                             names=" ".join(f"diff{n}" for n in numbers))
-
-
-def top_level():
-    """spice/honpile.spice without its includes; the netlist holds the core."""
-    lines = []
-    for line in (ROOT / "spice" / "honpile.spice").read_text().splitlines():
-        if line.lower().startswith(".include"):
-            continue
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def sequencer_models():
-    text = (ROOT / "benches" / "sequencer_xspice.inc").read_text()
-    return text.replace("$ROOT", str(ROOT))
 
 
 # ------------------------------------------------------------------ runs
@@ -587,15 +517,123 @@ def step_gain_db(instants, outputs, step_s, high_uv=500.0, low_uv=100.0):
     return 20 * math.log10(swing / ((high_uv - low_uv) * 1e-6))
 
 
-def chain_gain_db(path, model_instants, count):
-    """Gain of the short transistor chain, read where the model was read."""
-    _, (instants, outputs, _) = read_table(path, 3)
-    if len(instants) != count or len(model_instants) != count:
-        raise BenchError(f"{path}: {len(instants)} reads and {len(model_instants)} model reads, expected {count}")
+def compared_gains(model_reads, chain_path, step_s):
+    """The model's and the transistor chain's gains over the reads they share.
+
+    The chain deck reads every rising clk edge but the last, the model every
+    one, so the model's last read is left out; every other instant must agree."""
+    _, (instants, outputs, _) = read_table(chain_path, 3)
+    model_instants, model_outputs = model_reads[0], model_reads[1]
+    count = len(instants)
+    if count not in (len(model_instants), len(model_instants) - 1):
+        raise BenchError(f"{chain_path}: {count} reads against the model's {len(model_instants)}")
     for model_instant, chain_instant in zip(model_instants, instants):
         if abs(model_instant - chain_instant) > 0.3e-6:
             raise BenchError(f"read at {chain_instant:g} s in the chain, {model_instant:g} s in the model")
-    return step_gain_db(instants, outputs, SHORT_STEP_MS * 1e-3)
+    return (step_gain_db(model_instants[:count], model_outputs[:count], step_s),
+            step_gain_db(instants, outputs, step_s))
+
+
+# ------------------------------------------------------------------ chain run
+
+def spice_lines(path):
+    """A SPICE file's lines without its comment lines."""
+    return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+
+
+def same_deck(run_deck, text):
+    """Whether a composed deck (title, header include, netlist include, body)
+    at run_deck is text: the same title and body, and included files of the
+    same content but for their comment lines (signoff names the bench in a
+    comment of the netlist)."""
+    try:
+        theirs = Path(run_deck).read_text().splitlines()
+    except OSError:
+        return False
+    ours = text.splitlines()
+    if len(theirs) != len(ours) or len(ours) < 3 or theirs[0] != ours[0] or theirs[3:] != ours[3:]:
+        return False
+    for their_line, our_line in zip(theirs[1:3], ours[1:3]):
+        their_words, our_words = their_line.split(), our_line.split()
+        if len(their_words) != 2 or len(our_words) != 2 or their_words[0] != ".include":
+            return False
+        try:
+            if spice_lines(their_words[1]) != spice_lines(our_words[1]):
+                return False
+        except OSError:
+            return False
+    return True
+
+
+def ngspice_in(folder):
+    """Whether an ngspice process runs in folder."""
+    target = str(Path(folder).resolve())
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice" and os.readlink(entry / "cwd") == target:
+                return True
+        except OSError:
+            continue
+    return False
+
+
+def peer_done(peer):
+    """The chain bench's run in peer: its CPU seconds once it has written its
+    reads, None while it has not; BenchError if it stopped."""
+    try:
+        log = (peer / "run.log").read_text(errors="replace")
+    except OSError:
+        return None
+    errors = [match.group(0).strip() for match in decks.ERROR.finditer(log)]
+    if errors:
+        raise BenchError(f"the chain bench's run of this deck stopped: {errors[0]} (see {peer / 'run.log'})")
+    seconds = decks.CPU.findall(log)
+    if seconds and (peer / "chain.dat").is_file():
+        return float(seconds[-1])
+    return None
+
+
+class ChainRun:
+    """The transistor chain on the chain bench's deck: that bench's run of this
+    corner if it holds the same deck, header and netlist, else a run here."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        text = decks.compose(CHAIN_BENCH_DECK, header, netlist)
+        self.peer = self.folder.parent.parent / "chain" / self.folder.name
+        self.process = None
+        if same_deck(self.peer / "run.sp", text):
+            self.path = self.peer / "chain.dat"
+            print(f"chain: the chain bench's run in {self.peer}, on the same deck, header and netlist")
+        else:
+            self.path = self.folder / "chain.dat"
+            self.process = start_ngspice(self.folder, "chain", text)
+            print("chain: no run of the chain bench on the same deck, header and netlist;"
+                  " benches/chain.sp runs here")
+
+    def finish(self):
+        """The path of the chain's reads and the CPU seconds spent here."""
+        if self.process:
+            process, self.process = self.process, None
+            _, seconds = finish_ngspice(self.folder, "chain", *process)
+            return self.path, seconds
+        idle = 0
+        while True:
+            seconds = peer_done(self.peer)
+            if seconds is not None:
+                print(f"chain: the chain bench's run took {seconds:.1f} CPU s there")
+                return self.path, 0.0
+            idle = 0 if ngspice_in(self.peer) else idle + 1
+            if idle > PEER_GRACE_POLLS:
+                raise BenchError(f"the chain bench's run in {self.peer} ended without its reads")
+            time.sleep(PEER_POLL_S)
+
+    def stop(self):
+        if self.process and self.process[0].poll() is None:
+            self.process[0].kill()
+            self.process[0].wait()
 
 
 # ------------------------------------------------------------------ bench
@@ -620,12 +658,10 @@ def main():
     # the extracted core's parallel fingers as one device each, as in the
     # other benches of the macro (tools/fingers.py)
     try:
-        text, report = fingers.reduce_netlist(netlist.read_text(), {"core"})
-    except fingers.NetlistError as error:
-        raise BenchError(f"the netlist's fingers: {error}") from error
-    netlist = folder / "cells_merged.spice"
-    netlist.write_text(text)
-    print("\n".join(report))
+        netlist = decks.reduced(folder, netlist)
+    except decks.BenchError as error:
+        raise BenchError(str(error)) from error
+    print((folder / "fingers.log").read_text().strip())
 
     # capacitors at this corner, from the netlist
     area = params.cmim_area(header.read_text(), pdk / "models")
@@ -633,25 +669,17 @@ def main():
     for name in sorted(caps):
         print(f"capacitor {name[:-2]}: {caps[name] * 1e15:.2f} fF")
 
-    # transistor chain first, since it takes longest
-    count = int(round(SHORT_STOP_MS * 1e-3 / PERIOD_S))
-    chain = start_ngspice(folder, "chain_short", CHAIN_DECK.format(
-        header=header, netlist=netlist, root=ROOT, top=top_level(), sequencer=sequencer_models(),
-        step_ms=SHORT_STEP_MS, stop_ms=SHORT_STOP_MS, count=count,
-        reach=f"{SHORT_STOP_MS * 1e-3 - 0.1e-3:.6g}"))
-
-    running = {"chain": chain}
+    # the transistor chain first, since it takes longest
+    chain = ChainRun(folder, header, netlist)
     try:
-        cpu = blocks(folder, header, netlist, caps, temperature_k, running, count)
+        cpu = blocks(folder, header, netlist, caps, temperature_k, chain)
     finally:
-        if running["chain"][0].poll() is None:
-            running["chain"][0].kill()
-            running["chain"][0].wait()
+        chain.stop()
     print(f"ngspice CPU time of the bench (seconds) = {cpu:.1f}")
     return 0
 
 
-def blocks(folder, header, netlist, caps, temperature_k, running, count):
+def blocks(folder, header, netlist, caps, temperature_k, chain):
     """Block runs, parameters, noise, model runs and the chain comparison."""
     # block runs one after the other, beside the chain
     supplies = SUPPLIES
@@ -744,30 +772,27 @@ def blocks(folder, header, netlist, caps, temperature_k, running, count):
 
     # model runs
     binary = compile_model(folder)
-    full = run_model(folder, binary, parameters_path, "model_full", 31.0, 56.0)
-    print(f"gain_db = {step_gain_db(full[0], full[1], 31e-3):.4f}")
+    full = run_model(folder, binary, parameters_path, "model_full", STEP_MS, STOP_MS)
+    print(f"gain_db = {step_gain_db(full[0], full[1], STEP_MS * 1e-3):.4f}")
     try:
-        figures = chain_measure(*full, 31e-3, EN_MS * 1e-3, 500.0, 100.0, PERIOD_S)
+        figures = chain_measure(*full, STEP_MS * 1e-3, EN_MS * 1e-3, 500.0, 100.0, PERIOD_S)
         print(f"model_settle_ms = {figures['settle_ms']:.3f}")
         print(f"model_ready_margin_ms = {figures['ready_margin_ms']:.3f}")
     except DataError as error:
         print(f"model wake-up not measured: {error}")
-    before = [value for t, value in zip(full[0], full[1]) if t < 31e-3]
+    before = [value for t, value in zip(full[0], full[1]) if t < STEP_MS * 1e-3]
     final = whole_period_mean(before, MEAN_PERIODS)
     print(f"model_overshoot_pct = {(max(before) / final - 1) * 100:.3f}")
     peak = max(abs(noise.transfers(f, SAMPLE_HZ, values)[0]) for f in range(1, 251))
     print(f"filter_peak_db = {20 * math.log10(peak / abs(noise.transfers(0.01, SAMPLE_HZ, values)[0])):.4f}")
-    short = run_model(folder, binary, parameters_path, "model_short", SHORT_STEP_MS, SHORT_STOP_MS)
-    model_short_db = step_gain_db(short[0], short[1], SHORT_STEP_MS * 1e-3)
-    print(f"model_short_gain_db = {model_short_db:.4f}")
 
     # transistor chain on the same stimulus and reads
-    chain = running["chain"]
-    _, seconds = finish_ngspice(folder, "chain_short", *chain)
+    path, seconds = chain.finish()
     cpu += seconds
-    chain_db = chain_gain_db(folder / "chain_short.dat", short[0], count)
+    model_db, chain_db = compared_gains(full, path, STEP_MS * 1e-3)
+    print(f"model_compared_gain_db = {model_db:.4f}")
     print(f"chain_gain_db = {chain_db:.4f}")
-    print(f"gain_error_db = {abs(model_short_db - chain_db):.4f}")
+    print(f"gain_error_db = {abs(model_db - chain_db):.4f}")
     return cpu
 
 

@@ -122,19 +122,67 @@ def test_bench_without_its_environment_fails(monkeypatch):
         bench.environment()
 
 
-def test_chain_gain_on_the_model_reads(tmp_path):
-    instants, outputs = reads(1000.0)
-    count = len(instants)
-    write_columns(tmp_path / "chain.dat", [(t, t, t, v, t, 0.0) for t, v in zip(instants, outputs)])
-    assert bench.chain_gain_db(tmp_path / "chain.dat", instants, count) == pytest.approx(60.0, abs=1e-9)
-    shifted = [t + 1e-6 for t in instants]
+def test_compared_gains_on_the_shared_reads(tmp_path):
+    instants, outputs = reads(1000.0, step_s=31e-3, stop_s=56e-3)
+    chain = [(t, t, t, v / 2, t, 0.0) for t, v in zip(instants, outputs)][:-1]
+    write_columns(tmp_path / "chain.dat", chain)
+    model_db, chain_db = bench.compared_gains((instants, outputs), tmp_path / "chain.dat", 31e-3)
+    assert model_db == pytest.approx(60.0, abs=1e-9)
+    assert chain_db == pytest.approx(20 * math.log10(500), abs=1e-9)
+    # both orders: the chain's gain above the model's
+    write_columns(tmp_path / "chain.dat", [(t, t, t, 2 * v, t, 0.0) for t, v in zip(instants, outputs)])
+    model_db, chain_db = bench.compared_gains((instants, outputs), tmp_path / "chain.dat", 31e-3)
+    assert chain_db - model_db == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_compared_gains_need_the_same_instants(tmp_path):
+    instants, outputs = reads(1000.0, step_s=31e-3, stop_s=56e-3)
+    shifted = [(t, t + 1e-6, t, v, t, 0.0) for t, v in zip(instants, outputs)]
+    write_columns(tmp_path / "chain.dat", shifted)
     with pytest.raises(bench.BenchError):
-        bench.chain_gain_db(tmp_path / "chain.dat", shifted, count)
+        bench.compared_gains((instants, outputs), tmp_path / "chain.dat", 31e-3)
+    write_columns(tmp_path / "chain.dat", [(t, t, t, v, t, 0.0) for t, v in zip(instants, outputs)][:-2])
     with pytest.raises(bench.BenchError):
-        bench.chain_gain_db(tmp_path / "chain.dat", instants[:-1], count)
+        bench.compared_gains((instants, outputs), tmp_path / "chain.dat", 31e-3)
     write_columns(tmp_path / "chain.dat", [(t, v) for t, v in zip(instants, outputs)])
     with pytest.raises(bench.BenchError):
-        bench.chain_gain_db(tmp_path / "chain.dat", instants, count)
+        bench.compared_gains((instants, outputs), tmp_path / "chain.dat", 31e-3)
+
+
+def composed(folder, header_text, netlist_text, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(netlist_text)
+    return "\n".join(["title", f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}", *body]) + "\n"
+
+
+def test_same_deck_compares_the_included_files(tmp_path):
+    ours = composed(tmp_path / "model", "* model\n.temp 27\n", "* bench model\nr1 a 0 1k\n", ["v1 a 0 1", ".end"])
+    theirs = composed(tmp_path / "chain", "* chain\n.temp 27\n", "* bench chain\nr1 a 0 1k\n", ["v1 a 0 1", ".end"])
+    (tmp_path / "run.sp").write_text(theirs)
+    assert bench.same_deck(tmp_path / "run.sp", ours)
+    (tmp_path / "chain" / "header.spice").write_text(".temp 70\n")
+    assert not bench.same_deck(tmp_path / "run.sp", ours)
+    (tmp_path / "chain" / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "chain" / "cells.spice").write_text("r1 a 0 2k\n")
+    assert not bench.same_deck(tmp_path / "run.sp", ours)
+    (tmp_path / "chain" / "cells.spice").write_text("r1 a 0 1k\n")
+    (tmp_path / "run.sp").write_text(theirs.replace("v1 a 0 1", "v1 a 0 2"))
+    assert not bench.same_deck(tmp_path / "run.sp", ours)
+    assert not bench.same_deck(tmp_path / "none.sp", ours)
+
+
+def test_peer_run_states(tmp_path):
+    assert bench.peer_done(tmp_path) is None
+    (tmp_path / "run.log").write_text("Circuit: chain\n")
+    assert bench.peer_done(tmp_path) is None
+    (tmp_path / "run.log").write_text("ngspice CPU time (seconds) = 12.5\n")
+    assert bench.peer_done(tmp_path) is None
+    (tmp_path / "chain.dat").write_text("1 2\n")
+    assert bench.peer_done(tmp_path) == pytest.approx(12.5)
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\nngspice CPU time (seconds) = 3\n")
+    with pytest.raises(bench.BenchError):
+        bench.peer_done(tmp_path)
 
 
 def test_post_curve_takes_tau_from_its_column(tmp_path):

@@ -325,3 +325,21 @@ The first cut of the merge moved the offset bench's core part at typical from -1
 | slow_1p08V_70C, 1 | -0.6967 | 1.4383 | 1.2228 | 0.9071 |
 
 The core part moves by +2.1 to +3.2 uV at every corner. At fast 70 C it lands near the 3.51 uV that the schematic core gave without mismatch, so this is the 3.1 uV that extraction had seemed to add there (Core layout notes, section 7; design review, L2). The chain bench at typical on the first cut gave gain_db 60.3456 dB, settle_ms 24.0115 and ready_margin_ms 3.4385 against 60.3498 dB, 24.0115 and 3.4385 in that CI run, in 1827.1 CPU s against 2989.7 s (`signoff sim signoff/honpile.toml chain --corner typ_1p20V_27C`, started 2026-12-26, 23:37 UTC, with other runs on the machine). The noise bench and core_noise of signoff/core.toml still run the core as extracted, with the kit's estimate on those 28 devices.
+
+## 12. Four long chains, and windows that end with clk
+
+The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) took 10752 s on a machine that ran the same decks 1.6 to 2.5 times slower than the one of 00:26 UTC, and the landing on that content was stopped at CI's 7200 s. Three changes take CPU time off the sign-off without moving a figure beyond its last digits:
+
+- The model bench no longer runs a 30 ms chain of its own. It compares the model with the chain bench's run of the same corner, on that bench's 56 ms deck, when the deck, the header and the netlist are the same (Model design notes, sections 3 and 8). That run was four of the eight long runs, about 8800 CPU s of the run of 05:36 UTC.
+- The step window and chop_window take a count of edges (benches/window.inc). The power-down deck ends them at clk's last edge (7.42 ms, the 96th) and at the last rising edge before en falls (the 20th), since nothing of clkgen switches later; the supply-order decks with en low end step_window at clk_stop and leave chop_window after its first edge, since chop never flips there. On 1.5 ms of the chain deck, pulses with a count of 0 gave the same 10773 time points as pulses with none (ngspice on copies, 2026-12-27, 10:58 UTC).
+- .ci/run prints the machine's cores and processor and a line every ten minutes while make check runs, so that the log of a stopped run tells how far it came.
+
+| Run at typ_1p20V_27C | CI run of 05:36 UTC | Windows with counts |
+|----------------------|---------------------|---------------------|
+| powerdown: CPU s, time points | 609.9, 45090 | 422.4, 34626 |
+| powerdown: iq_na, out_diff_mv, out_cm_err_mv | 10.8996, 0.000222395, 0.0434713 | 10.8945, 0.000222453, 0.0434711 |
+| supply order, decks with en low: CPU s, time points | 591.4 and 583.4, 47194 and 47188 | 508.9 and 515.9, 43070 and 43064 |
+| supply order: iq_na, ready_edges | 11.0767, 176 | 11.0716, 176 |
+| supply order, decks with en high: time points, out_cm_err_on (mV) | 47457 and 47424, 3.90576 and 3.90661 | the same |
+
+The runs with counts are `signoff sim signoff/honpile.toml BENCH --corner typ_1p20V_27C` on this change (powerdown started 2026-12-27, 10:58 UTC, supply_order 11:07 UTC, each with up to five other runs on the machine, so the CPU times compare only roughly). The other corners were not run on this change before the CI run of README, section 5.

@@ -58,7 +58,7 @@ The output common mode is read against half of the deck's own vdda, not against 
 
 gain_db is the model's gain from settled outputs of its own 56 ms run, read and reduced by measure/chain.py exactly as the chain bench reads the transistors: 20 log10((V500 - V100) / 400 uV) from means over 16 reads (whole chopper periods) before the step at 31 ms and before the end.
 
-A 56 ms transistor chain takes up to 34 CPU minutes, so the model bench runs a 30 ms chain instead (500 uV from enable, 100 uV from 18 ms), with the chain bench's deck settings, XSPICE sequencer and step window. The model runs on exactly the same stimulus and is read at exactly the same instants. Both gains come from the means over the 16 reads before the step and the 16 reads before the end. Neither window has settled to 1%, but the model carries the same biquad from the same capacitors, so the unsettled part is common to both and cancels in gain_error_db = |model - transistors|. chain_gain_db is the transistor figure of that short run, and model_short_gain_db the model's.
+gain_error_db = |model - transistors| compares that gain with the transistor chain's on the chain bench's own deck (benches/chain.sp: 500 uV from enable, 100 uV from 31 ms, 56 ms), read at the same instants. The chain deck reads every rising clk edge but the last, so the model's last read is left out of both means (model_compared_gain_db and chain_gain_db). The transistor run is the chain bench's run of the same corner in the same sign-off (build/signoff/honpile/spec/chain/CORNER), taken only when its deck, its header and its netlist are this bench's but for their comment lines; the bench then waits for that run's reads, and fails if it stopped or ended without them. Otherwise, as under `signoff sim`, the bench runs that deck itself, beside its block runs. Up to the CI run of 2026-12-27, 05:36 UTC the bench ran a chain of its own, 30 ms long with the step at 18 ms, whose unsettled windows relied on the model carrying the same biquad; the comparison now takes settled outputs on both sides, and the sign-off runs four long chains instead of eight (section 8).
 
 ## 4. Noise
 
@@ -153,3 +153,17 @@ The 30 ms transistor chain holds clkgen (clkgen and sequencer design notes, sect
 | 165 transistors | 60.7393 | 60.7421 | 0.0028 | 762.3 | 824.0 |
 
 gain_error_db moved by 0.0024 dB, against a margin of 0.50 dB to the 0.5 dB limit. The bench's 30 ms chain was not shortened: its two windows of 16 reads are set by the step at 18 ms and the end, and the agreement relies on the unsettled part being common to model and transistors.
+
+## 8. The comparison on the chain bench's run
+
+The bench was run with `python3 model/bench.py` on 2026-12-27 from 10:52 UTC at typ_1p20V_27C, in a folder laid out as signoff lays out a sign-off, beside a copy of the chain bench's run of typ_1p20V_27C from the CI run of 2026-12-27, 05:36 UTC (commit c30f0b0, whose netlists, header and chain deck are those of this commit but for the window's pulse counts below, which give the same 10773 time points and the same reads on 1.5 ms of that deck). It took that run as its transistor chain and gave:
+
+| Figure | This bench | CI run of 05:36 UTC (30 ms chain) |
+|--------|------------|-----------------------------------|
+| gain_db (model, 56 ms) | 60.3117 | 60.3117 |
+| model_compared_gain_db / model_short_gain_db | 60.3145 | 60.7421 |
+| chain_gain_db | 60.3456 (the chain bench's gain_db: 60.3456) | 60.7714 |
+| gain_error_db | 0.0311 | 0.0293 |
+| CPU s of the bench | 116.4 | about 2200, the 30 ms chain most of it |
+
+The block figures (preamp_gain_db 42.3818, linearity_db 0.0013, inl_uv 0.106, output_cm_mv 3.649, noise_uvrms 1.3236) are those of the CI run. The other corners were not run this way before the CI run that section 5 of the README names.
