@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: eight long runs are budgeted (four chains and the model bench's four 30 ms chains), each with its own minutes; make check took 81 minutes in the CI run of 2026-12-24, 23:17 UTC, 114 minutes on 2026-12-26, 01:23 UTC and 137 minutes at 18:12 UTC, and the landing runs on f7c47eb and ff0cf13 were stopped at CI's 120; with the core's fingers merged and the filter on ideal phases the CI run of 2026-12-27, 00:26 UTC (commit 8ae4e66) took 101 minutes and 694 CPU minutes, about 113 minutes on the machine of 18:12 UTC by estimate, far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
+     - open: four long runs are budgeted, the chains, since the model bench compares with the chain bench's run of its corner (CI run of 2026-12-27, 11:24 UTC; the model bench's four 30 ms chains before), each with its own minutes; make check took 81 minutes in the CI run of 2026-12-24, 23:17 UTC, 101 minutes on 2026-12-27, 00:26 UTC (commit 8ae4e66, 694 CPU minutes), and 143 minutes and 964 CPU minutes at 11:24 UTC on a machine that ran the chain decks about 2.2 times slower; the landing runs on f7c47eb, ff0cf13, e48dc5a and fd52310 were stopped at CI's 120, far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor

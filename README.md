@@ -8,11 +8,11 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 05:36 UTC on commit c30f0b0 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 10752 s (179 minutes) of wall time and 1226 CPU minutes, on a machine (Intel Xeon at 2.0 GHz, 8 cores) that ran the same decks 1.6 to 2.5 times slower than the one of the run of 00:26 UTC (commit 8ae4e66: 6037 s and 694 CPU minutes). Against that run only the offset row's ranges moved, by at most 0.02 uV: the offset bench's post deck now ends after its offset reads and takes the gain of its corner from a table, which halves it (Offset bench notes, section 12). The CI runs of the landings on commits f7c47eb, ff0cf13 and e48dc5a were stopped at CI's 7200 s, and on a machine as slow as this one make check takes far longer still (section 5).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 11:24 UTC on commit 8d39229 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 8586 s (143 minutes) of wall time and 964 CPU minutes, on a machine of the kind of the run of 05:36 UTC (Intel Xeon at 2.0 GHz, 8 cores), against 10752 s and 1226 CPU minutes there. The model bench now compares the model with the chain bench's own run of its corner in place of a 30 ms chain of its own, and the power-down and en-low supply-order decks end their step windows where clk stops (section 5). Against the run of 05:36 UTC only model_agreement moved, now read on settled outputs (0.010 to 0.031 dB against 0.003 to 0.029 dB), and the power-down and supply-order currents, by at most 0.011 nA. The CI runs of the landings on commits f7c47eb, ff0cf13, e48dc5a and fd52310 were stopped at CI's 7200 s; on a machine like this one make check still takes longer than that (section 5).
 
 The two CI runs before the run of 01:23 UTC failed on stopped runs alone: the run on commit dceb8db (1 ns window) at the model bench's chain at typical, and the run of 2026-12-25, 20:15 UTC (commit f9058ab, 2 ns window) at six runs within 50 ns of a clk edge. Every figure they gave met its row.
 
-The following table gives the main figures of the run of 05:36 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
+The following table gives the main figures of the run of 11:24 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
@@ -23,10 +23,10 @@ The following table gives the main figures of the run of 05:36 UTC. The core is 
 | offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.16 to 3.86 uV over the 32 runs (0.49 to 2.93 typical, 0.16 to 1.49 slow 0 C, 0.62 to 2.47 slow 70 C, 0.54 to 3.86 fast 70 C); the 3 uV stretch row missed at fast 70 C by three samples; other draws of the post deck gave larger post parts (signoff/pending, offset_post_spread) |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.51 to 1.76 uVrms |
-| model_agreement (model bench) | at most 0.5 dB | 0.029 dB typical, 0.022 dB slow 0 C, 0.009 dB slow 70 C, 0.003 dB fast 70 C |
+| model_agreement (model bench) | at most 0.5 dB | 0.031 dB typical, 0.026 dB slow 0 C, 0.010 dB slow 70 C, 0.011 dB fast 70 C, against the chain bench's run of each corner |
 | linearity, inl, output_common_mode (own rows, model bench) | at most 0.1 dB, 3 uV, 30 mV | 0.0013 to 0.022 dB; 0.11 to 1.60 uV; 2.1 to 4.1 mV |
 | active_power | at most 6 uW | 4.96 uW, the sequencer's cells on transistors included |
-| powerdown_current | at most 250 nA | 1.5 to 15.0 nA at typical and slow, 164.7 nA at fast 70 C |
+| powerdown_current | at most 250 nA | 1.4 to 15.0 nA at typical and slow, 164.7 nA at fast 70 C |
 | phase margins | at least 45 deg | 69.5 deg at the least (preamplifier CMFB, fast 70 C) |
 | startup_current, startup_time | at least 20 nA, at most 1000 us | 87.0 to 221.2 nA, 0 to 101 us, read on the bias with diode loads and without the core, so the bias in the macro starts more slowly |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs |
@@ -120,20 +120,20 @@ Every bench deck ends its control section with tools/ngspice_cpu.sh, which print
 
 The model bench, not in the table, took 1209 to 1250 CPU s a corner in the run of 00:26 UTC, its 30 ms chain 1128 to 1168 s of it, against 1590 to 1656 s for that chain in the run of 18:12 UTC. `make check` took 6037 s (101 minutes) of wall time and 694 minutes of user CPU time in the run of 00:26 UTC, against 8199 s and 970 CPU minutes in the run of 18:12 UTC; the benches of signoff/honpile.toml took 5707 s against 7862 s, and the faults check, which runs the power bench alone after every other run, 309 s. The offset bench's post decks, which hold no core and keep clkgen on transistors (Offset bench notes, section 11), are now about three eighths of the benches' CPU time (about 15100 of 41100 s with the model bench). The CI runs of the landings on commits f7c47eb and ff0cf13, with the benches of b71fc01 (6863 s in the run of 2026-12-26, 01:23 UTC) and of a6fe310, were stopped at CI's 7200 s, so the machine of those landings was slower than the one of 01:23 UTC. On a machine as slow as the one of 18:12 UTC this run would take about 6800 s (6037 s times 1.12, an estimate and not a run), within CI's 7200 s by about 7 minutes only. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time; Chain integration notes, sections 6 and 11).
 
-The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) ran on a slower machine (Intel Xeon at 2.0 GHz, 8 cores), with the offset bench's post deck cut to its offset reads (Offset bench notes, section 12) the macro benches' time-outs raised, and nothing else changed in the decks. make check took 10752 s (179 minutes) of wall time and 1226 CPU minutes; the benches of signoff/honpile.toml took 10229 s and its faults check 488 s. The same decks took 1.6 to 2.5 times the CPU time of the run of 00:26 UTC: the chain decks 4299 to 4384 s against 1739 to 1773 s, the model bench 2174 to 2262 s against 1209 to 1250 s. The offset bench's post decks took 619 to 685 s (mean 660 s) for 11.4 ms, against 434 to 552 s for 22.2 ms on the faster machine, and its core decks 185 to 237 s. chain_small started about 120 minutes in and ran about 50 minutes, the supply-order runs about 135 minutes in for about 20.
+The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) ran on a slower machine (Intel Xeon at 2.0 GHz, 8 cores), which ran the same decks 1.6 to 2.5 times slower than the one of 00:26 UTC: make check took 10752 s (179 minutes) and 1226 CPU minutes. The CI run of 11:24 UTC (commit 8d39229) ran on a machine of the same kind, with two changes (Chain integration notes, section 12): the model bench compares the model with the chain bench's run of its corner, when that run holds the same deck, header and netlist, in place of a 30 ms chain of its own (Model design notes, sections 3 and 8), so the sign-off runs four long chains where it ran eight; and the power-down and en-low supply-order decks end their step windows where clk stops. make check took 8586 s (143 minutes) of wall time and 964 CPU minutes; the benches of signoff/honpile.toml took 8070 s and its faults check 474 s.
 
-| Bench        | Runs | CPU s, sum (05:36) | CPU s, largest run (05:36) | Note |
-|--------------|------|--------------------|----------------------------|------|
-| core_noise   | 4    | 10.1               | 2.9                        | signoff/core.toml |
-| chain        | 4    | 17413.1            | 4384.1                     | |
-| chain_small  | 4    | 9159.1             | 2328.2                     | |
-| filter       | 4    | 1049.7             | 274.4                      | |
-| offset       | 32   | 27902.4            | 908.1                      | post deck ends after its offset reads |
-| power        | 1    | 672.2              | 672.2                      | |
-| powerdown    | 4    | 2441.9             | 652.1                      | |
-| supply_order | 2    | 4957.3             | 2480.5                     | |
-| stability    | 4    | 224.8              | 64.9                       | |
-| startup      | 8    | 12.8               | 2.0                        | |
-| noise        | 4    | 10.0               | 3.0                        | |
+| Bench        | Runs | CPU s, sum (11:24) | CPU s, largest run (11:24) | CPU s, sum (05:36) | Note |
+|--------------|------|--------------------|----------------------------|--------------------|------|
+| core_noise   | 4    | 10.5               | 3.3                        | 10.1               | signoff/core.toml |
+| chain        | 4    | 15306.5            | 3858.2                     | 17413.1            | unchanged deck |
+| chain_small  | 4    | 9316.3             | 2368.4                     | 9159.1             | unchanged deck |
+| filter       | 4    | 1109.1             | 288.3                      | 1049.7             | |
+| offset       | 32   | 23718.6            | 826.3                      | 27902.4            | core decks 149 to 226 s, post decks 491 to 591 s, unchanged decks |
+| power        | 1    | 668.6              | 668.6                      | 672.2              | |
+| powerdown    | 4    | 1807.5             | 455.1                      | 2441.9             | windows end at clk's last edge |
+| supply_order | 2    | 4060.5             | 2032.2                     | 4957.3             | windows of the en-low decks end at clk_stop |
+| stability    | 4    | 234.4              | 64.6                       | 224.8              | |
+| startup      | 8    | 14.7               | 2.4                        | 12.8               | |
+| noise        | 4    | 10.5               | 3.1                        | 10.0               | |
 
-On a machine like this one the benches need about 180 minutes of wall time on 8 cores, against CI's 120, so the landing fits only on a machine about as fast as the one of 00:26 UTC; the CPU time would have to fall to about half to fit on this one with a margin (signoff/pending, chain_cpu_time).
+The model bench, not in the table, took 138 to 172 CPU s a corner for its block runs, against 2174 to 2262 s with its 30 ms chain in the run of 05:36 UTC. The unchanged decks (chain, offset) took 12 to 15% less CPU time than at 05:36 UTC, so this machine was somewhat faster or less loaded. signoff starts the project's own rows after the specification's, so the four chain_small runs started 90 minutes in and held four cores alone for the last 29 minutes of the benches. On a machine like this one make check takes 143 minutes against CI's 120; on the machine of 00:26 UTC, where the chain decks took 1739 to 1773 CPU s against 3802 to 3858 s here, it would take about 65 to 70 minutes (an estimate from that ratio, not a run). The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time).

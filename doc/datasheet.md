@@ -75,10 +75,10 @@ The table gives every row of the specification and the project's own rows at eve
 | offset_stretch | at most 3 uV | 0.493 to 2.92 | 0.165 to 1.49 | 0.62 to 2.47 | 0.543 to 3.86 | missed (stretch) | transistors, extracted core, fingers merged |
 | noise_integrated | at most 2 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | met | model, from block runs |
 | noise_integrated_stretch | at most 1.4 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | missed (stretch) | model, from block runs |
-| model_agreement | at most 0.5 dB | 0.0293 | 0.0219 | 0.0086 | 0.0031 | met | model, from block runs |
+| model_agreement | at most 0.5 dB | 0.0311 | 0.0258 | 0.0096 | 0.0105 | met | model, from block runs |
 | active_power | at most 6 uW | 4.96 |  |  |  | met | transistors, extracted core, fingers merged |
-| powerdown_current | at most 250 nA | 10.9 | 1.45 | 15 | 165 | met | transistors, extracted core, fingers merged |
-| powerdown_output_diff | at most 1 mV | 0.000222 | 1.75e-06 | 0.0011 | 0.000174 | met | transistors, extracted core, fingers merged |
+| powerdown_current | at most 250 nA | 10.9 | 1.44 | 15 | 165 | met | transistors, extracted core, fingers merged |
+| powerdown_output_diff | at most 1 mV | 0.000222 | 1.93e-06 | 0.0011 | 0.000174 | met | transistors, extracted core, fingers merged |
 | powerdown_output_cm | at most 10 mV | 0.0435 | 0.0215 | 0.148 | 0.00228 | met | transistors, extracted core, fingers merged |
 | wakeup | at most 30 ms | 24 | 24.2 | 24 | 24 | met | transistors, extracted core, fingers merged |
 | ready_order | at least 0 ms | 3.44 | 3.59 | 3.44 | 3.44 | met | transistors, extracted core, fingers merged |
@@ -106,7 +106,7 @@ The table gives every row of the specification and the project's own rows at eve
 | supply_order_ready | at least 176 clk edges | 176 |  |  | 176 | met | transistors, extracted core, fingers merged |
 <!-- rows: end -->
 
-The table holds the values of the CI run started on 2026-12-27 at 05:36 UTC on commit c30f0b0 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations, every bench giving its figure at every corner and sample. Against the run of 00:26 UTC on commit 8ae4e66 only the offset row's ranges moved, by at most 0.02 uV, since the offset bench's post deck now ends after its offset reads and takes the gain of its corner from a table (Offset bench notes, section 12). The startup_current and startup_time rows are read on the bias with diode loads on its outputs and without the core, so the bias in the macro starts more slowly. In that run every bench that holds the core but the noise bench merges the extracted core's parallel fingers into one device each and takes every extracted junction area as it is; the kit's MOS subcircuit had put its schematic estimate in place of the areas that Magic writes as zero, and the core's offset moved by +2 to +3 uV at every corner with that fix (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (Filter design notes, section 10). Offset is 0.16 to 3.86 uV over the 32 runs (3 uV stretch row missed at fast 70 C, by three samples up to 3.86 uV), and noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and other mismatch draws of the post deck gave post parts of -6.1 and -6.6 uV at typical in two of eight samples, so the offset row is not shown to hold for the macro's spread (Offset bench notes, section 11; signoff/pending, offset_post_spread). The whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
+The table holds the values of the CI run started on 2026-12-27 at 11:24 UTC on commit 8d39229 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations, every bench giving its figure at every corner and sample. Against the run of 05:36 UTC on commit c30f0b0 only model_agreement moved, since the model bench now compares the model with the chain bench's run of each corner on settled outputs (Model design notes, sections 3 and 8), and the power-down and supply-order currents, by at most 0.011 nA, since those decks now end their step windows where clk stops (Chain integration notes, section 12). The startup_current and startup_time rows are read on the bias with diode loads on its outputs and without the core, so the bias in the macro starts more slowly. In that run every bench that holds the core but the noise bench merges the extracted core's parallel fingers into one device each and takes every extracted junction area as it is; the kit's MOS subcircuit had put its schematic estimate in place of the areas that Magic writes as zero, and the core's offset moved by +2 to +3 uV at every corner with that fix (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (Filter design notes, section 10). Offset is 0.16 to 3.86 uV over the 32 runs (3 uV stretch row missed at fast 70 C, by three samples up to 3.86 uV), and noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and other mismatch draws of the post deck gave post parts of -6.1 and -6.6 uV at typical in two of eight samples, so the offset row is not shown to hold for the macro's spread (Offset bench notes, section 11; signoff/pending, offset_post_spread). The whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 
@@ -129,7 +129,7 @@ In power-down the analog supply carries leakage only, with clk running or stoppe
 
 ## 6. Curves
 
-The plots are made by tools/datasheet_plots.py from the run folders of the CI run of 2026-12-26, 01:23 UTC: the filter bench, the chain bench and the model bench at the four corners. The plots were not drawn again from the run of section 4: its chain and model benches merge the core's fingers and take its extracted junction areas, which moved the chain's gain by at most 0.01 dB (59.75 to 60.35 dB against 59.76 to 60.35 dB) and model_agreement by at most 0.005 dB, and its filter bench on ideal phases gave err_db 0.047 to 0.083 dB against 0.045 to 0.086 dB in the run of the plots.
+The plots are made by tools/datasheet_plots.py from the run folders of the CI run of 2026-12-26, 01:23 UTC: the filter bench, the chain bench and the model bench at the four corners. The plots were not drawn again from the run of section 4: its chain and model benches merge the core's fingers and take its extracted junction areas, which moved the chain's gain by at most 0.01 dB (59.75 to 60.35 dB against 59.76 to 60.35 dB) and model_agreement, now read against the chain bench's run of each corner, by at most 0.008 dB, and its filter bench on ideal phases gave err_db 0.047 to 0.083 dB against 0.045 to 0.086 dB in the run of the plots.
 
 The filter's gain at its four tones lies on H(s) at every corner.
 

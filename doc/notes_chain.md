@@ -343,3 +343,5 @@ The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) took 10752 s on a machine t
 | supply order, decks with en high: time points, out_cm_err_on (mV) | 47457 and 47424, 3.90576 and 3.90661 | the same |
 
 The runs with counts are `signoff sim signoff/honpile.toml BENCH --corner typ_1p20V_27C` on this change (powerdown started 2026-12-27, 10:58 UTC, supply_order 11:07 UTC, each with up to five other runs on the machine, so the CPU times compare only roughly). The other corners were not run on this change before the CI run of README, section 5.
+
+The CI run of 2026-12-27, 11:24 UTC (commit 8d39229), on a machine of the kind of the run of 05:36 UTC, gave SIGNOFF PASS for both configurations with every run through. make check took 8586 s (143 minutes) and 964 CPU minutes, against 10752 s and 1226 CPU minutes at 05:36 UTC; the benches took 8070 s and the faults check 474 s. The model bench took 2.5 to 3.0 minutes a corner, the power-down decks 1807.5 CPU s in all against 2441.9 s, and the supply-order runs 4060.5 CPU s against 4957.3 s; the unchanged chain and offset decks took 12 to 15% less CPU time than at 05:36 UTC, so part of the gain is the machine. The four chain_small runs started 90 minutes in, when the last of the specification's runs had started, and ended 43 to 44 minutes later; for their last 29 minutes no other run was left, so four of the eight cores stood idle. The benches now take about 950 CPU minutes on this kind of machine, which fill eight cores for about two hours before the build and the faults check, so no order of the runs would bring make check under CI's 120 minutes here (README, section 5; signoff/pending, chain_cpu_time).

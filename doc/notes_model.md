@@ -166,4 +166,4 @@ The bench was run with `python3 model/bench.py` on 2026-12-27 from 10:52 UTC at 
 | gain_error_db | 0.0311 | 0.0293 |
 | CPU s of the bench | 116.4 | about 2200, the 30 ms chain most of it |
 
-The block figures (preamp_gain_db 42.3818, linearity_db 0.0013, inl_uv 0.106, output_cm_mv 3.649, noise_uvrms 1.3236) are those of the CI run. The other corners were not run this way before the CI run that section 5 of the README names.
+The block figures (preamp_gain_db 42.3818, linearity_db 0.0013, inl_uv 0.106, output_cm_mv 3.649, noise_uvrms 1.3236) are those of the CI run. In the CI run of 2026-12-27, 11:24 UTC (commit 8d39229) the bench took the chain bench's run at every corner and gave gain_error_db 0.0311 dB at typical, 0.0258 dB at slow 0 C, 0.0096 dB at slow 70 C and 0.0105 dB at fast 70 C, against 0.0293, 0.0219, 0.0086 and 0.0031 dB on the 30 ms chains of the run of 05:36 UTC, in 138 to 172 CPU s and about 3 minutes a corner; the chain runs had ended 14 to 17 minutes before the model bench started. Its other figures did not move.
