@@ -237,3 +237,16 @@ Copies of the same decks with the gates on ideal inputs, run to 262 clk periods 
 **The step taken out of the post deck (taken).** The post deck read the gain of the biquad and the post-amplifier from a 10 mV step after its offset reads and eight reads as long after it, which took the second half of its 22.2 ms. That gain only refers the output offset to the biquad input, and mismatch moves it by about 1%: 7.742 to 7.812 over seven samples at typical with clkgen on transistors (7.749 to 7.801 for the same draws with the gates on ideal inputs), and 7.508 and 7.597 at slow 0 C, 7.644 and 7.699 at slow 70 C and 7.700 and 7.742 at fast 70 C for seeds 5001 and 5002 on the post deck with the step, as the bench ran it (ngspice on copies, 2026-12-27, from 05:15 UTC, 921 to 1000 CPU s a deck). post_uv moves by the same fraction, about 0.1 uV on the largest post part seen (-6.64 uV). The deck now ends after its offset reads, at 11.4 ms, and benches/offset.py gives measure/offset.py the gain of the corner from the table in it, the mean of the step reads at that corner; the runs of the table are named beside it. Up to its last read the deck is the one before, with the same draws and sources: at slow 0 C and fast 70 C for seed 5001 the deck without the step gives out_mv -0.843175 and 0.474555 mV and biquad inputs of 0.0115 and -0.4183 uV, the same to the last digit as the deck with the step, in 501 and 546 CPU s against 942 and 1000 s (ngspice on copies, 2026-12-27, from 05:23 UTC, with other runs on the machine).
 
 In the CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) the bench gave residual_uv 0.49 to 2.93 uV at typical, 0.16 to 1.49 uV at slow 0 C, 0.62 to 2.47 uV at slow 70 C and 0.54 to 3.86 uV at fast 70 C, ranges within 0.02 uV of those of the CI run of 00:26 UTC at each corner; the post decks took 619 to 685 CPU s and the core decks 185 to 237 s on that run's slower machine (README, section 5).
+
+## 13. The post deck started from its operating point
+
+The post deck ramps both supplies from zero and starts with `uic`, so its first 0.7 ms carry the window's start-up breakpoints (every 100 ns over the first 100 us, and groups 100 ns apart every 1.6 us from 100 to 400 us). Copies of the post decks of sample 1 at the four corners from the CI run of 2026-12-27, 11:24 UTC were run with ngspice (2026-12-27, from 13:56 UTC, four runs at a time on the eight cores) with the supplies, en and run at their full values from the start and an operating point in place of `uic`. The operating point converged at every corner.
+
+| Corner, sample 1 | out_mv, CI run | CPU s, CI run | From the operating point, without the start-up breakpoints: out_mv, CPU s | The same, with the breakpoints from 100 to 400 us: out_mv, CPU s |
+|------------------|----------------|---------------|---------------------------------------------------------------------------|-------------------------------------------------------------------|
+| typ_1p20V_27C    | 0.0593061      | 623.5         | 0.0561435, 451.9                                                          | 0.0566934, 518.1                                                  |
+| slow_1p08V_0C    | -0.843175      | 560.2         | -0.84694, 430.3                                                           | -0.847295, 529.3                                                  |
+| slow_1p08V_70C   | -0.511182      | 499.1         | -0.457149, 456.5                                                          | -0.457098, 544.1                                                  |
+| fast_1p32V_70C   | 0.474555       | 519.0         | stopped at 0.3198 ms, 'timestep too small', 'trouble with node vocm'      | 0.521364, 580.5                                                   |
+
+Without the breakpoints the deck stopped at fast 70 C 7.3 us after the rising clk edge at 0.3125 ms, the instant where a chain deck with a largest step of 5 us had stopped (Chain integration notes, section 10). With them it ran through, but the CPU times, which compare only roughly with those of CI's fuller machine, fell by 6 to 17% at typical and slow 0 C and rose by 9 to 12% at the 70 C corners, and the output moved by up to 0.054 mV (0.05 uV at the input) at the 70 C corners. The post deck keeps its ramps and `uic`.
