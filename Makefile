@@ -96,7 +96,7 @@ crossings: netlists rtl
 # ------------------------------------------------------------------ checks
 
 test:
-	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests flow/tests model/tests
+	$(PYTHON) -m pytest -q measure/tests tools/tests rtl/tests flow/tests model/tests benches/tests
 
 # both configurations run, whatever the first one gives
 check: netlists rtl layout test

@@ -47,9 +47,15 @@ def main(argv=None):
     except decks.BenchError as error:
         sys.stderr.write(f"deck: {error}\n")
         return 1
-    print((folder / "fingers.log").read_text().strip())
+    return report(folder, seconds, script)
+
+
+def report(folder, seconds, script):
+    """Print the merge of the fingers, the deck's CPU time and its figures, then
+    run the measurement script from the project's root; its exit code."""
+    print((Path(folder) / "fingers.log").read_text().strip())
     print(f"CPU time: {seconds:.1f} s")
-    for line in figures((folder / "run.log").read_text(errors="replace")):
+    for line in figures((Path(folder) / "run.log").read_text(errors="replace")):
         print(line)
     sys.stdout.flush()
     if script:

@@ -97,3 +97,69 @@ def simulate(folder, name, text):
     if not seconds:
         raise BenchError(f"{name} deck printed no CPU time (see {log})")
     return float(seconds[-1])
+
+
+# ------------------------------------------------------------------ runs of other benches
+# A bench may take a run that another bench of the same sign-off made, when
+# that run holds its own deck, header and netlist (the model bench takes the
+# chain bench's run of its corner, the chain_small bench the chain bench's side
+# runs of its samples); it waits for that run's reads and fails if it stopped.
+
+def spice_lines(path):
+    """A SPICE file's lines without its comment lines."""
+    return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+
+
+def same_deck(run_deck, text):
+    """Whether a composed deck (title, header include, netlist include, body)
+    at run_deck is text: the same title and body, and included files of the
+    same content but for their comment lines (signoff names the bench in a
+    comment of the netlist)."""
+    try:
+        theirs = Path(run_deck).read_text().splitlines()
+    except OSError:
+        return False
+    ours = text.splitlines()
+    if len(theirs) != len(ours) or len(ours) < 3 or theirs[0] != ours[0] or theirs[3:] != ours[3:]:
+        return False
+    for their_line, our_line in zip(theirs[1:3], ours[1:3]):
+        their_words, our_words = their_line.split(), our_line.split()
+        if len(their_words) != 2 or len(our_words) != 2 or their_words[0] != ".include":
+            return False
+        try:
+            if spice_lines(their_words[1]) != spice_lines(our_words[1]):
+                return False
+        except OSError:
+            return False
+    return True
+
+
+def ngspice_in(folder):
+    """Whether an ngspice process runs in folder."""
+    target = str(Path(folder).resolve())
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice" and os.readlink(entry / "cwd") == target:
+                return True
+        except OSError:
+            continue
+    return False
+
+
+def peer_done(peer, reads):
+    """The CPU seconds of the run in folder peer once it has written its reads
+    file, None while it has not; BenchError if it stopped."""
+    peer = Path(peer)
+    try:
+        log = (peer / "run.log").read_text(errors="replace")
+    except OSError:
+        return None
+    errors = [match.group(0).strip() for match in ERROR.finditer(log)]
+    if errors:
+        raise BenchError(f"the run of this deck in {peer} stopped: {errors[0]} (see {peer / 'run.log'})")
+    seconds = CPU.findall(log)
+    if seconds and (peer / reads).is_file():
+        return float(seconds[-1])
+    return None

@@ -16,7 +16,9 @@ from measure import offset  # noqa: E402
 
 CORE_DECK = ROOT / "benches" / "offset.sp"
 POST_DECK = ROOT / "benches" / "offset_post.sp"
-CORE_STEP_MS = 1.958125
+CORE_STEP_MS = 1.333125
+# reads in each of the core deck's two means (benches/offset.sp)
+CORE_PERIODS = 4
 
 # Gain of the biquad and the post-amplifier from the biquad input to the
 # output, which refers the post deck's output offset to the biquad input.
@@ -108,7 +110,7 @@ def main():
     (folder / "run.log").write_text(f"core deck {core_s:.1f} s, post deck {post_s:.1f} s\n"
                                     f"ngspice CPU time (seconds) = {total:.2f}\n")
     print(f"CPU time: core deck {core_s:.1f} s, post deck {post_s:.1f} s")
-    return offset.main(["offset.dat", "offset_post.dat", "--step-ms", str(CORE_STEP_MS),
+    return offset.main(["offset.dat", "offset_post.dat", "--step-ms", str(CORE_STEP_MS), "--periods", str(CORE_PERIODS),
                         "--post-gain", str(POST_GAIN[corner])])
 
 

@@ -9,7 +9,12 @@ honpile residual input offset with the chopper running
 .include $ROOT/benches/window.inc
 
 .param period = 156.25u
-.param tstep_in = {12.5 * period + 5u}
+* Each level takes four reads (two chopper periods): reads 6 to 9 at 0 uV and
+* 10 to 13 at 200 uV. On the reads of the 2.9 ms deck with its step at 12.5
+* periods (all 32 runs of the CI run of 2026-12-27, 11:24 UTC) these reads
+* give offsets within 0.003 uV of its six-read means (Offset bench notes,
+* section 14).
+.param tstep_in = {8.5 * period + 5u}
 
 * supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
@@ -48,7 +53,7 @@ xwindow step_window first=1u
 
 .save v(dem_p) v(dem_n)
 .include $ROOT/benches/solver.inc
-.tran 0.3125u 2.9m 0 2u uic
+.tran 0.3125u 1.96m 0 2u uic
 
 .control
 set num_threads=1
@@ -58,7 +63,7 @@ set reached = $&reached
 linearize v(dem_p) v(dem_n)
 
 * reads 1 us before each falling clk edge
-let count = 19
+let count = 13
 let reads = vector(count)
 let diffs = vector(count)
 let k = 0
@@ -71,7 +76,7 @@ end
 
 * Copy the reads to a plot of their own, since wrdata pads them to the
 * length of time. A run that stopped early writes nothing.
-if $reached > 2.895e-3
+if $reached > 1.955e-3
   set dataplot = $curplot
   setplot new
   let reads = {$dataplot}.reads

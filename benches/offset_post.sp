@@ -8,7 +8,7 @@ honpile offset of the biquad and post-amplifier
 .include $ROOT/benches/window.inc
 
 .param period = 156.25u
-.param stop     = {73 * period + 2u}
+.param stop     = {42 * period + 2u}
 
 * supply ramps from zero
 vvdda vdda 0 pwl(0 0 20u {vdd})
@@ -60,14 +60,15 @@ xadc outp outn adc_load
 set num_threads=1
 run
 let reached = vecmax(time)
-if reached < 11.40e-3
+if reached < 6.56e-3
   echo "offset_post: the run stopped early"
   quit 1
 end
 
-* Eight reads 62 to 69 periods after the integrators' release, where the
-* filter's step response lies within 4% of its final value.
-let count = 8
+* A read every clk period, 12 to 37 periods after the integrators' release;
+* measure/offset.py fits the output's settled value, since it still rings at
+* the biquad's poles there, and takes the mean of the last eight input reads.
+let count = 26
 let reads = vector(count)
 let outs = vector(count)
 let ins = vector(count)
@@ -75,7 +76,7 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let k = 0
 while k < count
-  let edge = 66 + k
+  let edge = 16 + k
   let tread = edge * 156.25e-6 - 1e-6
   let tin = tread - 78.125e-6
   meas tran oread find vout at=$&tread
@@ -94,15 +95,6 @@ let outs = {$dataplot}.outs
 let ins = {$dataplot}.ins
 wrdata offset_post.dat reads outs ins
 
-* output offset
-let sum = 0
-let k = 0
-while k < 8
-  let sum = sum + outs[k]
-  let k = k + 1
-end
-let out_mv = sum / 8 * 1e3
-echo "out_mv = $&out_mv"
 * CPU time
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

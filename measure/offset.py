@@ -3,14 +3,29 @@
 # offset.py  --  residual input offset of the offset bench
 # ------------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.wrdata import DataError, read_vectors, whole_period_mean  # noqa: E402
 
-POST_READS = 8
+# The post deck reads its output once a clk period, 12 to 37 periods after the
+# integrators' release (benches/offset_post.sp). The output is still ringing
+# there at the biquad's poles, so its settled value is fitted as a constant
+# plus a decay at the poles of H(s) = 98596/(s^2 + 444 s + 98596). On post
+# decks run to 180 periods this fit came within 0.17 mV of the output over
+# periods 166 to 173, where the mean of eight reads 62 to 69 periods after the
+# release, which the bench took before, was up to 0.20 mV off (Offset bench
+# notes, section 14).
+POST_READS = 26
+SIGMA = 222.0
+OMEGA = math.sqrt(98596.0 - SIGMA * SIGMA)
+# reads of the biquad input pins in their mean; they settle within a period
+PIN_READS = 8
 
 
 def measure(instants, samples, step_s, step_uv, mean_periods=6):
@@ -46,6 +61,17 @@ def last_mean(values, count):
     return sum(values[-count:]) / count
 
 
+def settled(instants, values, sigma=SIGMA, omega=OMEGA):
+    """The constant of a least-squares fit of values to a constant plus a decay
+    exp(-sigma t) (a cos(omega t) + b sin(omega t)), and the fit's rms residual."""
+    t = np.asarray(instants) - instants[0]
+    envelope = np.exp(-sigma * t)
+    basis = np.column_stack([np.ones_like(t), envelope * np.cos(omega * t), envelope * np.sin(omega * t)])
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(values), rcond=None)
+    residual = np.asarray(values) - basis @ coefficients
+    return float(coefficients[0]), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def measure_post(instants, outputs, inputs, gain, count=POST_READS):
     """The offset at the biquad input from the post deck's reads at zero input,
     referred through the gain of the biquad and the post-amplifier."""
@@ -57,8 +83,8 @@ def measure_post(instants, outputs, inputs, gain, count=POST_READS):
         raise DataError(f"{len(instants)} reads of the post deck, {count} expected")
     if gain <= 0:
         raise DataError(f"post gain of {gain:g}")
-    zero_out = last_mean(outputs, count)
-    zero_in = last_mean(inputs, count)
+    zero_out, rms = settled(instants, outputs)
+    zero_in = last_mean(inputs, PIN_READS)
 
     # The input pins' own offset (the biquad's kickback into the load
     # resistors) is taken out, since the core deck carries that kickback.
@@ -66,6 +92,8 @@ def measure_post(instants, outputs, inputs, gain, count=POST_READS):
         "gain": gain,
         "offset_v": zero_out / gain - zero_in,
         "zero_out_mv": zero_out * 1e3,
+        "last_out_mv": outputs[-1] * 1e3,
+        "fit_rms_uv": rms * 1e6,
         "zero_in_uv": zero_in * 1e6,
     }
 
@@ -104,7 +132,8 @@ def main(argv=None):
     figures = combine(core, post)
     print(f"biquad input at 0 uV: {core['zero_mv']:.5f} mV, "
           f"at {args.step_uv:g} uV: {core['stepped_mv']:.5f} mV, core gain {core['gain']:.2f}")
-    print(f"post deck: output {post['zero_out_mv']:.5f} mV, biquad input {post['zero_in_uv']:.3f} uV, "
+    print(f"post deck: output {post['zero_out_mv']:.5f} mV fitted (last read {post['last_out_mv']:.5f} mV, "
+          f"fit residual {post['fit_rms_uv']:.2f} uV rms), biquad input {post['zero_in_uv']:.3f} uV, "
           f"gain {post['gain']:.4f} (the corner's)")
     print(f"signed offset {figures['offset_uv']:.4f} uV")
     for name in ("core_uv", "post_uv", "gain", "residual_uv"):

@@ -536,63 +536,18 @@ def compared_gains(model_reads, chain_path, step_s):
 
 # ------------------------------------------------------------------ chain run
 
-def spice_lines(path):
-    """A SPICE file's lines without its comment lines."""
-    return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
-
-
-def same_deck(run_deck, text):
-    """Whether a composed deck (title, header include, netlist include, body)
-    at run_deck is text: the same title and body, and included files of the
-    same content but for their comment lines (signoff names the bench in a
-    comment of the netlist)."""
-    try:
-        theirs = Path(run_deck).read_text().splitlines()
-    except OSError:
-        return False
-    ours = text.splitlines()
-    if len(theirs) != len(ours) or len(ours) < 3 or theirs[0] != ours[0] or theirs[3:] != ours[3:]:
-        return False
-    for their_line, our_line in zip(theirs[1:3], ours[1:3]):
-        their_words, our_words = their_line.split(), our_line.split()
-        if len(their_words) != 2 or len(our_words) != 2 or their_words[0] != ".include":
-            return False
-        try:
-            if spice_lines(their_words[1]) != spice_lines(our_words[1]):
-                return False
-        except OSError:
-            return False
-    return True
-
-
-def ngspice_in(folder):
-    """Whether an ngspice process runs in folder."""
-    target = str(Path(folder).resolve())
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            if (entry / "comm").read_text().strip() == "ngspice" and os.readlink(entry / "cwd") == target:
-                return True
-        except OSError:
-            continue
-    return False
+# the chain bench's run of this corner (benches/decks.py)
+same_deck = decks.same_deck
+ngspice_in = decks.ngspice_in
 
 
 def peer_done(peer):
     """The chain bench's run in peer: its CPU seconds once it has written its
     reads, None while it has not; BenchError if it stopped."""
     try:
-        log = (peer / "run.log").read_text(errors="replace")
-    except OSError:
-        return None
-    errors = [match.group(0).strip() for match in decks.ERROR.finditer(log)]
-    if errors:
-        raise BenchError(f"the chain bench's run of this deck stopped: {errors[0]} (see {peer / 'run.log'})")
-    seconds = decks.CPU.findall(log)
-    if seconds and (peer / "chain.dat").is_file():
-        return float(seconds[-1])
-    return None
+        return decks.peer_done(peer, "chain.dat")
+    except decks.BenchError as error:
+        raise BenchError(f"the chain bench's run: {error}") from error
 
 
 class ChainRun:

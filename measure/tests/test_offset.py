@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_offset.py  --  tests of the residual offset measurement
 # ------------------------------------------------------------------------------
+import math
+
 import pytest
 
 from measure import offset
@@ -73,13 +75,16 @@ def test_too_few_samples_fail():
         offset.measure(*record(count=16), STEP, 200.0)
 
 
-def post_record(gain=10.0, offset_uv=80.0, pins_uv=3.0, sign=1.0):
-    """Output and biquad input reads of the post deck at zero input."""
+def post_record(gain=10.0, offset_uv=80.0, pins_uv=3.0, sign=1.0, ringing_uv=0.0):
+    """Output and biquad input reads of the post deck at zero input, the output
+    ringing towards its settled value at the poles that the fit takes."""
     instants, outputs, inputs = [], [], []
-    for edge in range(66, 74):
-        instants.append(edge * PERIOD - 1e-6)
+    for edge in range(16, 42):
+        t = edge * PERIOD - 1e-6
+        decay = math.exp(-offset.SIGMA * t) * (math.cos(offset.OMEGA * t) + 0.4 * math.sin(offset.OMEGA * t))
+        instants.append(t)
         inputs.append(pins_uv * 1e-6)
-        outputs.append(sign * gain * (pins_uv + offset_uv) * 1e-6)
+        outputs.append(sign * gain * (pins_uv + offset_uv) * 1e-6 + ringing_uv * 1e-6 * decay)
     return instants, outputs, inputs
 
 
@@ -87,6 +92,19 @@ def test_post_known_offset():
     figures = offset.measure_post(*post_record(), 10.0)
     assert figures["gain"] == 10.0
     assert figures["offset_v"] == pytest.approx(80e-6, rel=1e-9)
+
+
+def test_post_settled_value_through_the_ringing():
+    figures = offset.measure_post(*post_record(ringing_uv=2000.0), 10.0)
+    assert figures["offset_v"] == pytest.approx(80e-6, rel=1e-6)
+    assert figures["fit_rms_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_tone_that_the_fit_lacks_leaves_a_residual():
+    instants, outputs, inputs = post_record()
+    outputs = [value + 1e-4 * math.sin(2 * math.pi * 400.0 * t) for t, value in zip(instants, outputs)]
+    figures = offset.measure_post(instants, outputs, inputs, 10.0)
+    assert figures["fit_rms_uv"] > 10.0
 
 
 def test_post_pins_offset_is_taken_out():
@@ -113,7 +131,7 @@ def test_post_too_few_reads_fail():
 
 def test_post_too_many_reads_fail():
     instants, outputs, inputs = post_record()
-    later = [t + 8 * PERIOD for t in instants]
+    later = [t + 26 * PERIOD for t in instants]
     with pytest.raises(DataError):
         offset.measure_post(instants + later, outputs * 2, inputs * 2, 10.0)
 

@@ -153,5 +153,5 @@ def test_unknown_corner_fails(tmp_path, monkeypatch):
 
 def test_post_deck_reads_zero_input_only():
     text = bench.POST_DECK.read_text()
-    assert "let count = 8" in text and "let edge = 66 + k" in text
+    assert "let count = 26" in text and "let edge = 16 + k" in text
     assert re.search(r"(?m)^vstp src_p vocm 0$", text) and re.search(r"(?m)^vstn src_n vocm 0$", text)

@@ -69,11 +69,13 @@ The datasheet's row table and curves are written from a finished `signoff run` b
 
 `make` netlists every leaf cell with xschem into build/cells, adds the estimated wire loads, draws the core in Magic, synthesises the sequencer with Yosys to sg13g2_stdcell, compiles the real-number model and runs one wake-up on it, and runs the chain bench at typical. .ci/run installs what CI needs, calls `make check` and prints the CPU time of every bench (tools/cputime.py) and signoff/pending.
 
-The offset row is read at the macro's pins by the command bench `offset` (benches/offset.py). For each fixed-seed sample it runs the core deck (benches/offset.sp, the core with the biquad as its load, reading the core's gain from a 200 uV step) and the deck of the part after the demodulator (benches/offset_post.sp, the biquad and the post-amplifier with the ADC load and clkgen on transistors, whose output offset is referred to the biquad input through the corner's gain from a table in benches/offset.py, since mismatch moves that gain by about 1%), and adds the two offsets at the input with their signs. The second deck draws its mismatch from the sample's seed plus 5000, so its devices do not reuse the first deck's draws.
+The offset row is read at the macro's pins by the command bench `offset` (benches/offset.py). For each fixed-seed sample it runs the core deck (benches/offset.sp, the core with the biquad as its load, reading the core's gain from a 200 uV step) and the deck of the part after the demodulator (benches/offset_post.sp, the biquad and the post-amplifier with the ADC load and clkgen on transistors, whose output offset is referred to the biquad input through the corner's gain from a table in benches/offset.py, since mismatch moves that gain by about 1%), and adds the two offsets at the input with their signs. The second deck draws its mismatch from the sample's seed plus 5000, so its devices do not reuse the first deck's draws. The post deck's output still rings at the biquad's poles at its reads, 12 to 37 periods after the integrators' release, so its settled value is the constant of a fit at the poles of H(s) (Offset bench notes, section 14).
+
+signoff starts the specification's rows before the project's own, so the chain bench (benches/chain.py) runs, at each corner of chain_small's rows, chain_small's deck of each of their samples beside its own deck, on the header that signoff gives that sample; the chain_small bench takes such a run when its deck, header and netlist are its own, and otherwise runs its deck itself (Chain integration notes, section 13).
 
 Two configurations are signed off. signoff/core.toml holds the drawn core alone (DRC, LVS, extraction, core_noise on the extracted core, and the planted layout fault). In signoff/honpile.toml the core carries its layout, so every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order) simulates the extracted core, while the other blocks are schematics with estimated wire loads. The stability bench breaks the preamplifier's loops on its own schematic, since the extracted core is one flat cell.
 
-Magic extracts each finger of the core's transistors as a device of its own, 256 in all against the 40 of the schematic. Every bench that holds the core but the noise bench runs as a signoff command (benches/deck.py for the chain, chain_small, powerdown and edges decks, and the offset, power, supply-order and model scripts) and merges the fingers that share their four nets, model and size into one device with m = their count and their mean junction areas (tools/fingers.py), 66 devices in all; the extracted wiring capacitances stay as they are. The macro decks then take about 38% less CPU time (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (benches/phases.inc), since it needs them only as the biquad's clock (Filter design notes, section 10).
+Magic extracts each finger of the core's transistors as a device of its own, 256 in all against the 40 of the schematic. Every bench that holds the core but the noise bench runs as a signoff command (benches/chain.py for the chain and chain_small decks, benches/deck.py for the powerdown and edges decks, and the offset, power, supply-order and model scripts) and merges the fingers that share their four nets, model and size into one device with m = their count and their mean junction areas (tools/fingers.py), 66 devices in all; the extracted wiring capacitances stay as they are. The macro decks then take about 38% less CPU time (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (benches/phases.inc), since it needs them only as the biquad's clock (Filter design notes, section 10).
 
 Every transient bench of clkgen, the filter or the whole macro takes one set of solver settings, benches/solver.inc, and every bench that holds clkgen on transistors takes the step window of benches/window.inc, which puts breakpoints every 1 ns over the first 32 ns and every 4 ns up to 112 ns after each clk edge, and every 0.5 ns from 4 to 20 ns after each rising edge, where the sequencer's outputs flip the chop path. The kit's MOS model, compiled for ngspice through OSDI, takes no limiting of the Newton update, so a step that spans clkgen's switching can throw the iterate to NaN, from which ngspice does not recover; that was the cause of every 'timestep too small' stop met (Chain integration notes, section 3). A change of clkgen's timing needs the window to follow it.
 
@@ -90,7 +92,7 @@ The project is laid out as follows.
 | model/    | honpile_model.sv (real-number model of the chain), its testbench, bench.py (the model bench) and their tests |
 | rtl/      | sequencer.sv, its testbench, synthesis, the XSPICE and d_cosim builds and their tests |
 | flow/     | config.mk, sequencer.sdc and run.sh, the sequencer's ORFS flow and timing, with the track, routing and fill hooks and tests |
-| benches/  | ngspice decks, the thermopile, vocm and ADC bench models, the ideal phases of the filter bench, and the scripts of the command benches (deck.py runs a macro deck on the merged core) |
+| benches/  | ngspice decks, the thermopile, vocm and ADC bench models, the ideal phases of the filter bench, and the scripts of the command benches (deck.py runs a macro deck on the merged core, chain.py the chain and chain_small decks), and their tests in benches/tests |
 | measure/  | Python measurement scripts and their tests                                |
 | layout/   | core.tcl (the core in Magic Tcl), rhigh_layers.py (the layers Magic leaves out of rhigh), core_png.py (the layout picture) |
 | tools/    | wireload.py (estimated wire loads), fingers.py (the extracted core's parallel fingers as one device each), cputime.py (CPU time of each bench), biquad_network.py (the ideal biquad against H(s)), crossings.py (the crossings sweep), datasheet_table.py and datasheet_plots.py (the datasheet's row table and curves from a sign-off run), with tests |
@@ -102,7 +104,7 @@ Every leaf cell (bias, biquad, chopper, clkgen, ota, postamp, preamp, preamp_cmf
 
 ## 5. CPU time
 
-Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset, power and supply-order benches write the sum of their decks, and benches/deck.py writes the chain, chain_small and powerdown decks' own. The table below is from the CI run of 2026-12-27 started at 00:26 UTC on commit 8ae4e66, on 8 cores, beside the run of 2026-12-26, 18:12 UTC on commit a6fe310; every run went through in both. The offset bench's post decks are the same in both runs and took 434 to 552 CPU s (mean 471 s) in the new run against 454 to 604 s (mean 537 s), so the new run's machine was about 12% faster.
+Every bench deck ends its control section with tools/ngspice_cpu.sh, which prints the user and system CPU time of its ngspice process, and .ci/run tables those figures with tools/cputime.py after `make check`. (ngspice's own 'Total analysis time' comes from the wall clock in this build, so it is not used.) The command benches model, sequencer and flow print no such line and are not in the table; the offset, power and supply-order benches write the sum of their decks, benches/deck.py writes the powerdown deck's own, benches/chain.py the chain deck's own, and for chain_small that of the chain bench's side run that it takes. The table below is from the CI run of 2026-12-27 started at 00:26 UTC on commit 8ae4e66, on 8 cores, beside the run of 2026-12-26, 18:12 UTC on commit a6fe310; every run went through in both. The offset bench's post decks are the same in both runs and took 434 to 552 CPU s (mean 471 s) in the new run against 454 to 604 s (mean 537 s), so the new run's machine was about 12% faster.
 
 | Bench        | Runs | CPU s, sum (00:26) | CPU s, largest run (00:26) | CPU s, sum (18:12) | Note |
 |--------------|------|--------------------|----------------------------|--------------------|------|

@@ -345,3 +345,15 @@ The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) took 10752 s on a machine t
 The runs with counts are `signoff sim signoff/honpile.toml BENCH --corner typ_1p20V_27C` on this change (powerdown started 2026-12-27, 10:58 UTC, supply_order 11:07 UTC, each with up to five other runs on the machine, so the CPU times compare only roughly). The other corners were not run on this change before the CI run of README, section 5.
 
 The CI run of 2026-12-27, 11:24 UTC (commit 8d39229), on a machine of the kind of the run of 05:36 UTC, gave SIGNOFF PASS for both configurations with every run through. make check took 8586 s (143 minutes) and 964 CPU minutes, against 10752 s and 1226 CPU minutes at 05:36 UTC; the benches took 8070 s and the faults check 474 s. The model bench took 2.5 to 3.0 minutes a corner, the power-down decks 1807.5 CPU s in all against 2441.9 s, and the supply-order runs 4060.5 CPU s against 4957.3 s; the unchanged chain and offset decks took 12 to 15% less CPU time than at 05:36 UTC, so part of the gain is the machine. The four chain_small runs started 90 minutes in, when the last of the specification's runs had started, and ended 43 to 44 minutes later; for their last 29 minutes no other run was left, so four of the eight cores stood idle. The benches now take about 950 CPU minutes on this kind of machine, which fill eight cores for about two hours before the build and the faults check, so no order of the runs would bring make check under CI's 120 minutes here (README, section 5; signoff/pending, chain_cpu_time).
+
+## 13. chain_small's runs beside the chain, and shorter offset decks
+
+The landing on commit aa8783d was stopped at CI's 7200 s as well. Its log shows 78 signoff run folders 6000 s into make check, as in the CI run of 11:24 UTC (section 12) on the same kind of machine, so that run's 8586 s is what CI needs for it. Three changes take wall and CPU time off the sign-off:
+
+- The chain bench now runs as benches/chain.py. At each corner of chain_small's rows (typical and slow 0 C) it also runs chain_small's deck of each of their two samples beside its own deck, each in a folder of its own in its run folder, on the header that signoff gives that sample: the corner's header with the '_mismatch' twins of the MOS, resistor, capacitor and HBT sections and the sample's seed. The chain_small bench, which signoff starts after the specification's rows, takes such a run when its deck, header and netlist are its own but for their comment lines, waits for its reads and fails if it stopped, and otherwise runs its deck itself (as under `signoff sim`). The decks are the same as before, so their figures are too; the long runs now start with the chains instead of 90 minutes in, and for the first hour or so twelve runs share the eight cores. The header of a side run was compared with the one that signoff wrote for chain_small's typ_1p20V_27C sample 2 in the CI run of 11:24 UTC: the same but for the comment line (a copy of that run's folders, 0.3 ms decks, 2026-12-27, 17:05 UTC; benches/tests/test_chain.py).
+- The offset core deck ends at 1.96 ms with four reads in each mean, and the post deck at 42 periods, whose output's settled value is fitted (Offset bench notes, section 14). Both keep their step sequences up to their new ends, so no new stop can arise before them.
+- The model bench and the chain_small bench share the chain bench's helpers for another bench's run (benches/decks.py).
+
+A schedule of the runs of 11:24 UTC with these changes, at their CPU times there (each deck's time cut in proportion to its length), gives about 6300 s for the benches and about 6800 s for make check with the faults check; this is an estimate, not a run, and the CI run of README, section 5 gives the figure.
+
+The chain deck's output at 100 uV is not settled at its end either: in the run of 11:24 UTC at typical it undershoots to 88.0 mV about 14 ms after the step and is still rising by about 1 mV a millisecond over the last 16 periods (means of 103.0 mV over 53.0 to 54.25 ms and 104.3 mV over 54.5 to 55.75 ms), and a mean ending 3 ms earlier gives a gain higher by 0.08 dB at every corner. For a 4% undershoot of the biquad's step response the final value would be about 105.8 mV, so gain_db reads about 0.04 dB high against a margin of 2.7 dB. This is recorded here and not fixed; the chain deck is unchanged.

@@ -250,3 +250,22 @@ The post deck ramps both supplies from zero and starts with `uic`, so its first 
 | fast_1p32V_70C   | 0.474555       | 519.0         | stopped at 0.3198 ms, 'timestep too small', 'trouble with node vocm'      | 0.521364, 580.5                                                   |
 
 Without the breakpoints the deck stopped at fast 70 C 7.3 us after the rising clk edge at 0.3125 ms, the instant where a chain deck with a largest step of 5 us had stopped (Chain integration notes, section 10). With them it ran through, but the CPU times, which compare only roughly with those of CI's fuller machine, fell by 6 to 17% at typical and slow 0 C and rose by 9 to 12% at the 70 C corners, and the output moved by up to 0.054 mV (0.05 uV at the input) at the 70 C corners. The post deck keeps its ramps and `uic`.
+
+## 14. Shorter decks: the core deck's means, and the post deck's settled value fitted
+
+Both decks were cut for CI time (Chain integration notes, section 13).
+
+The core deck's output has settled by its sixth read: on the reads of all 32 runs of the CI run of 2026-12-27, 11:24 UTC (2.9 ms, step at 12.5 periods), means over reads 6 to 9 at 0 uV and the four reads after the step give offsets within 0.0023 uV of the bench's six-read means. The deck now takes its step at 8.5 periods and ends at 1.96 ms, with four reads in each mean (benches/offset.sp, benches/offset.py).
+
+The post deck's output was not settled at its eight reads 62 to 69 periods after the integrators' release. Copies of the post decks of that CI run were run with ngspice with a read every period: eight to 73 periods (2026-12-27, from 16:32 UTC) and six to 180 periods (from 16:57 UTC), up to eight runs on the eight cores. The output rings at the biquad's poles and still moves by up to 0.014 mV a period at the old reads, and in fast 70 C sample 2 it still rises by 0.005 mV every ten periods at 170 periods, so even the mean over 166 to 173 periods, the reference below, is not final there. The post deck now runs 42 periods, reads the output 12 to 37 periods after the release, and measure/offset.py takes the constant of a least-squares fit of a constant plus a decay at the poles of H(s), exp(-222 t) (a cos(222.06 t) + b sin(222.06 t)); the biquad input is the mean of its last eight reads, as before.
+
+| Post deck (run to 180 periods) | Output, periods 166 to 173 (mV) | Mean of reads 62 to 69, minus it (mV) | Fit over reads 12 to 37, minus it (mV) |
+|--------------------------------|---------------------------------|---------------------------------------|----------------------------------------|
+| typ_1p20V_27C sample 1         | 0.1677                          | -0.1084                               | -0.016                                 |
+| typ_1p20V_27C sample 2         | 1.6130                          | +0.1095                               | -0.062                                 |
+| typ_1p20V_27C sample 3         | -1.3378                         | +0.0449                               | -0.011                                 |
+| slow_1p08V_0C sample 1         | -0.6991                         | -0.1440                               | -0.019                                 |
+| slow_1p08V_70C sample 1        | -0.3353                         | -0.1759                               | -0.011                                 |
+| fast_1p32V_70C sample 2        | 1.6859                          | +0.1962                               | -0.165                                 |
+
+On these six runs the fit on the shorter deck comes closer to the late output than the old reads did (at most 0.165 mV against 0.196 mV, and 0.073 against 0.138 mV rms); 0.2 mV at the output is about 0.19 uV at the input at typical. The fit's reference is a mean of reads, not a settled value, and the slow drift that remains in fast 70 C sample 2 lies in neither estimate. The fit was chosen on these runs, which are copies of CI's decks, so it is not shown on other draws. With the poles left free the fit was less stable (up to 0.48 mV off over reads 4 to 36 periods after the release), and fits at the poles of H(s) that started 4 or 8 periods after the release came up to 0.27 and 0.21 mV off. The post deck's figures in the next CI run therefore move by up to about 0.2 uV against the run of 11:24 UTC.
