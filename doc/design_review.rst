@@ -61,7 +61,7 @@ The following table lists every finding of the plan review, the fix taken into t
      - serious
      - Chain ends near 56 ms, the filter's tones run together, each long bench carries its own minutes.
      - measured CPU time of each bench and of .ci/run, in the README
-     - open: four long runs are budgeted, the chains, since the model bench compares with the chain bench's run of its corner (CI run of 2026-12-27, 11:24 UTC; the model bench's four 30 ms chains before), each with its own minutes; make check took 81 minutes in the CI run of 2026-12-24, 23:17 UTC, 101 minutes on 2026-12-27, 00:26 UTC (commit 8ae4e66, 694 CPU minutes), and 143 minutes and 964 CPU minutes at 11:24 UTC on a machine that ran the chain decks about 2.2 times slower; the landing runs on f7c47eb, ff0cf13, e48dc5a and fd52310 were stopped at CI's 120, far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
+     - open: make check took 106 minutes and 792 CPU minutes in the CI run of 2026-12-27, 17:35 UTC, within CI's 120, with chain_small's runs beside the chains and shorter offset decks (143 minutes at 11:24 UTC on the benches of aa8783d, whose landing and the four before it were stopped at 120); far above the 30 aimed at (README, section 5; signoff/pending, chain_cpu_time)
    * - R7
      - The preamplifier pole moves from 13.7 kHz to 49 kHz over corners if set at 30 kHz, which raises fold-over noise.
      - minor

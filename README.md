@@ -8,11 +8,11 @@ honpile is a chopper-stabilized thermopile read-out macro for the infrared senso
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 11:24 UTC on commit 8d39229 (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 8586 s (143 minutes) of wall time and 964 CPU minutes, on a machine of the kind of the run of 05:36 UTC (Intel Xeon at 2.0 GHz, 8 cores), against 10752 s and 1226 CPU minutes there. The model bench now compares the model with the chain bench's own run of its corner in place of a 30 ms chain of its own, and the power-down and en-low supply-order decks end their step windows where clk stops (section 5). Against the run of 05:36 UTC only model_agreement moved, now read on settled outputs (0.010 to 0.031 dB against 0.003 to 0.029 dB), and the power-down and supply-order currents, by at most 0.011 nA. The CI runs of the landings on commits f7c47eb, ff0cf13, e48dc5a and fd52310 were stopped at CI's 7200 s; on a machine like this one make check still takes longer than that (section 5).
+The datasheet (doc/datasheet.md) gives every row at every corner with its run and source, the timing of power-down and wake-up, and the main curves. The last whole CI run was started on 2026-12-27 at 17:35 UTC on commit db6112d (`HOME= bash .ci/run` in a clean clone, empty HOME). It gave SIGNOFF PASS for signoff/core.toml and signoff/honpile.toml, every bench giving its figure at every corner and sample with no stopped run, and make check took 6386 s (106 minutes) of wall time and 792 CPU minutes, on a machine of the kind of the runs of 05:36 and 11:24 UTC (Intel Xeon at 2.0 GHz, 8 cores), against 8586 s and 964 CPU minutes at 11:24 UTC. The chain bench now runs chain_small's samples beside its own deck, so the long runs start first, and the offset bench's decks are shorter, the post deck's settled value fitted at the biquad's poles (section 5). Against the run of 11:24 UTC only the offset rows moved, by -0.19 to +0.40 uV (Offset bench notes, section 14). The CI runs of the landings on commits f7c47eb, ff0cf13, e48dc5a, fd52310 and aa8783d were stopped at CI's 7200 s, the last on a machine of this kind at the pace of the run of 11:24 UTC.
 
 The two CI runs before the run of 01:23 UTC failed on stopped runs alone: the run on commit dceb8db (1 ns window) at the model bench's chain at typical, and the run of 2026-12-25, 20:15 UTC (commit f9058ab, 2 ns window) at six runs within 50 ns of a clk edge. Every figure they gave met its row.
 
-The following table gives the main figures of the run of 11:24 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
+The following table gives the main figures of the run of 17:35 UTC. The core is its extracted layout in every bench that holds it (chain, chain_small, model, noise, offset, power, powerdown, supply_order), with its parallel fingers merged and its extracted junction areas taken as they are in all but the noise bench; the other blocks are schematics with estimated wire loads, and noise figures are estimates from .noise.
 
 | Row | Limit | Result |
 |-----|-------|--------|
@@ -20,7 +20,7 @@ The following table gives the main figures of the run of 11:24 UTC. The core is 
 | wakeup, ready_order | at most 30 ms, at least 0 ms | settled 24.01 to 24.17 ms after enable, ready 3.44 to 3.59 ms later |
 | filter_response | at most 0.5 dB | 0.047 to 0.083 dB, on ideal phases with clkgen's edges |
 | preamp_noise, preamp_noise_margin (own row) | at most 70 and 66.5 nV/rtHz | 50.4 to 66.3 nV/rtHz |
-| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.16 to 3.86 uV over the 32 runs (0.49 to 2.93 typical, 0.16 to 1.49 slow 0 C, 0.62 to 2.47 slow 70 C, 0.54 to 3.86 fast 70 C); the 3 uV stretch row missed at fast 70 C by three samples; other draws of the post deck gave larger post parts (signoff/pending, offset_post_spread) |
+| offset at the pins (8 samples a corner, extracted core) | at most 10 uV | 0.16 to 4.08 uV over the 32 runs (0.55 to 2.92 typical, 0.16 to 1.57 slow 0 C, 0.66 to 2.47 slow 70 C, 0.37 to 4.08 fast 70 C); the 3 uV stretch row missed at fast 70 C by three samples; other draws of the post deck gave larger post parts (signoff/pending, offset_post_spread) |
 | noise_integrated (model bench) | at most 2 uVrms | 1.32 to 1.50 uVrms, the 1.4 uVrms stretch row missed at slow 70 C and fast 70 C |
 | noise_with_source (own row, model bench) | at most 2 uVrms | 1.51 to 1.76 uVrms |
 | model_agreement (model bench) | at most 0.5 dB | 0.031 dB typical, 0.026 dB slow 0 C, 0.010 dB slow 70 C, 0.011 dB fast 70 C, against the chain bench's run of each corner |
@@ -138,4 +138,22 @@ The CI run of 2026-12-27, 05:36 UTC (commit c30f0b0) ran on a slower machine (In
 | startup      | 8    | 14.7               | 2.4                        | 12.8               | |
 | noise        | 4    | 10.5               | 3.1                        | 10.0               | |
 
-The model bench, not in the table, took 138 to 172 CPU s a corner for its block runs, against 2174 to 2262 s with its 30 ms chain in the run of 05:36 UTC. The unchanged decks (chain, offset) took 12 to 15% less CPU time than at 05:36 UTC, so this machine was somewhat faster or less loaded. signoff starts the project's own rows after the specification's, so the four chain_small runs started 90 minutes in and held four cores alone for the last 29 minutes of the benches. On a machine like this one make check takes 143 minutes against CI's 120; on the machine of 00:26 UTC, where the chain decks took 1739 to 1773 CPU s against 3802 to 3858 s here, it would take about 65 to 70 minutes (an estimate from that ratio, not a run). The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached (signoff/pending, chain_cpu_time).
+The model bench, not in the table, took 138 to 172 CPU s a corner for its block runs, against 2174 to 2262 s with its 30 ms chain in the run of 05:36 UTC. The unchanged decks (chain, offset) took 12 to 15% less CPU time than at 05:36 UTC, so this machine was somewhat faster or less loaded. signoff starts the project's own rows after the specification's, so the four chain_small runs started 90 minutes in and held four cores alone for the last 29 minutes of the benches. The landing on aa8783d, with these benches, was stopped at CI's 7200 s at the same pace (78 run folders 6000 s into make check in both).
+
+The CI run of 17:35 UTC (commit db6112d) ran on a machine of the same kind with three changes (Chain integration notes, section 13): the chain bench runs chain_small's deck of each of its samples beside its own deck at typical and slow 0 C, and the chain_small bench takes those runs; the offset core deck ends at 1.96 ms with four reads in each mean; and the post deck ends at 42 periods, its output's settled value fitted at the biquad's poles (Offset bench notes, section 14). make check took 6386 s (106 minutes) of wall time and 792 CPU minutes; the benches of signoff/honpile.toml took 5974 s and its faults check 380 s. Twelve runs shared the eight cores until the side runs ended about 3600 s in, so the chains ended 4789 to 4901 s in, and the benches ended with the two supply-order runs, side by side with nothing else, from 5356 to 5974 s.
+
+| Bench        | Runs | CPU s, sum (17:35) | CPU s, largest run (17:35) | CPU s, sum (11:24) | Note |
+|--------------|------|--------------------|----------------------------|--------------------|------|
+| core_noise   | 4    | 9.4                | 2.7                        | 10.5               | signoff/core.toml |
+| chain        | 4    | 14738.1            | 3708.8                     | 15306.5            | unchanged deck, beside chain_small's side runs |
+| chain_small  | 4    | 8963.1             | 2307.1                     | 9316.3             | the chain bench's side runs, unchanged deck |
+| filter       | 4    | 985.2              | 247.3                      | 1109.1             | |
+| offset       | 32   | 15407.1            | 540.4                      | 23718.6            | core decks 108 to 152 s (1.96 ms), post decks 283 to 395 s (42 periods) |
+| power        | 1    | 531.1              | 531.1                      | 668.6              | |
+| powerdown    | 4    | 1524.4             | 408.0                      | 1807.5             | |
+| supply_order | 2    | 3884.0             | 1946.6                     | 4060.5             | |
+| stability    | 4    | 180.3              | 56.1                       | 234.4              | |
+| startup      | 8    | 10.5               | 1.5                        | 14.7               | |
+| noise        | 4    | 9.7                | 2.8                        | 10.5               | |
+
+The model bench, not in the table, took 109 to 130 CPU s a corner. The unchanged decks took 4% (the chains) to 29% (the startup bench's short runs) less CPU time than at 11:24 UTC, so the CPU times compare only roughly between the two runs. The 30 minutes aimed at, and the 240 CPU minutes of a 2-core machine, are not reached; on 2 cores the benches' 778 CPU minutes (the model bench's included) alone would take about 6.5 hours (signoff/pending, chain_cpu_time).

@@ -71,8 +71,8 @@ The table gives every row of the specification and the project's own rows at eve
 | dc_gain | at least 57, at most 63 dB | 60.3 | 59.8 | 59.8 | 60.1 | met | transistors, extracted core, fingers merged |
 | filter_response | at most 0.5 dB | 0.0831 | 0.0773 | 0.0825 | 0.0473 | met | transistors, schematic, ideal phases |
 | preamp_noise | at most 70 nV/rtHz | 54.8 | 66.1 | 66.3 | 50.4 | met | transistors, extracted core (.noise estimate) |
-| offset | at most 10 uV | 0.493 to 2.92 | 0.165 to 1.49 | 0.62 to 2.47 | 0.543 to 3.86 | met | transistors, extracted core, fingers merged |
-| offset_stretch | at most 3 uV | 0.493 to 2.92 | 0.165 to 1.49 | 0.62 to 2.47 | 0.543 to 3.86 | missed (stretch) | transistors, extracted core, fingers merged |
+| offset | at most 10 uV | 0.551 to 2.92 | 0.162 to 1.57 | 0.659 to 2.47 | 0.37 to 4.08 | met | transistors, extracted core, fingers merged |
+| offset_stretch | at most 3 uV | 0.551 to 2.92 | 0.162 to 1.57 | 0.659 to 2.47 | 0.37 to 4.08 | missed (stretch) | transistors, extracted core, fingers merged |
 | noise_integrated | at most 2 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | met | model, from block runs |
 | noise_integrated_stretch | at most 1.4 uVrms | 1.32 | 1.38 | 1.5 | 1.46 | missed (stretch) | model, from block runs |
 | model_agreement | at most 0.5 dB | 0.0311 | 0.0258 | 0.0096 | 0.0105 | met | model, from block runs |
@@ -106,7 +106,7 @@ The table gives every row of the specification and the project's own rows at eve
 | supply_order_ready | at least 176 clk edges | 176 |  |  | 176 | met | transistors, extracted core, fingers merged |
 <!-- rows: end -->
 
-The table holds the values of the CI run started on 2026-12-27 at 11:24 UTC on commit 8d39229 (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations, every bench giving its figure at every corner and sample. Against the run of 05:36 UTC on commit c30f0b0 only model_agreement moved, since the model bench now compares the model with the chain bench's run of each corner on settled outputs (Model design notes, sections 3 and 8), and the power-down and supply-order currents, by at most 0.011 nA, since those decks now end their step windows where clk stops (Chain integration notes, section 12). The startup_current and startup_time rows are read on the bias with diode loads on its outputs and without the core, so the bias in the macro starts more slowly. In that run every bench that holds the core but the noise bench merges the extracted core's parallel fingers into one device each and takes every extracted junction area as it is; the kit's MOS subcircuit had put its schematic estimate in place of the areas that Magic writes as zero, and the core's offset moved by +2 to +3 uV at every corner with that fix (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (Filter design notes, section 10). Offset is 0.16 to 3.86 uV over the 32 runs (3 uV stretch row missed at fast 70 C, by three samples up to 3.86 uV), and noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and other mismatch draws of the post deck gave post parts of -6.1 and -6.6 uV at typical in two of eight samples, so the offset row is not shown to hold for the macro's spread (Offset bench notes, section 11; signoff/pending, offset_post_spread). The whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
+The table holds the values of the CI run started on 2026-12-27 at 17:35 UTC on commit db6112d (`HOME= bash .ci/run` in a clean clone), which gave SIGNOFF PASS for both configurations, every bench giving its figure at every corner and sample. Against the run of 11:24 UTC on commit 8d39229 only the offset rows moved, by -0.19 to +0.40 uV: the offset bench's post deck now ends at 42 periods and fits its output's settled value at the biquad's poles, where it took the mean of eight reads 62 to 69 periods after the release before, which were not settled (Offset bench notes, section 14). chain_small's figures are those of the chain bench's side runs of its samples, on the same decks as before (Chain integration notes, section 13). The startup_current and startup_time rows are read on the bias with diode loads on its outputs and without the core, so the bias in the macro starts more slowly. In that run every bench that holds the core but the noise bench merges the extracted core's parallel fingers into one device each and takes every extracted junction area as it is; the kit's MOS subcircuit had put its schematic estimate in place of the areas that Magic writes as zero, and the core's offset moved by +2 to +3 uV at every corner with that fix (Chain integration notes, section 11). The filter bench takes clkgen's phases from ideal sources with clkgen's edges at typical (Filter design notes, section 10). Offset is 0.16 to 4.08 uV over the 32 runs (3 uV stretch row missed at fast 70 C, by three samples up to 4.08 uV), and noise_integrated 1.32 to 1.50 uVrms (1.4 uVrms stretch row missed at slow 70 C and fast 70 C). The offset after the demodulator depends on the steps at the clk edges by up to 1 uV on coarser step windows (Offset bench notes, section 9), and other mismatch draws of the post deck gave post parts of -6.1 and -6.6 uV at typical in two of eight samples, so the offset row is not shown to hold for the macro's spread (Offset bench notes, section 11; signoff/pending, offset_post_spread). The whole chain's output at 10 uV scatters by about 1.8 uV between step windows, which the ready margins of chain_small follow (Chain integration notes, section 3).
 
 Rows that are not met, and parts not yet built, are listed with their best figures and reasons in signoff/pending. The stretch rows are printed and gate nothing.
 

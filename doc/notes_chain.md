@@ -354,6 +354,17 @@ The landing on commit aa8783d was stopped at CI's 7200 s as well. Its log shows 
 - The offset core deck ends at 1.96 ms with four reads in each mean, and the post deck at 42 periods, whose output's settled value is fitted (Offset bench notes, section 14). Both keep their step sequences up to their new ends, so no new stop can arise before them.
 - The model bench and the chain_small bench share the chain bench's helpers for another bench's run (benches/decks.py).
 
-A schedule of the runs of 11:24 UTC with these changes, at their CPU times there (each deck's time cut in proportion to its length), gives about 6300 s for the benches and about 6800 s for make check with the faults check; this is an estimate, not a run, and the CI run of README, section 5 gives the figure.
+A schedule of the runs of 11:24 UTC with these changes, at their CPU times there, had given about 6800 s for make check (an estimate). The CI run of 2026-12-27, 17:35 UTC (commit db6112d) took 6386 s and 792 CPU minutes and gave SIGNOFF PASS for both configurations (README, section 5). Twelve runs shared the eight cores until the four side runs ended about 3600 s in, after 2200 to 2307 CPU s each; the chains ended 4789 to 4901 s in, after 3624 to 3709 CPU s, and the four chain_small runs took the side runs 5354 s in, within a second each.
+
+Tried on copies of the chain deck of typ_1p20V_27C from the run of 11:24 UTC cut to 3 ms (ngspice, 2026-12-27, from 16:25 UTC), and not taken:
+
+| Change | Time points | CPU s | Output at 2.99 ms | Why not taken |
+|--------|-------------|-------|-------------------|---------------|
+| none (Sparse) | 16978 | 246.7 mean of four | 0.227 uV | |
+| KLU in place of Sparse | 16987 | 237.9 mean of four, beside the four above | 0.227 uV | 3.6% less CPU time with eight runs on the machine (186.3 s against 203.1 s with two) |
+| breakpoints every 2 ns over the first 32 ns after falling clk edges | 15590 | 223.9, four runs on the machine | 0.227 uV | a post deck stopped 75 ns after a falling edge on the 2 ns window of 2026-12-25 (section 3) |
+| largest step 5 us from 1 ms, about 2 us before from two capacitors on a 55 kHz sine | 16536 | 238.3, four runs on the machine | -5.99 uV | 2.6% fewer points, and the reads move |
+
+A window without breakpoints, whose steps the truncation error of capacitors on gated sines held to the window's largest steps, gave about 19% fewer points inside the window on a deck of those sources alone; it was not tried on the macro, since every step would then be as long as the window's longest now.
 
 The chain deck's output at 100 uV is not settled at its end either: in the run of 11:24 UTC at typical it undershoots to 88.0 mV about 14 ms after the step and is still rising by about 1 mV a millisecond over the last 16 periods (means of 103.0 mV over 53.0 to 54.25 ms and 104.3 mV over 54.5 to 55.75 ms), and a mean ending 3 ms earlier gives a gain higher by 0.08 dB at every corner. For a 4% undershoot of the biquad's step response the final value would be about 105.8 mV, so gain_db reads about 0.04 dB high against a margin of 2.7 dB. This is recorded here and not fixed; the chain deck is unchanged.

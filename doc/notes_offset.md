@@ -4,14 +4,14 @@
 
 The offset row reads the residual offset at the macro's pins. Its bench, benches/offset.py, runs two decks of the same mismatch sample one after the other and combines them. Both decks take the corner's header and the cells from signoff, and the script fails if either deck stops, prints an error or leaves no data.
 
-The core deck, benches/offset.sp, simulates the core, the bias, clkgen and the biquad with its OTAs as the load, fed by the thermopile bench model and the vocm source. Both supplies ramp from zero over 20 us and the run starts with `uic`, because the operating point of this set does not converge. The sequencer is left out. clk, en, chop, run and rst_int come from bench sources at vddd levels, with chop toggling 20 ns after each rising clk edge and run and rst_int changing at clk edges 3 and 4. The demodulated preamplifier output (dem_p - dem_n) is read 1 us before each falling clk edge, where the biquad samples at the end of phi1. The clk source is delayed by 1 us, so these reads fall at (k + 0.5) x 156.25 us and the linearized grid of 0.3125 us hits them exactly. The last 6 reads (3 chopper periods) before the emf step from 0 to 200 uV and the last 6 reads of the run give the core's gain and its offset at the biquad input.
+The core deck, benches/offset.sp, simulates the core, the bias, clkgen and the biquad with its OTAs as the load, fed by the thermopile bench model and the vocm source. Both supplies ramp from zero over 20 us and the run starts with `uic`, because the operating point of this set does not converge. The sequencer is left out. clk, en, chop, run and rst_int come from bench sources at vddd levels, with chop toggling 20 ns after each rising clk edge and run and rst_int changing at clk edges 3 and 4. The demodulated preamplifier output (dem_p - dem_n) is read 1 us before each falling clk edge, where the biquad samples at the end of phi1. The clk source is delayed by 1 us, so these reads fall at (k + 0.5) x 156.25 us and the linearized grid of 0.3125 us hits them exactly. The four reads (two chopper periods) before the emf step from 0 to 200 uV at 8.5 periods and the four reads after it, up to the end at 1.96 ms, give the core's gain and its offset at the biquad input (section 14).
 
-The post deck, benches/offset_post.sp, runs clkgen, the bias, the biquad and the post-amplifier with the ADC load, their input held on vocm through the preamplifier's load resistance. It releases the integrators at clk edge 4 and reads the output 1 us before clk edges 66 to 73, 9.7 to 10.8 ms after the release, where the step response of H(s) lies within 4% of its final value (the deck's own output after the step settles more slowly, section 10). A differential step of 10 mV then follows at the biquad input, and the same eight reads as long after the step give the gain of the biquad and the post-amplifier. The biquad input is read half a period before each output read, where the biquad samples it. Its own value at zero input (the biquad's kickback into the load resistance) is taken out of the post part, since the core deck carries that kickback through the core's own output.
+The post deck, benches/offset_post.sp, runs clkgen, the bias, the biquad and the post-amplifier with the ADC load, their input held on vocm through the preamplifier's load resistance. It releases the integrators at clk edge 4, runs 42 periods and reads the output 1 us before clk edges 16 to 41, 12 to 37 periods after the release. The output still rings at the biquad's poles there, so measure/offset.py takes the constant of a least-squares fit of a constant plus a decay at the poles of H(s) as the settled output (section 14). The gain of the biquad and the post-amplifier comes from a table of the corners in benches/offset.py (section 12). The biquad input is read half a period before each output read, where the biquad samples it. The mean of its last eight reads (the biquad's kickback into the load resistance) is taken out of the post part, since the core deck carries that kickback through the core's own output.
 
 measure/offset.py combines the two parts with their signs, as below, and prints the figures of the table that follows.
 
     core_uv     = mean0 / G_core,   G_core = (mean200 - mean0) / 200 uV
-    post_uv     = (out0 / G_post - in0) / G_core,   G_post = (out10 - out0) / (in10 - in0)
+    post_uv     = (out0 / G_post - in0) / G_core,   out0 fitted, G_post from the corner's table
     residual_uv = | core_uv + post_uv |
 
 | Figure      | Meaning                                                         | Row    |
@@ -268,4 +268,4 @@ The post deck's output was not settled at its eight reads 62 to 69 periods after
 | slow_1p08V_70C sample 1        | -0.3353                         | -0.1759                               | -0.011                                 |
 | fast_1p32V_70C sample 2        | 1.6859                          | +0.1962                               | -0.165                                 |
 
-On these six runs the fit on the shorter deck comes closer to the late output than the old reads did (at most 0.165 mV against 0.196 mV, and 0.073 against 0.138 mV rms); 0.2 mV at the output is about 0.19 uV at the input at typical. The fit's reference is a mean of reads, not a settled value, and the slow drift that remains in fast 70 C sample 2 lies in neither estimate. The fit was chosen on these runs, which are copies of CI's decks, so it is not shown on other draws. With the poles left free the fit was less stable (up to 0.48 mV off over reads 4 to 36 periods after the release), and fits at the poles of H(s) that started 4 or 8 periods after the release came up to 0.27 and 0.21 mV off. The post deck's figures in the next CI run therefore move by up to about 0.2 uV against the run of 11:24 UTC.
+On these six runs the fit on the shorter deck comes closer to the late output than the old reads did (at most 0.165 mV against 0.196 mV, and 0.073 against 0.138 mV rms); 0.2 mV at the output is about 0.19 uV at the input at typical. The fit's reference is a mean of reads, not a settled value, and the slow drift that remains in fast 70 C sample 2 lies in neither estimate. The fit was chosen on these runs, which are copies of CI's decks, so it is not shown on other draws. With the poles left free the fit was less stable (up to 0.48 mV off over reads 4 to 36 periods after the release), and fits at the poles of H(s) that started 4 or 8 periods after the release came up to 0.27 and 0.21 mV off. In the CI run of 2026-12-27, 17:35 UTC (commit db6112d) the offsets moved by -0.19 to +0.40 uV against the run of 11:24 UTC, most at fast 70 C, where the post parts of samples 2 and 4 fell by 0.37 and 0.40 uV; sample 2 there is the run of the table, whose old reads were 0.196 mV high and whose fit is 0.165 mV low. The offset row reads 0.16 to 4.08 uV over the 32 runs (at most 10 uV), and the 3 uV stretch row is still missed at fast 70 C by three samples. In that run the core decks took 108 to 152 CPU s and the post decks 283 to 395 s, against 149 to 226 s and 491 to 591 s at 11:24 UTC. The fit's rms residual, which the bench prints, was 0.31 to 4.71 uV at the output over the 32 runs; the largest, in slow 70 C sample 2, is a run not among the six above, so there the fit is not checked against a late output.
